@@ -1,0 +1,39 @@
+* MoorStack top level: the whole driver, every pin of the plan (architecture, Pins).
+*   inp inn     CML data pair from the bench (DC-blocked on the bench; the IP sets vg1)
+*   outp outn   drain-line outputs, DC at vdd, AC-coupled by the bench into 2 x 50 ohm
+*   tpin        DC test pin (meter: 1 Mohm, 100 pF)
+*   te tclk tsel  1.2 V CMOS: test enable, 500 MHz tester clock, test-pin select (1 peak, 0 baseline)
+*   ibias       bench bias current, 100 uA into the pin
+*   vdd vdd12 vss  3.3 V stack supply, 1.2 V supply, ground (the grounded substrate)
+* Leaf cells (cells/*.sch, netlisted by make netlists) are instantiated by name; the lines, the chokes
+* and the logic are SPICE (spice/ms_lumped.spice, spice/ms_lines.spice, spice/ms_logic.spice).
+* Signal flow: inp/inn -> ms_imux -> gate line (taps t1..t4) -> four ms_gcell -> drain line -> outp/outn;
+* the drain line's near end carries the chokes and ms_dterm, its far end the outputs and ms_pdet.
+.include ms_lumped.spice
+.include ms_lines.spice
+.include ms_logic.spice
+
+.subckt moorstack inp inn outp outn tpin te tclk tsel ibias vdd vdd12 vss
+* bias: tails, ladder, detector bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss ms_bias
+* logic: PRBS7 from d_cosim through kit stdcell buffers (test mode)
+xlogic te tclk prbsp prbsn vdd12 vss ms_logic
+* input mux: bench pair (te = 0) or divided PRBS7 (te = 1) onto the gate line
+ximux inp inn prbsp prbsn te glp gln vg1 vdd vdd12 vss ms_imux
+* gate line and its termination at the far end
+xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
+xgterm gep gen vg1 vss ms_gterm
+* four gain cells: four instances, so each draws its own mismatch
+xcell1 g1p g1n d1p d1n vg2 vg3 vt vss ms_gcell
+xcell2 g2p g2n d2p d2n vg2 vg3 vt vss ms_gcell
+xcell3 g3p g3n d3p d3n vg2 vg3 vt vss ms_gcell
+xcell4 g4p g4n d4p d4n vg2 vg3 vt vss ms_gcell
+* drain line: back termination and chokes at the near end, outputs at the far end
+xchp vdd dbp ms_choke
+xchn vdd dbn ms_choke
+xdterm dbp dbn vdd vss ms_dterm
+xdline dbp dbn d1p d2p d3p d4p d1n d2n d3n d4n outp outn vss ms_dline
+* test block: detector on the output end, output mux to the pin
+xpdet outp outn vpk vbase vbn vdd12 vss ms_pdet
+xomux vpk vbase tsel tpin vdd12 vss ms_omux
+.ends moorstack

@@ -1,0 +1,51 @@
+# MoorStack design notes
+
+Each design failure met while building the driver, with its cause and its fix. Figures name the run
+that gave them; all are schematic runs (kind models), none extracted.
+
+## First cut (issue 3)
+
+1. **The gain cell was inverting.** First transient of four cells on the lines (scratch deck, tt):
+   a positive input step drove the output negative. Cause: a common-source stack inverts, and the
+   cell took dp from the stack driven by gp. Fix: each cell's dp is the drain of the stack driven by
+   gn (and dn of gp), so the driver is non-inverting, as the eye script and the test pin assume.
+2. **The whole driver's transient stalled at 20 fs ('timestep too small').** Same deck with the
+   input mux and the bench's 100 nF DC blocks. Cause: with ngspice's default abstol (1 pA) the
+   100 nF blocks' branch currents could not converge in the first femtoseconds once the mux's
+   transmission gates joined them to the gate line; with 1 nF blocks it ran. Fix: abstol = 1e-10
+   (0.1 nA, far below any current that matters here) beside gear and reltol = 1e-4, in every deck
+   and in signoff's [spice] options; the 100 nF blocks of the plan stay.
+3. **Bandwidth 5.2 GHz with the planned line sections.** First ac run at tt (Lg = Ld = 0.75 nH,
+   0.18 pF drain padding): gain 11.1 dB, bw 5.2 GHz. Cause: the gate taps carry more than the
+   0.3 pF of the plan (M1's Cgg with its Miller part, the bleed device, the common-mode network),
+   so a 0.75 nH section gave a line well below 50 ohm; the drain taps carry more than M3's off-state
+   0.1 pF. Fix (ac sweeps at tt over Lg, Ld and the padding): Lg = 1.2 nH, Ld = 1.4 nH, padding
+   0.054 pF: 7.9 GHz. The Q of 10 at 8 GHz costs the rest: the same sections with Q 100 gave 9.3 GHz.
+   Still short of 8 GHz over corners: pending, see signoff/pending.
+4. **The mission mux's lv gates reached 1.300 V at 3.465 V.** First stress64 run at tt, 3.465 V:
+   worst device the mission pMOS, gate-drain. Cause: its gate sat at vss while the line rang up to
+   vg1 + 0.2 V; the nMOS gate at 0.64 vdd was as close on the other side. Fix: the gate drive's
+   rails moved to vlo = 0.045 vdd and vhi = 0.60 vdd (about vg1 -/+ 0.92 V); the path's loss grew
+   by 0.2 dB (ac at tt: 11.19 dB against 11.40 dB).
+5. **The eye script read a power figure as failed.** The prbs16g deck computed power with a .meas
+   param line, which ngspice evaluated again after the run and printed as failed. Fix: power from a
+   vector in the control section (mean of v(vdd) i(vvdd) + v(vdd12) i(vvdd12)).
+6. **The plan's 1 uH choke droops the 500 Mb/s output by 30%** (second review of the plan, case 4;
+   by calculation: 1 - exp(-14 ns / 40 ns)). Fix: a 20 uH choke (L/R = 0.8 us), so a 14 ns run
+   droops 1.7%; the test pin's true swing is the mean one level minus the mean zero level at the bit
+   centres, not peak to peak.
+7. **The whole driver's operating point failed once the detector joined, and the eye closed.**
+   prbs16g at tt with ms_pdet in: gmin and source stepping failed, ngspice fell back to a transient
+   operating point, and the eye read 219 of 223 bits wrong with 100 mW of power. Cause: the input
+   mux's level shifters were cross-coupled latches, which the fallback left in the state that holds
+   the mission gates off (tool notes: a failed operating point leaves latches metastable); the
+   detector's high-impedance bias nodes had made the operating point hard. Fix: te is static, so the
+   shifters became resistor-loaded (200 kohm rhigh) hv pull-downs with one operating point; the
+   operating point then converged by dynamic gmin stepping, and the eye read 1.64 V, 1.74 Vpp,
+   0 errors, 170 mW (tt).
+8. **The detector's sense node sat 0.34 V off its bias** (first cut of ms_pdet, block bench at tt).
+   Cause: the followers' gate leakage (2 to 20 pA in the kit's PSP model) through a plain
+   pseudo-resistor of about 1e11 ohm. Fix: the sense bias element is a weak-inversion pMOS whose gate
+   and well are bootstrapped to the midpoint of the sense node and the bias (I = 2 Ix sinh(v / 2 Ut),
+   odd, so it cannot rectify), with its current set by a replica; a second follower stage drives the
+   100 pF meter. Still weak at slow_cold: the output bleed has 34 mV of headroom (see signoff/pending).
