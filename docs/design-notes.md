@@ -49,3 +49,11 @@ that gave them; all are schematic runs (kind models), none extracted.
    and well are bootstrapped to the midpoint of the sense node and the bias (I = 2 Ix sinh(v / 2 Ut),
    odd, so it cannot rectify), with its current set by a replica; a second follower stage drives the
    100 pF meter. Still weak at slow_cold: the output bleed has 34 mV of headroom (see signoff/pending).
+9. **At slow_cold the driver is off in mission mode** (signoff run, 2026-12-20): gain -74 dB, the
+   tails at 0.5 nA, 33 bits wrong at 16 Gb/s; test mode works at the same corner. Cause, as far as
+   read: the DC operating point fails there (dynamic gmin, true gmin and source stepping all fail)
+   and ngspice's transient fallback settles with the tails off; the detector's bias nodes, above
+   1e12 ohm when cold, are the suspects. Not fixed yet: on the pending list.
+10. **The logic's stdcell buffers see 1.32 V at the fast corners** (stress64, 3.465 V). Cause: the
+   test divider pulls the buffer output above vdd12 through 750 ohm from vdd, about 3 mA back into
+   a pMOS of 21 ohm. Not fixed yet: on the pending list (more buffer width, or a lower pull-up).
