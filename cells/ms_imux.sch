@@ -9,13 +9,13 @@ T {on-chip PRBS7, turned by an rppd divider into 300 mVpp a side at the line wit
 T {The line sits at vg1 (about 1.06 V), so no gate of an lv switch is driven from the 1.2 V rail (R5):} -600 -150 0 0 0.3 0.3 {}
 T {the mission gates swing between vlo = 0.045 vdd (0.15 V) and vhi = 0.60 vdd (1.98 V): on, |Vgs| is} -600 -125 0 0 0.3 0.3 {}
 T {0.92 V (nMOS) and 0.91 V (pMOS); off, 0.91 and 0.92 V. With the line's +-0.15 V and its ringing (the} -600 -100 0 0 0.3 0.3 {}
-T {first cut, with rails at 0 and 0.64 vdd, read 1.300 V on the pMOS gate-drain at 3.465 V in stress64)} -600 -75 0 0 0.3 0.3 {}
-T {no lv terminal pair of the mux should exceed about 1.2 V at 3.465 V. Their pMOS wells sit} -600 -50 0 0 0.3 0.3 {}
+T {first cut, with rails at 0 and 0.64 vdd, read 1.300 V on the pMOS gate-drain in stress64 at 3.3 V)} -600 -75 0 0 0.3 0.3 {}
+T {the whole mux read 1.21 V at most at tt, 3.465 V (stress64, signoff run of 2026-12-20). Their pMOS wells sit} -600 -50 0 0 0.3 0.3 {}
 T {on vg1, not on vdd12 (R5, R8). The level shifters and the test gates, which see vdd-level swings,} -600 -25 0 0 0.3 0.3 {}
 T {are sg13_hv devices (thick oxide, rated 3.3 V); the test gates' off state then needs no care. The} -600 0 0 0 0.3 0.3 {}
 T {level shifters are resistor-loaded (te is static), so the cell has no latch and one operating point.} -600 25 0 0 0.3 0.3 {}
 T {Mission path: Ron of the lv gate about 9 ohm at 1.06 V |Vgs| (60 um nMOS parallel 100 um pMOS):} -600 50 0 0 0.3 0.3 {}
-T {about 0.4 dB against the 1.5 dB budget (swing at tt 1.83 Vpp with the mux against 1.94 without).} -600 75 0 0 0.3 0.3 {}
+T {1.09 dB at 1 GHz against the 1.5 dB budget (benches/review.sh r5 at tt: 11.07 dB, shorted 12.16 dB).} -600 75 0 0 0.3 0.3 {}
 T {Test divider: R1 139 ohm from the stdcell buffer, R2 611 ohm from vdd: open-circuit mean} -600 100 0 0 0.3 0.3 {}
 T {(0.6 x 611 + 3.3 x 139)/750 = 1.10 V, swing 1.2 x 611/750 = 0.98 Vpp, Thevenin 113 ohm into the} -600 125 0 0 0.3 0.3 {}
 T {line's 50 ohm (far-end termination): about 0.3 Vpp a side. 3.6 mA a side from vdd.} -600 150 0 0 0.3 0.3 {}

@@ -1,9 +1,10 @@
 * MoorStack gate and drain lines: four lumped sections a side with half sections at the ends,
-* Z0 = 50 ohm a side. Each gate tap carries a gain cell's input (Cgg 0.25 pF of M1 plus the bleed and
-* wire, about 0.3 pF); Lg = Z0^2 C = 0.75 nH, cut-off 1 / (pi sqrt(Lg C)) = 21 GHz.
-* Each drain tap carries M3's drain (about 0.1 pF off, more on) and is padded to about 0.3 pF with a
-* 0.18 pF cap_cmim so that the drain line's delay per section matches the gate line's (15 ps): the
-* cells' currents then add in phase at the output. Ld = 0.75 nH. The padding is the kit's MIM.
+* Z0 = 50 ohm a side. Planned from M1's Cgg of 0.25 pF plus the bleed and wire (about 0.3 pF a tap):
+* Lg = Z0^2 C = 0.75 nH, cut-off 21 GHz, with 0.18 pF of cap_cmim padding on each drain tap to match
+* the lines' delays. The first ac run at tt gave 5.2 GHz with those values: the taps carry more than
+* planned (Miller part of Cgg, the common-mode network, M3's drain when on). Sweeps of benches/ac.sp at
+* tt over Lg, Ld and the padding chose Lg = 1.2 nH, Ld = 1.4 nH and 0.054 pF of padding (6 um square
+* cap_cmim): 7.9 GHz at tt (design notes, item 3). The padding is the kit's MIM.
 * Nodes: lp/ln the line inputs, t1p..t4p / t1n..t4n the taps, ep/en the far ends.
 
 .subckt ms_gline lp ln t1p t2p t3p t4p t1n t2n t3n t4n ep en lg=1.2n
@@ -30,7 +31,7 @@ xl1n t1n t2n ms_lind lval={ld}
 xl2n t2n t3n ms_lind lval={ld}
 xl3n t3n t4n ms_lind lval={ld}
 xl4n t4n on ms_lind lval={ld/2}
-* padding: 0.18 pF cap_cmim (11 um square) at each tap
+* padding: 0.054 pF cap_cmim (6 um square) at each tap
 xc1p t1p vss cap_cmim w=6e-6 l=6e-6 m=1
 xc2p t2p vss cap_cmim w=6e-6 l=6e-6 m=1
 xc3p t3p vss cap_cmim w=6e-6 l=6e-6 m=1
