@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Recorded runs that the design review asks for beside the sign-off rows (docs/review.md), each on
+# Recorded runs that the design review asks for beside the sign-off rows (doc/design_review.rst), each on
 # a copy of the deck at tt, changed by sed, never on the product's files:
 #   r1   testpin at tt with a 1010 pattern in place of PRBS7, same amplitudes (R1: the detector's
 #        reading against the true swing for the two patterns)

@@ -3,7 +3,7 @@ Second review of the plan: cases that held
 
 The second review of the plan (issue 5) read the plan and the specification and simulated nothing.
 Each case below held for the plan; what the first cut does about it, and the run that shows it, is in
-the project's review table (docs/review.md). Schematic netlists throughout.
+the project's review table (doc/design_review.rst). Schematic netlists throughout.
 
 1. **The first edge after a static input overstresses the stacks.** Held. With the input settled at
    one bit, the choke of the conducting side carries its whole current; at the first opposite edge it

@@ -50,9 +50,9 @@ Stretch rows (printed, gate nothing): S11 -8.6 dB and S22 -9.1 dB at tt (limit -
 reverse bias 3.84 V against 12 V at tt, 3.465 V. The main job (`make eye`, tt) draws the eye below
 from the same deck: eye 1.62 V, swing 1.72 Vpp, 0 errors, 161 mW.
 
-![eye at tt](docs/eye_tt.png)
+![eye at tt](doc/eye_tt.png)
 
-(docs/eye_tt.png is generated: meas/eye.py --png, in the post step of bench prbs16g of that signoff run, tt.)
+(doc/eye_tt.png is generated: meas/eye.py --png, in the post step of bench prbs16g of that signoff run, tt.)
 
 ## Use
 
@@ -84,7 +84,7 @@ While designing, one bench at one corner: `make netlists logic stim && signoff s
 | benches (plain ngspice decks) | `benches/` |
 | measurement scripts and their tests | `meas/`, `tests/cases/` |
 | sign-off configuration, locked limits, pending list | `signoff/` |
-| design-review table, design notes | `docs/review.md`, `docs/design-notes.md` |
+| design-review table, design notes | `doc/design_review.rst`, `docs/design-notes.md` |
 
 ## Pins
 

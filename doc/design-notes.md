@@ -3,7 +3,7 @@
 Each design failure met while building the driver, with its cause and its fix. Figures name the run
 that gave them; all are schematic runs (kind models), none extracted.
 
-## First cut (issue 3)
+## First cut
 
 1. **The gain cell was inverting.** First transient of four cells on the lines (scratch deck, tt):
    a positive input step drove the output negative. Cause: a common-source stack inverts, and the
