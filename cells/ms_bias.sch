@@ -38,19 +38,19 @@ C {sg13g2_pr/cap_cmim.sym} 1900 465 0 0 {name=Cvt model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1900 435 0 0 {name=l7 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1900 495 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {Cvt: 1.35 pF cmim (30 um square) on the tail gates} 1990 435 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=6.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
 T {Rl3: 2.97 kohm rppd, vdd to vg3 (0.09 of the string)} 190 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=31.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 655 0 0 {name=l11 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 715 0 0 {name=l12 sig_type=std_logic lab=vg2}
 T {Rl2: 9.9 kohm rppd, vg3 to vg2 (0.30)} 1090 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=36.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=32.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 655 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1900 715 0 0 {name=l14 sig_type=std_logic lab=vg1}
 T {Rl1: 9.57 kohm rppd, vg2 to vg1 (0.29)} 1990 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=40.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=55.91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 875 0 0 {name=l15 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 100 935 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {Rl0: 10.56 kohm rppd, vg1 to vss (0.32)} 190 875 0 0 0.25 0.25 {}
