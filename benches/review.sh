@@ -1,59 +1,98 @@
 #!/usr/bin/env bash
-# Recorded runs that the design review asks for beside the sign-off rows (doc/design_review.rst), each on
-# a copy of the deck at tt, changed by sed, never on the product's files:
-#   r1   testpin at tt with a 1010 pattern in place of PRBS7, same amplitudes (R1: the detector's
-#        reading against the true swing for the two patterns)
-#   r2   stress64 at 3.465 V with R_i = 50 kohm on G2 and G3 (against the chosen 0.25/0.5 Mohm)
-#   r5   ac with the input mux shorted (1 mohm resistors in its place), against ac with the mux
-#   r7   offset with a deliberate 5 mV threshold shift on M1p of the first cell only (a 5 mV source in
-#        series with its gate, in a copy of the cell), which should read about 5/4 = 1.25 mV
-# usage: benches/review.sh r1|r2|r5|r7   (writes build/review/NAME/ and prints the figures)
+# ==============================================================================================
+# review.sh: recorded runs of the design review on changed copies
+# ==============================================================================================
+# Each run copies the project and its build into build/review/RUN/VARIANT/project, changes the
+# copy there (never the product's files), and runs `signoff sim` in it. The figures go into the
+# design review table with the date of the run.
+#   r2    stress64, tt, 3.465 V: R_i of 50 kohm on G2 and G3 against the drawn 0.25 / 0.5 Mohm
+#   r5    ac, tt and slow_cold: the input mux against the mux shorted
+#   r7    offset, tt: a 5 mV threshold shift planted on M1p of the first cell
+#   r10   ac, slow: where the bandwidth goes (lossless inductors, mux shorted, each tap extra
+#         removed, the cells into ideal lines)
+#   r18   static, tt, 3.465 V: the first cut's ladder (vg1 0.32 vdd) against the raised one
+# usage: benches/review.sh r2|r5|r7|r10|r18
 set -euo pipefail
 cd "$(dirname "$0")/.."
-run=$1; out=build/review/$run; mkdir -p "$out"
-K=$(sed -n 's/^testpin_k *= *//p' meas/testpin_k.txt)
+root=$PWD
+run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18}
+[ -d build/netlists ] || { echo "review: run make all first" >&2; exit 1; }
+
+# ---- copy, change, run ----------------------------------------------------------------------
+
+# variant NAME PYTHON: copy the project, apply PYTHON (run in the copy's root) to it
+variant() {
+  local name=$1 edit=$2 dir="build/review/$run/$1"
+  rm -rf "$dir"; mkdir -p "$dir/project"
+  git ls-files -co --exclude-standard | grep -v '^build/' | tar -T - -c | tar -x -C "$dir/project"
+  cp -r build/netlists build/logic build/stim "$dir/project/build/" 2>/dev/null || \
+    { mkdir -p "$dir/project/build"; cp -r build/netlists build/logic build/stim "$dir/project/build/"; }
+  (cd "$dir/project" && python3 -c "$REVIEW_EDITS
+$edit")
+}
+
+# sim NAME BENCH CORNER: signoff sim in the copy; its figures, then its notes
+sim() {
+  local dir="build/review/$run/$1"
+  echo "== $1 ($2, $3)"
+  # a missed row makes signoff sim exit non-zero; a run with no figures line is the failure here
+  (cd "$dir/project" && signoff sim signoff/moorstack.toml "$2" --corner "$3" --out "$root/$dir/out_$3") \
+    > "$dir/sim_$3.log" 2>&1 || true
+  grep -E "^$2 $3" "$dir/sim_$3.log" || { tail -5 "$dir/sim_$3.log" >&2; exit 1; }
+  if grep -rqs 'Transient op' "$dir/out_$3/spec/$2"/*/run.log; then
+    echo "   note: the operating point converged only by ngspice's transient fallback"
+  fi
+}
+
+# Python helpers for the edits: replace text in a file, asserting that it was there
+REVIEW_EDITS='
+import re
+def sub(path, pattern, repl, count=None):
+    text = open(path).read()
+    new, n = re.subn(pattern, repl, text, flags=re.M)
+    assert n and (count is None or n == count), f"{path}: {pattern!r} matched {n} times"
+    open(path, "w").write(new)
+'
+export REVIEW_EDITS
+
+gcell=build/netlists/ms_gcell.spice
+mux_short='sub("spice/moorstack.spice", r"^(ximux .*)$", r"* \1\nrshp imp glp 1m\nrshn imn gln 1m", 1)'
+lossless='sub("spice/ms_lumped.spice", r"^\.subckt ms_lind a b lval=1n\n(.*\n)*?\.ends ms_lind", ".subckt ms_lind a b lval=1n\nl0 a b {lval}\n.ends ms_lind", 1)'
+
 case $run in
-  r1) python3 meas/stim.py --pattern alt --rate 500e6 --bits 125 --edge 50e-12 --t0 10e-9 --amp ain \
-        --nodes sp sn --segments 4 --segment-time 450e-9 --out "$out/alt" >/dev/null
-      sed -e "s#../build/stim/testpin.inc#$(realpath "$out")/alt.inc#" benches/testpin.sp > "$out/testpin_alt.sp"
-      for v in prbs7 alt; do
-        deck=benches/testpin.sp; bits=build/stim/testpin.bits
-        [ $v = alt ] && deck="$out/testpin_alt.sp" && bits="$out/alt.bits"
-        bash benches/run_tt.sh "$deck" "$out/$v" >/dev/null
-        echo "== $v"
-        python3 meas/testpin.py "$out/$v/testpin.raw" --p 'v(op)' --n 'v(on)' --pin 'v(tpin)' --bits "$bits" \
-          --rate 500e6 --t0 10e-9 --segments 4 --segment-time 450e-9 --base-time 200e-9 --read-time 40e-9 --k "$K"
-      done ;;
-  r2) bash benches/run_tt.sh benches/stress64.sp "$out/ref" vdd=3.465 >/dev/null
-      mkdir -p "$out/low"; cp "$out/ref/.spiceinit" "$out/low/"
-      # R_i of 50 kohm: rhigh w 0.5 um, l 16.9 um
-      sed -e 's/^\(XRi[23][pn] .* rhigh w=0.5e-6\) l=[0-9.e-]*/\1 l=16.9e-6/' "$out/ref/run.sp" > "$out/low/run.sp"
-      grep -c 'l=16.9e-6' "$out/low/run.sp" | grep -q '^4$' || { echo "r2: the R_i edit did not apply" >&2; exit 1; }
-      (cd "$out/low" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log 2>&1)
-      for v in ref low; do echo "== R_i $v"
-        python3 meas/stress.py "$out/$v/stress64.raw" --listing "$out/$v/listing.txt" --t0 2e-9 \
-          --phase leadin:2e-9:8.9375e-9 --phase run:8.9375e-9:16.9375e-9 --phase after:16.9375e-9:22e-9 --group gcell:.xcell; done ;;
-  r5) bash benches/run_tt.sh benches/ac.sp "$out/mux" >/dev/null
-      mkdir -p "$out/short"; cp "$out/mux/.spiceinit" "$out/short/"
-      sed -e 's/^\(ximux .* ms_imux\)$/* \1\nrshortp inp glp 1m\nrshortn inn gln 1m/' "$out/mux/run.sp" > "$out/short/run.sp"
-      grep -q '^rshortp' "$out/short/run.sp" || { echo "r5: the short did not apply" >&2; exit 1; }
-      (cd "$out/short" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log 2>&1)
-      for v in mux short; do echo "== $v"; python3 meas/sparam.py "$out/$v/ac.raw"; done ;;
-  r7) bash benches/run_tt.sh benches/offset.sp "$out/ref" >/dev/null
-      mkdir -p "$out/planted"; cp "$out/ref/.spiceinit" "$out/planted/"
-      python3 - "$out/ref/run.sp" > "$out/planted/run.sp" <<'PY'
-import re, sys
-text = open(sys.argv[1]).read()
-# a copy of ms_gcell with a deliberate 5 mV shift on M1p's gate, used by the first cell alone
-cell = re.search(r"(?ms)^\.subckt ms_gcell .*?^\.ends", text)[0]
-planted = cell.replace(".subckt ms_gcell ", ".subckt ms_gcell_planted ", 1)
-planted = re.sub(r"(?m)^(XM1p x1p) gp ", r"vplant gpx gp 5m\n\1 gpx ", planted)
-assert "vplant" in planted and "xcell1 " in text
-text = text.replace(cell, cell + "\n" + planted, 1)
-text = re.sub(r"(?m)^(xcell1 .*) ms_gcell$", r"\1 ms_gcell_planted", text)
-sys.stdout.write(text)
-PY
-      (cd "$out/planted" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log 2>&1)
-      for v in ref planted; do echo "== $v"; grep -E '^(offset_mv|gm_ms) ' "$out/$v/run.log"; done ;;
-  *) echo "usage: $0 r1|r2|r5|r7" >&2; exit 2 ;;
+  r2) variant drawn ''
+      variant ri50k "sub('$gcell', r'^(XRi[23][pn] .* rhigh w=0.5e-6) l=[0-9.e-]+', r'\1 l=16.9e-6', 4)"
+      sim drawn stress64 tt; sim ri50k stress64 tt ;;
+  r5) variant mux ''
+      variant short "$mux_short"
+      for c in tt slow_cold; do sim mux ac $c; sim short ac $c; done ;;
+  r7) variant reference ''
+      variant planted "text = open('$gcell').read()
+cell = re.search(r'(?ms)^\.subckt ms_gcell .*?^\.ends', text)[0]
+planted = cell.replace('.subckt ms_gcell ', '.subckt ms_gcell_planted ', 1)
+planted = re.sub(r'(?m)^(XM1p x1p) gp ', r'vplant gpx gp 5m\n\1 gpx ', planted)
+assert 'vplant' in planted
+open('$gcell', 'w').write(text + '\n' + planted + '\n')
+sub('spice/moorstack.spice', r'^(xcell1 .*) ms_gcell$', r'\1 ms_gcell_planted', 1)"
+      sim reference offset tt; sim planted offset tt ;;
+  r10) variant as_built ''
+      variant lossless "$lossless"
+      variant mux_shorted "$mux_short"
+      variant no_bleed "sub('$gcell', r'^(XMb[pn] .*)$', r'* \1', 2)"
+      variant no_cm_network "sub('$gcell', r'^(XRc[pn] .*|XCcm .*)$', r'* \1', 3)
+sub('$gcell', r'^(XMb[pn] \S+) vcm ', r'\1 vcmx ', 2)
+sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.44*vdd}\n.ends', 1)"
+      variant no_wire_loads "sub('$gcell', r'^(XW\S+ .*)$', r'* \1')"
+      variant ideal_lines "$lossless
+$mux_short"
+      for v in as_built lossless mux_shorted no_bleed no_cm_network no_wire_loads ideal_lines; do
+        sim $v ac slow; done ;;
+  r18) variant raised ''
+      variant first_cut "sub('build/netlists/ms_bias.spice', r'^(XRl3 .*) l=[0-9.e-]+', r'\1 l=11.2e-6', 1)
+sub('build/netlists/ms_bias.spice', r'^(XRl2 .*) l=[0-9.e-]+', r'\1 l=38e-6', 1)
+sub('build/netlists/ms_bias.spice', r'^(XRl1 .*) l=[0-9.e-]+', r'\1 l=36.8e-6', 1)
+sub('build/netlists/ms_bias.spice', r'^(XRl0 .*) l=[0-9.e-]+', r'\1 l=40.6e-6', 1)
+sub('benches/static.sp', r'0\.44\*vdd', '0.318*vdd', 1)"
+      sim raised static tt; sim first_cut static tt ;;
+  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18" >&2; exit 2 ;;
 esac

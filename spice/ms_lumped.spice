@@ -1,10 +1,18 @@
 * MoorStack lumped models: the line inductors and the drain chokes, outside the drawn cells
 * (the specification: inductors and the choke are lumped models with a Q of 10).
 
-* Line inductor: L in series with R = 2 pi (8 GHz) L / 10, a Q of 10 at 8 GHz.
-.subckt ms_lind a b lval=0.75n
-l1 a m {lval}
-r1 m b {2*3.14159265*8e9*lval/10}
+* Line inductor: a Q of 10 from 1 to 10 GHz (design review R13)
+* A series R alone gives Q proportional to f (1.25 at 1 GHz for Q 10 at 8 GHz), so the loss is a
+* skin-effect ladder: a series R and two parallel RL sections whose R takes over as f rises. Fitted
+* per nH (least squares on Q = 10 over 1 to 10 GHz): Q 9.90, 9.97, 10.03, 9.97, 10.10 at 1, 2, 4, 8,
+* 10 GHz; the inductance falls from lval at DC to 0.85 lval at 10 GHz, as a real spiral's does.
+.subckt ms_lind a b lval=1n
+l0 a m1 {0.7794*lval}
+r0 m1 m2 {0.3050*lval/1n}
+l1 m2 m3 {0.0994*lval}
+r1 m2 m3 {1.2566*lval/1n}
+l2 m3 b  {0.1212*lval}
+r2 m3 b  {8.5344*lval/1n}
 .ends ms_lind
 
 * Drain choke: L in parallel with R = 10 x 2 pi (100 MHz) L (Q 10 there), with 0.5 ohm in series,
