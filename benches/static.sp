@@ -14,7 +14,7 @@
 .option method=gear reltol=1e-4 abstol=1e-10 interp
 
 *** Force: DC-coupled, vg1 +/- 0.3 V EMF through 50 ohm; the 50 ohm gate-line termination halves it
-.param vg1n={0.46*vdd}
+.param vg1n={0.48*vdd}
 vsp sp 0 pwl(0 {vg1n+0.3} 1n {vg1n+0.3} 1.015n {vg1n-0.3})
 vsn sn 0 pwl(0 {vg1n-0.3} 1n {vg1n-0.3} 1.015n {vg1n+0.3})
 rsp sp inp 50

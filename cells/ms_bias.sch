@@ -7,9 +7,9 @@ E {}
 T {ms_bias: tail mirror, stack gate ladder and detector bias. Not self-biased: ibias and the ladder set} -600 -200 0 0 0.3 0.3 {}
 T {everything, so no start-up circuit is needed (architecture, bias block).} -600 -175 0 0 0.3 0.3 {}
 T {Tails: the bench's 100 uA into Md (2.2 um / 0.2 um), copied 1:91 by each cell's 200 um / 0.2 um tail, about 10 mA} -600 -150 0 0 0.3 0.3 {}
-T {(10.5 mA at slow, 11.4 mA at fast_hot; the mirror's Vds differ, 0.65 V against the tail node's 0.85 V).} -600 -125 0 0 0.3 0.3 {}
-T {Ladder: one rppd string from vdd, ratiometric: vg1 = 0.46 vdd, vg2 = 0.755 vdd, vg3 = 0.8925 vdd (1.52, 2.49, 2.95 V at 3.3 V).} -600 -100 0 0 0.3 0.3 {}
-T {vg1 is high so that the tail node sits near 0.85 V and takes a share of the excursion after a static input. vg3 is the} -600 -75 0 0 0.3 0.3 {}
+T {(10.5 mA at slow, 11.4 mA at fast_hot; the mirror's Vds differ, 0.65 V against the tail node's 0.9 V).} -600 -125 0 0 0.3 0.3 {}
+T {Ladder: one rppd string from vdd, ratiometric: vg1 = 0.48 vdd, vg2 = 0.785 vdd, vg3 = 0.8925 vdd (1.58, 2.59, 2.95 V at 3.3 V).} -600 -100 0 0 0.3 0.3 {}
+T {vg1 is high so that the tail node sits near 0.9 V and takes a share of the excursion after a static input. vg3 is the} -600 -75 0 0 0.3 0.3 {}
 T {reference of G3's drain-referenced divider in the gain cell (G3 = 0.4 vg3 + 0.6 vd in dc). 33 kohm in all, 0.1 mA; the gates} -600 -50 0 0 0.3 0.3 {}
 T {draw no DC (0.2 to 0.5 Mohm networks), so taps of 3.5 to 15 kohm with 1.35 pF cmim each are stiff for the stack.} -600 -25 0 0 0.3 0.3 {}
 T {The gates exist together or not at all: all three come from vdd (design review R8).} -600 0 0 0 0.3 0.3 {}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 120 435 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 495 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 465 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Md: tail reference diode, 2.2 um / 0.2 um: 1/91 of a tail, because the tails sit at 0.85 V, not at its 0.65 V} 190 435 0 0 0.25 0.25 {}
+T {Md: tail reference diode, 2.2 um / 0.2 um: 1/91 of a tail, because the tails sit at 0.9 V, not at its 0.65 V} 190 435 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 465 0 0 {name=Rf w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 435 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vt}
@@ -42,18 +42,18 @@ C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=13.46e-6 model=rppd body=v
 C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
 T {Rl3: 3.55 kohm rppd, vdd to vg3 (0.1075 of the string)} 190 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=17.29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=13.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 655 0 0 {name=l11 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 715 0 0 {name=l12 sig_type=std_logic lab=vg2}
-T {Rl2: 4.54 kohm rppd, vg3 to vg2 (0.1375)} 1090 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=37.40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rl2: 3.55 kohm rppd, vg3 to vg2 (0.1075)} 1090 655 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=38.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 655 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1900 715 0 0 {name=l14 sig_type=std_logic lab=vg1}
-T {Rl1: 9.74 kohm rppd, vg2 to vg1 (0.295)} 1990 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=58.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rl1: 10.07 kohm rppd, vg2 to vg1 (0.305)} 1990 655 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=61.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 875 0 0 {name=l15 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 100 935 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {Rl0: 15.18 kohm rppd, vg1 to vss (0.46)} 190 875 0 0 0.25 0.25 {}
+T {Rl0: 15.84 kohm rppd, vg1 to vss (0.48)} 190 875 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 905 0 0 {name=Cg3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 875 0 0 {name=l17 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 935 0 0 {name=l18 sig_type=std_logic lab=vss}

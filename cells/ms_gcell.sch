@@ -13,10 +13,10 @@ T { Small signal: Sdd21 = N gm Z0 / 2 = 4 x 39 mS x 25 ohm = 3.9 (11.8 dB) befor
 T { Bandwidth: with Q = 10 inductors the line loss per section is (f / fc) / Q, so the taps are kept light: M1 180 um, M2 and M3 150 um,} -600 -50 0 0 0.3 0.3 {}
 T {  C_i2 0.77 pF (G2 still, so little Miller charge on M1's gate) and no drain padding (Cf3 pads the drain tap instead).} -600 -25 0 0 0.3 0.3 {}
 T {Stack division (off side, drain up to vdd + 0.93 V after a static input): x1 = G2 - Vgs2(bleed), x2 = G3 - Vgs3(bleed).} -600 0 0 0 0.3 0.3 {}
-T { G2 is held by the ladder; M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6, at every frequency:} -600 25 0 0 0.3 0.3 {}
-T {  in ac by Cf3 / (Cf3 + C_i3 + Cgd3 + Cgs3 bootstrapped), in dc by Rb3 / (Ra3 + Rb3) from the drain itself, so the share holds} -600 50 0 0 0.3 0.3 {}
+T { G2 is held by the ladder (vg2 0.785 vdd), so M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6 in dc and about 0.7 in ac:} -600 25 0 0 0.3 0.3 {}
+T {  in ac by Cf3 / (Cf3 + C_i3 + Cgd3), in dc by Rb3 / (Ra3 + Rb3) from the drain itself, so the share holds} -600 50 0 0 0.3 0.3 {}
 T {  while the choke's excursion decays over L / 25 ohm = 0.8 us (a ladder alone let G3 relax in 80 ns and left M3 at 1.43 V, fast).} -600 75 0 0 0.3 0.3 {}
-T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.33 pF = 66 ns, 46 ns at rhigh bcs and 100 C (>= 40 ns).} -600 100 0 0 0.3 0.3 {}
+T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns at rhigh bcs and 100 C (>= 40 ns).} -600 100 0 0 0.3 0.3 {}
 T {  G2: 0.25 Mohm x (0.77 + 0.06 pF) = 0.21 us. A 64-bit run lasts 4 ns.} -600 125 0 0 0.3 0.3 {}
 T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.5 mA a side at balance,} -600 150 0 0 0.3 0.3 {}
 T {  so the off stack keeps M2 and M3 conducting and its division.} -600 175 0 0 0.3 0.3 {}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 560 0 0 {name=l2 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 120 590 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 560 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mt: tail, 200 um / 0.2 um, 1:91 of the bias diode; L 0.2 um for output resistance at Vds 0.85 V} 190 530 0 0 0.25 0.25 {}
+T {Mt: tail, 200 um / 0.2 um, 1:91 of the bias diode; L 0.2 um for output resistance at Vds 0.9 V} 190 530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 980 560 0 0 {name=l6 sig_type=std_logic lab=gp}
@@ -60,15 +60,15 @@ T {Ri2p: 0.25 Mohm rhigh (w 0.5 um, 85 um) from the ladder: tau 0.21 us with C_i
 C {sg13g2_pr/rhigh.sym} 1900 780 0 0 {name=Ri3p w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 750 0 0 {name=l19 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1900 810 0 0 {name=l20 sig_type=std_logic lab=g3p}
-T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.89 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
+T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.8925 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=Ci2p model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l21 sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 100 1030 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {Ci2p: 0.77 pF cmim (22.6 um square), about 4 Cgs: G2 nearly still, little Miller charge on M1} 190 970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Ci3p: 0.1 pF cmim (8.2 um square), with Cf3 sets the ac share of G3 at 0.6 of the drain} 1090 970 0 0 0.25 0.25 {}
+T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6, so M3 rides the first edge} 1090 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}
@@ -105,7 +105,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 1440 0 0 {name=Ci2n model=cap_cmim w=22.6e-6 l=2
 C {lab_pin.sym} 1900 1410 0 0 {name=l45 sig_type=std_logic lab=g2n}
 C {lab_pin.sym} 1900 1470 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {Ci2n: as Ci2p} 1990 1410 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1630 0 0 {name=l47 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 100 1690 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Ci3n: as Ci3p} 190 1630 0 0 0.25 0.25 {}

@@ -1,7 +1,7 @@
 # MoorStack design notes
 
 Each design failure met while building the driver, with its cause and its fix. Figures name the run
-that gave them; all are schematic runs (kind models), none extracted.
+that gave them and say whether they are schematic or extracted.
 
 ## First cut
 
@@ -58,3 +58,45 @@ that gave them; all are schematic runs (kind models), none extracted.
 10. **The logic's stdcell buffers see 1.32 V at the fast corners** (stress64, 3.465 V). Cause: the
    test divider pulls the buffer output above vdd12 through 750 ohm from vdd, about 3 mA back into
    a pMOS of 21 ohm. Not fixed yet: on the pending list (more buffer width, or a lower pull-up).
+
+## Corners and the drawn cell
+
+11. **Where the bandwidth went** (design review R10). Table made with `benches/review.sh r10` (ac at
+    slow, schematic, 2026-12-20) before the cells were changed: first-cut cells with the raised ladder,
+    the Q of 10 inductor ladder and the pad-to-mux half section. Each row changes one thing in a copy.
+
+    | variant                                   | gain 1 GHz | bandwidth |
+    |-------------------------------------------|-----------:|----------:|
+    | as built                                  |   10.65 dB |  7.32 GHz |
+    | line inductors lossless                   |   10.71 dB | 10.19 GHz |
+    | input mux shorted                         |   12.46 dB |  7.32 GHz |
+    | bleed devices removed                     |   11.22 dB |  7.23 GHz |
+    | common-mode network removed               |   10.67 dB |  7.33 GHz |
+    | estimated wire loads removed              |   10.65 dB |  7.47 GHz |
+    | cells into ideal lines (lossless, no mux) |   12.55 dB |  9.55 GHz |
+
+    The line loss is the whole story: lossless gate line alone 8.48 GHz, lossless drain line alone
+    8.48 GHz (same run, by hand on copies). The mux costs gain, not bandwidth, and the tap extras cost
+    little. Cause: with a constant Q the loss of a section is (f / fc) / Q nepers, so only a lighter
+    tap (a higher fc at the same Z0) buys bandwidth. Trials on copies at slow: M1 150 um +1.5 GHz and
+    -0.8 dB; M2 and M3 150 um +0.7 GHz; C_i2 doubled +0.44 GHz and +0.2 dB (less Miller charge on M1);
+    no drain padding -0.2 GHz. Fix: M1 180 um, M2 and M3 150 um, C_i2 0.77 pF, Lg 1.3 nH, Ld 1.5 nH:
+    8.81 GHz at slow with the first-cut mux (signoff sim ac, schematic).
+12. **The line inductor's Q was 1.25 at 1 GHz** (design review R13). L with R = 2 pi 8 GHz L / 10 is a
+    Q of 10 at 8 GHz only. Fix: a series R and two parallel RL sections fitted to Q = 10; bench
+    lumped prints Q 9.90 to 10.09 from 1 to 10 GHz (rows line_q_min, line_q_max).
+13. **After a static input the off stack relaxed into overstress.** With the input held and then
+    flipped, the choke of the side that turns off drives its whole current into 25 ohm and lifts
+    the drain by about 0.93 V (3.465 V), and that lift decays with L / 25 ohm = 0.8 us. The 5 ns
+    window of bench static showed 1.47 V on M3 (fast, first cut sizes with the raised ladder), and a
+    400 ns run on a copy showed M3 still at 1.43 V after 100 to 200 ns: G3's R_i C_i of 80 ns had
+    pulled it back to the ladder while the drain stayed high. Cause: a ladder-referenced gate cannot
+    hold a share of a drain that moves for longer than its own time constant. Fix: G3 is referenced to
+    its own drain, 0.6 in dc (Ra3 0.33 Mohm from the drain, Rb3 0.5 Mohm from a vg3 reference) and
+    0.6 in ac (Cf3 0.18 pF from the drain, C_i3 0.1 pF to ground), so the share holds at every
+    frequency; vg2 was raised to 0.755 vdd so that M1 takes its share from the ladder. Bench static
+    now runs 300 ns after the edge.
+14. **Three devices could not share the excursion at slow_cold.** With the tail node at 0.81 V and
+    11.3 mA tails the span after the edge was 3.57 V (1.19 V a device even with perfect shares), and
+    the gain cells read 1.36 V. Fix: vg1 0.46 vdd (tail node up by 0.07 V) and the tail mirror at
+    1:91 (10.5 to 11.4 mA over the corners), which takes 0.1 V off the excursion.
