@@ -2,8 +2,9 @@
 #   make netlists   SPICE of every leaf cell from its xschem schematic (build/netlists/)
 #   make logic      the PRBS7 RTL built for ngspice's d_cosim (build/logic/, mk/logic.mk)
 #   make stim       bench stimuli (build/stim/, written by meas/stim.py)
-#   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7; prints eye height, swing,
-#                   bit errors and power, writes build/eye_tt.png
+#   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7 (signoff sim); prints eye
+#                   height, swing, bit errors and power, writes build/eye_tt.png
+#   make crossed    the crossed corners, recorded (build/crossed/)
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
 #                   prints signoff/pending
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
 
-.PHONY: all netlists stim eye test clean
+.PHONY: all netlists stim eye crossed test clean
 all: netlists logic stim
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -49,10 +50,21 @@ build/stim/testpin.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 125 --edge 50e-12 --t0 10e-9 --amp ain --nodes sp sn --segments 4 --segment-time 450e-9 --out build/stim/testpin
 
 eye: all
-	@mkdir -p build/eye
-	bash benches/run_tt.sh benches/prbs16g.sp build/eye
-	$(PYTHON) meas/eye.py build/eye/prbs16g.raw --p 'v(op)' --n 'v(on)' --bits build/stim/prbs16g.bits --rate 16e9 --t0 1e-9 --skip 3e-9 --png build/eye_tt.png
-	@grep -E '^power_mw' build/eye/run.log
+	@rm -rf build/eye
+	signoff sim signoff/moorstack.toml prbs16g --corner tt --out build/eye | tee build/eye.log
+	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
+	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
+
+# Crossed corners (benches/crossed.toml), run once and recorded, never in CI: each block's shortest
+# bench at every crossed corner, one folder a run.
+CROSSED_CORNERS := ff_hot_low tt_bcs tt_wcs ss_bcs_hot ss_bcs_cold
+CROSSED_BENCHES := ac static
+crossed: all
+	@rm -rf build/crossed; mkdir -p build/crossed
+	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed.toml $$b --corner $$c --out build/crossed/$$b-$$c > build/crossed/$$b-$$c.log 2>&1; \
+	  grep -E "^$$b $$c|^row .*missed|Transient op" build/crossed/$$b-$$c.log || echo "$$b $$c: no figures (build/crossed/$$b-$$c.log)"; \
+	done; done
 
 test: all
 	$(PYTHON) -m pytest -q meas/

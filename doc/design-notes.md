@@ -21,10 +21,10 @@ that gave them and say whether they are schematic or extracted.
    so a 0.75 nH section gave a line well below 50 ohm; the drain taps carry more than M3's off-state
    0.1 pF. Fix (ac sweeps at tt over Lg, Ld and the padding): Lg = 1.2 nH, Ld = 1.4 nH, padding
    0.054 pF: 7.9 GHz. The Q of 10 at 8 GHz costs the rest: the same sections with Q 100 gave 9.3 GHz.
-   Still short of 8 GHz over corners: pending, see signoff/pending.
+   Still short of 8 GHz over corners (see items 11 and 12).
 4. **The mission mux's lv gates reached 1.300 V.** First stress64 run at tt, meant for 3.465 V but run
-   at 3.3 V (the bench's default .param came after the one that set 3.465 V; benches/run_tt.sh now
-   sets a run's parameters after the deck, as signoff does): worst device the mission pMOS, gate-drain. Cause: its gate sat at vss while the line rang up to
+   at 3.3 V (the bench's default .param came after the one that set 3.465 V in the hand-run script of
+   the time, since replaced by signoff sim): worst device the mission pMOS, gate-drain. Cause: its gate sat at vss while the line rang up to
    vg1 + 0.2 V; the nMOS gate at 0.64 vdd was as close on the other side. Fix: the gate drive's
    rails moved to vlo = 0.045 vdd and vhi = 0.60 vdd (about vg1 -/+ 0.92 V); the path's loss grew
    by 0.2 dB (ac at tt: 11.19 dB against 11.40 dB).
