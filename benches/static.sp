@@ -1,17 +1,17 @@
-* static: the input held static, then the first opposite edge (design review R3; second review of the
-* plan, case 1). The pins are DC-coupled through 50 ohm to vg1 +/- 0.15 V (an EMF of +/- 0.3 V a side
-* about vg1, the 600 mVpp input held at one bit), so the operating point is the state after an
-* infinitely long run: gate networks settled to the ladder, chokes carrying the whole on-side current.
-* At 1 ns the input flips (15 ps edge) and the bench watches 5 ns, the first edge after a static
-* input, when the choke of the side that switches off drives its current into 25 ohm.
-* Figures (meas/stress.py): vmax_lv_v over the whole run, vmax_static_v (the held state),
-* vmax_edge_v (the 5 ns after the edge), vjunction_v; a line names the worst device.
+* static: the input held static, then the first opposite edge, 3.465 V
+* ----------------------------------------------------------------------------------------------
+* The pins are DC-coupled through 50 ohm to vg1 -/+ 0.15 V (the 600 mVpp input held at one bit), so
+* the operating point is the state after an infinitely long run: gate networks settled, chokes
+* carrying the whole on-side current. At 1 ns the input flips (15 ps edge). The choke of the side
+* that turns off then drives its current into 25 ohm and lifts that drain by about 0.9 V, decaying
+* over L / 25 ohm = 0.8 us, so the run goes on for 300 ns: longer than every gate network's time
+* constant (phase relax), where a ladder-referenced gate would have let its share go.
 
 *** Include
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10 interp
+.option method=gear reltol=1e-4 abstol=1e-10
 
 *** Force: DC-coupled, vg1 +/- 0.3 V EMF through 50 ohm; the 50 ohm gate-line termination halves it
 .param vg1n={0.48*vdd}
@@ -32,7 +32,7 @@ ron on 0 50
 .control
 listing e > listing.txt
 save allv
-tran 2p 6n
+tran 2p 300n 0 20p
 write static.raw allv
 .endc
 .end
