@@ -10,7 +10,8 @@
 #   r7    offset, tt: a 5 mV threshold shift planted on M1p of the first cell
 #   r10   ac, slow: where the bandwidth goes (lossless inductors, mux shorted, each tap extra
 #         removed, the cells into ideal lines)
-#   r18   static, tt, 3.465 V: the first cut's ladder (vg1 0.32 vdd) against the raised one
+#   r18   static, tt, 3.465 V: the first cut's ladder and mirror (vg1 0.32 vdd, 1:100) against
+#         the raised ladder (vg1 0.48 vdd, 1:91)
 # usage: benches/review.sh r2|r5|r7|r10|r18
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -81,7 +82,7 @@ sub('spice/moorstack.spice', r'^(xcell1 .*) ms_gcell$', r'\1 ms_gcell_planted', 
       variant no_bleed "sub('$gcell', r'^(XMb[pn] .*)$', r'* \1', 2)"
       variant no_cm_network "sub('$gcell', r'^(XRc[pn] .*|XCcm .*)$', r'* \1', 3)
 sub('$gcell', r'^(XMb[pn] \S+) vcm ', r'\1 vcmx ', 2)
-sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.44*vdd}\n.ends', 1)"
+sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.48*vdd}\n.ends', 1)"
       variant no_wire_loads "sub('$gcell', r'^(XW\S+ .*)$', r'* \1')"
       variant ideal_lines "$lossless
 $mux_short"
@@ -92,7 +93,8 @@ $mux_short"
 sub('build/netlists/ms_bias.spice', r'^(XRl2 .*) l=[0-9.e-]+', r'\1 l=38e-6', 1)
 sub('build/netlists/ms_bias.spice', r'^(XRl1 .*) l=[0-9.e-]+', r'\1 l=36.8e-6', 1)
 sub('build/netlists/ms_bias.spice', r'^(XRl0 .*) l=[0-9.e-]+', r'\1 l=40.6e-6', 1)
-sub('benches/static.sp', r'0\.44\*vdd', '0.318*vdd', 1)"
+sub('build/netlists/ms_bias.spice', r'^(XMd .*) w=2.2u', r'\1 w=2u', 1)
+sub('benches/static.sp', r'0\.48\*vdd', '0.318*vdd', 1)"
       sim raised static tt; sim first_cut static tt ;;
   *) echo "usage: benches/review.sh r2|r5|r7|r10|r18" >&2; exit 2 ;;
 esac
