@@ -18,7 +18,7 @@ T {  in ac by Cf3 / (Cf3 + C_i3 + Cgd3), in dc by Rb3 / (Ra3 + Rb3) from the dra
 T {  while the choke's excursion decays over L / 25 ohm = 0.8 us (a ladder alone let G3 relax in 80 ns and left M3 at 1.43 V, fast).} -600 75 0 0 0.3 0.3 {}
 T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns at rhigh bcs and 100 C (>= 40 ns).} -600 100 0 0 0.3 0.3 {}
 T {  G2: 0.25 Mohm x (0.77 + 0.06 pF) = 0.21 us. A 64-bit run lasts 4 ns.} -600 125 0 0 0.3 0.3 {}
-T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.5 mA a side at balance,} -600 150 0 0 0.3 0.3 {}
+T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.3 mA a side at balance,} -600 150 0 0 0.3 0.3 {}
 T {  so the off stack keeps M2 and M3 conducting and its division.} -600 175 0 0 0.3 0.3 {}
 T { Junction areas: the kit's defaults (from ng in its subcircuit). Estimated wire loads: cparasitic.} -600 200 0 0 0.3 0.3 {}
 C {iopin.sym} -600 240 0 0 {name=p1 lab=gp}
@@ -69,12 +69,12 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=6.5e-6 l=6.
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6, so M3 rides the first edge} 1090 970 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1920 1030 0 1 {name=l27 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1920 1000 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Mbp: keep-alive bleed, 20 um (1/10 of M1) at the gate line's common mode: about 0.5 mA at balance} 1990 970 0 0 0.25 0.25 {}
+T {Mbp: keep-alive bleed, 10 um at the gate line's common mode, about 0.3 mA at balance: 20 um held 10% of the tail off the pair (0.6 dB)} 1990 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1190 0 1 {name=l29 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 80 1220 0 0 {name=l30 sig_type=std_logic lab=gn}
@@ -109,7 +109,7 @@ C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=6.5e-6 l=6.5
 C {lab_pin.sym} 100 1630 0 0 {name=l47 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 100 1690 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Ci3n: as Ci3p} 190 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=Mbn l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=Mbn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1630 0 1 {name=l49 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 980 1660 0 0 {name=l50 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 1690 0 1 {name=l51 sig_type=std_logic lab=s}
