@@ -4,8 +4,13 @@
 * pins are left on their 100 nF DC blocks to a quiet 50 ohm source. tsel is 1 (peak) until 300 ns,
 * then 0 (baseline), so both readings of the test pin are printed (R9).
 * Figures: bit_errors (meas/eye.py against PRBS7, 500 Mb/s), swing_vpp, eye_height_v; tpin_peak_v and
-* tpin_base_v (the pin at the end of each window); vg1_v, the gate line's mean DC (gline_dc_v) and
-* the first cell's tail current (tail_ma), as design review R5 asks.
+* tpin_base_v (the pin at the end of each window); vg1_v, the gate line's mean DC (gline_dc_v), its
+* offset from vg1 (gline_offset_mv) and the first cell's tail current (tail_ma), as design review R5
+* asks; the line's swing a side in test mode (gline_swing_vpp); vdd12_draw_ma, the mean current
+* drawn from vdd12 with te high (R15: positive, a draw). From the mission operating point at time
+* zero: the input mux's on resistance (mux_ron_ohm, from the channel conductances) and its
+* capacitance on the line side and the pin side (mux_cline_ff, mux_cpin_ff: the mission gates and
+* the test gate, intrinsic, overlap and junction terms; wire loads excluded).
 
 *** Include
 .include dut.inc
@@ -34,17 +39,38 @@ rop op 0 50
 ron on 0 50
 
 .control
-save v(op) v(on) v(tpin) v(xdut.vg1) v(xdut.glp) v(xdut.gln) @n.xdut.xcell1.xmt.nsg13_lv_nmos[ids]
+save v(op) v(on) v(tpin) v(xdut.vg1) v(xdut.glp) v(xdut.gln) @n.xdut.xcell1.xmt.nsg13_lv_nmos[ids] i(vvdd12)
+
+* mission gates at time zero (te low)
+op
+let gn = @n.xdut.ximux.xtmnp.nsg13_lv_nmos[gds]
+let gp = @n.xdut.ximux.xtmpp.nsg13_lv_pmos[gds]
+let mux_ron_ohm = 1/(gn + gp)
+let cl_n = @n.xdut.ximux.xtmnp.nsg13_lv_nmos[css] + @n.xdut.ximux.xtmnp.nsg13_lv_nmos[cgsol] + @n.xdut.ximux.xtmnp.nsg13_lv_nmos[cjs]
+let cl_p = @n.xdut.ximux.xtmpp.nsg13_lv_pmos[cdd] + @n.xdut.ximux.xtmpp.nsg13_lv_pmos[cgdol] + @n.xdut.ximux.xtmpp.nsg13_lv_pmos[cjd]
+let cl_t = @n.xdut.ximux.xttp.nsg13_hv_nmos[css] + @n.xdut.ximux.xttp.nsg13_hv_nmos[cgsol] + @n.xdut.ximux.xttp.nsg13_hv_nmos[cjs]
+let cp_n = @n.xdut.ximux.xtmnp.nsg13_lv_nmos[cdd] + @n.xdut.ximux.xtmnp.nsg13_lv_nmos[cgdol] + @n.xdut.ximux.xtmnp.nsg13_lv_nmos[cjd]
+let cp_p = @n.xdut.ximux.xtmpp.nsg13_lv_pmos[css] + @n.xdut.ximux.xtmpp.nsg13_lv_pmos[cgsol] + @n.xdut.ximux.xtmpp.nsg13_lv_pmos[cjs]
+let mux_cline_ff = (cl_n + cl_p + cl_t)*1e15
+let mux_cpin_ff = (cp_n + cp_p)*1e15
+print mux_ron_ohm mux_cline_ff mux_cpin_ff
+
 tran 10p 400n
 meas tran tpin_peak_v avg v(tpin) from=280n to=300n
 meas tran tpin_base_v avg v(tpin) from=380n to=400n
 meas tran vg1_v avg v(xdut.vg1) from=100n to=300n
 meas tran glp_dc avg v(xdut.glp) from=100n to=300n
 meas tran gln_dc avg v(xdut.gln) from=100n to=300n
+meas tran glp_max max v(xdut.glp) from=100n to=300n
+meas tran glp_min min v(xdut.glp) from=100n to=300n
 meas tran tail_a avg @n.xdut.xcell1.xmt.nsg13_lv_nmos[ids] from=100n to=300n
+meas tran ivdd12_a avg i(vvdd12) from=100n to=300n
 let gline_dc_v = (glp_dc + gln_dc)/2
+let gline_offset_mv = (gline_dc_v - vg1_v)*1000
+let gline_swing_vpp = glp_max - glp_min
 let tail_ma = tail_a*1000
-print gline_dc_v tail_ma
+let vdd12_draw_ma = -ivdd12_a*1000
+print gline_dc_v gline_offset_mv gline_swing_vpp tail_ma vdd12_draw_ma
 write testmode.raw v(op) v(on) v(tpin)
 .endc
 .end

@@ -4,188 +4,219 @@ K {}
 V {}
 S {}
 E {}
-T {ms_imux: input mux. Mission (te = 0): the bench pair through lv transmission gates. Test (te = 1): the} -600 -200 0 0 0.3 0.3 {}
-T {on-chip PRBS7, turned by an rppd divider into 300 mVpp a side at the line with a mean of vg1.} -600 -175 0 0 0.3 0.3 {}
-T {The line sits at vg1 (about 1.06 V), so no gate of an lv switch is driven from the 1.2 V rail (R5):} -600 -150 0 0 0.3 0.3 {}
-T {the mission gates swing between vlo = 0.045 vdd (0.15 V) and vhi = 0.60 vdd (1.98 V): on, |Vgs| is} -600 -125 0 0 0.3 0.3 {}
-T {0.92 V (nMOS) and 0.91 V (pMOS); off, 0.91 and 0.92 V. With the line's +-0.15 V and its ringing (the} -600 -100 0 0 0.3 0.3 {}
-T {first cut, with rails at 0 and 0.64 vdd, read 1.300 V on the pMOS gate-drain in stress64 at 3.3 V)} -600 -75 0 0 0.3 0.3 {}
-T {the whole mux read 1.21 V at most at tt, 3.465 V (stress64, signoff run of 2026-12-20). Their pMOS wells sit} -600 -50 0 0 0.3 0.3 {}
-T {on vg1, not on vdd12 (R5, R8). The level shifters and the test gates, which see vdd-level swings,} -600 -25 0 0 0.3 0.3 {}
-T {are sg13_hv devices (thick oxide, rated 3.3 V); the test gates' off state then needs no care. The} -600 0 0 0 0.3 0.3 {}
-T {level shifters are resistor-loaded (te is static), so the cell has no latch and one operating point.} -600 25 0 0 0.3 0.3 {}
-T {Mission path: Ron of the lv gate about 9 ohm at 1.06 V |Vgs| (60 um nMOS parallel 100 um pMOS):} -600 50 0 0 0.3 0.3 {}
-T {1.09 dB at 1 GHz against the 1.5 dB budget (benches/review.sh r5 at tt: 11.07 dB, shorted 12.16 dB).} -600 75 0 0 0.3 0.3 {}
-T {Test divider: R1 139 ohm from the stdcell buffer, R2 611 ohm from vdd: open-circuit mean} -600 100 0 0 0.3 0.3 {}
-T {(0.6 x 611 + 3.3 x 139)/750 = 1.10 V, swing 1.2 x 611/750 = 0.98 Vpp, Thevenin 113 ohm into the} -600 125 0 0 0.3 0.3 {}
-T {line's 50 ohm (far-end termination): about 0.3 Vpp a side. 3.6 mA a side from vdd.} -600 150 0 0 0.3 0.3 {}
-T {Input pins are held at vg1 through 10 kohm (second review, case 2), so an input cap is charged} -600 175 0 0 0.3 0.3 {}
-T {while the mux looks away and returning to mission mode does not pull the line down.} -600 200 0 0 0.3 0.3 {}
-C {iopin.sym} -600 265 0 0 {name=p1 lab=inp}
-C {iopin.sym} -600 295 0 0 {name=p2 lab=inn}
-C {iopin.sym} -600 325 0 0 {name=p3 lab=prbsp}
-C {iopin.sym} -600 355 0 0 {name=p4 lab=prbsn}
-C {iopin.sym} -600 385 0 0 {name=p5 lab=te}
-C {iopin.sym} -600 415 0 0 {name=p6 lab=gp}
-C {iopin.sym} -600 445 0 0 {name=p7 lab=gn}
-C {iopin.sym} -600 475 0 0 {name=p8 lab=vg1}
-C {iopin.sym} -600 505 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -600 535 0 0 {name=p10 lab=vdd12}
-C {iopin.sym} -600 565 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 675 0 0 {name=Rbp w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 645 0 0 {name=l1 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 705 0 0 {name=l2 sig_type=std_logic lab=vg1}
-T {Rbp: 10 kohm rppd, pin to vg1: 0.5% of the 50 ohm pin load} 190 645 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 675 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 645 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1000 705 0 0 {name=l4 sig_type=std_logic lab=vg1}
-T {Rbn: as Rbp} 1090 645 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 675 0 0 {name=Rh1 w=1e-6 l=51.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 645 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 705 0 0 {name=l6 sig_type=std_logic lab=vhi}
-T {Rh1: 13.4 kohm rppd, vdd to vhi (0.40 of the string)} 1990 645 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 895 0 0 {name=Rh2 w=1e-6 l=71.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 865 0 0 {name=l7 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 100 925 0 0 {name=l8 sig_type=std_logic lab=vlo}
-T {Rh2: 18.5 kohm rppd, vhi to vlo (0.555): vhi = 0.60 vdd} 190 865 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 895 0 0 {name=Rh3 w=1e-6 l=5.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 865 0 0 {name=l9 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 1000 925 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {Rh3: 1.5 kohm rppd, vlo to vss (0.045): vlo = 0.045 vdd, the low rail of the mission gates' drive} 1090 865 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 895 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 865 0 0 {name=l11 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1900 925 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Ch: 0.6 pF cmim on vhi (static rail for the gate drivers)} 1990 865 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1115 0 0 {name=Cl model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1085 0 0 {name=l13 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 100 1145 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {Cl: 0.6 pF cmim on vlo} 190 1085 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1115 0 0 {name=Mi1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1085 0 1 {name=l15 sig_type=std_logic lab=teb}
-C {lab_pin.sym} 980 1115 0 0 {name=l16 sig_type=std_logic lab=te}
-C {lab_pin.sym} 1020 1145 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1115 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {Mi1: te inverter on vdd12, minimum-ish nMOS 1 um} 1090 1085 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1115 0 0 {name=Mi2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1085 0 1 {name=l19 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 1880 1115 0 0 {name=l20 sig_type=std_logic lab=te}
-C {lab_pin.sym} 1920 1145 0 1 {name=l21 sig_type=std_logic lab=teb}
-C {lab_pin.sym} 1920 1115 0 1 {name=l22 sig_type=std_logic lab=vdd12}
-T {Mi2: te inverter pMOS 2 um} 1990 1085 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 100 1335 0 0 {name=Ru1 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1305 0 0 {name=l23 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 100 1365 0 0 {name=l24 sig_type=std_logic lab=enh}
-T {Level shifters: te is static, so each is a resistor pull-up and an hv pull-down, not a latch: the operating point is then unique (a cross-coupled latch here was left in the wrong state when a transient started from ngspice's fallback operating point, and the mission gates stayed off). Ru1: 200 kohm rhigh (w 0.5 um, l 67.5 um), vhi to enh: 9 uA while pulled down; enh rises in about 40 ns} 190 1305 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1335 0 0 {name=La2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1305 0 1 {name=l25 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 980 1335 0 0 {name=l26 sig_type=std_logic lab=teb}
-C {lab_pin.sym} 1020 1365 0 1 {name=l27 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 1020 1335 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {La2: hv pull-down of enh to vlo, 4 um / 0.45 um, on teb: enh = vlo when te = 0 (mission pMOS on)} 1090 1305 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1900 1335 0 0 {name=Ru2 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 1305 0 0 {name=l29 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1900 1365 0 0 {name=l30 sig_type=std_logic lab=enhb}
-T {Ru2: 200 kohm rhigh, vhi to enhb} 1990 1305 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1555 0 0 {name=La1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1525 0 1 {name=l31 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 80 1555 0 0 {name=l32 sig_type=std_logic lab=te}
-C {lab_pin.sym} 120 1585 0 1 {name=l33 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 120 1555 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {La1: hv pull-down of enhb to vlo, on te: enhb = vhi when te = 0 (mission nMOS on)} 190 1525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 1555 0 0 {name=Ru3 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1525 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1000 1585 0 0 {name=l36 sig_type=std_logic lab=en3}
-T {Ru3: 200 kohm rhigh, vdd to en3: 16 uA while pulled down} 1090 1525 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1555 0 0 {name=Lb2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1525 0 1 {name=l37 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1880 1555 0 0 {name=l38 sig_type=std_logic lab=teb}
-C {lab_pin.sym} 1920 1585 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 1555 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Lb2: hv pull-down of en3 to vss, on teb: en3 = 0 when te = 0 (test nMOS off)} 1990 1525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 100 1775 0 0 {name=Ru4 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1745 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 1805 0 0 {name=l42 sig_type=std_logic lab=en3b}
-T {Ru4: 200 kohm rhigh, vdd to en3b} 190 1745 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1775 0 0 {name=Lb1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1745 0 1 {name=l43 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 980 1775 0 0 {name=l44 sig_type=std_logic lab=te}
-C {lab_pin.sym} 1020 1805 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1775 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {Lb1: hv pull-down of en3b to vss, on te: en3b = vdd when te = 0 (test pMOS off)} 1090 1745 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1775 0 0 {name=Tmnp l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1745 0 1 {name=l47 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1880 1775 0 0 {name=l48 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 1920 1805 0 1 {name=l49 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1920 1775 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {Tmnp: mission nMOS, 60 um / 0.13 um, gate vhi when te = 0} 1990 1745 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1995 0 0 {name=Tmpp l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1965 0 1 {name=l51 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 80 1995 0 0 {name=l52 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 120 2025 0 1 {name=l53 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 120 1995 0 1 {name=l54 sig_type=std_logic lab=vg1}
-T {Tmpp: mission pMOS, 100 um (hole mobility), gate vlo when te = 0, well on vg1} 190 1965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1995 0 0 {name=Tmnn l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1965 0 1 {name=l55 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 980 1995 0 0 {name=l56 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 1020 2025 0 1 {name=l57 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1020 1995 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {Tmnn: as Tmnp} 1090 1965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1995 0 0 {name=Tmpn l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1965 0 1 {name=l59 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1880 1995 0 0 {name=l60 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 1920 2025 0 1 {name=l61 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1920 1995 0 1 {name=l62 sig_type=std_logic lab=vg1}
-T {Tmpn: as Tmpp} 1990 1965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2215 0 0 {name=Ttnp l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2185 0 1 {name=l63 sig_type=std_logic lab=dpp}
-C {lab_pin.sym} 80 2215 0 0 {name=l64 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 120 2245 0 1 {name=l65 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 120 2215 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {Ttnp: test nMOS, hv 40 um / 0.45 um, gate vdd when te = 1 (Ron about 30 ohm)} 190 2185 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2215 0 0 {name=Ttpp l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2185 0 1 {name=l67 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 980 2215 0 0 {name=l68 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 1020 2245 0 1 {name=l69 sig_type=std_logic lab=dpp}
-C {lab_pin.sym} 1020 2215 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {Ttpp: test pMOS, hv 40 um, gate vss when te = 1, well on vdd} 1090 2185 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2215 0 0 {name=Ttnn l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2185 0 1 {name=l71 sig_type=std_logic lab=dpn}
-C {lab_pin.sym} 1880 2215 0 0 {name=l72 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1920 2245 0 1 {name=l73 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1920 2215 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {Ttnn: as Ttnp} 1990 2185 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 2435 0 0 {name=Ttpn l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2405 0 1 {name=l75 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 80 2435 0 0 {name=l76 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 120 2465 0 1 {name=l77 sig_type=std_logic lab=dpn}
-C {lab_pin.sym} 120 2435 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {Ttpn: as Ttpp} 190 2405 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 2435 0 0 {name=Rd1p w=10e-6 l=5.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 2405 0 0 {name=l79 sig_type=std_logic lab=prbsp}
-C {lab_pin.sym} 1000 2465 0 0 {name=l80 sig_type=std_logic lab=dpp}
-T {Rd1p: 139 ohm rppd, w 10 um, from the buffer} 1090 2405 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 2435 0 0 {name=Rd2p w=4e-6 l=9.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2405 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 2465 0 0 {name=l82 sig_type=std_logic lab=dpp}
-T {Rd2p: 611 ohm rppd, w 4 um (3.6 mA), from vdd: sets the mean at vg1} 1990 2405 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 2655 0 0 {name=Rd1n w=10e-6 l=5.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2625 0 0 {name=l83 sig_type=std_logic lab=prbsn}
-C {lab_pin.sym} 100 2685 0 0 {name=l84 sig_type=std_logic lab=dpn}
-T {Rd1n: as Rd1p} 190 2625 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 2655 0 0 {name=Rd2n w=4e-6 l=9.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 2625 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1000 2685 0 0 {name=l86 sig_type=std_logic lab=dpn}
-T {Rd2n: as Rd2p} 1090 2625 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 2655 0 0 {name=Wgp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 2625 0 0 {name=l87 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1900 2685 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {Wire loads: the line-side nodes 20 fF (absorbed by the first half section), divider nodes 10 fF} 1990 2625 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 2875 0 0 {name=Wgn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 2845 0 0 {name=l89 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 100 2905 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2875 0 0 {name=Wdp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2845 0 0 {name=l91 sig_type=std_logic lab=dpp}
-C {lab_pin.sym} 1000 2905 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2875 0 0 {name=Wdn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 2845 0 0 {name=l93 sig_type=std_logic lab=dpn}
-C {lab_pin.sym} 1900 2905 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {ms_imux: input mux. Mission (te = 0): the bench pair through lv transmission gates onto the gate line.} -600 -200 0 0 0.3 0.3 {}
+T {Test (te = 1): the on-chip PRBS7 through an hv divider, 300 mVpp a side at the line with a mean of vg1.} -600 -175 0 0 0.3 0.3 {}
+T {Gate drive: vhi = 0.72 vdd and vlo = 0.16 vdd from one rppd string, so they track vg1 = 0.44 vdd of the} -600 -150 0 0 0.3 0.3 {}
+T {ladder (vg1 -/+ 0.92 V at 3.3 V, -/+ 0.97 V at 3.465 V). On, the nMOS has Vgs = 0.92 V at vg1 and the pMOS} -600 -125 0 0 0.3 0.3 {}
+T {Vsg = 0.92 V; off, every lv gate sits 0.92 V beyond vg1, so the line's +-0.15 V and its ringing leave} -600 -100 0 0 0.3 0.3 {}
+T {about 0.25 V to the 1.25 V target. No lv switch is driven from the 1.2 V rail and no lv diffusion or} -600 -75 0 0 0.3 0.3 {}
+T {well is on vdd12 (R5, R8): the pMOS wells are on vg1, the nMOS bodies on vss.} -600 -50 0 0 0.3 0.3 {}
+T {Mission path as a line tap of its own (R16): Lg/2 from the pad, Lg/2 on to the first cell, so the mux} -600 -25 0 0 0.3 0.3 {}
+T {may carry one tap's 0.48 pF. 220 um of lv gate (180 um nMOS, 40 um pMOS; the nMOS gives twice the} -600 0 0 0 0.3 0.3 {}
+T {conductance a micron, body effect and all): hand deck of the gates alone, vg1 = 1.452 V, 10 mV across:} -600 25 0 0 0.3 0.3 {}
+T {Ron 7.8 ohm at tt, 10.9 ohm at ss and 100 C, 5.9 ohm at ff and 0 C; 0.42 pF at the tap (0.18 pF a side).} -600 50 0 0 0.3 0.3 {}
+T {Control: te drives one resistor-loaded hv pull-down (en3b), then static hv inverters give en3, en4b and} -600 75 0 0 0.3 0.3 {}
+T {the rail-referred gate levels enh, enhb. No latch, so the operating point is unique, and no node of the} -600 100 0 0 0.3 0.3 {}
+T {chain is on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 125 0 0 0.3 0.3 {}
+T {Test divider (R11, R15): no 1.2 V device on it. Each side, Ru from the shared top node (vdd through Sp),} -600 150 0 0 0.3 0.3 {}
+T {Rs and the open-drain hv nMOS Od to vss, a 20 kohm keeper, and the hv test gate Tt to the line, whose} -600 175 0 0 0.3 0.3 {}
+T {far end is 50 ohm to vg1. Od off: Ru and Tt feed 3 mA into the line (vg1 + 0.15 V). Od on: the line} -600 200 0 0 0.3 0.3 {}
+T {returns 3 mA (vg1 - 0.15 V) and Od sinks about 7 mA. The levels are ratios of vdd set by rppd, against} -600 225 0 0 0.3 0.3 {}
+T {the rppd termination and ladder; Tt, Od and Sp move them by a few percent. Sp opens the vdd path when} -600 250 0 0 0.3 0.3 {}
+T {te = 0 (8 mA saved). The logic's buffers drive only the gates of Od, so vdd12 is never a sink.} -600 275 0 0 0.3 0.3 {}
+T {Hand deck of the mux alone into 50 ohm a side: vg1 +0.150/-0.150 V at tt, 0.23 to 0.36 Vpp a side over} -600 300 0 0 0.3 0.3 {}
+T {the five corners, mean within 6 mV of vg1; 7.9 mA from vdd at tt.} -600 325 0 0 0.3 0.3 {}
+T {Input pins are held at vg1 through 10 kohm (second review, case 2), so an input's DC block stays} -600 350 0 0 0.3 0.3 {}
+T {charged while the mux looks away and returning to mission mode does not pull the line down.} -600 375 0 0 0.3 0.3 {}
+T {vdd12 is not used inside the cell; the pin stays for the top level's instance.} -600 400 0 0 0.3 0.3 {}
+C {iopin.sym} -600 490 0 0 {name=p1 lab=inp}
+C {iopin.sym} -600 520 0 0 {name=p2 lab=inn}
+C {iopin.sym} -600 550 0 0 {name=p3 lab=prbsp}
+C {iopin.sym} -600 580 0 0 {name=p4 lab=prbsn}
+C {iopin.sym} -600 610 0 0 {name=p5 lab=te}
+C {iopin.sym} -600 640 0 0 {name=p6 lab=gp}
+C {iopin.sym} -600 670 0 0 {name=p7 lab=gn}
+C {iopin.sym} -600 700 0 0 {name=p8 lab=vg1}
+C {iopin.sym} -600 730 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -600 760 0 0 {name=p10 lab=vdd12}
+C {iopin.sym} -600 790 0 0 {name=p11 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 930 0 0 {name=Rbp w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 900 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 100 960 0 0 {name=l2 sig_type=std_logic lab=vg1}
+T {Rbp: 10 kohm rppd, pin to vg1: 0.5% of the 50 ohm pin load} 190 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 930 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 900 0 0 {name=l3 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1000 960 0 0 {name=l4 sig_type=std_logic lab=vg1}
+T {Rbn: as Rbp} 1090 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 930 0 0 {name=Rh1 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 900 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 960 0 0 {name=l6 sig_type=std_logic lab=vhi}
+T {Rh1: 9.24 kohm rppd, vdd to vhi (0.28 of the string)} 1990 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 1150 0 0 {name=Rh2 w=1e-6 l=71.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1120 0 0 {name=l7 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 100 1180 0 0 {name=l8 sig_type=std_logic lab=vlo}
+T {Rh2: 18.5 kohm rppd, vhi to vlo (0.56): vhi = 0.72 vdd} 190 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 1150 0 0 {name=Rh3 w=1e-6 l=20.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1120 0 0 {name=l9 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1000 1180 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {Rh3: 5.28 kohm rppd, vlo to vss (0.16): vlo = 0.16 vdd; the string carries no other DC (0.1 mA)} 1090 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1150 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1120 0 0 {name=l11 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1900 1180 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {Ch: 0.6 pF cmim, holds vhi while the inverters switch} 1990 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1370 0 0 {name=Cl model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1340 0 0 {name=l13 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 100 1400 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {Cl: 0.6 pF cmim on vlo} 190 1340 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1000 1370 0 0 {name=Ru4 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1340 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1400 0 0 {name=l16 sig_type=std_logic lab=en3b}
+T {Ru4: 200 kohm rhigh, vdd to en3b: 16 uA in test mode; en3b rises in a few ns (two small gates)} 1090 1340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1370 0 0 {name=Lb1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 1340 0 1 {name=l17 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1880 1370 0 0 {name=l18 sig_type=std_logic lab=te}
+C {lab_pin.sym} 1920 1400 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1370 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {Lb1: hv pull-down on te, 4 um: sinks the 16 uA with te at 1.14 V at every corner} 1990 1340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1590 0 0 {name=I1n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1560 0 1 {name=l21 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 80 1590 0 0 {name=l22 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 120 1620 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1590 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {I1n: en3 = not en3b, static hv inverter on vdd} 190 1560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1590 0 0 {name=I1p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1560 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1590 0 0 {name=l26 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1020 1620 0 1 {name=l27 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 1590 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {I1p: its pull-up, 4 um; loads: Tt gates and two inverters (0.2 pF)} 1090 1560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1590 0 0 {name=I2n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 1560 0 1 {name=l29 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 1880 1590 0 0 {name=l30 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1920 1620 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1590 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {I2n: en4b = not en3, drives Sp} 1990 1560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1810 0 0 {name=I2p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1780 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1810 0 0 {name=l34 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 120 1840 0 1 {name=l35 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 120 1810 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {I2p: 8 um into the 0.4 pF gate of Sp, so Sp opens within a few ns of te falling} 190 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1810 0 0 {name=I3n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1780 0 1 {name=l37 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 980 1810 0 0 {name=l38 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1020 1840 0 1 {name=l39 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1020 1810 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {I3n: enh = vlo when te = 0 (mission pMOS on); on rails vhi and vlo, so no DC load on the string} 1090 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1810 0 0 {name=I3p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1780 0 1 {name=l41 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1880 1810 0 0 {name=l42 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1920 1840 0 1 {name=l43 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 1920 1810 0 1 {name=l44 sig_type=std_logic lab=vhi}
+T {I3p: enh = vhi when te = 1 (mission pMOS off); off at en3b = vdd with Vgs = +0.28 vdd} 1990 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2030 0 0 {name=I4n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2000 0 1 {name=l45 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 80 2030 0 0 {name=l46 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 120 2060 0 1 {name=l47 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 120 2030 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {I4n: enhb = vlo when te = 1 (mission nMOS off)} 190 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2030 0 0 {name=I4p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2000 0 1 {name=l49 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 980 2030 0 0 {name=l50 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 2060 0 1 {name=l51 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 1020 2030 0 1 {name=l52 sig_type=std_logic lab=vhi}
+T {I4p: enhb = vhi when te = 0 (mission nMOS on); 0.2 pF of nMOS gate in about 1 ns} 1090 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2030 0 0 {name=Tmnp l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2000 0 1 {name=l53 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1880 2030 0 0 {name=l54 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 1920 2060 0 1 {name=l55 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1920 2030 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {Tmnp: mission nMOS, 180 um in 5 um fingers: most of the conductance (Vsb = vg1 costs it little)} 1990 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2250 0 0 {name=Tmpp l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2220 0 1 {name=l57 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 2250 0 0 {name=l58 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 120 2280 0 1 {name=l59 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 120 2250 0 1 {name=l60 sig_type=std_logic lab=vg1}
+T {Tmpp: mission pMOS, 40 um, well on vg1: keeps the gate a transmission gate at the line's high side} 190 2220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2250 0 0 {name=Tmnn l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2220 0 1 {name=l61 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 980 2250 0 0 {name=l62 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 1020 2280 0 1 {name=l63 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1020 2250 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {Tmnn: as Tmnp} 1090 2220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2250 0 0 {name=Tmpn l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2220 0 1 {name=l65 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1880 2250 0 0 {name=l66 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 1920 2280 0 1 {name=l67 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1920 2250 0 1 {name=l68 sig_type=std_logic lab=vg1}
+T {Tmpn: as Tmpp} 1990 2220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2470 0 0 {name=Sp l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2440 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 2470 0 0 {name=l70 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 120 2500 0 1 {name=l71 sig_type=std_logic lab=top}
+C {lab_pin.sym} 120 2470 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt), open when te = 0} 190 2440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 2470 0 0 {name=Rup w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2440 0 0 {name=l73 sig_type=std_logic lab=top}
+C {lab_pin.sym} 1000 2500 0 0 {name=l74 sig_type=std_logic lab=dp}
+T {Rup: 407 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1090 2440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 2470 0 0 {name=Run w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2440 0 0 {name=l75 sig_type=std_logic lab=top}
+C {lab_pin.sym} 1900 2500 0 0 {name=l76 sig_type=std_logic lab=dn}
+T {Run: as Rup} 1990 2440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 2690 0 0 {name=Rsp w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2660 0 0 {name=l77 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 100 2720 0 0 {name=l78 sig_type=std_logic lab=odp}
+T {Rsp: 141 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level; the hv Ron is a tenth of the path} 190 2660 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 2690 0 0 {name=Rsn w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2660 0 0 {name=l79 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1000 2720 0 0 {name=l80 sig_type=std_logic lab=odn}
+T {Rsn: as Rsp} 1090 2660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2690 0 0 {name=Odp l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2660 0 1 {name=l81 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 1880 2690 0 0 {name=l82 sig_type=std_logic lab=prbsn}
+C {lab_pin.sym} 1920 2720 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 2690 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {Odp: open-drain hv nMOS, gate from the logic's buffer (0.86 pF): 16 ohm at tt, 29 ohm at ss, 100 C and 1.14 V. Driven by prbsn, so gp is high with prbsp} 1990 2660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2910 0 0 {name=Odn l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2880 0 1 {name=l85 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 80 2910 0 0 {name=l86 sig_type=std_logic lab=prbsp}
+C {lab_pin.sym} 120 2940 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2910 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {Odn: as Odp, driven by prbsp} 190 2880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 2910 0 0 {name=Rkp w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2880 0 0 {name=l89 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1000 2940 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {Rkp: 20 kohm rppd keeper: dp has a DC path with Sp and Od off} 1090 2880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 2910 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2880 0 0 {name=l91 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1900 2940 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {Rkn: as Rkp} 1990 2880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3130 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3100 0 1 {name=l93 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 80 3130 0 0 {name=l94 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 120 3160 0 1 {name=l95 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 120 3130 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {Ttp: hv test gate, 60 um: 48 ohm at tt (76 ohm at ss, 100 C) in the 3 mA path; 40 fF on the line when off. An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 190 3100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3130 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3100 0 1 {name=l97 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 980 3130 0 0 {name=l98 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 3160 0 1 {name=l99 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1020 3130 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {Ttn: as Ttp} 1090 3100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 3130 0 0 {name=Wgp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1900 3100 0 0 {name=l101 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1900 3160 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {Wire loads: the line-side nodes 20 fF, divider nodes 10 fF} 1990 3100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3350 0 0 {name=Wgn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 3320 0 0 {name=l103 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 100 3380 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {Wgn: as Wgp} 190 3320 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 3350 0 0 {name=Wdp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 3320 0 0 {name=l105 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1000 3380 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {Wdp: divider node} 1090 3320 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 3350 0 0 {name=Wdn model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 3320 0 0 {name=l107 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1900 3380 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {Wdn: as Wdp} 1990 3320 0 0 0.25 0.25 {}

@@ -1,10 +1,10 @@
 * ms_logic -- MoorStack test-mode logic: PRBS7 generator (rtl/ms_prbs7.sv, co-simulated by
-* d_cosim with Verilator) and the kit stdcell buffers that drive the input mux's rppd dividers.
+* d_cosim with Verilator) and the kit stdcell buffers that drive the input mux's open-drain gates.
 *
 * Pins
 *   te     in   1.2 V CMOS  1: PRBS7 runs; 0: seed preset, outputs static (mission mode)
 *   tclk   in   1.2 V CMOS  500 MHz tester clock, one bit per rising edge
-*   prbsp  out  vdd12/vss   the PRBS7 bit, into an rppd divider (about 250 ohm) to a mid-level node
+*   prbsp  out  vdd12/vss   the PRBS7 bit, into the gate of one hv open-drain device of the mux
 *   prbsn  out  vdd12/vss   its complement, same load
 *   vdd12  supply 1.2 V +/-5 %
 *   vss    ground; the bridges below are referred to node 0, so vss is node 0 in every deck
@@ -53,30 +53,16 @@ abr_out [prbs_d prbsb_d] [prbs_a prbsb_a] ms_logic_dac
 + input_load=1f t_rise=30p t_fall=30p)
 
 * --- output drivers: kit stdcells on vdd12, one identical chain a side --------------------
-* Load: an rppd divider of about 250 ohm to a mid-level node, at 500 Mb/s (2 ns bits).
-* Edges are not what sets the size: a single sg13g2_buf_16 after a buf_4 already gives
-* about 35 ps 10-90 % into 250 ohm to 0.6 V (tt, 1.2 V, sizing run). The static output
-* resistance is: one buf_16 gave 126 ohm pulling up and 71 ohm pulling down (tt), which
-* adds to the divider's top resistor and leaves 72 % of the 1.2 V swing at the pin.
-* Four buf_16 in parallel: 28 ohm up, 16 ohm down at tt (1.14 V high, 0.035 V low into
-* 250 ohm to 0.6 V, 92 % of the swing); 36/19 ohm at ss and 1.14 V, 21/14 ohm at ff and
-* 1.26 V (copies of benches/logic_cosim.sp at those corners, load to vdd12/2). The
-* divider's ratio is set with this in series; it moves by a few percent over corners. Up and down differ, so the pin's
-* mean sits about 12 mV below mid-supply (tt).
-* One buf_4 drives the four buf_16 inputs (about 45 um of gate, fan-out about 6): 10-90 %
-* edges 33/29 ps at tt, 52/45 ps at ss and 1.14 V, 23/21 ps at ff and 1.26 V; tclk edge
-* to prbsp 0.6 V crossing 244 ps at tt (about 80 ps of it is the bridges and the model).
-* Identical chains on both sides keep prbsp and prbsn aligned: at 0.6 V prbsp's fall
-* leads prbsn's rise by 19 ps (tt), as the kit cells pull down harder than up.
+* Load: the gate of the mux's open-drain hv nMOS (400 um / 0.45 um, 0.86 pF) and its wire, and
+* nothing else, so the buffers carry no DC and never see a node above vdd12 (R11, R15).
+* One buf_4 into two buf_16 (about 63 ohm up, 36 ohm down at tt): 10-90 % edges of a few
+* hundred ps into 0.9 pF, short against the 2 ns bit.
+* Identical chains on both sides keep prbsp and prbsn aligned.
 xp0  prbs_b  prbs_a  vdd12 vss sg13g2_buf_4
 xp1  prbsp   prbs_b  vdd12 vss sg13g2_buf_16
 xp2  prbsp   prbs_b  vdd12 vss sg13g2_buf_16
-xp3  prbsp   prbs_b  vdd12 vss sg13g2_buf_16
-xp4  prbsp   prbs_b  vdd12 vss sg13g2_buf_16
 xn0  prbsb_b prbsb_a vdd12 vss sg13g2_buf_4
 xn1  prbsn   prbsb_b vdd12 vss sg13g2_buf_16
 xn2  prbsn   prbsb_b vdd12 vss sg13g2_buf_16
-xn3  prbsn   prbsb_b vdd12 vss sg13g2_buf_16
-xn4  prbsn   prbsb_b vdd12 vss sg13g2_buf_16
 
 .ends ms_logic
