@@ -4,6 +4,7 @@
 #   make stim       bench stimuli (build/stim/, written by meas/stim.py)
 #   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7; prints eye height, swing,
 #                   bit errors and power, writes build/eye_tt.png
+#   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
 #                   prints signoff/pending
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
 
-.PHONY: all netlists stim eye test clean
+.PHONY: all netlists stim eye test clean sequencing
 all: netlists logic stim
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -60,6 +61,12 @@ test: all
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff_$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff_$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' ; done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Every supply order at fast and slow, with the bench's 100 nF input blocks (the sequencing row) and
+# with 1 nF blocks that settle within the hold, so that the order alone is seen.
+sequencing: all
+	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --out build/sequencing/blocks_100n
+	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --at cblock=1n --out build/sequencing/blocks_1n
 
 clean:
 	rm -rf build
