@@ -55,20 +55,18 @@ abr_out [prbs_d prbsb_d] [prbs_a prbsb_a] ms_logic_dac
 * --- output drivers: kit stdcells on vdd12, one identical chain a side --------------------
 * Load: the gate of the mux's open-drain hv nMOS (400 um / 0.45 um, 0.86 pF) and its wire, and
 * nothing else, so the buffers carry no DC and never see a node above vdd12 (R11, R15).
-* Three inverters, inv_1, inv_4 and two inv_16, each stage loaded about eight times its input:
-* inverters have no lightly loaded inner node for a fast input edge to kick above vdd12.
-* A copy of benches/logic_cosim.sp with the hv gates as load (schematic, ff, 1.26 V, 0 C):
-* largest lv |Vds| 1.313 V on inv_1 with the bridge's 30 ps edges, against 1.320 V for a buf_4
-* into four buf_16 (a kit dfrbp_1 drives its Q into inv_1 in 36/30 ps there, and its own inner
-* nodes reach 1.48 V); falls of 100 ps (ff) to 150 ps (ss, 1.14 V, 100 C) at the hv gates.
-* prbsp comes from prbsb through three inversions, prbsn from prbs.
-xp0  prbsb_b prbsb_a vdd12 vss sg13g2_inv_1
-xp1  prbsb_c prbsb_b vdd12 vss sg13g2_inv_4
-xp2  prbsp   prbsb_c vdd12 vss sg13g2_inv_16
-xp3  prbsp   prbsb_c vdd12 vss sg13g2_inv_16
-xn0  prbs_b  prbs_a  vdd12 vss sg13g2_inv_1
-xn1  prbs_c  prbs_b  vdd12 vss sg13g2_inv_4
-xn2  prbsn   prbs_c  vdd12 vss sg13g2_inv_16
-xn3  prbsn   prbs_c  vdd12 vss sg13g2_inv_16
+* Two inverters, an inv_1 into two inv_16: the inv_1 output carries sixteen times its own input,
+* so the bridge's fast edge kicks it little above vdd12, and the slow edge that it hands on keeps
+* the inv_16 outputs within the rail too. A copy of benches/logic_cosim.sp with the hv gates as load
+* (schematic, 30 ps bridge edges; a kit dfrbp_1 drives its Q into an inv_1 in 36/30 ps at ff):
+* largest lv |Vds| 1.271 V at ff, 1.26 V, 0 C, against 1.313 V for inv_1, inv_4, two inv_16 and
+* 1.320 V for a buf_4 into four buf_16 (the kit flop's own inner nodes reach 1.48 V there).
+* Edges at the hv gates 230/180 ps (ff) to 370/300 ps (ss, 1.14 V, 100 C), against 2 ns bits.
+xp0  prbs_b  prbs_a  vdd12 vss sg13g2_inv_1
+xp1  prbsp   prbs_b  vdd12 vss sg13g2_inv_16
+xp2  prbsp   prbs_b  vdd12 vss sg13g2_inv_16
+xn0  prbsb_b prbsb_a vdd12 vss sg13g2_inv_1
+xn1  prbsn   prbsb_b vdd12 vss sg13g2_inv_16
+xn2  prbsn   prbsb_b vdd12 vss sg13g2_inv_16
 
 .ends ms_logic
