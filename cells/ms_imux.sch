@@ -13,227 +13,231 @@ T {gates sit at vml = 0.30 vdd and vmh = 0.58 vdd, 0.14 vdd from vg1: off over t
 T {of 1.25 V. No lv switch is driven from the 1.2 V rail and no lv diffusion or well is on vdd12 (R5, R8):} -600 -50 0 0 0.3 0.3 {}
 T {the pMOS wells are on vg1, the nMOS bodies on vss.} -600 -25 0 0 0.3 0.3 {}
 T {Mission path as a line tap of its own (R16): Lg/2 from the pad, Lg/2 on to the first cell, so the mux} -600 0 0 0 0.3 0.3 {}
-T {may carry one tap's 0.48 pF. 220 um of lv gate (180 um nMOS, 40 um pMOS; the nMOS gives twice the} -600 25 0 0 0.3 0.3 {}
-T {conductance a micron, body effect and all): hand deck of the gates alone, vg1 = 1.452 V, 10 mV across:} -600 50 0 0 0.3 0.3 {}
-T {Ron 7.8 ohm at tt, 10.9 ohm at ss and 100 C, 5.9 ohm at ff and 0 C; 0.42 pF at the tap (0.18 pF a side).} -600 75 0 0 0.3 0.3 {}
-T {Control: te drives one resistor-loaded hv pull-down (en3b), then static hv inverters give en3, en4b and} -600 100 0 0 0.3 0.3 {}
-T {the rail-referred gate levels enh, enhb. No latch, so the operating point is unique, and no node of the} -600 125 0 0 0.3 0.3 {}
-T {chain is on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 150 0 0 0.3 0.3 {}
-T {Test divider (R11, R15): no 1.2 V device on it. Each side, Ru from the shared top node (vdd through Sp),} -600 175 0 0 0.3 0.3 {}
-T {Rs and the open-drain hv nMOS Od to vss, a 20 kohm keeper, and the hv test gate Tt to the line, whose} -600 200 0 0 0.3 0.3 {}
-T {far end is 50 ohm to vg1. Od off: Ru and Tt feed 3 mA into the line (vg1 + 0.15 V). Od on: the line} -600 225 0 0 0.3 0.3 {}
-T {returns 3 mA (vg1 - 0.15 V) and Od sinks about 7 mA. The levels are ratios of vdd set by rppd, against} -600 250 0 0 0.3 0.3 {}
-T {the rppd termination and ladder; Tt, Od and Sp move them by a few percent. Sp opens the vdd path when} -600 275 0 0 0.3 0.3 {}
-T {te = 0 (8 mA saved). The logic's buffers drive only the gates of Od, so vdd12 is never a sink.} -600 300 0 0 0.3 0.3 {}
-T {Hand deck of the mux alone into 50 ohm a side: vg1 +0.150/-0.150 V at tt, 0.23 to 0.36 Vpp a side over} -600 325 0 0 0.3 0.3 {}
-T {the five corners, mean within 6 mV of vg1; 7.9 mA from vdd at tt.} -600 350 0 0 0.3 0.3 {}
-T {Input pins are held at vg1 through 10 kohm (second review, case 2), so an input's DC block stays} -600 375 0 0 0.3 0.3 {}
-T {charged while the mux looks away and returning to mission mode does not pull the line down.} -600 400 0 0 0.3 0.3 {}
-T {vdd12 is not used inside the cell; the pin stays for the top level's instance.} -600 425 0 0 0.3 0.3 {}
-C {iopin.sym} -600 515 0 0 {name=p1 lab=inp}
-C {iopin.sym} -600 545 0 0 {name=p2 lab=inn}
-C {iopin.sym} -600 575 0 0 {name=p3 lab=prbsp}
-C {iopin.sym} -600 605 0 0 {name=p4 lab=prbsn}
-C {iopin.sym} -600 635 0 0 {name=p5 lab=te}
-C {iopin.sym} -600 665 0 0 {name=p6 lab=gp}
-C {iopin.sym} -600 695 0 0 {name=p7 lab=gn}
-C {iopin.sym} -600 725 0 0 {name=p8 lab=vg1}
-C {iopin.sym} -600 755 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -600 785 0 0 {name=p10 lab=vdd12}
-C {iopin.sym} -600 815 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 955 0 0 {name=Rbp w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 925 0 0 {name=l1 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 985 0 0 {name=l2 sig_type=std_logic lab=vg1}
-T {Rbp: 10 kohm rppd, pin to vg1: 0.5% of the 50 ohm pin load} 190 925 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 955 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 925 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1000 985 0 0 {name=l4 sig_type=std_logic lab=vg1}
-T {Rbn: as Rbp} 1090 925 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 955 0 0 {name=Rh1 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 925 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 985 0 0 {name=l6 sig_type=std_logic lab=vhi}
-T {Rh1: 9.24 kohm rppd, vdd to vhi (0.28 of the string): vhi = 0.72 vdd, the mission nMOS gate} 1990 925 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 1175 0 0 {name=Rh2 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1145 0 0 {name=l7 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 100 1205 0 0 {name=l8 sig_type=std_logic lab=vmh}
-T {Rh2: 4.62 kohm rppd (0.14): vmh = 0.58 vdd, the mission pMOS gate in test mode} 190 1145 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 1175 0 0 {name=Rh3 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1145 0 0 {name=l9 sig_type=std_logic lab=vmh}
-C {lab_pin.sym} 1000 1205 0 0 {name=l10 sig_type=std_logic lab=vml}
-T {Rh3: 9.24 kohm rppd (0.28): vml = 0.30 vdd, the mission nMOS gate in test mode} 1090 1145 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 1175 0 0 {name=Rh4 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 1145 0 0 {name=l11 sig_type=std_logic lab=vml}
-C {lab_pin.sym} 1900 1205 0 0 {name=l12 sig_type=std_logic lab=vlo}
-T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.16 vdd, the mission pMOS gate} 1990 1145 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 1395 0 0 {name=Rh5 w=1e-6 l=20.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1365 0 0 {name=l13 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 100 1425 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {Rh5: 5.28 kohm rppd (0.16); the string carries no other DC (0.1 mA)} 190 1365 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1395 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1365 0 0 {name=l15 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1000 1425 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {Ch: 0.6 pF cmim, holds vhi while the inverters switch} 1090 1365 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 1395 0 0 {name=Cl model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 1365 0 0 {name=l17 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 1900 1425 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {Cl: 0.6 pF cmim on vlo} 1990 1365 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1615 0 0 {name=Cmh model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1585 0 0 {name=l19 sig_type=std_logic lab=vmh}
-C {lab_pin.sym} 100 1645 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {Cmh: 0.3 pF cmim on vmh} 190 1585 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1615 0 0 {name=Cml model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1585 0 0 {name=l21 sig_type=std_logic lab=vml}
-C {lab_pin.sym} 1000 1645 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Cml: 0.3 pF cmim on vml} 1090 1585 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1900 1615 0 0 {name=Ru4 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 1585 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 1645 0 0 {name=l24 sig_type=std_logic lab=en3b}
-T {Ru4: 200 kohm rhigh, vdd to en3b: 16 uA in test mode; en3b rises in a few ns (two small gates)} 1990 1585 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1835 0 0 {name=Lb1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1805 0 1 {name=l25 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 80 1835 0 0 {name=l26 sig_type=std_logic lab=te}
-C {lab_pin.sym} 120 1865 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 1835 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Lb1: hv pull-down on te, 4 um: sinks the 16 uA with te at 1.14 V at every corner} 190 1805 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1835 0 0 {name=I1n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1805 0 1 {name=l29 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 980 1835 0 0 {name=l30 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 1020 1865 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1835 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {I1n: en3 = not en3b, static hv inverter on vdd} 1090 1805 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1835 0 0 {name=I1p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1805 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 1835 0 0 {name=l34 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 1920 1865 0 1 {name=l35 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1920 1835 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {I1p: its pull-up, 4 um; loads: Tt gates and two inverters (0.2 pF)} 1990 1805 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2055 0 0 {name=I2n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2025 0 1 {name=l37 sig_type=std_logic lab=en4b}
-C {lab_pin.sym} 80 2055 0 0 {name=l38 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 120 2085 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 2055 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {I2n: en4b = not en3, drives Sp} 190 2025 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2055 0 0 {name=I2p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2025 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2055 0 0 {name=l42 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1020 2085 0 1 {name=l43 sig_type=std_logic lab=en4b}
-C {lab_pin.sym} 1020 2055 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {I2p: 8 um into the 0.4 pF gate of Sp, so Sp opens within a few ns of te falling} 1090 2025 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2055 0 0 {name=I3n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2025 0 1 {name=l45 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 1880 2055 0 0 {name=l46 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 1920 2085 0 1 {name=l47 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 1920 2055 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {I3n: enh = vlo when te = 0 (mission pMOS on)} 1990 2025 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 2275 0 0 {name=I3p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2245 0 1 {name=l49 sig_type=std_logic lab=vmh}
-C {lab_pin.sym} 80 2275 0 0 {name=l50 sig_type=std_logic lab=en3b}
-C {lab_pin.sym} 120 2305 0 1 {name=l51 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 120 2275 0 1 {name=l52 sig_type=std_logic lab=vmh}
-T {I3p: enh = vmh when te = 1 (mission pMOS off, 0.14 vdd above vg1, so the line's swing and ringing stay far from 1.25 V); off at en3b = vdd} 190 2245 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2275 0 0 {name=I4n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2245 0 1 {name=l53 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 980 2275 0 0 {name=l54 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1020 2305 0 1 {name=l55 sig_type=std_logic lab=vml}
-C {lab_pin.sym} 1020 2275 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {I4n: enhb = vml when te = 1 (mission nMOS off, 0.14 vdd below vg1)} 1090 2245 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2275 0 0 {name=I4p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 2245 0 1 {name=l57 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1880 2275 0 0 {name=l58 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1920 2305 0 1 {name=l59 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 1920 2275 0 1 {name=l60 sig_type=std_logic lab=vhi}
-T {I4p: enhb = vhi when te = 0 (mission nMOS on); 0.2 pF of nMOS gate in about 1 ns} 1990 2245 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2495 0 0 {name=Tmnp l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2465 0 1 {name=l61 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 80 2495 0 0 {name=l62 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 120 2525 0 1 {name=l63 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 120 2495 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Tmnp: mission nMOS, 180 um in 5 um fingers: most of the conductance (Vsb = vg1 costs it little)} 190 2465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2495 0 0 {name=Tmpp l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2465 0 1 {name=l65 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 980 2495 0 0 {name=l66 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 1020 2525 0 1 {name=l67 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1020 2495 0 1 {name=l68 sig_type=std_logic lab=vg1}
-T {Tmpp: mission pMOS, 40 um, well on vg1: keeps the gate a transmission gate at the line's high side} 1090 2465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2495 0 0 {name=Tmnn l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2465 0 1 {name=l69 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1880 2495 0 0 {name=l70 sig_type=std_logic lab=enhb}
-C {lab_pin.sym} 1920 2525 0 1 {name=l71 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1920 2495 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {Tmnn: as Tmnp} 1990 2465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2715 0 0 {name=Tmpn l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2685 0 1 {name=l73 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 80 2715 0 0 {name=l74 sig_type=std_logic lab=enh}
-C {lab_pin.sym} 120 2745 0 1 {name=l75 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 120 2715 0 1 {name=l76 sig_type=std_logic lab=vg1}
-T {Tmpn: as Tmpp} 190 2685 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2715 0 0 {name=Sp l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2685 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2715 0 0 {name=l78 sig_type=std_logic lab=en4b}
-C {lab_pin.sym} 1020 2745 0 1 {name=l79 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1020 2715 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt), open when te = 0} 1090 2685 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 2715 0 0 {name=Rup w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2685 0 0 {name=l81 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1900 2745 0 0 {name=l82 sig_type=std_logic lab=dp}
-T {Rup: 407 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1990 2685 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 2935 0 0 {name=Run w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2905 0 0 {name=l83 sig_type=std_logic lab=top}
-C {lab_pin.sym} 100 2965 0 0 {name=l84 sig_type=std_logic lab=dn}
-T {Run: as Rup} 190 2905 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 2935 0 0 {name=Rsp w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 2905 0 0 {name=l85 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1000 2965 0 0 {name=l86 sig_type=std_logic lab=odp}
-T {Rsp: 141 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level; the hv Ron is a tenth of the path} 1090 2905 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 2935 0 0 {name=Rsn w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 2905 0 0 {name=l87 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1900 2965 0 0 {name=l88 sig_type=std_logic lab=odn}
-T {Rsn: as Rsp} 1990 2905 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 3155 0 0 {name=Odp l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3125 0 1 {name=l89 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 80 3155 0 0 {name=l90 sig_type=std_logic lab=prbsn}
-C {lab_pin.sym} 120 3185 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 3155 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {Odp: open-drain hv nMOS, gate from the logic's buffer (0.86 pF): 16 ohm at tt, 29 ohm at ss, 100 C and 1.14 V. Driven by prbsn, so gp is high with prbsp} 190 3125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3155 0 0 {name=Odn l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3125 0 1 {name=l93 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 980 3155 0 0 {name=l94 sig_type=std_logic lab=prbsp}
-C {lab_pin.sym} 1020 3185 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 3155 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {Odn: as Odp, driven by prbsp} 1090 3125 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 3155 0 0 {name=Rkp w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 3125 0 0 {name=l97 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1900 3185 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {Rkp: 20 kohm rppd keeper: dp has a DC path with Sp and Od off} 1990 3125 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 3375 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 3345 0 0 {name=l99 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 100 3405 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {Rkn: as Rkp} 190 3345 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3375 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3345 0 1 {name=l101 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 980 3375 0 0 {name=l102 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1020 3405 0 1 {name=l103 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1020 3375 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {Ttp: hv test gate, 60 um: 48 ohm at tt (76 ohm at ss, 100 C) in the 3 mA path; 40 fF on the line when off. An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3345 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3375 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 3345 0 1 {name=l105 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1880 3375 0 0 {name=l106 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 1920 3405 0 1 {name=l107 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1920 3375 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {Ttn: as Ttp} 1990 3345 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 3595 0 0 {name=Wgp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 3565 0 0 {name=l109 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 100 3625 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {Wire loads: the line-side nodes 20 fF, divider nodes 10 fF} 190 3565 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 3595 0 0 {name=Wgn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 3565 0 0 {name=l111 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1000 3625 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {Wgn: as Wgp} 1090 3565 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 3595 0 0 {name=Wdp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 3565 0 0 {name=l113 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1900 3625 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {Wdp: divider node} 1990 3565 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 3815 0 0 {name=Wdn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 3785 0 0 {name=l115 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 100 3845 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {Wdn: as Wdp} 190 3785 0 0 0.25 0.25 {}
+T {may carry one tap's 0.48 pF. 220 um of lv gate: 180 um nMOS and 40 um pMOS, since the nMOS gives twice} -600 25 0 0 0.3 0.3 {}
+T {the conductance a micron, body effect and all. Mission operating point of testmode (signoff sim,} -600 50 0 0 0.3 0.3 {}
+T {schematic): Ron 7.93 ohm at tt, 11.2 ohm at slow, 6.37 ohm at fast_hot; 213 fF on the line side with} -600 75 0 0 0.3 0.3 {}
+T {the test gate and 185 fF on the pin side at tt.} -600 100 0 0 0.3 0.3 {}
+T {Control: te drives one resistor-loaded hv pull-down (en3b), then static hv inverters give en3, en4b and} -600 125 0 0 0.3 0.3 {}
+T {the rail-referred gate levels enh, enhb. No latch, so the operating point is unique, and no node of the} -600 150 0 0 0.3 0.3 {}
+T {chain is on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 175 0 0 0.3 0.3 {}
+T {Test divider (R11, R15): no 1.2 V device on it. Each side, Ru from the shared top node (vdd through Sp),} -600 200 0 0 0.3 0.3 {}
+T {Rs and the open-drain hv nMOS Od to vss, a 20 kohm keeper, and the hv test gate Tt to the line, whose} -600 225 0 0 0.3 0.3 {}
+T {far end is 50 ohm to vg1. Od off: Ru and Tt feed 3 mA into the line (vg1 + 0.15 V). Od on: the line} -600 250 0 0 0.3 0.3 {}
+T {returns 3 mA (vg1 - 0.15 V) and Od sinks about 7 mA. The levels are ratios of vdd set by rppd, against} -600 275 0 0 0.3 0.3 {}
+T {the rppd termination and ladder; Tt, Od and Sp move them by a few percent. Sp opens the vdd path when} -600 300 0 0 0.3 0.3 {}
+T {te = 0 (about 8 mA saved). The logic's buffers drive only the gates of Od, so vdd12 is never a sink.} -600 325 0 0 0.3 0.3 {}
+T {testmode with te high (signoff sim, schematic): line mean 2.4 mV above vg1 at tt (2.0 mV at slow,} -600 350 0 0 0.3 0.3 {}
+T {4.8 mV at fast_hot), 0.43 Vpp a side peak to peak with its ringing at tt (0.35 Vpp at slow).} -600 375 0 0 0.3 0.3 {}
+T {Input pins are held at vg1 through 10 kohm (second review, case 2), so an input's DC block stays} -600 400 0 0 0.3 0.3 {}
+T {charged while the mux looks away and returning to mission mode does not pull the line down.} -600 425 0 0 0.3 0.3 {}
+T {Hazard, not covered: at power-up the input pins' DC blocks charge from vg1 through the mission gates,} -600 450 0 0 0.3 0.3 {}
+T {the line and its termination for about a millisecond, while the line sits near 0 V and the mission} -600 475 0 0 0.3 0.3 {}
+T {nMOS has vhi on its gate (2.4 V at fast, sequencing row).} -600 500 0 0 0.3 0.3 {}
+T {vdd12 is not used inside the cell; the pin stays for the top level's instance.} -600 525 0 0 0.3 0.3 {}
+C {iopin.sym} -600 615 0 0 {name=p1 lab=inp}
+C {iopin.sym} -600 645 0 0 {name=p2 lab=inn}
+C {iopin.sym} -600 675 0 0 {name=p3 lab=prbsp}
+C {iopin.sym} -600 705 0 0 {name=p4 lab=prbsn}
+C {iopin.sym} -600 735 0 0 {name=p5 lab=te}
+C {iopin.sym} -600 765 0 0 {name=p6 lab=gp}
+C {iopin.sym} -600 795 0 0 {name=p7 lab=gn}
+C {iopin.sym} -600 825 0 0 {name=p8 lab=vg1}
+C {iopin.sym} -600 855 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -600 885 0 0 {name=p10 lab=vdd12}
+C {iopin.sym} -600 915 0 0 {name=p11 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 1055 0 0 {name=Rbp w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1025 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 100 1085 0 0 {name=l2 sig_type=std_logic lab=vg1}
+T {Rbp: 10 kohm rppd, pin to vg1: 0.5% of the 50 ohm pin load} 190 1025 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 1055 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1025 0 0 {name=l3 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1000 1085 0 0 {name=l4 sig_type=std_logic lab=vg1}
+T {Rbn: as Rbp} 1090 1025 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rh1 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1025 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1085 0 0 {name=l6 sig_type=std_logic lab=vhi}
+T {Rh1: 9.24 kohm rppd, vdd to vhi (0.28 of the string): vhi = 0.72 vdd, the mission nMOS gate} 1990 1025 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 1275 0 0 {name=Rh2 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1245 0 0 {name=l7 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 100 1305 0 0 {name=l8 sig_type=std_logic lab=vmh}
+T {Rh2: 4.62 kohm rppd (0.14): vmh = 0.58 vdd, the mission pMOS gate in test mode} 190 1245 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 1275 0 0 {name=Rh3 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1245 0 0 {name=l9 sig_type=std_logic lab=vmh}
+C {lab_pin.sym} 1000 1305 0 0 {name=l10 sig_type=std_logic lab=vml}
+T {Rh3: 9.24 kohm rppd (0.28): vml = 0.30 vdd, the mission nMOS gate in test mode} 1090 1245 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 1275 0 0 {name=Rh4 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1245 0 0 {name=l11 sig_type=std_logic lab=vml}
+C {lab_pin.sym} 1900 1305 0 0 {name=l12 sig_type=std_logic lab=vlo}
+T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.16 vdd, the mission pMOS gate} 1990 1245 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 1495 0 0 {name=Rh5 w=1e-6 l=20.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1465 0 0 {name=l13 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 100 1525 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {Rh5: 5.28 kohm rppd (0.16); the string carries no other DC (0.1 mA)} 190 1465 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1495 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1465 0 0 {name=l15 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1000 1525 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {Ch: 0.6 pF cmim, holds vhi while the inverters switch} 1090 1465 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1495 0 0 {name=Cl model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1465 0 0 {name=l17 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1900 1525 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {Cl: 0.6 pF cmim on vlo} 1990 1465 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1715 0 0 {name=Cmh model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1685 0 0 {name=l19 sig_type=std_logic lab=vmh}
+C {lab_pin.sym} 100 1745 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {Cmh: 0.3 pF cmim on vmh} 190 1685 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1715 0 0 {name=Cml model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1685 0 0 {name=l21 sig_type=std_logic lab=vml}
+C {lab_pin.sym} 1000 1745 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {Cml: 0.3 pF cmim on vml} 1090 1685 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1900 1715 0 0 {name=Ru4 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1685 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1745 0 0 {name=l24 sig_type=std_logic lab=en3b}
+T {Ru4: 200 kohm rhigh, vdd to en3b: 16 uA in test mode; en3b rises in a few ns (two small gates)} 1990 1685 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1935 0 0 {name=Lb1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1905 0 1 {name=l25 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 80 1935 0 0 {name=l26 sig_type=std_logic lab=te}
+C {lab_pin.sym} 120 1965 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1935 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {Lb1: hv pull-down on te, 4 um: sinks the 16 uA with te at 1.14 V at every corner} 190 1905 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1935 0 0 {name=I1n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1905 0 1 {name=l29 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 980 1935 0 0 {name=l30 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1020 1965 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1935 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {I1n: en3 = not en3b, static hv inverter on vdd} 1090 1905 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1935 0 0 {name=I1p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1905 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 1935 0 0 {name=l34 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1920 1965 0 1 {name=l35 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1920 1935 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {I1p: its pull-up, 4 um; loads: Tt gates and two inverters (0.2 pF)} 1990 1905 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2155 0 0 {name=I2n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2125 0 1 {name=l37 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 80 2155 0 0 {name=l38 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 120 2185 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2155 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {I2n: en4b = not en3, drives Sp} 190 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2155 0 0 {name=I2p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2125 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2155 0 0 {name=l42 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 2185 0 1 {name=l43 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 1020 2155 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {I2p: 8 um into the 0.4 pF gate of Sp, so Sp opens within a few ns of te falling} 1090 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2155 0 0 {name=I3n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2125 0 1 {name=l45 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 1880 2155 0 0 {name=l46 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 1920 2185 0 1 {name=l47 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1920 2155 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {I3n: enh = vlo when te = 0 (mission pMOS on)} 1990 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2375 0 0 {name=I3p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2345 0 1 {name=l49 sig_type=std_logic lab=vmh}
+C {lab_pin.sym} 80 2375 0 0 {name=l50 sig_type=std_logic lab=en3b}
+C {lab_pin.sym} 120 2405 0 1 {name=l51 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 120 2375 0 1 {name=l52 sig_type=std_logic lab=vmh}
+T {I3p: enh = vmh when te = 1 (mission pMOS off, 0.14 vdd above vg1, so the line's swing and ringing stay far from 1.25 V); off at en3b = vdd} 190 2345 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2375 0 0 {name=I4n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2345 0 1 {name=l53 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 980 2375 0 0 {name=l54 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 2405 0 1 {name=l55 sig_type=std_logic lab=vml}
+C {lab_pin.sym} 1020 2375 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {I4n: enhb = vml when te = 1 (mission nMOS off, 0.14 vdd below vg1)} 1090 2345 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2375 0 0 {name=I4p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2345 0 1 {name=l57 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1880 2375 0 0 {name=l58 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1920 2405 0 1 {name=l59 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 1920 2375 0 1 {name=l60 sig_type=std_logic lab=vhi}
+T {I4p: enhb = vhi when te = 0 (mission nMOS on); 0.2 pF of nMOS gate in about 1 ns} 1990 2345 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2595 0 0 {name=Tmnp l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2565 0 1 {name=l61 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 2595 0 0 {name=l62 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 120 2625 0 1 {name=l63 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 120 2595 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {Tmnp: mission nMOS, 180 um in 5 um fingers: most of the conductance (Vsb = vg1 costs it little)} 190 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2565 0 1 {name=l65 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 980 2595 0 0 {name=l66 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 1020 2625 0 1 {name=l67 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1020 2595 0 1 {name=l68 sig_type=std_logic lab=vg1}
+T {Tmpp: mission pMOS, 40 um, well on vg1: keeps the gate a transmission gate at the line's high side} 1090 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2595 0 0 {name=Tmnn l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2565 0 1 {name=l69 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1880 2595 0 0 {name=l70 sig_type=std_logic lab=enhb}
+C {lab_pin.sym} 1920 2625 0 1 {name=l71 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1920 2595 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {Tmnn: as Tmnp} 1990 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2815 0 0 {name=Tmpn l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2785 0 1 {name=l73 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 80 2815 0 0 {name=l74 sig_type=std_logic lab=enh}
+C {lab_pin.sym} 120 2845 0 1 {name=l75 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 120 2815 0 1 {name=l76 sig_type=std_logic lab=vg1}
+T {Tmpn: as Tmpp} 190 2785 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2815 0 0 {name=Sp l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2785 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2815 0 0 {name=l78 sig_type=std_logic lab=en4b}
+C {lab_pin.sym} 1020 2845 0 1 {name=l79 sig_type=std_logic lab=top}
+C {lab_pin.sym} 1020 2815 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt), open when te = 0} 1090 2785 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 2815 0 0 {name=Rup w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 2785 0 0 {name=l81 sig_type=std_logic lab=top}
+C {lab_pin.sym} 1900 2845 0 0 {name=l82 sig_type=std_logic lab=dp}
+T {Rup: 407 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1990 2785 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 3035 0 0 {name=Run w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3005 0 0 {name=l83 sig_type=std_logic lab=top}
+C {lab_pin.sym} 100 3065 0 0 {name=l84 sig_type=std_logic lab=dn}
+T {Run: as Rup} 190 3005 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 3035 0 0 {name=Rsp w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3005 0 0 {name=l85 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1000 3065 0 0 {name=l86 sig_type=std_logic lab=odp}
+T {Rsp: 141 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level; the hv Ron is a tenth of the path} 1090 3005 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 3035 0 0 {name=Rsn w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 3005 0 0 {name=l87 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1900 3065 0 0 {name=l88 sig_type=std_logic lab=odn}
+T {Rsn: as Rsp} 1990 3005 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3255 0 0 {name=Odp l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3225 0 1 {name=l89 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 80 3255 0 0 {name=l90 sig_type=std_logic lab=prbsn}
+C {lab_pin.sym} 120 3285 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3255 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {Odp: open-drain hv nMOS, gate from the logic's buffer (0.86 pF): 16 ohm at tt, 29 ohm at ss, 100 C and 1.14 V. Driven by prbsn, so gp is high with prbsp} 190 3225 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3255 0 0 {name=Odn l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3225 0 1 {name=l93 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 980 3255 0 0 {name=l94 sig_type=std_logic lab=prbsp}
+C {lab_pin.sym} 1020 3285 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3255 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {Odn: as Odp, driven by prbsp} 1090 3225 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 3255 0 0 {name=Rkp w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 3225 0 0 {name=l97 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1900 3285 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {Rkp: 20 kohm rppd keeper: dp has a DC path with Sp and Od off} 1990 3225 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 3475 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3445 0 0 {name=l99 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 100 3505 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {Rkn: as Rkp} 190 3445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3475 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3445 0 1 {name=l101 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 980 3475 0 0 {name=l102 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 3505 0 1 {name=l103 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1020 3475 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {Ttp: hv test gate, 60 um: 48 ohm at tt (76 ohm at ss, 100 C) in the 3 mA path; 40 fF on the line when off. An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 3445 0 1 {name=l105 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1880 3475 0 0 {name=l106 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1920 3505 0 1 {name=l107 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1920 3475 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {Ttn: as Ttp} 1990 3445 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3695 0 0 {name=Wgp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 3665 0 0 {name=l109 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 100 3725 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {Wire loads: the line-side nodes 20 fF, divider nodes 10 fF} 190 3665 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 3695 0 0 {name=Wgn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 3665 0 0 {name=l111 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1000 3725 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {Wgn: as Wgp} 1090 3665 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 3695 0 0 {name=Wdp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 3665 0 0 {name=l113 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1900 3725 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {Wdp: divider node} 1990 3665 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3915 0 0 {name=Wdn model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 3885 0 0 {name=l115 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 100 3945 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {Wdn: as Wdp} 190 3885 0 0 0.25 0.25 {}
