@@ -7,8 +7,10 @@
 * Kick 3 at 21 ns: the same into both G3 nodes of cell 2.
 * Each kick is watched for 10 ns. For each observed common mode v, with v_end its value 10 ns after
 * the kick: decay = max |v - v_end| over the last 2 ns / max |v - v_end| over the first 2 ns.
-* Figures: cm_decay_ratio (the largest decay), each decay and first excursion (mV), and
-* vdd12_draw_ma, the mean current drawn from vdd12 in mission mode (R15: positive, a draw).
+* Figures: cm_decay_ratio (the largest decay), each decay and first excursion (mV), kick_min_mv
+* (the smallest first excursion: a decay read off a common mode that hardly moved is noise, and a
+* driver that is off moves its drain line by well under a millivolt), and vdd12_draw_ma, the mean
+* current drawn from vdd12 in mission mode (R15: positive, a draw).
 
 *** Include
 .include dut.inc
@@ -105,9 +107,17 @@ let decays[3] = decay_g2_drain
 let decays[4] = decay_g3
 let decays[5] = decay_g3_drain
 let cm_decay_ratio = vecmax(decays)
+let kicks = vector(6)
+let kicks[0] = kick_input_gate_mv
+let kicks[1] = kick_input_drain_mv
+let kicks[2] = kick_g2_mv
+let kicks[3] = kick_g2_drain_mv
+let kicks[4] = kick_g3_mv
+let kicks[5] = kick_g3_drain_mv
+let kick_min_mv = vecmin(kicks)
 let vdd12_draw_ma = -ivdd12_a*1000
 print decay_input_gate decay_input_drain decay_g2 decay_g2_drain decay_g3 decay_g3_drain
 print kick_input_gate_mv kick_input_drain_mv kick_g2_mv kick_g2_drain_mv kick_g3_mv kick_g3_drain_mv
-print cm_decay_ratio vdd12_draw_ma
+print cm_decay_ratio kick_min_mv vdd12_draw_ma
 .endc
 .end
