@@ -6,17 +6,17 @@ S {}
 E {}
 T {ms_imux: input mux. Mission (te = 0): the bench pair through lv transmission gates onto the gate line.} -600 -200 0 0 0.3 0.3 {}
 T {Test (te = 1): the on-chip PRBS7 through an hv divider, 300 mVpp a side at the line with a mean of vg1.} -600 -175 0 0 0.3 0.3 {}
-T {Gate drive: one rppd string gives vhi = 0.72 vdd and vlo = 0.16 vdd, which track vg1 = 0.44 vdd of the} -600 -150 0 0 0.3 0.3 {}
+T {Gate drive: one rppd string gives vhi = 0.76 vdd and vlo = 0.20 vdd, which track vg1 = 0.48 vdd of the} -600 -150 0 0 0.3 0.3 {}
 T {ladder (vg1 -/+ 0.92 V at 3.3 V, -/+ 0.97 V at 3.465 V): on, the nMOS gate sits at vhi and the pMOS gate} -600 -125 0 0 0.3 0.3 {}
 T {at vlo, so the line's +-0.15 V and its ringing leave about 0.25 V to the 1.25 V target. Off (te = 1), the} -600 -100 0 0 0.3 0.3 {}
-T {gates sit at vml = 0.30 vdd and vmh = 0.58 vdd, 0.14 vdd from vg1: off over the test swing, and well clear} -600 -75 0 0 0.3 0.3 {}
+T {gates sit at vml = 0.34 vdd and vmh = 0.62 vdd, 0.14 vdd from vg1: off over the test swing, and well clear} -600 -75 0 0 0.3 0.3 {}
 T {of 1.25 V. No lv switch is driven from the 1.2 V rail and no lv diffusion or well is on vdd12 (R5, R8):} -600 -50 0 0 0.3 0.3 {}
 T {the pMOS wells are on vg1, the nMOS bodies on vss.} -600 -25 0 0 0.3 0.3 {}
 T {Mission path as a line tap of its own (R16): Lg/2 from the pad, Lg/2 on to the first cell, so the mux} -600 0 0 0 0.3 0.3 {}
-T {may carry one tap's 0.48 pF. 220 um of lv gate: 180 um nMOS and 40 um pMOS, since the nMOS gives twice} -600 25 0 0 0.3 0.3 {}
-T {the conductance a micron, body effect and all. Mission operating point of testmode (signoff sim,} -600 50 0 0 0.3 0.3 {}
-T {schematic): Ron 7.93 ohm at tt, 11.2 ohm at slow, 6.37 ohm at fast_hot; 213 fF on the line side with} -600 75 0 0 0.3 0.3 {}
-T {the test gate and 185 fF on the pin side at tt.} -600 100 0 0 0.3 0.3 {}
+T {may carry about one tap's capacitance. 170 um of lv gate: 150 um nMOS and 20 um pMOS, since the nMOS gives twice} -600 25 0 0 0.3 0.3 {}
+T {the conductance a micron, body effect and all. 220 um (180 + 40) cost 0.7 GHz at slow against 0.2 dB for} -600 50 0 0 0.3 0.3 {}
+T {this size (ac at slow, schematic, copies). The testmode bench prints Ron and the capacitance on each side} -600 75 0 0 0.3 0.3 {}
+T {at the mission operating point.} -600 100 0 0 0.3 0.3 {}
 T {Control: te drives one resistor-loaded hv pull-down (en3b), then static hv inverters give en3, en4b and} -600 125 0 0 0.3 0.3 {}
 T {the rail-referred gate levels enh, enhb. No latch, so the operating point is unique, and no node of the} -600 150 0 0 0.3 0.3 {}
 T {chain is on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 175 0 0 0.3 0.3 {}
@@ -53,26 +53,26 @@ C {sg13g2_pr/rppd.sym} 1000 1055 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=
 C {lab_pin.sym} 1000 1025 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 1085 0 0 {name=l4 sig_type=std_logic lab=vg1}
 T {Rbn: as Rbp} 1090 1025 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rh1 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rh1 w=1e-6 l=30.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1025 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1085 0 0 {name=l6 sig_type=std_logic lab=vhi}
-T {Rh1: 9.24 kohm rppd, vdd to vhi (0.28 of the string): vhi = 0.72 vdd, the mission nMOS gate} 1990 1025 0 0 0.25 0.25 {}
+T {Rh1: 7.92 kohm rppd, vdd to vhi (0.24 of the string): vhi = 0.76 vdd, the mission nMOS gate} 1990 1025 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 1275 0 0 {name=Rh2 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1245 0 0 {name=l7 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 100 1305 0 0 {name=l8 sig_type=std_logic lab=vmh}
-T {Rh2: 4.62 kohm rppd (0.14): vmh = 0.58 vdd, the mission pMOS gate in test mode} 190 1245 0 0 0.25 0.25 {}
+T {Rh2: 4.62 kohm rppd (0.14): vmh = 0.62 vdd, the mission pMOS gate in test mode} 190 1245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 1275 0 0 {name=Rh3 w=1e-6 l=35.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1245 0 0 {name=l9 sig_type=std_logic lab=vmh}
 C {lab_pin.sym} 1000 1305 0 0 {name=l10 sig_type=std_logic lab=vml}
-T {Rh3: 9.24 kohm rppd (0.28): vml = 0.30 vdd, the mission nMOS gate in test mode} 1090 1245 0 0 0.25 0.25 {}
+T {Rh3: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gate in test mode} 1090 1245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 1275 0 0 {name=Rh4 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1245 0 0 {name=l11 sig_type=std_logic lab=vml}
 C {lab_pin.sym} 1900 1305 0 0 {name=l12 sig_type=std_logic lab=vlo}
-T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.16 vdd, the mission pMOS gate} 1990 1245 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 1495 0 0 {name=Rh5 w=1e-6 l=20.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.20 vdd, the mission pMOS gate} 1990 1245 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 1495 0 0 {name=Rh5 w=1e-6 l=25.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1465 0 0 {name=l13 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 100 1525 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {Rh5: 5.28 kohm rppd (0.16); the string carries no other DC (0.1 mA)} 190 1465 0 0 0.25 0.25 {}
+T {Rh5: 6.6 kohm rppd (0.20); the string carries no other DC (0.1 mA)} 190 1465 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1495 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1465 0 0 {name=l15 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 1000 1525 0 0 {name=l16 sig_type=std_logic lab=vss}
@@ -147,25 +147,25 @@ C {lab_pin.sym} 1880 2375 0 0 {name=l58 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1920 2405 0 1 {name=l59 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 1920 2375 0 1 {name=l60 sig_type=std_logic lab=vhi}
 T {I4p: enhb = vhi when te = 0 (mission nMOS on); 0.2 pF of nMOS gate in about 1 ns} 1990 2345 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2595 0 0 {name=Tmnp l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2595 0 0 {name=Tmnp l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2565 0 1 {name=l61 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 2595 0 0 {name=l62 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 120 2625 0 1 {name=l63 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 2595 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Tmnp: mission nMOS, 180 um in 5 um fingers: most of the conductance (Vsb = vg1 costs it little)} 190 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Tmnp: mission nMOS, 150 um in 5 um fingers: most of the conductance} 190 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2565 0 1 {name=l65 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 980 2595 0 0 {name=l66 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 1020 2625 0 1 {name=l67 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 2595 0 1 {name=l68 sig_type=std_logic lab=vg1}
-T {Tmpp: mission pMOS, 40 um, well on vg1: keeps the gate a transmission gate at the line's high side} 1090 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2595 0 0 {name=Tmnn l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Tmpp: mission pMOS, 20 um, well on vg1: keeps the gate a transmission gate at the line's high side} 1090 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2595 0 0 {name=Tmnn l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 2565 0 1 {name=l69 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1880 2595 0 0 {name=l70 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 1920 2625 0 1 {name=l71 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1920 2595 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {Tmnn: as Tmnp} 1990 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2815 0 0 {name=Tmpn l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2815 0 0 {name=Tmpn l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2785 0 1 {name=l73 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 80 2815 0 0 {name=l74 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 120 2845 0 1 {name=l75 sig_type=std_logic lab=gn}
@@ -177,19 +177,19 @@ C {lab_pin.sym} 980 2815 0 0 {name=l78 sig_type=std_logic lab=en4b}
 C {lab_pin.sym} 1020 2845 0 1 {name=l79 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1020 2815 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt), open when te = 0} 1090 2785 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 2815 0 0 {name=Rup w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 2815 0 0 {name=Rup w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 2785 0 0 {name=l81 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1900 2845 0 0 {name=l82 sig_type=std_logic lab=dp}
-T {Rup: 407 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1990 2785 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 3035 0 0 {name=Run w=10e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rup: 360 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1990 2785 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 3035 0 0 {name=Run w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 3005 0 0 {name=l83 sig_type=std_logic lab=top}
 C {lab_pin.sym} 100 3065 0 0 {name=l84 sig_type=std_logic lab=dn}
 T {Run: as Rup} 190 3005 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 3035 0 0 {name=Rsp w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 3035 0 0 {name=Rsp w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3005 0 0 {name=l85 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1000 3065 0 0 {name=l86 sig_type=std_logic lab=odp}
-T {Rsp: 141 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level; the hv Ron is a tenth of the path} 1090 3005 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 3035 0 0 {name=Rsn w=16e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level. Rup and Rsp balance the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode at tt: -4.9 mV)} 1090 3005 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 3035 0 0 {name=Rsn w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 3005 0 0 {name=l87 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1900 3065 0 0 {name=l88 sig_type=std_logic lab=odn}
 T {Rsn: as Rsp} 1990 3005 0 0 0.25 0.25 {}
@@ -213,13 +213,13 @@ C {sg13g2_pr/rppd.sym} 100 3475 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=v
 C {lab_pin.sym} 100 3445 0 0 {name=l99 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 3505 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {Rkn: as Rkp} 190 3445 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3475 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3475 0 0 {name=Ttp l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3445 0 1 {name=l101 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 980 3475 0 0 {name=l102 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1020 3505 0 1 {name=l103 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 3475 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {Ttp: hv test gate, 60 um: 48 ohm at tt (76 ohm at ss, 100 C) in the 3 mA path; 40 fF on the line when off. An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Ttp: hv test gate, 30 um: about 96 ohm at tt in the 3 mA path, 20 fF on the line when off (60 um cost 0.08 GHz at slow). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 3445 0 1 {name=l105 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1880 3475 0 0 {name=l106 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1920 3505 0 1 {name=l107 sig_type=std_logic lab=gn}
