@@ -1,12 +1,22 @@
-* testpin: the test pin's reading against the true output swing, bench input at 500 Mb/s (R1, R9)
-* Four segments of 450 ns in one run (build/stim/testpin.inc, meas/stim.py: PRBS7, 50 ps edges, from
-* 10 ns), each at its own input amplitude ain1..ain4, chosen to give about 0.4, 0.8, 1.2 and 1.6 Vpp
-* (and above) at the output. In each segment tsel is 1 (peak to the pin) for 250 ns (125 bits), then
-* 0 (baseline) for 200 ns, so both readings are taken in the run (the output mux settles to 1 mV in
-* 73 to 141 ns with the meter's 100 pF, block bench of ms_omux). Input through 50 ohm and 100 nF DC
-* blocks; output AC-coupled into 2 x 50 ohm; mission mode (te = 0); the pin's meter is in dut.inc.
-* Figures (meas/testpin.py, one fixed K): swing_k_vpp, reading_k_vpp, ratio_k, error_pct,
-* swing_min_vpp, swing_max_vpp.
+* testpin: the test pin's reading against the true output swing, bench input at 500 Mb/s
+* Mission mode (te = 0). Input through 50 ohm and 100 nF DC blocks; output AC-coupled into 2 x 50 ohm;
+* the pin's meter (1 Mohm, 100 pF) is in dut.inc. PRBS7, 50 ps edges, from 10 ns: the first segment of
+* build/stim/testpin.inc (125 bits, amplitude ain1), the only one used.
+* Four swings, each as a tester takes it, after a gain pass that sets the input amplitudes:
+*   gain pass   40 ns at ain1 = 0.08; gain = output swing / ain1, the swing taken as 2 mean |op - on|
+*               over 20 to 40 ns. Each swing's ain1 is then target / gain, so that the output lands near
+*               0.37, 0.8, 1.2 and 1.8 Vpp whatever the driver's gain at this corner (10 to 12 dB);
+*               the true swing that is judged is measured again from the bits (meas/testpin.py).
+*   first pass  60 ns at the swing's amplitude, from the operating point. The sense nodes' charge is
+*               kept when the signal starts, but their mean must settle at vb through the 5 Mohm bias
+*               (1 to 2 us); the offset of the sense common mode from vb over 15 to 60 ns is that
+*               shift, less about 3% that has already decayed.
+*   read pass   260 ns from the settled start: .ic puts both sense nodes at vb less that offset, so
+*               their mean sits at vb once the signal runs, as after a tester's wait. tsel is 0
+*               (baseline) until 50 ns, then 1 (peak); testpin_N.raw holds the pass.
+* Figures (meas/testpin.py, K fixed in meas/testpin_k.txt): swing_N_vpp, reading_N_vpp, ratio_N,
+* error_pct, swing_min_vpp, swing_max_vpp; this deck prints ain_N and sense_offset_mv_N (the first
+* pass's offset) and sense_residual_mv_N (the read pass's sense mean less vb, which must stay small).
 
 *** Include
 .include dut.inc
@@ -14,7 +24,9 @@
 
 *** Options and parameters
 .option method=gear reltol=1e-4 abstol=1e-10
-.param ain1=0.10 ain2=0.22 ain3=0.34 ain4=1.0
+.param ain1=0.08 ain2=0 ain3=0 ain4=0
+.param tselhi=0 sic=0.2
+.csparam vtselhi={vdd12}
 
 *** Force
 rsp sp spr 50
@@ -23,9 +35,8 @@ cbp spr inp 100n
 cbn snr inn 100n
 vte te 0 0
 vtclk tclk 0 0
-* tsel: 1 for the first 250 ns of each 450 ns segment (from 10 ns), 0 for the last 200 ns
-vtsel tsel_s 0 pwl(0 {vdd12} 260n {vdd12} 261n 0 460n 0 461n {vdd12} 710n {vdd12} 711n 0
-+ 910n 0 911n {vdd12} 1160n {vdd12} 1161n 0 1360n 0 1361n {vdd12} 1610n {vdd12} 1611n 0)
+* tsel: 0 until 50 ns, then tselhi (1 in the read pass), 100 ps edge through 50 ohm
+vtsel tsel_s 0 pwl(0 0 80n 0 80.1n {tselhi})
 rtsel tsel_s tsel 50
 
 *** Load
@@ -34,9 +45,80 @@ con outn on 100n
 rop op 0 50
 ron on 0 50
 
+*** Settled start of the sense nodes
+.ic v(xdut.xpdet.sp)={sic} v(xdut.xpdet.sn)={sic}
+
 .control
-save v(op) v(on) v(tpin)
-tran 20p 1810n
-write testpin.raw v(op) v(on) v(tpin)
+save v(op) v(on) v(tpin) v(xdut.xpdet.sp) v(xdut.xpdet.sn) v(xdut.xpdet.vb)
+op
+let vbop = v(xdut.xpdet.vb)
+set vbops = "$&vbop"
+set v12s = "$&vtselhi"
+
+* gain pass
+alterparam ain1=0.08
+alterparam tselhi=0
+alterparam sic=$vbops
+reset
+tran 50p 40n 0 50p
+let dabs = abs(v(op) - v(on))
+let dmean = -1
+meas tran dmean avg dabs from=20n to=40n
+if dmean <= 0
+  echo "testpin: the gain pass measured no output swing"
+  quit 1
+end
+let gain = 2*dmean/0.08
+set gains = "$&gain"
+echo "gain_vpp_per_ain = $gains"
+
+set i = 0
+foreach target 0.37 0.8 1.2 1.8
+  let i = $i + 1
+  set i = "$&i"
+  let amp = $target/$gains
+  set amps = "$&amp"
+
+  * first pass
+  alterparam ain1=$amps
+  alterparam tselhi=0
+  alterparam sic=$vbops
+  reset
+  tran 50p 60n 0 50p
+  let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
+  let scm = 1
+  meas tran scm avg cm from=15n to=60n
+  let vbm = 1
+  meas tran vbm avg v(xdut.xpdet.vb) from=15n to=60n
+  if scm > 0.99 | vbm > 0.99
+    echo "testpin: first-pass measurement failed at swing $i"
+    quit 1
+  end
+  let offs = scm - vbm
+  let icv = $vbops - offs
+  set icvs = "$&icv"
+  let offmv = 1000*offs
+  set offmvs = "$&offmv"
+
+  * read pass
+  alterparam tselhi=$v12s
+  alterparam sic=$icvs
+  reset
+  tran 50p 260n 0 50p
+  let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
+  let rcm = 1
+  meas tran rcm avg cm from=30n to=260n
+  let rvb = 1
+  meas tran rvb avg v(xdut.xpdet.vb) from=30n to=260n
+  if rcm > 0.99 | rvb > 0.99
+    echo "testpin: read-pass measurement failed at swing $i"
+    quit 1
+  end
+  let resid = 1000*(rcm - rvb)
+  echo "ain_$i = $amps"
+  echo "sense_offset_mv_$i = $offmvs"
+  echo "sense_residual_mv_$i = $&resid"
+  write testpin_{$i}.raw v(op) v(on) v(tpin)
+end
 .endc
 .end

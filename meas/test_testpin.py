@@ -6,17 +6,19 @@ from conftest import assert_failed, case, figures, run_script
 import rawfile
 import testpin
 
+# the case: four segments of 300 ns from 20 ns, tsel 1 (peak) for the first 220 ns of each
 ARGS = ["--bits", None, "--rate", "500e6", "--t0", "20e-9", "--segments", "4",
-        "--segment-time", "300e-9", "--base-time", "80e-9", "--read-time", "20e-9"]
+        "--segment-time", "300e-9", "--peak-window", "200e-9:220e-9",
+        "--base-window", "280e-9:300e-9", "--swing-window", "90e-9:280e-9"]
 K = 20.0                # the case's detector: 0.1 V/V of mean |p - n|, so K = 20 reads Vpp
 
 
-def run_tp(raw=None, p="v(op)", n="v(on)", pin="v(tpin)", k=K, args=None):
+def run_tp(*raws, p="v(op)", n="v(on)", pin="v(tpin)", k=K, args=None):
     a = list(args or ARGS)
     a[1] = case("testpin_prbs7.bits")
     ka = [] if k is None else ["--k", str(k)]
-    return run_script("testpin", raw or case("testpin.raw"), "--p", p, "--n", n, "--pin", pin,
-                      *a, *ka)
+    return run_script("testpin", *(raws or [case("testpin.raw")]), "--p", p, "--n", n,
+                      "--pin", pin, *a, *ka)
 
 
 def test_case_reads_the_swing():
@@ -26,7 +28,7 @@ def test_case_reads_the_swing():
     for k in range(4):
         assert f[f"swing_{k + 1}_vpp"] == pytest.approx(0.4 * (k + 1), rel=0.005)
         # the case's baseline is 0.3 V; the pin is flat over the peak window
-        a = 20e-9 + k * 300e-9 + 300e-9 - 80e-9 - 20e-9
+        a = 20e-9 + k * 300e-9 + 200e-9
         w = (t >= a) & (t <= a + 20e-9)
         assert np.ptp(pin[w]) < 0.03 * (pin[w].mean() - 0.3)
         end = (t >= a + 80e-9) & (t <= a + 100e-9)
@@ -40,10 +42,70 @@ def test_case_reads_the_swing():
     assert f["swing_min_vpp"] == f["swing_1_vpp"] and f["swing_max_vpp"] == f["swing_4_vpp"]
 
 
+def test_halved_k_reads_half():
+    f = figures(run_tp(k=K / 2))
+    for k in range(1, 5):
+        assert 0.47 < f[f"ratio_{k}"] <= 0.5
+    assert f["error_pct"] == pytest.approx(50, abs=3)
+
+
+def test_negative_k_reads_far_off():
+    f = figures(run_tp(k=-K))
+    assert all(f[f"reading_{k}_vpp"] < 0 for k in range(1, 5))
+    assert f["error_pct"] == pytest.approx(200, abs=5)
+
+
 def test_swapped_pair_reads_far_off():
     f = figures(run_tp(p="v(on)", n="v(op)"))
     assert all(f[f"swing_{k}_vpp"] < 0 for k in range(1, 5))
     assert f["error_pct"] == pytest.approx(200, abs=5)
+
+
+def synth_raw(path, swing, ratio, k=-10.0):
+    """One swing as the driver's deck writes it: PRBS7 of the case's bits from 20 ns, 100 ps
+    edges, p - n = +/- swing / 2; the pin at 0.5 V, and from 100 ns on at the level that reads
+    ratio x swing with this K."""
+    bits = np.array([int(c) for c in open(case("testpin_prbs7.bits")).read().split()[-1]])
+    ui, t0, edge = 2e-9, 20e-9, 100e-12
+    t = [0.0, t0]
+    lv = [0.0, 0.0]
+    for i, b in enumerate(bits):
+        t += [t0 + i * ui + edge, t0 + (i + 1) * ui]
+        lv += [b - 0.5, b - 0.5]
+    t, d = np.array(t), swing * np.array(lv)
+    pin = np.where(t < 100e-9, 0.5, 0.5 + ratio * swing / k)
+    vals = np.stack([t, 1 + d / 2, 1 - d / 2, pin], axis=1)
+    head = ("Title: synthetic test-pin swing\nDate: none\nPlotname: Transient Analysis\n"
+            "Flags: real\nNo. Variables: 4\nNo. Points: %d\nVariables:\n"
+            "\t0\ttime\ttime\n\t1\tv(op)\tvoltage\n\t2\tv(on)\tvoltage\n"
+            "\t3\tv(tpin)\tvoltage\nBinary:\n" % len(t))
+    with open(path, "wb") as fh:
+        fh.write(head.encode() + vals.astype("<f8").tobytes())
+    return str(path)
+
+
+ONE = ["--bits", None, "--rate", "500e6", "--t0", "20e-9", "--base-window", "10e-9:30e-9",
+       "--peak-window", "250e-9:290e-9", "--swing-window", "20e-9:280e-9"]
+
+
+def test_one_swing_a_raw_known_answer(tmp_path):
+    f = figures(run_tp(synth_raw(tmp_path / "a.raw", 0.4, 1.05), k=-10, args=ONE))
+    assert f["swing_1_vpp"] == pytest.approx(0.4, rel=1e-3)
+    assert f["reading_1_vpp"] == pytest.approx(0.42, rel=1e-6)
+    assert f["error_pct"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_worst_swing_is_picked_in_both_orders(tmp_path):
+    a = synth_raw(tmp_path / "a.raw", 0.4, 1.05)
+    b = synth_raw(tmp_path / "b.raw", 1.6, 0.92)
+    for order in ((a, b), (b, a)):
+        f = figures(run_tp(*order, k=-10, args=ONE))
+        assert f["error_pct"] == pytest.approx(8.0, abs=0.05)
+        assert f["swing_min_vpp"] == pytest.approx(0.4, rel=1e-3)
+        assert f["swing_max_vpp"] == pytest.approx(1.6, rel=1e-3)
+    f = figures(run_tp(b, a, k=-10, args=ONE))
+    assert f["swing_1_vpp"] == pytest.approx(1.6, rel=1e-3)
+    assert f["ratio_2"] == pytest.approx(1.05, rel=1e-3)
 
 
 def test_window_mean_is_exact_on_a_ramp():
@@ -56,6 +118,16 @@ def test_window_mean_is_exact_on_a_ramp():
 
 def test_k_is_required():
     assert_failed(run_tp(k=None), "--k")
+
+
+def test_backward_window_fails():
+    a = list(ARGS)
+    a[a.index("--peak-window") + 1] = "220e-9:200e-9"
+    assert_failed(run_tp(args=a), "does not end after it starts")
+
+
+def test_missing_raw_fails():
+    assert_failed(run_tp(case("testpin.raw") + ".absent"), "No such file")
 
 
 def test_truncated_raw(tmp_path):

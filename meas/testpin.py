@@ -1,15 +1,14 @@
-"""Test-pin reading against the true output swing, segment by segment.
+"""Test-pin reading against the true output swing, swing by swing.
 
-  python3 meas/testpin.py RAW --p 'v(op)' --n 'v(on)' --pin 'v(tpin)' --bits FILE
-      --rate 500e6 --t0 T0 --segments 4 --segment-time 800e-9 --base-time 200e-9
-      --read-time 40e-9 --k K
+  python3 meas/testpin.py RAW [RAW ...] --p 'v(op)' --n 'v(on)' --pin 'v(tpin)' --bits FILE
+      --rate 500e6 --t0 T0 --base-window A:B --peak-window A:B --swing-window A:B --k K
+      [--segments N --segment-time T]
 
-Segment k (from 0) starts at t0 + k T and sends the bits of FILE.  tsel is 1 (peak to the pin)
-until T - base-time into the segment, then 0 (baseline).  peak_k is the mean of the pin over the
-read-time window ending when tsel falls, base_k over the read-time window ending at the end of
-the segment, and reading_k = K (peak_k - base_k), with K fixed (never fitted).  The true swing is
-the mean one level minus the mean zero level of p - n at the bit centres, found as in eye.py,
-over the bits from 30% of the segment to the start of the baseline window.
+Each RAW holds one swing, or N segments T apart; segment k starts at t0 + k T and sends the bits
+of FILE from its start.  Windows are times from the segment's start.  base and peak are the
+pin's means over their windows, reading = K (peak - base) with K fixed (never fitted), and the
+true swing is the mean one level minus the mean zero level of p - n at the bit centres (found as
+in eye.py) over the swing window.  Swings are numbered in the order read, from 1.
 """
 import argparse
 import os
@@ -42,44 +41,67 @@ def true_swing(t, d, bits, rate, start, tmin, tmax):
     return float(y[b == 1].mean() - y[b == 0].mean())
 
 
+def window(text):
+    """'A:B' in seconds, A < B."""
+    try:
+        a, b = (float(x) for x in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a window A:B: {text!r}")
+    if not a < b:
+        raise argparse.ArgumentTypeError(f"window {text!r} does not end after it starts")
+    return a, b
+
+
+def read_swing(t, d, pin, bits, o, start):
+    """(true swing, reading) of the segment that starts at start."""
+    base = window_mean(t, pin, start + o.base_window[0], start + o.base_window[1])
+    peak = window_mean(t, pin, start + o.peak_window[0], start + o.peak_window[1])
+    swing = true_swing(t, d, bits, o.rate, start,
+                       start + o.swing_window[0], start + o.swing_window[1])
+    if swing == 0:
+        raise MeasError("true swing is 0")
+    return swing, o.k * (peak - base)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], allow_abbrev=False)
-    ap.add_argument("raw")
+    ap.add_argument("raw", nargs="+")
     ap.add_argument("--p", required=True)
     ap.add_argument("--n", required=True)
     ap.add_argument("--pin", required=True, help="test pin vector, e.g. 'v(tpin)'")
     ap.add_argument("--bits", required=True, help=".bits file of one segment")
     ap.add_argument("--rate", type=float, required=True)
     ap.add_argument("--t0", type=float, required=True)
-    ap.add_argument("--segments", type=int, required=True)
-    ap.add_argument("--segment-time", type=float, required=True)
-    ap.add_argument("--base-time", type=float, required=True)
-    ap.add_argument("--read-time", type=float, required=True)
+    ap.add_argument("--base-window", type=window, required=True)
+    ap.add_argument("--peak-window", type=window, required=True)
+    ap.add_argument("--swing-window", type=window, required=True)
+    ap.add_argument("--segments", type=int, default=1)
+    ap.add_argument("--segment-time", type=float)
     ap.add_argument("--k", type=float, required=True, help="datasheet K (fixed, not fitted)")
     o = ap.parse_args()
-    T, tb, tr = o.segment_time, o.base_time, o.read_time
-    if o.segments < 1 or not (0 < tr <= tb and tb + tr < T and tr < 0.7 * T):
-        raise MeasError("need segments >= 1, 0 < read-time <= base-time, "
-                        "base-time + read-time < segment-time, read-time < 0.7 segment-time")
+    if o.segments < 1 or (o.segments > 1 and not (o.segment_time or 0) > 0):
+        raise MeasError("need segments >= 1, and a segment time > 0 for more than one")
     bits = eye.read_bits(o.bits)
-    t, d = eye.load_diff(o.raw, o.p, o.n)
-    pin = rawfile.real_vector(rawfile.read_raw(o.raw), o.pin, o.raw)
-    if not np.all(np.isfinite(pin)):
-        raise MeasError(f"{o.raw}: {o.pin} holds NaN or inf")
-    figs, errs, swings = {}, [], []
-    for k in range(o.segments):
-        start = o.t0 + k * T
-        peak = window_mean(t, pin, start + T - tb - tr, start + T - tb)
-        base = window_mean(t, pin, start + T - tr, start + T)
-        reading = o.k * (peak - base)
-        swing = true_swing(t, d, bits, o.rate, start, start + 0.3 * T, start + T - tr)
-        if swing == 0:
-            raise MeasError(f"segment {k + 1}: true swing is 0")
-        figs[f"swing_{k + 1}_vpp"] = swing
-        figs[f"reading_{k + 1}_vpp"] = reading
-        figs[f"ratio_{k + 1}"] = reading / swing
+    swings, readings = [], []
+    for path in o.raw:
+        t, d = eye.load_diff(path, o.p, o.n)
+        pin = rawfile.real_vector(rawfile.read_raw(path), o.pin, path)
+        if not np.all(np.isfinite(pin)):
+            raise MeasError(f"{path}: {o.pin} holds NaN or inf")
+        for k in range(o.segments):
+            start = o.t0 + k * (o.segment_time or 0.0)
+            try:
+                swing, reading = read_swing(t, d, pin, bits, o, start)
+            except MeasError as e:
+                raise MeasError(f"{path}, segment {k + 1}: {e}")
+            swings.append(swing)
+            readings.append(reading)
+    figs, errs = {}, []
+    for i, (swing, reading) in enumerate(zip(swings, readings), 1):
+        figs[f"swing_{i}_vpp"] = swing
+        figs[f"reading_{i}_vpp"] = reading
+        figs[f"ratio_{i}"] = reading / swing
         errs.append(abs(reading - swing) / abs(swing) * 100)
-        swings.append(swing)
     figs["error_pct"] = max(errs)
     figs["swing_min_vpp"] = min(swings)
     figs["swing_max_vpp"] = max(swings)
