@@ -15,6 +15,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
+include mk/testpin.mk
 
 .PHONY: all netlists stim eye test clean
 all: netlists logic stim

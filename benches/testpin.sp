@@ -49,8 +49,10 @@ ron on 0 50
 .ic v(xdut.xpdet.sp)={sic} v(xdut.xpdet.sn)={sic}
 
 .control
-save v(op) v(on) v(tpin) v(xdut.xpdet.sp) v(xdut.xpdet.sn) v(xdut.xpdet.vb)
+save v(op) v(on) v(tpin) v(outp) v(outn) v(xdut.xpdet.sp) v(xdut.xpdet.sn) v(xdut.xpdet.vb)
 op
+let lcmop = (v(outp) + v(outn))/2
+set lcmops = "$&lcmop"
 let vbop = v(xdut.xpdet.vb)
 set vbops = "$&vbop"
 set v12s = "$&vtselhi"
@@ -79,26 +81,55 @@ foreach target 0.37 0.8 1.2 1.8
   let amp = $target/$gains
   set amps = "$&amp"
 
-  * first pass
-  alterparam ain1=$amps
-  alterparam tselhi=0
-  alterparam sic=$vbops
-  reset
-  tran 50p 60n 0 50p
-  let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
-  let scm = 1
-  meas tran scm avg cm from=15n to=60n
-  let vbm = 1
-  meas tran vbm avg v(xdut.xpdet.vb) from=15n to=60n
-  if scm > 0.99 | vbm > 0.99
-    echo "testpin: first-pass measurement failed at swing $i"
-    quit 1
+  * first pass, taken again once at a corrected amplitude if the swing misses its target by 5%
+  set passes = 0
+  set again = 1
+  while $again > 0
+    alterparam ain1=$amps
+    alterparam tselhi=0
+    alterparam sic=$vbops
+    reset
+    tran 50p 60n 0 50p
+    let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
+    let lcm = (v(outp) + v(outn))/2 - $lcmops
+    let dsense = abs(v(xdut.xpdet.sp) - v(xdut.xpdet.sn))
+    let dline = abs(v(outp) - v(outn))
+    let dout = abs(v(op) - v(on))
+    let scm = 1
+    meas tran scm avg cm from=15n to=60n
+    let vbm = 1
+    meas tran vbm avg v(xdut.xpdet.vb) from=15n to=60n
+    let lcmm = 1
+    meas tran lcmm avg lcm from=15n to=60n
+    let dsm = -1
+    meas tran dsm avg dsense from=20n to=60n
+    let dlm = -1
+    meas tran dlm avg dline from=20n to=60n
+    let dom = -1
+    meas tran dom avg dout from=20n to=60n
+    if scm > 0.99 | vbm > 0.99 | lcmm > 0.99 | dsm <= 0 | dlm <= 0 | dom <= 0
+      echo "testpin: first-pass measurement failed at swing $i"
+      quit 1
+    end
+    let np = $passes + 1
+    set passes = "$&np"
+    let miss = abs(2*dom/$target - 1)
+    let again = 0
+    if miss > 0.05 & $passes < 2
+      let again = 1
+      let amp = $amps*$target/(2*dom)
+      set amps = "$&amp"
+    end
+    set again = "$&again"
   end
-  let offs = scm - vbm
+  * the sense mean's shift, less the share of the line's own common-mode step (k of this pass)
+  let kpass = dsm/dlm
+  let offs = scm - vbm - kpass*lcmm
   let icv = $vbops - offs
   set icvs = "$&icv"
   let offmv = 1000*offs
   set offmvs = "$&offmv"
+  set kpasss = "$&kpass"
 
   * read pass
   alterparam tselhi=$v12s
@@ -116,6 +147,7 @@ foreach target 0.37 0.8 1.2 1.8
   end
   let resid = 1000*(rcm - rvb)
   echo "ain_$i = $amps"
+  echo "sense_k_$i = $kpasss"
   echo "sense_offset_mv_$i = $offmvs"
   echo "sense_residual_mv_$i = $&resid"
   write testpin_{$i}.raw v(op) v(on) v(tpin)

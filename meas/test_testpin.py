@@ -61,17 +61,24 @@ def test_swapped_pair_reads_far_off():
     assert f["error_pct"] == pytest.approx(200, abs=5)
 
 
-def synth_raw(path, swing, ratio, k=-10.0):
+def synth_raw(path, swing, ratio, k=-10.0, overshoot=0.0):
     """One swing as the driver's deck writes it: PRBS7 of the case's bits from 20 ns, 100 ps
-    edges, p - n = +/- swing / 2; the pin at 0.5 V, and from 100 ns on at the level that reads
-    ratio x swing with this K."""
+    edges, p - n = +/- swing / 2 (after each edge, overshoot x swing / 2 more for 200 ps); the
+    pin at 0.5 V, and from 100 ns on at the level that reads ratio x swing with this K."""
     bits = np.array([int(c) for c in open(case("testpin_prbs7.bits")).read().split()[-1]])
     ui, t0, edge = 2e-9, 20e-9, 100e-12
     t = [0.0, t0]
     lv = [0.0, 0.0]
     for i, b in enumerate(bits):
-        t += [t0 + i * ui + edge, t0 + (i + 1) * ui]
-        lv += [b - 0.5, b - 0.5]
+        if overshoot and i and b != bits[i - 1]:
+            peak = (b - 0.5) * (1 + overshoot)
+            t += [t0 + i * ui + edge, t0 + i * ui + 300e-12, t0 + i * ui + 400e-12]
+            lv += [peak, peak, b - 0.5]
+        else:
+            t += [t0 + i * ui + edge]
+            lv += [b - 0.5]
+        t += [t0 + (i + 1) * ui]
+        lv += [b - 0.5]
     t, d = np.array(t), swing * np.array(lv)
     pin = np.where(t < 100e-9, 0.5, 0.5 + ratio * swing / k)
     vals = np.stack([t, 1 + d / 2, 1 - d / 2, pin], axis=1)
@@ -93,6 +100,14 @@ def test_one_swing_a_raw_known_answer(tmp_path):
     assert f["swing_1_vpp"] == pytest.approx(0.4, rel=1e-3)
     assert f["reading_1_vpp"] == pytest.approx(0.42, rel=1e-6)
     assert f["error_pct"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_swing_is_the_settled_level_not_the_overshoot(tmp_path):
+    # a 20% overshoot for 200 ps after each edge widens the eye there; the true swing is read
+    # half a bit after the crossings
+    f = figures(run_tp(synth_raw(tmp_path / "o.raw", 0.8, 1.0, overshoot=0.2), k=-10, args=ONE))
+    assert f["swing_1_vpp"] == pytest.approx(0.8, rel=1e-3)
+    assert f["ratio_1"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_worst_swing_is_picked_in_both_orders(tmp_path):

@@ -32,10 +32,39 @@ def window_mean(t, v, a, b):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
 
 
+def crossing_delay(t, d, bits, rate, start, lag, pol, tmin, tmax):
+    """Median delay of the output's zero crossings after the bit edges sent (lag bits late)."""
+    ui = 1.0 / rate
+    delays = []
+    for j in np.flatnonzero(bits[1:] != bits[:-1]) + 1:
+        edge = start + (j + lag) * ui
+        if edge - ui / 2 < tmin or edge + ui / 2 > tmax:
+            continue
+        w = (t >= edge - ui / 2) & (t <= edge + ui / 2)
+        tw, yw = t[w], pol * d[w] * (1 if bits[j] == 1 else -1)
+        up = np.flatnonzero((yw[:-1] < 0) & (yw[1:] >= 0))
+        if len(up) != 1:
+            continue
+        k = up[0]
+        delays.append(tw[k] + (tw[k + 1] - tw[k]) * -yw[k] / (yw[k + 1] - yw[k]) - edge)
+    if len(delays) < 8:
+        raise MeasError(f"fewer than 8 clean crossings between {tmin:g} and {tmax:g} s")
+    return float(np.median(delays))
+
+
 def true_swing(t, d, bits, rate, start, tmin, tmax):
-    """Mean one level minus mean zero level of d at the bit centres found by eye.align."""
+    """Mean one level minus mean zero level of d at the bit centres.
+
+    The bits sent are matched to d as in eye.py (lag and polarity), and each bit is sampled half
+    a bit after the output's own crossings, not at the eye's widest opening: at 500 Mb/s that
+    opening can sit on the overshoot just after an edge.
+    """
     a = eye.align(t, d, bits, rate, start, tmin, tmax)
-    y, b = a["y"][a["use"]], bits[a["use"]]
+    ui = 1.0 / rate
+    delay = crossing_delay(t, d, bits, rate, start, a["lag"], a["polarity"], tmin, tmax)
+    centres = start + (np.arange(len(bits)) + a["lag"]) * ui + delay + ui / 2
+    use = (centres - ui / 2 >= tmin) & (centres + ui / 2 <= tmax)
+    y, b = np.interp(centres[use], t, d), bits[use]
     if not (b == 1).any() or not (b == 0).any():
         raise MeasError(f"no ones or no zeros between {tmin:g} and {tmax:g} s")
     return float(y[b == 1].mean() - y[b == 0].mean())
