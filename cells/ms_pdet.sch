@@ -65,14 +65,15 @@ C {lab_pin.sym} 80 -135 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 120 -105 0 1 {name=l15 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 120 -135 0 1 {name=l16 sig_type=std_logic lab=vdd12}
 T {MB2B: vbase bleed, identical to MB2P} 190 -165 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -135 0 0 {name=MB1 l=0.5u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -135 0 0 {name=MB1 l=2u w=28.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -165 0 1 {name=l17 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 980 -135 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 -105 0 1 {name=l19 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1020 -135 0 1 {name=l20 sig_type=std_logic lab=vdd12}
-T {MB1: stage-1 bleed, 7.2 um / 0.5 um (MP0 / 27): 3 uA keeps} 1090 -165 0 0 0.25 0.25 {}
-T {MFP and MFN in weak inversion (sharp valley)} 1090 -143 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -135 0 0 {name=MB1R l=0.5u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB1: stage-1 bleed, 28.8 um / 2 um: 3 uA keeps MFP and MFN in} 1090 -165 0 0 0.25 0.25 {}
+T {weak inversion (sharp valley); long, so that MB1 and MB1R} 1090 -143 0 0 0.25 0.25 {}
+T {match (1 % of current is 0.4 mV of Vsg1)} 1090 -121 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -135 0 0 {name=MB1R l=2u w=28.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -165 0 1 {name=l21 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1880 -135 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1920 -105 0 1 {name=l23 sig_type=std_logic lab=h1r}

@@ -23,9 +23,9 @@ testpin-1010: all
 	cd $(TESTPIN_COPY) && $(PYTHON) meas/stim.py --pattern alt --rate 500e6 --bits 125 --edge 50e-12 \
 	  --t0 10e-9 --amp ain --nodes sp sn --segments 4 --segment-time 450e-9 --out build/stim/testpin
 	grep -q 'pattern alt' $(TESTPIN_COPY)/build/stim/testpin.inc
-	signoff sim signoff/moorstack.toml testpin --corner tt --out $(TESTPIN_OUT)/prbs7 \
+	signoff sim signoff/moorstack.toml testpin -j 1 --corner tt --out $(TESTPIN_OUT)/prbs7 \
 	  > $(TESTPIN_OUT)/prbs7.log 2>&1 & \
-	(cd $(TESTPIN_COPY) && signoff sim signoff/moorstack.toml testpin --corner tt \
+	(cd $(TESTPIN_COPY) && signoff sim signoff/moorstack.toml testpin -j 1 --corner tt \
 	  --out $(TESTPIN_OUT)/1010 > $(TESTPIN_OUT)/1010.log 2>&1); b=$$?; wait $$!; a=$$?; \
 	echo "== PRBS7 (the project)"; cat $(TESTPIN_OUT)/prbs7.log; \
 	echo "== 1010 (the copy)"; cat $(TESTPIN_OUT)/1010.log; test $$a -eq 0 -a $$b -eq 0
@@ -33,5 +33,5 @@ testpin-1010: all
 testpin-mismatch: all
 	rm -rf $(TESTPIN_OUT)/mismatch
 	mkdir -p $(TESTPIN_OUT)
-	signoff sim signoff/moorstack.toml testpin_block --corner tt --samples 30 --at only=0.4 \
+	signoff sim signoff/moorstack.toml testpin_block -j 2 --corner tt --samples 30 --at only=0.4 \
 	  --out $(TESTPIN_OUT)/mismatch 2>&1 | tee $(TESTPIN_OUT)/mismatch.log
