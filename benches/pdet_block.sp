@@ -6,8 +6,9 @@
 * 100 pF) as in the driver's bench. vbn is made as the bias block makes it: 20 uA into a 2 um / 1 um
 * diode from its own source, so that i(Vdd12) is the block's current alone.
 * Each swing is taken as in benches/testpin.sp: a 60 ns first pass gives the sense nodes' common-mode
-* shift, then the 260 ns read pass starts from vb less that shift (.ic), reads the baseline over 30 to
-* 50 ns (tsel 0) and the peak over 220 to 260 ns (tsel 1 from 50 ns).
+* shift, then the 260 ns read pass starts from vb less that shift (.ic), reads the baseline over 60 to
+* 80 ns (tsel 0) and the peak over 220 to 260 ns (tsel 1 from 80 ns). The lines' common mode is fixed
+* here, so the first pass needs no correction for it.
 * Swings 0.3, 0.4, 0.8, 1.2, 1.6 and 2.0 Vpp; with only > 0, that swing alone (the mismatch sweep).
 * Figures: read_v_N (peak - baseline), ratio_N (K read / vpp, K of meas/testpin_k.txt), k_N (vpp / read),
 * error_pct (largest |ratio - 1| over 0.4 to 1.6 Vpp), resid_mv_N (the read pass's sense mean less vb),

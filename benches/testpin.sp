@@ -2,21 +2,24 @@
 * Mission mode (te = 0). Input through 50 ohm and 100 nF DC blocks; output AC-coupled into 2 x 50 ohm;
 * the pin's meter (1 Mohm, 100 pF) is in dut.inc. PRBS7, 50 ps edges, from 10 ns: the first segment of
 * build/stim/testpin.inc (125 bits, amplitude ain1), the only one used.
-* Four swings, each as a tester takes it, after a gain pass that sets the input amplitudes:
-*   gain pass   40 ns at ain1 = 0.08; gain = output swing / ain1, the swing taken as 2 mean |op - on|
-*               over 20 to 40 ns. Each swing's ain1 is then target / gain, so that the output lands near
-*               0.37, 0.8, 1.2 and 1.8 Vpp whatever the driver's gain at this corner (10 to 12 dB);
-*               the true swing that is judged is measured again from the bits (meas/testpin.py).
-*   first pass  60 ns at the swing's amplitude, from the operating point. The sense nodes' charge is
-*               kept when the signal starts, but their mean must settle at vb through the 5 Mohm bias
-*               (1 to 2 us); the offset of the sense common mode from vb over 15 to 60 ns is that
-*               shift, less about 3% that has already decayed.
-*   read pass   260 ns from the settled start: .ic puts both sense nodes at vb less that offset, so
-*               their mean sits at vb once the signal runs, as after a tester's wait. tsel is 0
-*               (baseline) until 50 ns, then 1 (peak); testpin_N.raw holds the pass.
+* Each swing is taken as a tester takes it, after a gain pass that sets the input amplitudes.
+*   gain pass   40 ns at ain1 = 0.08: output swing per unit of ain1, the swing taken as 2 mean |op - on|
+*               over 20 to 40 ns. Each swing's ain1 is then its target over that gain, so that the
+*               output lands near 0.37, 0.8, 1.2 and 1.8 Vpp whatever the driver's gain (10 to 12 dB).
+*               The true swing that is judged is measured again, at the bit centres (meas/testpin.py).
+*   first pass  60 ns from the operating point. When the signal starts, the followers' gate charge
+*               shifts the sense nodes' mean, which then settles back to vb through the 5.4 Mohm bias
+*               in 1 to 2 us; the shift is their common mode less vb over 15 to 60 ns, less k times
+*               the line's own common-mode step over the same time (k measured in this pass). The
+*               pass is taken again once, at a corrected amplitude, if the swing misses by 5%.
+*   read pass   260 ns from the settled start: .ic puts both sense nodes at vb less that shift, so
+*               that their mean sits at vb once the signal runs, as after a tester's wait. tsel is 0
+*               (baseline, read over 60 to 80 ns) until 80 ns, then 1 (peak, read over 220 to 260 ns,
+*               when the pin is within 1 mV); testpin_N.raw holds the pass.
 * Figures (meas/testpin.py, K fixed in meas/testpin_k.txt): swing_N_vpp, reading_N_vpp, ratio_N,
-* error_pct, swing_min_vpp, swing_max_vpp; this deck prints ain_N and sense_offset_mv_N (the first
-* pass's offset) and sense_residual_mv_N (the read pass's sense mean less vb, which must stay small).
+* error_pct, swing_min_vpp, swing_max_vpp. The deck prints ain_N, sense_k_N, sense_offset_mv_N (the
+* first pass's shift) and sense_residual_mv_N (the read pass's sense mean less vb over 30 to 260 ns:
+* what is left unsettled, mostly the line's common mode recovering after the pattern starts).
 
 *** Include
 .include dut.inc
@@ -35,7 +38,7 @@ cbp spr inp 100n
 cbn snr inn 100n
 vte te 0 0
 vtclk tclk 0 0
-* tsel: 0 until 50 ns, then tselhi (1 in the read pass), 100 ps edge through 50 ohm
+* tsel: 0 until 80 ns, then tselhi (1 in the read pass), 100 ps edge through 50 ohm
 vtsel tsel_s 0 pwl(0 0 80n 0 80.1n {tselhi})
 rtsel tsel_s tsel 50
 

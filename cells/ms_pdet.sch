@@ -5,32 +5,32 @@ V {}
 S {}
 E {}
 T {ms_pdet: test-pin amplitude detector on vdd12 (design review R1, R12). Both drain lines are sensed at the output end. vpk is the valley} -600 -1400 0 0 0.3 0.3 {}
-T {of the two sense nodes plus two pMOS source-follower shifts, vbase the same chain from a replica follower with its gate at the sense} -600 -1375 0 0 0.3 0.3 {}
-T {bias vb. Reading = K (vpk - vbase), K negative because vpk lies below vbase.} -600 -1350 0 0 0.3 0.3 {}
-T {Divider: Cs (CSP, 200 fF) from the line into the sense node, shunt CPP (12 fF), the follower gate, the wire (5 fF) and the bias} -600 -1325 0 0 0.3 0.3 {}
-T {resistor's head: k = 0.77 (sim, testpin tt, sense swing over line swing at the bit centres). The line sees about Cs (1 - k) = 48 fF a side.} -600 -1300 0 0 0.3 0.3 {}
-T {Sense bias: a plain rhigh resistor of 5.4 Mohm from each sense node to vb. Every node has a DC path at every corner (R12); the} -600 -1275 0 0 0.3 0.3 {}
-T {followers' gate leakage (2 to 20 pA) moves the sense mean by at most 0.1 mV. tau = 5.4 Mohm x 0.26 pF = 1.4 us (0.9 to 1.9 us} -600 -1250 0 0 0.3 0.3 {}
-T {over the corners). A 14 ns PRBS7 run droops 1%, and the mean |sense| over PRBS7 is T / (2 tau) = 0.07% below a square wave's.} -600 -1225 0 0 0.3 0.3 {}
-T {The followers' gate charge is not linear in their gate voltage, so when a signal starts the sense mean steps by 5 to 40 mV} -600 -1200 0 0 0.3 0.3 {}
-T {(0.4 to 1.6 Vpp) and then settles to vb with tau: the tester waits about 10 us, and the benches start from the settled state.} -600 -1175 0 0 0.3 0.3 {}
-T {Stage 1: MFP, MFN on h1 (valley), MFR on h1r (replica, alone on its bleed, as the on follower is with signal: R1), 20 um / 0.5 um,} -600 -1150 0 0 0.3 0.3 {}
-T {3 uA: weak inversion, well on source, gain 0.99. Dead zone: the off follower's gate is 2 k a higher (a = Vpp / 4) and carries} -600 -1125 0 0 0.3 0.3 {}
-T {exp(-2 k a / n Ut) of the bleed, which lowers h1 by n Ut ln(1 + exp(-2 k a / n Ut)): 0.7 mV (1%) at 0.4 Vpp and 27 C, 1.8 mV (2.6%)} -600 -1100 0 0 0.3 0.3 {}
-T {at 100 C, so the reading rises at the low end and when hot. h1 slews up at 3 uA into MOP's Cgd, so it holds the valley through} -600 -1075 0 0 0.3 0.3 {}
-T {the crossings.} -600 -1050 0 0 0.3 0.3 {}
-T {Stage 2: MOP, MOB 400 um / 0.13 um at 400 uA, gain 0.97 in both paths; they drive the 100 pF meter through ms_omux: the pin is} -600 -1025 0 0 0.3 0.3 {}
-T {within 1 mV of a new peak level 40 to 165 ns after tsel rises (benches/pdet_block.sp, all corners).} -600 -1000 0 0 0.3 0.3 {}
-T {K: reading / true swing = K (vpk - vbase) / Vpp with vpk - vbase = -(k g1 g2 / 4) Vpp (1 - e), g1 g2 = 0.96 the two followers'} -600 -975 0 0 0.3 0.3 {}
-T {gain and e = 0.04 the valley's time average against its bit-centre level on the driver's own output (edges, crossings):} -600 -950 0 0 0.3 0.3 {}
-T {K = -4 / (k g1 g2 (1 - e)) = -4 / (0.77 x 0.96 x 0.96) = -5.6. Fixed in meas/testpin_k.txt, the same at every corner.} -600 -925 0 0 0.3 0.3 {}
-T {Headroom: vbase = vb + Vsg1 + Vsg2 must leave MB2B about 0.1 V at 1.14 V, slow_cold, where both Vsg are largest. So vb is not a} -600 -900 0 0 0.3 0.3 {}
-T {fixed fraction of vdd12 but (vdd12 - 2 Vsg) / 2 from two pMOS diodes (MVA, MVB): 0.11 V at slow_cold, 0.17 V at tt, 0.23 V at} -600 -875 0 0 0.3 0.3 {}
-T {fast_hot, where the followers' low Vsg needs vb to keep them saturated at the bottom of a 2 Vpp swing.} -600 -850 0 0 0.3 0.3 {}
-T {Current from vdd12: 80 + 2 x 400 + 2 x 3 + 2 (vb) = 890 uA (hand); pdet_block with ms_omux: 950 uA tt, 870 to 1020 uA over corners.} -600 -825 0 0 0.3 0.3 {}
-T {Largest |Vgs|, |Vgd|, |Vds| in ms_pdet at 1.26 V (fast): below vdd12 itself, 1.26 V, across no single device (see the stress rows).} -600 -800 0 0 0.3 0.3 {}
+T {of the two sense nodes plus two pMOS source-follower shifts, vbase the same chain from a replica follower whose gate sits at the} -600 -1375 0 0 0.3 0.3 {}
+T {sense bias vb. Reading = K (vpk - vbase); K is negative because vpk lies below vbase.} -600 -1350 0 0 0.3 0.3 {}
+T {Divider: Cs (CSP, 200 fF) from the line into the sense node; shunt: CPP (12 fF), the follower's gate, the wire (5 fF) and the bias} -600 -1325 0 0 0.3 0.3 {}
+T {resistor's head: k = 0.76 (sim, testpin at tt: sense swing over line swing at the bit centres). The line sees Cs (1 - k) = 48 fF a side.} -600 -1300 0 0 0.3 0.3 {}
+T {The shunt is a third MOS gate and rhigh, which do not follow cap_cmim's +/-10 %, so k moves about 2 % between the cap corners.} -600 -1275 0 0 0.3 0.3 {}
+T {Sense bias: plain rhigh, 5.4 Mohm from each sense node to vb, so every node has a DC path at every corner (R12); the followers'} -600 -1250 0 0 0.3 0.3 {}
+T {gate leakage (2 to 20 pA) moves the sense mean by at most 0.1 mV. tau = 5.4 Mohm x 0.26 pF = 1.4 us (0.9 to 1.9 us over the} -600 -1225 0 0 0.3 0.3 {}
+T {corners): a 14 ns PRBS7 run droops 1 %, and the mean |sense| over PRBS7 is T / (2 tau) = 0.07 % below a square wave's.} -600 -1200 0 0 0.3 0.3 {}
+T {The followers' gate charge is not linear in their gate voltage, so the sense mean steps by 5 to 34 mV when a 0.4 to 1.8 Vpp signal} -600 -1175 0 0 0.3 0.3 {}
+T {starts (sim, testpin tt) and settles back to vb with tau: the tester waits 10 us, and both benches start from the settled state.} -600 -1150 0 0 0.3 0.3 {}
+T {Stage 1: MFP, MFN on h1 (valley), MFR on h1r (replica, alone on its bleed as the conducting follower is with signal: R1),} -600 -1125 0 0 0.3 0.3 {}
+T {20 um / 0.5 um at 3 uA: weak inversion, well on source, gain 0.99. Dead zone: the off follower's gate is 2 k a higher (a = Vpp / 4)} -600 -1100 0 0 0.3 0.3 {}
+T {and carries exp(-2 k a / n Ut) of the bleed, which lowers h1 by n Ut ln(1 + exp(-2 k a / n Ut)): 0.7 mV (1 %) at 0.4 Vpp and 27 C,} -600 -1075 0 0 0.3 0.3 {}
+T {1.8 mV (2.6 %) at 100 C, so readings rise at the low end when hot. h1 slews up at 3 uA into MOP's Cgd (about 15 mV/ns), so it holds} -600 -1050 0 0 0.3 0.3 {}
+T {the valley through the crossings.} -600 -1025 0 0 0.3 0.3 {}
+T {Stage 2: MOP, MOB 400 um / 0.13 um at 400 uA, gain 0.95 (their own and the bleeds' gds), the same in both paths. They drive the} -600 -1000 0 0 0.3 0.3 {}
+T {100 pF meter through ms_omux.} -600 -975 0 0 0.3 0.3 {}
+T {K: vpk - vbase = -(k g1 g2 / 4) Vpp (1 - e), with g1 = 1.00 (the follower's 0.99 and the dead zone's 0.5 % at 0.4 Vpp), g2 = 0.95,} -600 -950 0 0 0.3 0.3 {}
+T {and e = 0.006, the valley's time average below its bit-centre level (crossings, the driver's edges); all from testpin at tt, 0.37} -600 -925 0 0 0.3 0.3 {}
+T {and 1.45 Vpp. K = -4 / (k g1 g2 (1 - e)) = -4 / (0.76 x 1.00 x 0.95 x 0.994) = -5.6, in meas/testpin_k.txt, the same at every corner.} -600 -900 0 0 0.3 0.3 {}
+T {Headroom: vbase = vb + Vsg1 + Vsg2 must leave MB2B about 0.1 V at 1.14 V and slow_cold, where both Vsg are largest. So vb is not a} -600 -875 0 0 0.3 0.3 {}
+T {fixed fraction of vdd12 but (vdd12 - 2 Vsg) / 2 from two pMOS diodes (MVA, MVB): 0.11 V at slow_cold, 0.17 V at tt, 0.23 V at} -600 -850 0 0 0.3 0.3 {}
+T {fast_hot, where the followers' low Vsg needs the higher vb to stay saturated at the bottom of a 2 Vpp swing.} -600 -825 0 0 0.3 0.3 {}
+T {Current from vdd12: 80 + 2 x 400 + 2 x 3 + 2 (vb) = 890 uA (hand).} -600 -800 0 0 0.3 0.3 {}
 T {Junction areas: the kit's defaults (as, ad, ps, pd from ng). Wire loads: cparasitic estimates on the sense nodes (5 fF) and the} -600 -775 0 0 0.3 0.3 {}
-T {hold nodes (10 fF); the bias resistors' own capacitance is in the rhigh model.} -600 -750 0 0 0.3 0.3 {}
+T {hold nodes (10 fF); the bias resistors' own capacitance is in the rhigh model, which is why their head piece is short.} -600 -750 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -685 0 0 {name=p1 lab=dp}
 C {iopin.sym} -600 -655 0 0 {name=p2 lab=dn}
 C {iopin.sym} -600 -625 0 0 {name=p3 lab=vpk}
