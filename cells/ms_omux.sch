@@ -6,11 +6,11 @@ S {}
 E {}
 T {ms_omux: test-pin select (design review R9). tsel = 1: vpk to tpin (peak); tsel = 0: vbase to tpin (baseline).} -600 -1400 0 0 0.3 0.3 {}
 T {Transmission gates with their own select inverter, all sg13_lv on vdd12. tpin carries the meter, 100 pF parallel 1 Mohm;} -600 -1375 0 0 0.3 0.3 {}
-T {ms_pdet's output followers (7.2 mS, 393 uA bleed) drive it through the selected gate.} -600 -1350 0 0 0.3 0.3 {}
-T {Rising step (peak to baseline, up to 0.27 V at 1.6 Vpp): slew 393 uA / 100 pF = 3.9 mV/ns, then tau = 100 pF (1/gm + R_tg),} -600 -1325 0 0 0.3 0.3 {}
-T {R_tg about 100 ohm (80 um pMOS with 0.45 V overdrive at the 1.0 V baseline; the nMOS is nearly off there): 24 ns.} -600 -1300 0 0 0.3 0.3 {}
-T {Within 1 mV of the new level in 66 to 141 ns (benches/pdet_block.sp, ff to ss, 0.4 to 1.6 Vpp); falling steps are faster.} -600 -1275 0 0 0.3 0.3 {}
-T {The nMOS halves serve the lower levels (vpk down to 0.68 V). Largest terminal voltage: 1.27 V, MI1P's Vds at ff (1.26 V), the switching overshoot.} -600 -1250 0 0 0.3 0.3 {}
+T {ms_pdet's output followers (400 uA bleeds) drive it through the selected gate.} -600 -1350 0 0 0.3 0.3 {}
+T {The benches read the baseline first, so the pin then falls to the peak (up to 0.33 V at 1.8 Vpp), pulled down by MOP: tau = 100 pF (1/gm + R_tg),} -600 -1325 0 0 0.3 0.3 {}
+T {R_tg about 100 ohm (80 um pMOS at the 0.8 to 1.0 V baseline, the nMOS at the lower peak levels): about 20 ns. A rising step slews at 4 mV/ns.} -600 -1300 0 0 0.3 0.3 {}
+T {Within 1 mV of the peak level 41 to 164 ns after tsel rises (testpin_block, all five corners, 0.3 to 2 Vpp, schematic).} -600 -1275 0 0 0.3 0.3 {}
+T {The nMOS halves serve the lower levels (vpk down to 0.42 V at fast_hot, 2 Vpp). Largest terminal voltage: 1.27 V, MI1N's Vgd at fast, 1.26 V (stress64, 3.465 V).} -600 -1250 0 0 0.3 0.3 {}
 T {Charge injection: about 0.2 pF of gate swings 1.2 V: 2.4 mV on 100 pF, gone within the settling above.} -600 -1225 0 0 0.3 0.3 {}
 T {Junction areas: the kit's defaults (as, ad, ps, pd from ng).} -600 -1200 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1135 0 0 {name=p1 lab=vpk}
