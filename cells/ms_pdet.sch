@@ -9,7 +9,7 @@ T {of the two sense nodes plus two pMOS source-follower shifts, vbase the same c
 T {sense bias vb. Reading = K (vpk - vbase); K is negative because vpk lies below vbase.} -600 -1350 0 0 0.3 0.3 {}
 T {Divider: Cs (CSP, 200 fF) from the line into the sense node; shunt: CPP (12 fF), the follower's gate, the wire (5 fF) and the bias} -600 -1325 0 0 0.3 0.3 {}
 T {resistor's head: k = 0.76 (sim, testpin at tt: sense swing over line swing at the bit centres). The line sees Cs (1 - k) = 48 fF a side.} -600 -1300 0 0 0.3 0.3 {}
-T {The shunt is a third MOS gate and rhigh, which do not follow cap_cmim's +/-10 %, so k moves about 2 % between the cap corners.} -600 -1275 0 0 0.3 0.3 {}
+T {About a third of the shunt is MOS gate and rhigh, which do not follow cap_cmim's +/-10 %, so k moves about 2 % between cap corners.} -600 -1275 0 0 0.3 0.3 {}
 T {Sense bias: plain rhigh, 5.4 Mohm from each sense node to vb, so every node has a DC path at every corner (R12); the followers'} -600 -1250 0 0 0.3 0.3 {}
 T {gate leakage (2 to 20 pA) moves the sense mean by at most 0.1 mV. tau = 5.4 Mohm x 0.26 pF = 1.4 us (0.9 to 1.9 us over the} -600 -1225 0 0 0.3 0.3 {}
 T {corners): a 14 ns PRBS7 run droops 1 %, and the mean |sense| over PRBS7 is T / (2 tau) = 0.07 % below a square wave's.} -600 -1200 0 0 0.3 0.3 {}
