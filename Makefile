@@ -17,6 +17,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
+include mk/testpin.mk
 
 .PHONY: all netlists stim eye crossed test clean sequencing
 all: netlists logic stim
