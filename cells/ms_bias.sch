@@ -6,14 +6,14 @@ S {}
 E {}
 T {ms_bias: tail mirror, stack gate ladder and detector bias. Not self-biased: ibias and the ladder set} -600 -200 0 0 0.3 0.3 {}
 T {everything, so no start-up circuit is needed (architecture, bias block).} -600 -175 0 0 0.3 0.3 {}
-T {Tails: the bench's 100 uA into Md (2.2 um / 0.2 um), copied 1:91 by each cell's 200 um / 0.2 um tail, about 10 mA} -600 -150 0 0 0.3 0.3 {}
-T {(10.5 mA at slow, 11.4 mA at fast_hot; the mirror's Vds differ, 0.65 V against the tail node's 0.9 V).} -600 -125 0 0 0.3 0.3 {}
+T {Tails: the bench's 100 uA into Md (1.9 um / 0.2 um), copied 1:105 by each cell's 200 um / 0.2 um tail, about 12 mA} -600 -150 0 0 0.3 0.3 {}
+T {(the mirror's Vds differ, 0.65 V against the tail node's 0.9 V, so the ratio is set by simulation: bench ac prints the tail current).} -600 -125 0 0 0.3 0.3 {}
 T {Ladder: one rppd string from vdd, ratiometric: vg1 = 0.48 vdd, vg2 = 0.785 vdd, vg3 = 0.8925 vdd (1.58, 2.59, 2.95 V at 3.3 V).} -600 -100 0 0 0.3 0.3 {}
 T {vg1 is high so that the tail node sits near 0.9 V and takes a share of the excursion after a static input. vg3 is the} -600 -75 0 0 0.3 0.3 {}
 T {reference of G3's drain-referenced divider in the gain cell (G3 = 0.4 vg3 + 0.6 vd in dc). 33 kohm in all, 0.1 mA; the gates} -600 -50 0 0 0.3 0.3 {}
 T {draw no DC (0.2 to 0.5 Mohm networks), so taps of 3.5 to 15 kohm with 1.35 pF cmim each are stiff for the stack.} -600 -25 0 0 0.3 0.3 {}
 T {The gates exist together or not at all: all three come from vdd (design review R8).} -600 0 0 0 0.3 0.3 {}
-T {Detector bias vbn: Mb1 (0.44 um / 0.2 um, 1/5 of Md) sinks 20 uA from a pMOS mirror on vdd12, whose copy} -600 25 0 0 0.3 0.3 {}
+T {Detector bias vbn: Mb1 (0.38 um / 0.2 um, 1/5 of Md) sinks 20 uA from a pMOS mirror on vdd12, whose copy} -600 25 0 0 0.3 0.3 {}
 T {feeds Mn2, the 2 um / 1 um diode that the detector mirrors.} -600 50 0 0 0.3 0.3 {}
 C {iopin.sym} -600 115 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -600 145 0 0 {name=p2 lab=vt}
@@ -24,12 +24,12 @@ C {iopin.sym} -600 265 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -600 295 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 325 0 0 {name=p8 lab=vdd12}
 C {iopin.sym} -600 355 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 435 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 495 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 465 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Md: tail reference diode, 2.2 um / 0.2 um: 1/91 of a tail, because the tails sit at 0.9 V, not at its 0.65 V} 190 435 0 0 0.25 0.25 {}
+T {Md: tail reference diode, 1.9 um / 0.2 um: 1/105 of a tail (about 12 mA), because the tails sit at 0.9 V, not at its 0.65 V} 190 435 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 465 0 0 {name=Rf w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 435 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vt}
@@ -66,12 +66,12 @@ C {sg13g2_pr/cap_cmim.sym} 100 1125 0 0 {name=Cg1 model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 100 1095 0 0 {name=l21 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 100 1155 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {Cg1: 1.35 pF cmim on the vg1 tap} 190 1095 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1125 0 0 {name=Mb1 l=0.2u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1125 0 0 {name=Mb1 l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1095 0 1 {name=l23 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 980 1125 0 0 {name=l24 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1020 1155 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1125 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {Mb1: 0.44 um / 0.2 um on vt: 1/5 of Md, 20 uA} 1090 1095 0 0 0.25 0.25 {}
+T {Mb1: 0.38 um / 0.2 um on vt: 1/5 of Md, 20 uA} 1090 1095 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1125 0 0 {name=Mp1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1095 0 1 {name=l27 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1880 1125 0 0 {name=l28 sig_type=std_logic lab=pd}

@@ -4,23 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {ms_gcell: one stacked-FET gain cell of the distributed amplifier (four per driver)} -600 -200 0 0 0.3 0.3 {}
-T {Each side: M1 on the gate line, M2, M3 stacked over the shared tail Mt. dp is the drain of the stack driven by gn, so the cell is non-inverting.} -600 -175 0 0 0.3 0.3 {}
-T {Hand analysis (tt, 3.3 V; the figures in brackets are from signoff sim ac and static, schematic)} -600 -150 0 0 0.3 0.3 {}
-T { Tail 10 mA from a 1:91 copy of the bias diode (10.5 mA at slow, 11.4 mA at fast_hot). Switched, the on side takes about 9.5 mA;} -600 -125 0 0 0.3 0.3 {}
-T {  the drain line sees 25 ohm a side, so four cells give 4 x 9.5 mA x 25 ohm = 0.95 V a side, 1.9 Vpp differential.} -600 -100 0 0 0.3 0.3 {}
-T { Small signal: Sdd21 = N gm Z0 / 2 = 4 x 39 mS x 25 ohm = 3.9 (11.8 dB) before line loss and the input mux.} -600 -75 0 0 0.3 0.3 {}
-T { Bandwidth: with Q = 10 inductors the line loss per section is (f / fc) / Q, so the taps are kept light: M1 180 um, M2 and M3 150 um,} -600 -50 0 0 0.3 0.3 {}
-T {  C_i2 0.77 pF (G2 still, so little Miller charge on M1's gate) and no drain padding (Cf3 pads the drain tap instead).} -600 -25 0 0 0.3 0.3 {}
-T {Stack division (off side, drain up to vdd + 0.93 V after a static input): x1 = G2 - Vgs2(bleed), x2 = G3 - Vgs3(bleed).} -600 0 0 0 0.3 0.3 {}
-T { G2 is held by the ladder (vg2 0.785 vdd), so M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6 in dc and about 0.7 in ac:} -600 25 0 0 0.3 0.3 {}
-T {  in ac by Cf3 / (Cf3 + C_i3 + Cgd3), in dc by Rb3 / (Ra3 + Rb3) from the drain itself, so the share holds} -600 50 0 0 0.3 0.3 {}
-T {  while the choke's excursion decays over L / 25 ohm = 0.8 us (a ladder alone let G3 relax in 80 ns and left M3 at 1.43 V, fast).} -600 75 0 0 0.3 0.3 {}
-T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns at rhigh bcs and 100 C (>= 40 ns).} -600 100 0 0 0.3 0.3 {}
-T {  G2: 0.25 Mohm x (0.77 + 0.06 pF) = 0.21 us. A 64-bit run lasts 4 ns.} -600 125 0 0 0.3 0.3 {}
-T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.3 mA a side at balance,} -600 150 0 0 0.3 0.3 {}
-T {  so the off stack keeps M2 and M3 conducting and its division.} -600 175 0 0 0.3 0.3 {}
-T { Junction areas: the kit's defaults (from ng in its subcircuit). Estimated wire loads: cparasitic.} -600 200 0 0 0.3 0.3 {}
+T {ms_gcell: one stacked-FET gain cell of the distributed amplifier (four per driver)} -600 -560 0 0 0.3 0.3 {}
+T {Each side: M1 on the gate line, M2, M3 stacked over the shared tail Mt. dp is the drain of the stack driven by gn, so the cell is non-inverting.} -600 -535 0 0 0.3 0.3 {}
+T {Hand analysis (figures in brackets from signoff sim, schematic, 2026-12-20)} -600 -510 0 0 0.3 0.3 {}
+T { Tail about 12 mA from a 1:105 copy of the bias diode. Switched, the on side takes about 11 mA; the drain line sees 25 ohm a side,} -600 -485 0 0 0.3 0.3 {}
+T {  so four cells give 4 x 11 mA x 25 ohm = 1.1 V a side before line loss (prbs16g tt: 1.75 Vpp differential).} -600 -460 0 0 0.3 0.3 {}
+T { Every transistor is written as m copies of one 5 um finger, as the extraction simulates it: the kit's outer fringe term (cfrw)} -600 -435 0 0 0.3 0.3 {}
+T {  is divided by ng in the multi-finger form, so ng = 36 read 224 fF of Cgg where 36 single fingers read 294 fF (ac at 5 GHz, tt).} -600 -410 0 0 0.3 0.3 {}
+T {  With that capacitance the taps must stay light: Q = 10 inductors lose (f / fc) / Q nepers a section, so bandwidth is bought only} -600 -385 0 0 0.3 0.3 {}
+T {  with a higher fc. M1, M2, M3 at 100 um each (ac slow: 9.66 dB, 8.20 GHz; 180 and 150 um gave 10.7 dB and 5.5 GHz).} -600 -360 0 0 0.3 0.3 {}
+T { C_i2 0.77 pF keeps G2 still, so little Miller charge on M1's gate. No drain padding: Cf3's bottom plate pads the drain tap.} -600 -335 0 0 0.3 0.3 {}
+T {Stack division (off side, drain up to vdd + 0.95 V after a static input): x1 = G2 - Vgs2(bleed), x2 = G3 - Vgs3(bleed).} -600 -310 0 0 0.3 0.3 {}
+T { G2 is held by the ladder (vg2 0.785 vdd), so M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6 in dc} -600 -285 0 0 0.3 0.3 {}
+T {  and about 0.7 in ac: Rb3 / (Ra3 + Rb3) from the drain itself, and Cf3 / (Cf3 + C_i3 + Cgd3). So the share holds while the} -600 -260 0 0 0.3 0.3 {}
+T {  choke's excursion decays over L / 25 ohm = 0.8 us (a ladder alone let G3 relax in 80 ns and left M3 at 1.43 V, fast).} -600 -235 0 0 0.3 0.3 {}
+T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns at rhigh bcs and 100 C (>= 40 ns).} -600 -210 0 0 0.3 0.3 {}
+T {  G2: 0.25 Mohm x (0.77 + 0.05 pF) = 0.2 us. A 64-bit run lasts 4 ns.} -600 -185 0 0 0.3 0.3 {}
+T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.5 mA a side at balance,} -600 -160 0 0 0.3 0.3 {}
+T {  so the off stack keeps M2 and M3 conducting and its division.} -600 -135 0 0 0.3 0.3 {}
+T { Junction areas: the kit's defaults for single fingers (as, ad from w), above the shared diffusions that the layout draws.} -600 -110 0 0 0.3 0.3 {}
 C {iopin.sym} -600 240 0 0 {name=p1 lab=gp}
 C {iopin.sym} -600 270 0 0 {name=p2 lab=gn}
 C {iopin.sym} -600 300 0 0 {name=p3 lab=dp}
@@ -29,30 +31,30 @@ C {iopin.sym} -600 360 0 0 {name=p5 lab=vg2}
 C {iopin.sym} -600 390 0 0 {name=p6 lab=vg3}
 C {iopin.sym} -600 420 0 0 {name=p7 lab=vt}
 C {iopin.sym} -600 450 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=Mt l=0.2u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=Mt l=0.2u w=5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 560 0 0 {name=l2 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 120 590 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 560 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mt: tail, 200 um / 0.2 um, 1:91 of the bias diode; L 0.2 um for output resistance at Vds 0.9 V} 190 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mt: tail, 40 fingers of 5 um / 0.2 um, 1:105 of the bias diode (about 12 mA); L 0.2 um for output resistance at Vds 0.9 V} 190 530 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 980 560 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 590 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 560 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M1p: input, 180 um in 36 fingers of 5 um: gm/Id 8.3 at slow, 7.8 at fast_hot; wider costs bandwidth at slow} 1090 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M2p l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 32 mS at slow; 180 um gave 10.7 dB but 5.5 GHz at slow (per-finger form)} 1090 530 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M2p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 1 {name=l9 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1880 560 0 0 {name=l10 sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 1920 590 0 1 {name=l11 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1920 560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {M2p: 150 um, narrower than M1: less capacitance on x1 and x2, still saturated at 0.45 V on at slow} 1990 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 780 0 0 {name=M3p l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2p: 20 fingers of 5 um: less capacitance on x1 and x2, still saturated at 0.45 V on at slow} 1990 530 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 780 0 0 {name=M3p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 750 0 1 {name=l13 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 80 780 0 0 {name=l14 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 120 810 0 1 {name=l15 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 120 780 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {M3p: 150 um, drives dn: its drain capacitance sets the drain tap (no padding needed)} 190 750 0 0 0.25 0.25 {}
+T {M3p: 20 fingers of 5 um, drives dn: its drain capacitance and Cf3 set the drain tap (no padding needed)} 190 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1000 780 0 0 {name=Ri2p w=0.5e-6 l=85e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 750 0 0 {name=l17 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1000 810 0 0 {name=l18 sig_type=std_logic lab=g2p}
@@ -69,25 +71,25 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=6.5e-6 l=6.
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6, so M3 rides the first edge} 1090 970 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1920 1030 0 1 {name=l27 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1920 1000 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Mbp: keep-alive bleed, 10 um at the gate line's common mode, about 0.3 mA at balance: 20 um held 10% of the tail off the pair (0.6 dB)} 1990 970 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mbp: keep-alive bleed, 2 fingers of 5 um at the gate line's common mode, about 0.5 mA at balance} 1990 970 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1190 0 1 {name=l29 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 80 1220 0 0 {name=l30 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 120 1250 0 1 {name=l31 sig_type=std_logic lab=s}
 C {lab_pin.sym} 120 1220 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {M1n: as M1p} 190 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1220 0 0 {name=M2n l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1220 0 0 {name=M2n l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1190 0 1 {name=l33 sig_type=std_logic lab=x2n}
 C {lab_pin.sym} 980 1220 0 0 {name=l34 sig_type=std_logic lab=g2n}
 C {lab_pin.sym} 1020 1250 0 1 {name=l35 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 1020 1220 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {M2n: as M2p} 1090 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1220 0 0 {name=M3n l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1220 0 0 {name=M3n l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1190 0 1 {name=l37 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1880 1220 0 0 {name=l38 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 1920 1250 0 1 {name=l39 sig_type=std_logic lab=x2n}
@@ -109,7 +111,7 @@ C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=6.5e-6 l=6.5
 C {lab_pin.sym} 100 1630 0 0 {name=l47 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 100 1690 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Ci3n: as Ci3p} 190 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=Mbn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1660 0 0 {name=Mbn l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1630 0 1 {name=l49 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 980 1660 0 0 {name=l50 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 1690 0 1 {name=l51 sig_type=std_logic lab=s}

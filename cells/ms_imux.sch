@@ -147,25 +147,25 @@ C {lab_pin.sym} 1880 2375 0 0 {name=l58 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1920 2405 0 1 {name=l59 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 1920 2375 0 1 {name=l60 sig_type=std_logic lab=vhi}
 T {I4p: enhb = vhi when te = 0 (mission nMOS on); 0.2 pF of nMOS gate in about 1 ns} 1990 2345 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2595 0 0 {name=Tmnp l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2595 0 0 {name=Tmnp l=0.13u w=5u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2565 0 1 {name=l61 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 2595 0 0 {name=l62 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 120 2625 0 1 {name=l63 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 2595 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Tmnp: mission nMOS, 150 um in 5 um fingers: most of the conductance} 190 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Tmnp: mission nMOS, 30 fingers of 5 um (written per finger, as the gain cell's): most of the conductance} 190 2565 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2565 0 1 {name=l65 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 980 2595 0 0 {name=l66 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 1020 2625 0 1 {name=l67 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 2595 0 1 {name=l68 sig_type=std_logic lab=vg1}
 T {Tmpp: mission pMOS, 20 um, well on vg1: keeps the gate a transmission gate at the line's high side} 1090 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2595 0 0 {name=Tmnn l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2595 0 0 {name=Tmnn l=0.13u w=5u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 2565 0 1 {name=l69 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1880 2595 0 0 {name=l70 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 1920 2625 0 1 {name=l71 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1920 2595 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {Tmnn: as Tmnp} 1990 2565 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2815 0 0 {name=Tmpn l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2815 0 0 {name=Tmpn l=0.13u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2785 0 1 {name=l73 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 80 2815 0 0 {name=l74 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 120 2845 0 1 {name=l75 sig_type=std_logic lab=gn}

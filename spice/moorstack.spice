@@ -19,8 +19,8 @@ xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss ms_bias
 * logic: PRBS7 from d_cosim through kit stdcell buffers (test mode)
 xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 * pad to mux: a half section, so the mux is a line tap of its own (design review R16)
-xlip inp imp ms_lind lval=0.65n
-xlin inn imn ms_lind lval=0.65n
+xlip inp imp ms_lind lval=0.55n
+xlin inn imn ms_lind lval=0.55n
 * input mux: bench pair (te = 0) or divided PRBS7 (te = 1) onto the gate line
 ximux imp imn prbsp prbsn te glp gln vg1 vdd vdd12 vss ms_imux
 * gate line and its termination at the far end
