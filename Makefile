@@ -2,6 +2,7 @@
 #   make netlists   SPICE of every leaf cell from its xschem schematic (build/netlists/)
 #   make logic      the PRBS7 RTL built for ngspice's d_cosim (build/logic/, mk/logic.mk)
 #   make stim       bench stimuli (build/stim/, written by meas/stim.py)
+#   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic)
 #   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7; prints eye height, swing,
 #                   bit errors and power, writes build/eye_tt.png
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
@@ -16,8 +17,8 @@ export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
 
-.PHONY: all netlists stim eye test clean
-all: netlists logic stim
+.PHONY: all netlists stim layout cellstim eye test clean
+all: netlists logic stim layout cellstim
 
 netlists: $(NETS) build/netlists/cells.spice
 
@@ -47,6 +48,23 @@ build/stim/testmode.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 254 --edge 50e-12 --t0 20e-9 --amp ain --nodes sp sn --out build/stim/testmode
 build/stim/testpin.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 125 --edge 50e-12 --t0 10e-9 --amp ain --nodes sp sn --segments 4 --segment-time 450e-9 --out build/stim/testpin
+
+# Drawn gain cell: Magic draws it with the kit's device generators, then the implants that Magic leaves
+# out of IHP resistors are added (layout/gds_fixup.py).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/ms_gcell.gds
+
+# the drawn cell's stress bench: stress64 with a 32-bit lead-in and 48 bits after the run (13 ns)
+cellstim: build/stim/cellstress.inc
+build/stim/cellstress.inc: meas/stim.py meas/prbs.py
+	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 32 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
+build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/ms_gcell_magic.gds || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
+	$(PYTHON_KLAYOUT) layout/gds_fixup.py build/layout/ms_gcell_magic.gds $@
 
 eye: all
 	@mkdir -p build/eye

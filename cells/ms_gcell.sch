@@ -126,31 +126,3 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1880 0 0 {name=Ccm model=cap_cmim w=20e-6 l=20e-
 C {lab_pin.sym} 1000 1850 0 0 {name=l57 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1000 1910 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {Ccm: 0.6 pF cmim holds the bleed gates still (tau 30 ns against 62.5 ps bits)} 1090 1850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 1880 0 0 {name=Ws model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 1850 0 0 {name=l59 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1900 1910 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {Wire loads: tail node 20 fF (star to four devices), stack nodes 10 fF each, gate nodes 5 fF} 1990 1850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 2100 0 0 {name=Wx1p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2070 0 0 {name=l61 sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 100 2130 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2100 0 0 {name=Wx2p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2070 0 0 {name=l63 sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 1000 2130 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2100 0 0 {name=Wx1n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 2070 0 0 {name=l65 sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 1900 2130 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 2320 0 0 {name=Wx2n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2290 0 0 {name=l67 sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 100 2350 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2320 0 0 {name=Wg2p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2290 0 0 {name=l69 sig_type=std_logic lab=g2p}
-C {lab_pin.sym} 1000 2350 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2320 0 0 {name=Wg3p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 2290 0 0 {name=l71 sig_type=std_logic lab=g3p}
-C {lab_pin.sym} 1900 2350 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 2540 0 0 {name=Wg2n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 2510 0 0 {name=l73 sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 100 2570 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2540 0 0 {name=Wg3n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2510 0 0 {name=l75 sig_type=std_logic lab=g3n}
-C {lab_pin.sym} 1000 2570 0 0 {name=l76 sig_type=std_logic lab=vss}

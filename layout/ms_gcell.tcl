@@ -1,0 +1,426 @@
+#------------------------------------------------------------------------------
+# ms_gcell.tcl: MoorStack gain cell, drawn with Magic
+#------------------------------------------------------------------------------
+
+#------------------------------------------------------------------------------
+# Device sizes (as named in cells/ms_gcell.sch; um)
+#------------------------------------------------------------------------------
+set M1_w    200  ; set M1_l  0.13 ; set M1_ng 40
+set M2_w    200  ; set M2_l  0.13 ; set M2_ng 40
+set M3_w    200  ; set M3_l  0.13 ; set M3_ng 40
+set Mt_w    200  ; set Mt_l  0.2  ; set Mt_ng 40
+set Mb_w    20   ; set Mb_l  0.13 ; set Mb_ng 4
+set Ri2_w   0.5  ; set Ri2_l 85
+set Ri3_w   0.5  ; set Ri3_l 170
+set Rc_w    0.5  ; set Rc_l  34
+set Ci2_w   16   ; set Ci2_l 16
+set Ci3_w   8.2  ; set Ci3_l 8.2
+set Ccm_w   20   ; set Ccm_l 20
+
+#------------------------------------------------------------------------------
+# Drawing choices
+#------------------------------------------------------------------------------
+set unit_nf     4     ;# fingers in one placed unit of M1, M2, M3, Mt, Mb
+set dummy_nf    2     ;# fingers of each M1 end dummy
+set unit_gap    0.8   ;# Activ gap between units
+set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
+set bar_pitch   1.6
+set gbus_h      0.6   ;# gate buses (M3)
+set gbus_pitch  1.2
+set sbus_h      1.2   ;# source and drain buses (M3)
+set sbus_pitch  1.8
+set row_gap     2.0   ;# holds a substrate tap strip (LU.b: a tie within 20 um)
+set trunks      4     ;# M4 straps between the buses of one net in two rows
+set track_w     0.6   ;# M4 tracks of the gate networks, right of the rows
+set track_pitch 1.4
+set out_dir     [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# a via of at least 0.2 um, with 0.05 um of both metals around it
+proc via {type metals x y {hw 0.1} {hh 0.1}} {
+    foreach m $metals { rect $m [expr {$x - $hw - 0.05}] [expr {$y - $hh - 0.05}] \
+                                [expr {$x + $hw + 0.05}] [expr {$y + $hh + 0.05}] }
+    rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# place a kit device so that its origin (the middle of its bounding box) lands on x, y
+proc place {gen name x y params} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    magic::gencell $gen $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [g [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [g [expr {$y - ($y1 + $y2) / 2.0}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
+    select clear
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make $index
+}
+
+proc inner_label {name layer x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+}
+
+#------------------------------------------------------------------------------
+# Transistor rows
+#------------------------------------------------------------------------------
+# A unit is one generated device of nf fingers, gate contacted at the bottom.
+# Every source and drain column rises in Metal2 to its bus above the row, the
+# gate falls in Metal2 to its bus below the row. Buses are Metal3, keyed
+# ROW.NET in bus_y, and run 1 um past the row at both ends.
+
+proc unit_width {nf l} { return [expr {$nf * ($l + 0.38) + 0.3}] }
+
+proc bus {key y h x1 x2} {
+    global bus_y
+    dict set bus_y $key [list $y $h $x1 $x2]
+    rect metal3 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+}
+
+# units: list of {name nf l gate drain source}; returns the row's top edge
+proc draw_row {tag units w ybottom gnets snets} {
+    global unit_gap gbus_h gbus_pitch sbus_h sbus_pitch bus_y
+    set ng [llength $gnets]
+    set ns [llength $snets]
+    set cy [expr {$ybottom + ($ng - 1) * $gbus_pitch + $gbus_h / 2.0 + 1.3 + $w / 2.0}]
+
+    set total 0.0
+    foreach u $units { set total [expr {$total + [unit_width [lindex $u 1] [lindex $u 2]] + $unit_gap}] }
+    set x [expr {-($total - $unit_gap) / 2.0}]
+
+    set i 0
+    foreach n $gnets {
+        bus $tag.$n [expr {$cy - $w / 2.0 - 1.3 - $i * $gbus_pitch}] $gbus_h [expr {$x - 1.0}] [expr {-$x + 1.0}]
+        incr i
+    }
+    set j 0
+    foreach n $snets {
+        bus $tag.$n [expr {$cy + $w / 2.0 + 1.1 + $j * $sbus_pitch}] $sbus_h [expr {$x - 1.0}] [expr {-$x + 1.0}]
+        incr j
+    }
+
+    foreach u $units {
+        lassign $u name nf l gate drain source
+        set uw [unit_width $nf $l]
+        set ux [expr {$x + $uw / 2.0}]
+        place sg13g2::sg13_lv_nmos $name $ux $cy [list w $w l $l nf $nf guard 0 topc 0 botc 1 \
+            conn_gates 1 viagate 0 viasrc 100 viadrn 100]
+        set pitch [expr {$l + 0.38}]
+
+        # source and drain columns up to their buses
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [expr {$ux + ($k - $nf / 2.0) * $pitch}]
+            set net [expr {$k % 2 ? $drain : $source}]
+            set yb [lindex [dict get $bus_y $tag.$net] 0]
+            rect metal2 [expr {$cx - 0.15}] [expr {$cy + $w / 2.0}] [expr {$cx + 0.15}] [expr {$yb + 0.15}]
+            rect via2 [expr {$cx - 0.1}] [expr {$yb - 0.1}] [expr {$cx + 0.1}] [expr {$yb + 0.1}]
+        }
+
+        # gate: a Metal1 pad under the generator's gate strap, then down to the bus
+        if {$gate eq $source} {
+            # dummy: gate strapped to its first column
+            set cx0 [expr {$ux - ($nf / 2.0) * $pitch}]
+            rect metal1 [expr {$cx0 - 0.15}] [expr {$cy - $w / 2.0 - 0.205}] [expr {$cx0 + 0.15}] [expr {$cy - $w / 2.0 + 0.2}]
+        } else {
+            set yv [expr {$cy - $w / 2.0 - 0.4}]
+            rect metal1 [expr {$ux - 0.2}] [expr {$cy - $w / 2.0 - 0.6}] [expr {$ux + 0.2}] [expr {$cy - $w / 2.0 - 0.2}]
+            via via1 {metal1 metal2} $ux $yv
+            set yb [lindex [dict get $bus_y $tag.$gate] 0]
+            rect metal2 [expr {$ux - 0.15}] [expr {$yb - 0.15}] [expr {$ux + 0.15}] [expr {$yv + 0.15}]
+            rect via2 [expr {$ux - 0.1}] [expr {$yb - 0.1}] [expr {$ux + 0.1}] [expr {$yb + 0.1}]
+        }
+        set x [expr {$x + $uw + $unit_gap}]
+    }
+    return [expr {$cy + $w / 2.0 + 1.1 + ($ns - 1) * $sbus_pitch + $sbus_h / 2.0}]
+}
+
+# M4 strap between two buses, at x
+proc strap {a b x {wd 1.0}} {
+    global bus_y
+    lassign [dict get $bus_y $a] y1 h1
+    lassign [dict get $bus_y $b] y2 h2
+    rect metal4 [expr {$x - $wd / 2}] [expr {min($y1 - $h1 / 2, $y2 - $h2 / 2)}] \
+                [expr {$x + $wd / 2}] [expr {max($y1 + $h1 / 2, $y2 + $h2 / 2)}]
+    foreach {y h} [list $y1 $h1 $y2 $h2] {
+        rect via3 [expr {$x - $wd / 2 + 0.1}] [expr {$y - $h / 2 + 0.1}] [expr {$x + $wd / 2 - 0.1}] [expr {$y + $h / 2 - 0.1}]
+    }
+}
+
+# a bus run on in Metal3 to x, with a via onto the M4 track there
+proc to_track {key x} {
+    global bus_y track_w
+    lassign [dict get $bus_y $key] y h x1 x2
+    rect metal3 $x2 [expr {$y - $h / 2.0}] [expr {$x + $track_w / 2.0}] [expr {$y + $h / 2.0}]
+    set hh [expr {min($h, $track_w) / 2.0 - 0.1}]
+    rect via3 [expr {$x - $track_w / 2.0 + 0.1}] [expr {$y - $hh}] [expr {$x + $track_w / 2.0 - 0.1}] [expr {$y + $hh}]
+}
+
+#------------------------------------------------------------------------------
+# Cell
+#------------------------------------------------------------------------------
+load ms_gcell -silent
+drc off
+set bus_y [dict create]
+
+set fw  [expr {double($M1_w) / $M1_ng}]
+set fwt [expr {double($Mt_w) / $Mt_ng}]
+foreach dev {M1 M2 M3 Mt Mb} {
+    set ng [set ${dev}_ng]
+    if {$ng % $unit_nf} { error "$dev: ng $ng is not a multiple of unit_nf $unit_nf" }
+    set n$dev [expr {$ng / $unit_nf}]
+}
+foreach dev {M2 M3 Mb} {
+    if {abs([set ${dev}_w] / double([set ${dev}_ng]) - $fw) > 1e-6} { error "$dev: finger width differs from M1" }
+}
+
+# ---- substrate ties: a rail under the tail row, strapped up to Metal3, and a
+# strip between rows, joined to the rail by Metal1 at both ends ----
+set rail_y 2.0
+set tap_y {}
+
+# ---- Mt: tail, one device on the axis ----
+set units {}
+for {set i 0} {$i < $nMt} {incr i} { lappend units [list Mt_$i $unit_nf $Mt_l vt s vss] }
+set y [draw_row Mt $units $fwt 4.0 {vt} {vss s}]
+
+# ---- M1p/M1n: ABBA, dummies at the ends, bleed devices outside them ----
+set units {}
+for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbp_$i $unit_nf $Mb_l vcm x1p s] }
+lappend units [list D1_0 $dummy_nf $M1_l s s s]
+set a 0 ; set b 0
+for {set i 0} {$i < 2 * $nM1} {incr i} {
+    if {$i % 4 == 0 || $i % 4 == 3} {
+        lappend units [list M1p_$a $unit_nf $M1_l gp x1p s] ; incr a
+    } else {
+        lappend units [list M1n_$b $unit_nf $M1_l gn x1n s] ; incr b
+    }
+}
+lappend units [list D1_1 $dummy_nf $M1_l s s s]
+for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbn_$i $unit_nf $Mb_l vcm x1n s] }
+lappend tap_y [expr {$y + $row_gap / 2.0}]
+set y [draw_row M1 $units $fw [expr {$y + $row_gap}] {gp gn vcm} {s x1p x1n}]
+
+# ---- M2p/M2n interdigitated ----
+set units {}
+for {set i 0} {$i < $nM2} {incr i} {
+    lappend units [list M2p_$i $unit_nf $M2_l g2p x2p x1p]
+    lappend units [list M2n_$i $unit_nf $M2_l g2n x2n x1n]
+}
+lappend tap_y [expr {$y + $row_gap / 2.0}]
+set y [draw_row M2 $units $fw [expr {$y + $row_gap}] {g2p g2n} {x1p x1n x2p x2n}]
+
+# ---- M3p/M3n interdigitated; M3p drives dn, M3n drives dp ----
+set units {}
+for {set i 0} {$i < $nM3} {incr i} {
+    lappend units [list M3p_$i $unit_nf $M3_l g3p dn x2p]
+    lappend units [list M3n_$i $unit_nf $M3_l g3n dp x2n]
+}
+lappend tap_y [expr {$y + $row_gap / 2.0}]
+set y_top [draw_row M3 $units $fw [expr {$y + $row_gap}] {g3p g3n} {x2p x2n dn dp}]
+
+# ---- substrate rail ----
+set half 0.0
+dict for {key v} $bus_y { set half [expr {max($half, -[lindex $v 2])}] }
+rect psd   [expr {-$half}] [expr {$rail_y - 1.2}] $half [expr {$rail_y - 0.6}]
+rect psc   [expr {-$half + 0.2}] [expr {$rail_y - 0.98}] [expr {$half - 0.2}] [expr {$rail_y - 0.82}]
+rect metal1 [expr {-$half}] [expr {$rail_y - 1.25}] $half [expr {$rail_y + 0.35}]
+rect via1  [expr {-$half + 0.2}] [expr {$rail_y - 0.3}] [expr {$half - 0.2}] [expr {$rail_y - 0.1}]
+rect metal2 [expr {-$half}] [expr {$rail_y - 0.45}] $half [expr {$rail_y + 0.95}]
+rect via2  [expr {-$half + 0.2}] [expr {$rail_y + 0.5}] [expr {$half - 0.2}] [expr {$rail_y + 0.7}]
+bus rail.vss [expr {$rail_y + 0.6}] 0.7 [expr {-$half}] $half
+foreach yt $tap_y {
+    rect psd   [expr {-$half}] [expr {$yt - 0.3}] $half [expr {$yt + 0.3}]
+    rect psc   [expr {-$half + 0.2}] [expr {$yt - 0.08}] [expr {$half - 0.2}] [expr {$yt + 0.08}]
+    rect metal1 [expr {-$half - 0.9}] [expr {$yt - 0.25}] [expr {$half + 0.9}] [expr {$yt + 0.25}]
+}
+foreach side {-1 1} {
+    set xa [expr {$side * ($half + 0.3)}]
+    set xb [expr {$side * ($half + 0.9)}]
+    rect metal1 [expr {min($xa, $xb)}] [expr {$rail_y - 1.25}] [expr {max($xa, $xb)}] [expr {[lindex $tap_y end] + 0.25}]
+}
+rect metal1 [expr {-$half - 0.9}] [expr {$rail_y - 1.25}] [expr {$half + 0.9}] [expr {$rail_y - 0.6}]
+
+# ---- straps between rows ----
+proc straps {a b n slot nslots} {
+    global bus_y trunks
+    set x1 [expr {max([lindex [dict get $bus_y $a] 2], [lindex [dict get $bus_y $b] 2]) + 1.0}]
+    set x2 [expr {min([lindex [dict get $bus_y $a] 3], [lindex [dict get $bus_y $b] 3]) - 1.0}]
+    set seg [expr {($x2 - $x1) / $n}]
+    for {set t 0} {$t < $n} {incr t} {
+        strap $a $b [expr {$x1 + ($t + 0.5) * $seg + ($slot - ($nslots - 1) / 2.0) * 1.6}]
+    }
+}
+straps rail.vss Mt.vss $trunks 0 2
+straps Mt.s M1.s $trunks 1 2
+straps M1.x1p M2.x1p $trunks 0 4
+straps M1.x1n M2.x1n $trunks 1 4
+straps M2.x2p M3.x2p $trunks 2 4
+straps M2.x2n M3.x2n $trunks 3 4
+
+#------------------------------------------------------------------------------
+# Gate bias network
+#------------------------------------------------------------------------------
+# R_i and Rc are rhigh bars in series, joined in Metal2 at alternate ends, so
+# that both ends of a chain are at the bottom; there each end drops in Metal2
+# to its Metal3 line. Lines and row buses reach the gate networks' M4 tracks,
+# right of the rows. The MIM capacitors are stacked right of the tracks, their
+# top plates brought over to the tracks in TopMetal1.
+
+set track_nets {gp gn vcm g2p g2n g3p g3n vss}
+set x_track [expr {$half + 2.0}]
+foreach n $track_nets {
+    dict set track_x $n $x_track
+    dict set track_y $n {}
+    set x_track [expr {$x_track + $track_pitch}]
+}
+set x_vss [expr {[dict get $track_x vss] + 0.7}]
+dict set track_x vss $x_vss
+
+proc track_reach {net y} {
+    global track_y
+    dict lappend track_y $net $y
+}
+
+# ---- resistor chains ----
+set chains [list \
+    [list Ri3p $Ri3_w $Ri3_l vg3 g3p] [list Ri2p $Ri2_w $Ri2_l vg2 g2p] [list Rcp $Rc_w $Rc_l gp vcm] \
+    [list Rcn $Rc_w $Rc_l vcm gn]    [list Ri2n $Ri2_w $Ri2_l g2n vg2] [list Ri3n $Ri3_w $Ri3_l g3n vg3]]
+set line_nets {vg3 vg2 g3p g2p gp vcm gn g2n g3n}
+set nbars 0
+foreach c $chains {
+    lassign $c name w l
+    set n [expr {2 * int(ceil($l / (2.0 * $bar_max)))}]
+    incr nbars $n
+}
+set y_rtop [expr {$rail_y - 1.25 - 1.5}]
+set x [expr {-($nbars - 1) * $bar_pitch / 2.0}]
+set y_rbottom $y_rtop
+set ends {}
+foreach c $chains {
+    lassign $c name w l net_a net_b
+    set n [expr {2 * int(ceil($l / (2.0 * $bar_max)))}]
+    set lb [expr {double($l) / $n}]
+    set yc [expr {$y_rtop - $lb / 2.0 - 0.43}]
+    set ytop [expr {$yc + $lb / 2.0}]
+    set ybot [expr {$yc - $lb / 2.0}]
+    set y_rbottom [expr {min($y_rbottom, $ybot - 0.425)}]
+    for {set i 0} {$i < $n} {incr i} {
+        place sg13g2::rhigh ${name}_$i [expr {$x + $i * $bar_pitch}] $yc [list w $w l [g $lb] nx 1 bar 0 guard 0]
+        if {$i < $n - 1} {
+            set xa [expr {$x + $i * $bar_pitch - 0.18}]
+            set xb [expr {$x + ($i + 1) * $bar_pitch + 0.18}]
+            if {$i % 2 == 0} {
+                rect metal2 $xa [expr {$ytop + 0.055}] $xb [expr {$ytop + 0.425}]
+            } else {
+                rect metal2 $xa [expr {$ybot - 0.425}] $xb [expr {$ybot - 0.055}]
+            }
+        }
+    }
+    lappend ends [list $net_a $x $ybot] [list $net_b [expr {$x + ($n - 1) * $bar_pitch}] $ybot]
+    set x [expr {$x + $n * $bar_pitch}]
+}
+
+# ---- lines under the resistors ----
+set k 0
+foreach n $line_nets {
+    set yl [expr {$y_rbottom - 1.2 - $k * $gbus_pitch}]
+    set xs {}
+    foreach e $ends {
+        lassign $e net xe ybot
+        if {$net ne $n} continue
+        lappend xs $xe
+        rect metal2 [expr {$xe - 0.15}] [expr {$yl - 0.15}] [expr {$xe + 0.15}] [expr {$ybot - 0.1}]
+        rect via2 [expr {$xe - 0.1}] [expr {$yl - 0.1}] [expr {$xe + 0.1}] [expr {$yl + 0.1}]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    bus res.$n $yl $gbus_h $x1 $x2
+    if {[dict exists $track_x $n]} {
+        to_track res.$n [dict get $track_x $n]
+        track_reach $n $yl
+    }
+    incr k
+}
+set y_bottom [expr {$y_rbottom - 1.2 - ($k - 1) * $gbus_pitch - $gbus_h / 2.0}]
+
+# ---- row buses to the tracks ----
+foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
+    set n [lindex [split $key .] 1]
+    to_track $key [dict get $track_x $n]
+    track_reach $n [lindex [dict get $bus_y $key] 0]
+}
+
+# ---- MIM capacitors: bottom plates on vss, top plates to the tracks ----
+set x_cap_left [expr {$x_vss + 2.0}]
+set y [expr {$y_bottom + 0.6}]
+foreach c [list [list Ci2p $Ci2_w $Ci2_l g2p] [list Ci3p $Ci3_w $Ci3_l g3p] [list Ccm $Ccm_w $Ccm_l vcm] \
+                [list Ci3n $Ci3_w $Ci3_l g3n] [list Ci2n $Ci2_w $Ci2_l g2n]] {
+    lassign $c name w l net
+    set hx [expr {$w / 2.0 + 0.6}]
+    set hy [expr {$l / 2.0 + 0.6}]
+    set xc [expr {$x_cap_left + $hx}]
+    set yc [expr {$y + $hy}]
+    place sg13g2::cap_cmim $name $xc $yc [list w $w l $l]
+
+    # bottom plate over the vss track
+    rect metal5 [expr {$x_vss - 0.9}] [expr {$yc - $hy}] [expr {$xc - $hx + 0.1}] [expr {$yc + $hy}]
+    rect via4 [expr {$x_vss - 0.5}] [expr {$yc - $hy + 0.3}] [expr {$x_vss + 0.5}] [expr {$yc + $hy - 0.3}]
+    track_reach vss $yc
+
+    # top plate to its track: TopMetal1, TopVia1, a Metal5 island, Via4
+    set xt [dict get $track_x $net]
+    rect metal6 [expr {$xt - 0.9}] [expr {$yc - 0.9}] [expr {$xc - $w / 2.0 + 0.2 + 0.5}] [expr {$yc + 0.9}]
+    rect metal5 [expr {$xt - 0.9}] [expr {$yc - 0.9}] [expr {$xt + 0.9}] [expr {$yc + 0.9}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yc - 0.31}] [expr {$xt + 0.31}] [expr {$yc + 0.31}]
+    rect metal4 [expr {$xt - 0.65}] [expr {$yc - 0.65}] [expr {$xt + 0.65}] [expr {$yc + 0.65}]
+    rect via4 [expr {$xt - 0.3}] [expr {$yc - 0.3}] [expr {$xt + 0.3}] [expr {$yc + 0.3}]
+    track_reach $net $yc
+    set y [expr {$y + 2 * $hy + 1.5}]
+}
+
+# ---- tracks ----
+foreach n $track_nets {
+    set ys [dict get $track_y $n]
+    set xt [dict get $track_x $n]
+    set wd [expr {$n eq "vss" ? 2.0 : $track_w}]
+    rect metal4 [expr {$xt - $wd / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                [expr {$xt + $wd / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+#------------------------------------------------------------------------------
+# Ports and inner net names
+#------------------------------------------------------------------------------
+set index 1
+foreach {name key} {gp M1.gp gn M1.gn dp M3.dp dn M3.dn vg2 res.vg2 vg3 res.vg3 vt Mt.vt vss rail.vss} {
+    lassign [dict get $bus_y $key] yb h x1
+    port_label $name metal3 $x1 [expr {$yb - $h / 2.0}] [expr {$x1 + 1.0}] [expr {$yb + $h / 2.0}] $index
+    incr index
+}
+foreach {name key} {s M1.s x1p M1.x1p x1n M1.x1n x2p M2.x2p x2n M2.x2n \
+                    g2p M2.g2p g2n M2.g2n g3p M3.g3p g3n M3.g3n vcm M1.vcm} {
+    lassign [dict get $bus_y $key] yb h x1
+    inner_label $name metal3 [expr {$x1 + 0.5}] $yb
+}
+
+#------------------------------------------------------------------------------
+# Write
+#------------------------------------------------------------------------------
+select top cell
+file mkdir $out_dir
+gds write $out_dir/ms_gcell_magic.gds
+quit -noprompt
