@@ -55,10 +55,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/ms_gcell.gds
 
-# the drawn cell's stress bench: stress64 with a 32-bit lead-in and 48 bits after the run (13 ns)
+# the drawn cell's stress bench: stress64 with no lead-in, so the 80 bits after the run are stress64's own (13 ns)
 cellstim: build/stim/cellstress.inc
 build/stim/cellstress.inc: meas/stim.py meas/prbs.py
-	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 32 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
+	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 0 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
 build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
 	@mkdir -p build/layout
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell.tcl > build/layout/magic.log 2>&1 || \

@@ -26,7 +26,7 @@ set unit_gap    0.8   ;# Activ gap between units
 set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
 set bar_pitch   1.6
 set gbus_h      0.6   ;# gate buses (M3)
-set gbus_pitch  1.2
+set gbus_pitch  2.0   ;# wide gaps: the p and n gate nets move in opposition
 set sbus_h      1.2   ;# source and drain buses (M3)
 set sbus_pitch  1.8
 set row_gap     2.0   ;# holds a substrate tap strip (LU.b: a tie within 20 um)
@@ -110,7 +110,7 @@ proc draw_row {tag units w ybottom gnets snets} {
     }
     set j 0
     foreach n $snets {
-        bus $tag.$n [expr {$cy + $w / 2.0 + 1.1 + $j * $sbus_pitch}] $sbus_h [expr {$x - 1.0}] [expr {-$x + 1.0}]
+        bus $tag.$n [expr {$cy + $w / 2.0 + 1.5 + $j * $sbus_pitch}] $sbus_h [expr {$x - 1.0}] [expr {-$x + 1.0}]
         incr j
     }
 
@@ -119,15 +119,19 @@ proc draw_row {tag units w ybottom gnets snets} {
         set uw [unit_width $nf $l]
         set ux [expr {$x + $uw / 2.0}]
         place sg13g2::sg13_lv_nmos $name $ux $cy [list w $w l $l nf $nf guard 0 topc 0 botc 1 \
-            conn_gates 1 viagate 0 viasrc 100 viadrn 100]
+            conn_gates 1 viagate 0 viasrc 0 viadrn 0]
         set pitch [expr {$l + 0.38}]
 
-        # source and drain columns up to their buses
+        # source and drain columns: Metal1 over the fingers, Metal2 only above the
+        # Activ, because full Metal2 straps doubled the drain-source coupling
+        set yv [expr {$cy + $w / 2.0 + 0.35}]
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$ux + ($k - $nf / 2.0) * $pitch}]
             set net [expr {$k % 2 ? $drain : $source}]
             set yb [lindex [dict get $bus_y $tag.$net] 0]
-            rect metal2 [expr {$cx - 0.15}] [expr {$cy + $w / 2.0}] [expr {$cx + 0.15}] [expr {$yb + 0.15}]
+            rect metal1 [expr {$cx - 0.15}] [expr {$cy + $w / 2.0 - 0.2}] [expr {$cx + 0.15}] [expr {$yv + 0.15}]
+            rect via1 [expr {$cx - 0.1}] [expr {$yv - 0.1}] [expr {$cx + 0.1}] [expr {$yv + 0.1}]
+            rect metal2 [expr {$cx - 0.15}] [expr {$yv - 0.15}] [expr {$cx + 0.15}] [expr {$yb + 0.15}]
             rect via2 [expr {$cx - 0.1}] [expr {$yb - 0.1}] [expr {$cx + 0.1}] [expr {$yb + 0.1}]
         }
 
@@ -146,7 +150,7 @@ proc draw_row {tag units w ybottom gnets snets} {
         }
         set x [expr {$x + $uw + $unit_gap}]
     }
-    return [expr {$cy + $w / 2.0 + 1.1 + ($ns - 1) * $sbus_pitch + $sbus_h / 2.0}]
+    return [expr {$cy + $w / 2.0 + 1.5 + ($ns - 1) * $sbus_pitch + $sbus_h / 2.0}]
 }
 
 # M4 strap between two buses, at x
@@ -275,13 +279,13 @@ straps M2.x2n M3.x2n $trunks 3 4
 #------------------------------------------------------------------------------
 # Gate bias network
 #------------------------------------------------------------------------------
-# R_i and Rc are rhigh bars in series, joined in Metal2 at alternate ends, so
+# R_i and Rc are rhigh bars above the rows, in series, joined in Metal2 at alternate ends, so
 # that both ends of a chain are at the bottom; there each end drops in Metal2
 # to its Metal3 line. Lines and row buses reach the gate networks' M4 tracks,
 # right of the rows. The MIM capacitors are stacked right of the tracks, their
 # top plates brought over to the tracks in TopMetal1.
 
-set track_nets {gp gn vcm g2p g2n g3p g3n vss}
+set track_nets {g3p g2p gp vcm gn g2n g3n vss}
 set x_track [expr {$half + 2.0}]
 foreach n $track_nets {
     dict set track_x $n $x_track
@@ -296,29 +300,30 @@ proc track_reach {net y} {
     dict lappend track_y $net $y
 }
 
-# ---- resistor chains ----
+# ---- resistor chains, above the rows ----
 set chains [list \
     [list Ri3p $Ri3_w $Ri3_l vg3 g3p] [list Ri2p $Ri2_w $Ri2_l vg2 g2p] [list Rcp $Rc_w $Rc_l gp vcm] \
     [list Rcn $Rc_w $Rc_l vcm gn]    [list Ri2n $Ri2_w $Ri2_l g2n vg2] [list Ri3n $Ri3_w $Ri3_l g3n vg3]]
-set line_nets {vg3 vg2 g3p g2p gp vcm gn g2n g3n}
+set line_nets {g3p g2p gp vcm gn g2n g3n vg2 vg3}
+set nlines [llength $line_nets]
+set y_lines [expr {$y_top + 2.0}]
+set y_rbottom [expr {$y_lines + ($nlines - 1) * $gbus_pitch + $gbus_h / 2.0 + 1.2}]
 set nbars 0
 foreach c $chains {
     lassign $c name w l
-    set n [expr {2 * int(ceil($l / (2.0 * $bar_max)))}]
-    incr nbars $n
+    incr nbars [expr {2 * int(ceil($l / (2.0 * $bar_max)))}]
 }
-set y_rtop [expr {$rail_y - 1.25 - 1.5}]
 set x [expr {-($nbars - 1) * $bar_pitch / 2.0}]
-set y_rbottom $y_rtop
 set ends {}
+set y_rtop $y_rbottom
 foreach c $chains {
     lassign $c name w l net_a net_b
     set n [expr {2 * int(ceil($l / (2.0 * $bar_max)))}]
     set lb [expr {double($l) / $n}]
-    set yc [expr {$y_rtop - $lb / 2.0 - 0.43}]
+    set yc [expr {$y_rbottom + $lb / 2.0 + 0.43}]
     set ytop [expr {$yc + $lb / 2.0}]
     set ybot [expr {$yc - $lb / 2.0}]
-    set y_rbottom [expr {min($y_rbottom, $ybot - 0.425)}]
+    set y_rtop [expr {max($y_rtop, $ytop + 0.43)}]
     for {set i 0} {$i < $n} {incr i} {
         place sg13g2::rhigh ${name}_$i [expr {$x + $i * $bar_pitch}] $yc [list w $w l [g $lb] nx 1 bar 0 guard 0]
         if {$i < $n - 1} {
@@ -335,10 +340,10 @@ foreach c $chains {
     set x [expr {$x + $n * $bar_pitch}]
 }
 
-# ---- lines under the resistors ----
+# ---- lines between the rows and the resistors ----
 set k 0
 foreach n $line_nets {
-    set yl [expr {$y_rbottom - 1.2 - $k * $gbus_pitch}]
+    set yl [expr {$y_lines + $k * $gbus_pitch}]
     set xs {}
     foreach e $ends {
         lassign $e net xe ybot
@@ -356,7 +361,6 @@ foreach n $line_nets {
     }
     incr k
 }
-set y_bottom [expr {$y_rbottom - 1.2 - ($k - 1) * $gbus_pitch - $gbus_h / 2.0}]
 
 # ---- row buses to the tracks ----
 foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
@@ -367,9 +371,10 @@ foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
 
 # ---- MIM capacitors: bottom plates on vss, top plates to the tracks ----
 set x_cap_left [expr {$x_vss + 2.0}]
-set y [expr {$y_bottom + 0.6}]
-foreach c [list [list Ci2p $Ci2_w $Ci2_l g2p] [list Ci3p $Ci3_w $Ci3_l g3p] [list Ccm $Ccm_w $Ccm_l vcm] \
-                [list Ci3n $Ci3_w $Ci3_l g3n] [list Ci2n $Ci2_w $Ci2_l g2n]] {
+# C_i3 are the most sensitive to wiring capacitance: they go on top, nearest their resistors
+set y [expr {$rail_y - 1.25}]
+foreach c [list [list Ci2p $Ci2_w $Ci2_l g2p] [list Ccm $Ccm_w $Ccm_l vcm] [list Ci2n $Ci2_w $Ci2_l g2n] \
+                [list Ci3p $Ci3_w $Ci3_l g3p] [list Ci3n $Ci3_w $Ci3_l g3n]] {
     lassign $c name w l net
     set hx [expr {$w / 2.0 + 0.6}]
     set hy [expr {$l / 2.0 + 0.6}]

@@ -1,0 +1,71 @@
+* cellstress: one gain cell through 64 ones at 16 Gb/s, and one through a static input and its first edge
+* Stress cell (xcell): the gates are driven through 50 ohm and 100 nF by the stress64 pattern, shortened
+* (build/stim/cellstress.inc: 32 bits of PRBS7 lead-in from 1 ns, 64 ones, 64 zeros, 48 bits of PRBS7),
+* and terminated as the gate line's far end (ms_gterm, centre at vg1), so each gate swings +/-0.15 V.
+* Each drain has its own choke to vdd and is AC-coupled into 100 ohm: one cell's 9 mA step then swings
+* its drains by about +/-0.45 V, as the four cells of the driver swing their 25 ohm drain line (design
+* review, R19). Static cell (xstatic): its own bias, its gates DC-coupled through 50 ohm to vg1 +/- 0.3 V
+* (the same 600 mVpp held at one bit), so the operating point is the state after an infinitely long
+* run; the input flips at 1 ns (15 ps edge).
+* Figures (meas/stress.py): vmax_lv_v over the stress cell from 2 ns, vmax_leadin_v, vmax_run_v,
+* vmax_after_v, vmax_gcell_v, vjunction_v; vmax_static_edge_v over the static cell from 0 to 14 ns,
+* vmax_static_v (held) and vmax_edge_v (the 5 ns after the edge).
+
+*** Include
+.include ../spice/ms_lumped.spice
+.include ../build/netlists/ms_bias.spice
+.include ../build/netlists/ms_gterm.spice
+.include ../build/netlists/ms_gcell.spice
+.include ../build/stim/cellstress.inc
+
+*** Options and parameters
+.option method=gear reltol=1e-4 abstol=1e-10 interp
+.param vdd=3.465 vdd12=1.2 ain=0.6
+
+*** Supplies
+vvdd vdd 0 {vdd}
+vvdd12 vdd12 0 {vdd12}
+
+*** Stress cell
+iibias vdd ibias 100u
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 ms_bias
+rsp sp spr 50
+rsn sn snr 50
+cbp spr gp 100n
+cbn snr gn 100n
+xgterm gp gn vg1 0 ms_gterm
+xcell gp gn dp dn vg2 vg3 vt 0 ms_gcell
+xchp vdd dp ms_choke
+xchn vdd dn ms_choke
+cop dp op 100n
+con dn on 100n
+rop op 0 100
+ron on 0 100
+
+*** Static cell: input held at one bit, flipped at 1 ns
+iibias2 vdd ibias2 100u
+xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 ms_bias
+vsp2 sp2 vg12 pwl(0 0.3 1n 0.3 1.015n -0.3)
+vsn2 sn2 vg12 pwl(0 -0.3 1n -0.3 1.015n 0.3)
+rsp2 sp2 gp2 50
+rsn2 sn2 gn2 50
+xgterm2 gp2 gn2 vg12 0 ms_gterm
+xstatic gp2 gn2 dp2 dn2 vg22 vg32 vt2 0 ms_gcell
+xchp2 vdd dp2 ms_choke
+xchn2 vdd dn2 ms_choke
+cop2 dp2 op2 100n
+con2 dn2 on2 100n
+rop2 op2 0 100
+ron2 on2 0 100
+
+.control
+listing e > listing.txt
+* the nets of both cells' devices (meas/stress.py reads every terminal of every device)
+save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n
++ xcell.g2p xcell.g2n xcell.g3p xcell.g3n xcell.vcm
+save gp2 gn2 dp2 dn2 vg22 vg32 vt2 xstatic.s xstatic.x1p xstatic.x1n xstatic.x2p xstatic.x2n
++ xstatic.g2p xstatic.g2n xstatic.g3p xstatic.g3n xstatic.vcm
+tran 2p 14n
+write cellstress.raw
+.endc
+.end
