@@ -2,7 +2,8 @@
 #   make netlists   SPICE of every leaf cell from its xschem schematic (build/netlists/)
 #   make logic      the PRBS7 RTL built for ngspice's d_cosim (build/logic/, mk/logic.mk)
 #   make stim       bench stimuli (build/stim/, written by meas/stim.py)
-#   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic)
+#   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic);
+#                   make layout-png redraws doc/ms_gcell_layout.png from it
 #   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7; prints eye height, swing,
 #                   bit errors and power, writes build/eye_tt.png
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
@@ -17,7 +18,7 @@ export PDK ?= ihp-sg13g2
 
 include mk/logic.mk
 
-.PHONY: all netlists stim layout cellstim eye test clean
+.PHONY: all netlists stim layout layout-png cellstim eye test clean
 all: netlists logic stim layout cellstim
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -54,6 +55,10 @@ build/stim/testpin.inc: meas/stim.py meas/prbs.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/ms_gcell.gds
+
+# the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
+layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
+	$(PYTHON_KLAYOUT) layout/ms_gcell_png.py build/layout/ms_gcell.gds doc/ms_gcell_layout.png
 
 # the drawn cell's stress bench: stress64 with no lead-in, so the 80 bits after the run are stress64's own (13 ns)
 cellstim: build/stim/cellstress.inc
