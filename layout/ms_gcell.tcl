@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 #------------------------------------------------------------------------------
-# Device sizes (as named in cells/ms_gcell.sch; um)
+# Device sizes, one line a pair (as named in cells/ms_gcell.sch; um)
 #------------------------------------------------------------------------------
 set M1_w    200  ; set M1_l  0.13 ; set M1_ng 40
 set M2_w    200  ; set M2_l  0.13 ; set M2_ng 40
@@ -20,7 +20,7 @@ set Ccm_w   20   ; set Ccm_l 20
 #------------------------------------------------------------------------------
 # Drawing choices
 #------------------------------------------------------------------------------
-set unit_nf     4     ;# fingers in one placed unit of M1, M2, M3, Mt, Mb
+set unit_nf     4     ;# most fingers in one placed unit; fewer where ng needs it
 set dummy_nf    2     ;# fingers of each M1 end dummy
 set unit_gap    0.8   ;# Activ gap between units
 set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
@@ -181,16 +181,16 @@ load ms_gcell -silent
 drc off
 set bus_y [dict create]
 
-set fw  [expr {double($M1_w) / $M1_ng}]
-set fwt [expr {double($Mt_w) / $Mt_ng}]
+# fingers per unit: unit_nf, or the largest smaller count that divides ng
 foreach dev {M1 M2 M3 Mt Mb} {
     set ng [set ${dev}_ng]
-    if {$ng % $unit_nf} { error "$dev: ng $ng is not a multiple of unit_nf $unit_nf" }
-    set n$dev [expr {$ng / $unit_nf}]
+    set nf $unit_nf
+    while {$ng % $nf} { incr nf -1 }
+    set nf$dev $nf
+    set n$dev [expr {$ng / $nf}]
+    set fw$dev [expr {double([set ${dev}_w]) / $ng}]
 }
-foreach dev {M2 M3 Mb} {
-    if {abs([set ${dev}_w] / double([set ${dev}_ng]) - $fw) > 1e-6} { error "$dev: finger width differs from M1" }
-}
+if {abs($fwMb - $fwM1) > 1e-6} { error "Mb shares the M1 row: its finger width must be M1's" }
 
 # ---- substrate ties: a rail under the tail row, strapped up to Metal3, and a
 # strip between rows, joined to the rail by Metal1 at both ends ----
@@ -199,43 +199,43 @@ set tap_y {}
 
 # ---- Mt: tail, one device on the axis ----
 set units {}
-for {set i 0} {$i < $nMt} {incr i} { lappend units [list Mt_$i $unit_nf $Mt_l vt s vss] }
-set y [draw_row Mt $units $fwt 4.0 {vt} {vss s}]
+for {set i 0} {$i < $nMt} {incr i} { lappend units [list Mt_$i $nfMt $Mt_l vt s vss] }
+set y [draw_row Mt $units $fwMt 4.0 {vt} {vss s}]
 
 # ---- M1p/M1n: ABBA, dummies at the ends, bleed devices outside them ----
 set units {}
-for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbp_$i $unit_nf $Mb_l vcm x1p s] }
+for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbp_$i $nfMb $Mb_l vcm x1p s] }
 lappend units [list D1_0 $dummy_nf $M1_l s s s]
 set a 0 ; set b 0
 for {set i 0} {$i < 2 * $nM1} {incr i} {
     if {$i % 4 == 0 || $i % 4 == 3} {
-        lappend units [list M1p_$a $unit_nf $M1_l gp x1p s] ; incr a
+        lappend units [list M1p_$a $nfM1 $M1_l gp x1p s] ; incr a
     } else {
-        lappend units [list M1n_$b $unit_nf $M1_l gn x1n s] ; incr b
+        lappend units [list M1n_$b $nfM1 $M1_l gn x1n s] ; incr b
     }
 }
 lappend units [list D1_1 $dummy_nf $M1_l s s s]
-for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbn_$i $unit_nf $Mb_l vcm x1n s] }
+for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbn_$i $nfMb $Mb_l vcm x1n s] }
 lappend tap_y [expr {$y + $row_gap / 2.0}]
-set y [draw_row M1 $units $fw [expr {$y + $row_gap}] {gp gn vcm} {s x1p x1n}]
+set y [draw_row M1 $units $fwM1 [expr {$y + $row_gap}] {gp gn vcm} {s x1p x1n}]
 
 # ---- M2p/M2n interdigitated ----
 set units {}
 for {set i 0} {$i < $nM2} {incr i} {
-    lappend units [list M2p_$i $unit_nf $M2_l g2p x2p x1p]
-    lappend units [list M2n_$i $unit_nf $M2_l g2n x2n x1n]
+    lappend units [list M2p_$i $nfM2 $M2_l g2p x2p x1p]
+    lappend units [list M2n_$i $nfM2 $M2_l g2n x2n x1n]
 }
 lappend tap_y [expr {$y + $row_gap / 2.0}]
-set y [draw_row M2 $units $fw [expr {$y + $row_gap}] {g2p g2n} {x1p x1n x2p x2n}]
+set y [draw_row M2 $units $fwM2 [expr {$y + $row_gap}] {g2p g2n} {x1p x1n x2p x2n}]
 
 # ---- M3p/M3n interdigitated; M3p drives dn, M3n drives dp ----
 set units {}
 for {set i 0} {$i < $nM3} {incr i} {
-    lappend units [list M3p_$i $unit_nf $M3_l g3p dn x2p]
-    lappend units [list M3n_$i $unit_nf $M3_l g3n dp x2n]
+    lappend units [list M3p_$i $nfM3 $M3_l g3p dn x2p]
+    lappend units [list M3n_$i $nfM3 $M3_l g3n dp x2n]
 }
 lappend tap_y [expr {$y + $row_gap / 2.0}]
-set y_top [draw_row M3 $units $fw [expr {$y + $row_gap}] {g3p g3n} {x2p x2n dn dp}]
+set y_top [draw_row M3 $units $fwM3 [expr {$y + $row_gap}] {g3p g3n} {x2p x2n dn dp}]
 
 # ---- substrate rail ----
 set half 0.0
