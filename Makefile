@@ -54,7 +54,7 @@ build/stim/testpin.inc: meas/stim.py meas/prbs.py
 # out of IHP resistors are added (layout/gds_fixup.py).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
-layout: build/layout/ms_gcell.gds
+layout: build/layout/ms_gcell.gds build/layout/ms_gcell_pex.spice
 
 # the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
 layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
@@ -70,6 +70,15 @@ build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
 	  { tail -n 20 build/layout/magic.log >&2; exit 1; }
 	@test -s build/layout/ms_gcell_magic.gds || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_KLAYOUT) layout/gds_fixup.py build/layout/ms_gcell_magic.gds $@
+
+# The netlist that the benches simulate: Magic's capacitance extraction with each set of parallel
+# fingers merged into one device (292 fingers made a whole-driver transient too slow to finish).
+build/layout/ms_gcell_pex.spice: build/layout/ms_gcell.gds layout/ms_gcell_pex.tcl layout/merge_fingers.py \
+                                 build/netlists/ms_gcell.spice
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell_pex.tcl > build/layout/pex.log 2>&1 || \
+	  { tail -n 20 build/layout/pex.log >&2; exit 1; }
+	@test -s build/layout/ms_gcell_fingers.spice || { echo "layout: Magic extracted nothing (build/layout/pex.log)" >&2; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ms_gcell_fingers.spice $@ ms_gcell build/netlists/ms_gcell.spice
 
 eye: all
 	@mkdir -p build/eye

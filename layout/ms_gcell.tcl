@@ -94,7 +94,7 @@ proc bus {key y h x1 x2} {
 
 # units: list of {name nf l gate drain source}; returns the row's top edge
 proc draw_row {tag units w ybottom gnets snets} {
-    global unit_gap gbus_h gbus_pitch sbus_h sbus_pitch bus_y
+    global unit_gap gbus_h gbus_pitch sbus_h sbus_pitch bus_y row_gap
     set ng [llength $gnets]
     set ns [llength $snets]
     set cy [expr {$ybottom + ($ng - 1) * $gbus_pitch + $gbus_h / 2.0 + 1.3 + $w / 2.0}]
@@ -125,7 +125,7 @@ proc draw_row {tag units w ybottom gnets snets} {
         # source and drain columns: Metal1 over the fingers, Metal2 only above the
         # Activ, because full Metal2 straps doubled the drain-source coupling
         set yv [expr {$cy + $w / 2.0 + 0.35}]
-        for {set k 0} {$k <= $nf} {incr k} {
+        for {set k 0} {$k <= $nf && $gate ne "vss"} {incr k} {
             set cx [expr {$ux + ($k - $nf / 2.0) * $pitch}]
             set net [expr {$k % 2 ? $drain : $source}]
             set yb [lindex [dict get $bus_y $tag.$net] 0]
@@ -136,10 +136,13 @@ proc draw_row {tag units w ybottom gnets snets} {
         }
 
         # gate: a Metal1 pad under the generator's gate strap, then down to the bus
-        if {$gate eq $source} {
-            # dummy: gate strapped to its first column
-            set cx0 [expr {$ux - ($nf / 2.0) * $pitch}]
-            rect metal1 [expr {$cx0 - 0.15}] [expr {$cy - $w / 2.0 - 0.205}] [expr {$cx0 + 0.15}] [expr {$cy - $w / 2.0 + 0.2}]
+        if {$gate eq "vss"} {
+            # dummy: every column and the gate strapped in Metal1 down to the tap strip
+            for {set k 0} {$k <= $nf} {incr k} {
+                set cx [expr {$ux + ($k - $nf / 2.0) * $pitch}]
+                rect metal1 [expr {$cx - 0.15}] [expr {$cy - $w / 2.0 - 0.205}] [expr {$cx + 0.15}] [expr {$cy - $w / 2.0 + 0.2}]
+            }
+            rect metal1 [expr {$ux - 0.15}] [expr {$ybottom - $row_gap / 2.0}] [expr {$ux + 0.15}] [expr {$cy - $w / 2.0 - 0.1}]
         } else {
             set yv [expr {$cy - $w / 2.0 - 0.4}]
             rect metal1 [expr {$ux - 0.2}] [expr {$cy - $w / 2.0 - 0.6}] [expr {$ux + 0.2}] [expr {$cy - $w / 2.0 - 0.2}]
@@ -205,7 +208,7 @@ set y [draw_row Mt $units $fwMt 4.0 {vt} {vss s}]
 # ---- M1p/M1n: ABBA, dummies at the ends, bleed devices outside them ----
 set units {}
 for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbp_$i $nfMb $Mb_l vcm x1p s] }
-lappend units [list D1_0 $dummy_nf $M1_l s s s]
+lappend units [list D1_0 $dummy_nf $M1_l vss vss vss]
 set a 0 ; set b 0
 for {set i 0} {$i < 2 * $nM1} {incr i} {
     if {$i % 4 == 0 || $i % 4 == 3} {
@@ -214,7 +217,7 @@ for {set i 0} {$i < 2 * $nM1} {incr i} {
         lappend units [list M1n_$b $nfM1 $M1_l gn x1n s] ; incr b
     }
 }
-lappend units [list D1_1 $dummy_nf $M1_l s s s]
+lappend units [list D1_1 $dummy_nf $M1_l vss vss vss]
 for {set i 0} {$i < $nMb} {incr i} { lappend units [list Mbn_$i $nfMb $Mb_l vcm x1n s] }
 lappend tap_y [expr {$y + $row_gap / 2.0}]
 set y [draw_row M1 $units $fwM1 [expr {$y + $row_gap}] {gp gn vcm} {s x1p x1n}]
