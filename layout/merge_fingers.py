@@ -3,9 +3,11 @@
 #------------------------------------------------------------------------------
 # Magic extracts every gate finger as a device of its own (292 in one gain
 # cell), which made a whole-driver transient too slow to finish. Fingers with
-# the same gate, bulk, width, length and source-drain pair become one device of
-# m copies with their mean junction areas and perimeters, which simulates as the
-# separate fingers do, and pre_layout=0, because the wiring capacitance is
+# the same gate, bulk, width, length and source-drain pair become m copies of one
+# finger with their mean junction areas and perimeters, which simulates as the
+# separate fingers do. Note that the kit's models treat a device of ng
+# fingers differently (edge terms divided by ng), so this is not the schematic's
+# form. Every device keeps pre_layout=0, because the wiring capacitance is
 # extracted (the kit's models then drop their own estimate of it). Every other
 # line, the wiring capacitances too, is kept, except capacitors of zero and those
 # of resistor bodies. Dots in net names become underscores and the '#' of
