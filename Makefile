@@ -56,14 +56,6 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/ms_gcell.gds build/layout/ms_gcell_pex.spice
 
-# the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
-layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
-	$(PYTHON_KLAYOUT) layout/ms_gcell_png.py build/layout/ms_gcell.gds doc/ms_gcell_layout.png
-
-# the drawn cell's stress bench: stress64 with no lead-in, so the 80 bits after the run are stress64's own (13 ns)
-cellstim: build/stim/cellstress.inc
-build/stim/cellstress.inc: meas/stim.py meas/prbs.py
-	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 0 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
 build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
 	@mkdir -p build/layout
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell.tcl > build/layout/magic.log 2>&1 || \
@@ -71,14 +63,24 @@ build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
 	@test -s build/layout/ms_gcell_magic.gds || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
 	$(PYTHON_KLAYOUT) layout/gds_fixup.py build/layout/ms_gcell_magic.gds $@
 
-# The netlist that the benches simulate: Magic's capacitance extraction with each set of parallel
-# fingers merged into one device (292 fingers made a whole-driver transient too slow to finish).
+# The netlist that the whole driver simulates: Magic's capacitance extraction with each set of
+# parallel fingers written as m copies of one (292 fingers made its transients too slow to finish).
 build/layout/ms_gcell_pex.spice: build/layout/ms_gcell.gds layout/ms_gcell_pex.tcl layout/merge_fingers.py \
                                  build/netlists/ms_gcell.spice
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell_pex.tcl > build/layout/pex.log 2>&1 || \
 	  { tail -n 20 build/layout/pex.log >&2; exit 1; }
 	@test -s build/layout/ms_gcell_fingers.spice || { echo "layout: Magic extracted nothing (build/layout/pex.log)" >&2; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/ms_gcell_fingers.spice $@ ms_gcell build/netlists/ms_gcell.spice
+
+# the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
+layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
+	$(PYTHON_KLAYOUT) layout/ms_gcell_png.py build/layout/ms_gcell.gds doc/ms_gcell_layout.png
+
+# the drawn cell's stress bench: stress64 without the lead-in, so the 80 bits after the run are
+# stress64's own (13 ns)
+cellstim: build/stim/cellstress.inc
+build/stim/cellstress.inc: meas/stim.py meas/prbs.py
+	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 0 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
 
 eye: all
 	@mkdir -p build/eye
