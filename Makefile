@@ -4,6 +4,8 @@
 #   make stim       bench stimuli (build/stim/, written by meas/stim.py)
 #   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7 (signoff sim); prints eye
 #                   height, swing, bit errors and power, writes build/eye_tt.png
+#   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic);
+#                   make layout-png redraws doc/ms_gcell_layout.png from it
 #   make crossed    the crossed corners, recorded (build/crossed/)
 #   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
@@ -19,8 +21,8 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim eye crossed test clean sequencing
-all: netlists logic stim
+.PHONY: all netlists stim layout layout-png cellstim eye crossed test clean sequencing
+all: netlists logic stim layout cellstim
 
 netlists: $(NETS) build/netlists/cells.spice
 
@@ -50,6 +52,38 @@ build/stim/testmode.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 254 --edge 50e-12 --t0 20e-9 --amp ain --nodes sp sn --out build/stim/testmode
 build/stim/testpin.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 125 --edge 50e-12 --t0 10e-9 --amp ain --nodes sp sn --segments 4 --segment-time 450e-9 --out build/stim/testpin
+
+# Drawn gain cell: Magic draws it with the kit's device generators, then the implants that Magic leaves
+# out of IHP resistors are added (layout/gds_fixup.py).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/ms_gcell.gds build/layout/ms_gcell_pex.spice
+
+build/layout/ms_gcell.gds: layout/ms_gcell.tcl layout/gds_fixup.py
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/ms_gcell_magic.gds || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; }
+	$(PYTHON_KLAYOUT) layout/gds_fixup.py build/layout/ms_gcell_magic.gds $@
+
+# The netlist that the whole driver simulates: Magic's capacitance extraction with each set of
+# parallel fingers written as m copies of one (292 fingers made its transients too slow to finish).
+build/layout/ms_gcell_pex.spice: build/layout/ms_gcell.gds layout/ms_gcell_pex.tcl layout/merge_fingers.py \
+                                 build/netlists/ms_gcell.spice
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ms_gcell_pex.tcl > build/layout/pex.log 2>&1 || \
+	  { tail -n 20 build/layout/pex.log >&2; exit 1; }
+	@test -s build/layout/ms_gcell_fingers.spice || { echo "layout: Magic extracted nothing (build/layout/pex.log)" >&2; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ms_gcell_fingers.spice $@ ms_gcell build/netlists/ms_gcell.spice
+
+# the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
+layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
+	$(PYTHON_KLAYOUT) layout/ms_gcell_png.py build/layout/ms_gcell.gds doc/ms_gcell_layout.png
+
+# the drawn cell's stress bench: stress64 without the lead-in, so the 80 bits after the run are
+# stress64's own (13 ns)
+cellstim: build/stim/cellstress.inc
+build/stim/cellstress.inc: meas/stim.py meas/prbs.py
+	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 0 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
 
 eye: all
 	@rm -rf build/eye

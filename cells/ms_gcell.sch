@@ -22,7 +22,7 @@ T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns
 T {  G2: 0.25 Mohm x (0.77 + 0.05 pF) = 0.2 us. A 64-bit run lasts 4 ns.} -600 -185 0 0 0.3 0.3 {}
 T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.5 mA a side at balance,} -600 -160 0 0 0.3 0.3 {}
 T {  so the off stack keeps M2 and M3 conducting and its division.} -600 -135 0 0 0.3 0.3 {}
-T { Junction areas: the kit's defaults for single fingers (as, ad from w), above the shared diffusions that the layout draws.} -600 -110 0 0 0.3 0.3 {}
+T { Junction areas: the kit's defaults for single fingers (as, ad from w), above the shared diffusions that the layout draws. No estimated wire loads: the cell is drawn, and the extraction carries its wiring.} -600 -110 0 0 0.3 0.3 {}
 C {iopin.sym} -600 240 0 0 {name=p1 lab=gp}
 C {iopin.sym} -600 270 0 0 {name=p2 lab=gn}
 C {iopin.sym} -600 300 0 0 {name=p3 lab=dp}
@@ -129,34 +129,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1880 0 0 {name=Ccm model=cap_cmim w=20e-6 l=20e-
 C {lab_pin.sym} 1000 1850 0 0 {name=l57 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1000 1910 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {Ccm: 0.6 pF cmim holds the bleed gates still (tau 30 ns against 62.5 ps bits)} 1090 1850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 1880 0 0 {name=Ws model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 1850 0 0 {name=l59 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1900 1910 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {Wire loads: tail node 20 fF (star to four devices), stack nodes 10 fF each, gate nodes 5 fF} 1990 1850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 2100 0 0 {name=Wx1p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2070 0 0 {name=l61 sig_type=std_logic lab=x1p}
-C {lab_pin.sym} 100 2130 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2100 0 0 {name=Wx2p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2070 0 0 {name=l63 sig_type=std_logic lab=x2p}
-C {lab_pin.sym} 1000 2130 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2100 0 0 {name=Wx1n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 2070 0 0 {name=l65 sig_type=std_logic lab=x1n}
-C {lab_pin.sym} 1900 2130 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 2320 0 0 {name=Wx2n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2290 0 0 {name=l67 sig_type=std_logic lab=x2n}
-C {lab_pin.sym} 100 2350 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2320 0 0 {name=Wg2p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2290 0 0 {name=l69 sig_type=std_logic lab=g2p}
-C {lab_pin.sym} 1000 2350 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2320 0 0 {name=Wg3p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 2290 0 0 {name=l71 sig_type=std_logic lab=g3p}
-C {lab_pin.sym} 1900 2350 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 2540 0 0 {name=Wg2n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 2510 0 0 {name=l73 sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 100 2570 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2540 0 0 {name=Wg3n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 2510 0 0 {name=l75 sig_type=std_logic lab=g3n}
-C {lab_pin.sym} 1000 2570 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 100 2760 0 0 {name=Ra3p w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2730 0 0 {name=lx1 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 2790 0 0 {name=lx2 sig_type=std_logic lab=g3p}

@@ -1,0 +1,71 @@
+* cellstress: one gain cell through 64 ones at 16 Gb/s, another through a static input and its first edge
+* The stress cell (xcell) has its gates driven through 50 ohm and 100 nF by stress64's pattern without the
+* lead-in (build/stim/cellstress.inc: 64 ones from 1 ns, 64 zeros, then the 80 bits of PRBS7 that follow
+* the run in stress64) and terminated as at the gate line's far end, so each gate swings +/-0.15 V. Each
+* drain has its own choke to vdd and is AC-coupled into 100 ohm, so one cell's 9 mA step swings its
+* drains by about +/-0.45 V, as the four cells of the driver swing their 25 ohm drain line (design
+* review, R19). The static cell (xstatic) has its own bias and its gates DC-coupled through 50 ohm to
+* vg1 +/- 0.3 V, so its operating point is the state after an infinitely long run. Its input flips at
+* 1 ns with a 15 ps edge.
+* Figures (meas/stress.py, each cell judged from its own listing): vmax_lv_v over the stress cell from
+* 1 ns, vmax_run_v, vmax_after_v, vmax_gcell_v, vjunction_v; vmax_static_v (held) and vmax_edge_v (the
+* 5 ns after the edge) over the static cell.
+
+*** Include
+.include ../spice/ms_lumped.spice
+.include ../build/netlists/ms_bias.spice
+.include ../build/netlists/ms_gterm.spice
+.include ../build/netlists/ms_gcell.spice
+.include ../build/stim/cellstress.inc
+
+*** Options and parameters
+.option method=gear reltol=1e-4 abstol=1e-10 interp
+.param vdd=3.465 vdd12=1.2 ain=0.6
+
+*** Supplies
+vvdd vdd 0 {vdd}
+vvdd12 vdd12 0 {vdd12}
+
+*** Stress cell
+iibias vdd ibias 100u
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 ms_bias
+rsp sp spr 50
+rsn sn snr 50
+cbp spr gp 100n
+cbn snr gn 100n
+xgterm gp gn vg1 0 ms_gterm
+xcell gp gn dp dn vg2 vg3 vt 0 ms_gcell
+xchp vdd dp ms_choke
+xchn vdd dn ms_choke
+cop dp op 100n
+con dn on 100n
+rop op 0 100
+ron on 0 100
+
+*** Static cell: input held at one bit, flipped at 1 ns
+iibias2 vdd ibias2 100u
+xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 ms_bias
+vsp2 sp2 vg12 pwl(0 0.3 1n 0.3 1.015n -0.3)
+vsn2 sn2 vg12 pwl(0 -0.3 1n -0.3 1.015n 0.3)
+rsp2 sp2 gp2 50
+rsn2 sn2 gn2 50
+xgterm2 gp2 gn2 vg12 0 ms_gterm
+xstatic gp2 gn2 dp2 dn2 vg22 vg32 vt2 0 ms_gcell
+xchp2 vdd dp2 ms_choke
+xchn2 vdd dn2 ms_choke
+cop2 dp2 op2 100n
+con2 dn2 on2 100n
+rop2 op2 0 100
+ron2 on2 0 100
+
+.control
+listing e > listing.txt
+* the nets of both cells' devices (meas/stress.py reads every terminal of every device)
+save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n
++ xcell.g2p xcell.g2n xcell.g3p xcell.g3n xcell.vcm
+save gp2 gn2 dp2 dn2 vg22 vg32 vt2 xstatic.s xstatic.x1p xstatic.x1n xstatic.x2p xstatic.x2n
++ xstatic.g2p xstatic.g2n xstatic.g3p xstatic.g3n xstatic.vcm
+tran 2p 14n
+write cellstress.raw
+.endc
+.end
