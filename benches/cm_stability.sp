@@ -3,7 +3,8 @@
 * of the gate line, the tails or a stack's gate networks must be shown to decay in time. Mission
 * mode, bench input quiet (50 ohm, 100 nF DC blocks), output AC-coupled into 2 x 50 ohm.
 * Kick 1 at 1 ns: both bench sources step 0.3 V in 30 ps and return after 200 ps (common mode only).
-* Kick 2 at 11 ns: a 1 V, 30 ps bench edge through 50 fF of cmim into both G2 nodes of cell 2.
+* Kick 2 at 11 ns: a 1 V, 30 ps bench edge through 0.15 pF of cmim into both G2 nodes of cell 2
+* (G2 carries 0.77 pF of C_i2, so 50 fF moved the drain line by under 5 mV).
 * Kick 3 at 21 ns: the same into both G3 nodes of cell 2.
 * Each kick is watched for 10 ns. For each observed common mode v, with v_end its value 10 ns after
 * the kick: decay = max |v - v_end| over the last 2 ns / max |v - v_end| over the first 2 ns.
@@ -30,11 +31,11 @@ vtclk tclk 0 0
 vtsel tsel_s 0 {vdd12}
 rtsel tsel_s tsel 50
 
-*** Kicks into cell 2: 50 fF of cmim (7.2 um square) a gate, from a 50 ohm bench source
+*** Kicks into cell 2 from a 50 ohm bench source: 0.15 pF of cmim a G2 node, 50 fF a G3 node
 vk2 k2s 0 pwl(0 0 11n 0 11.03n 1)
 rk2 k2s k2 50
-xck2p k2 xdut.xcell2.g2p cap_cmim w=7.2e-6 l=7.2e-6 m=1
-xck2n k2 xdut.xcell2.g2n cap_cmim w=7.2e-6 l=7.2e-6 m=1
+xck2p k2 xdut.xcell2.g2p cap_cmim w=12.5e-6 l=12.5e-6 m=1
+xck2n k2 xdut.xcell2.g2n cap_cmim w=12.5e-6 l=12.5e-6 m=1
 vk3 k3s 0 pwl(0 0 21n 0 21.03n 1)
 rk3 k3s k3 50
 xck3p k3 xdut.xcell2.g3p cap_cmim w=7.2e-6 l=7.2e-6 m=1

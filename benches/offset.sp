@@ -1,6 +1,7 @@
 * offset: input-referred offset of the driver before trim, one mismatch sample a run (design review R7)
-* The inputs are DC-coupled: each pin is driven through 50 ohm from a DC source, first at vg1 (read
-* from a first operating point), then at vg1 +/- 1 mV and vg1 -/+ 1 mV. Gm is the change of the
+* The inputs are DC-coupled: each pin is driven through 50 ohm from a DC source, first at the ladder's
+* 0.48 vdd, so that vg1 is not pulled (vg1 is then read from that operating point), then at
+* vg1 +/- 1 mV and vg1 -/+ 1 mV. Gm is the change of the
 * choke-current difference over the change of v(g1p) - v(g1n) at the first cell's gates; the offset
 * is the choke-current difference at zero differential gate voltage over Gm (summed pair-current
 * imbalance over summed transconductance), in mV referred to the input. Mission mode, no load current
@@ -14,8 +15,8 @@
 .option method=gear reltol=1e-4 abstol=1e-10
 
 *** Force: DC-coupled sources through 50 ohm (no DC block), mission mode
-vip sp 0 dc 1.05
-vin sn 0 dc 1.05
+vip sp 0 dc {0.48*vdd}
+vin sn 0 dc {0.48*vdd}
 rsp sp inp 50
 rsn sn inn 50
 vte te 0 0

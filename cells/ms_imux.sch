@@ -188,7 +188,7 @@ T {Run: as Rup} 190 3005 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 3035 0 0 {name=Rsp w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3005 0 0 {name=l85 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1000 3065 0 0 {name=l86 sig_type=std_logic lab=odp}
-T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level. Rup and Rsp balance the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode at tt: -4.9 mV)} 1090 3005 0 0 0.25 0.25 {}
+T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level. Rup and Rsp balance the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode: -1.7 to +4.0 mV, tt and slow)} 1090 3005 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 3035 0 0 {name=Rsn w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 3005 0 0 {name=l87 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1900 3065 0 0 {name=l88 sig_type=std_logic lab=odn}
@@ -213,13 +213,13 @@ C {sg13g2_pr/rppd.sym} 100 3475 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=v
 C {lab_pin.sym} 100 3445 0 0 {name=l99 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 3505 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {Rkn: as Rkp} 190 3445 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3475 0 0 {name=Ttp l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3475 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3445 0 1 {name=l101 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 980 3475 0 0 {name=l102 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1020 3505 0 1 {name=l103 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 3475 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {Ttp: hv test gate, 30 um: about 96 ohm at tt in the 3 mA path, 20 fF on the line when off (60 um cost 0.08 GHz at slow). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Ttp: hv test gate, 60 um: 48 ohm at tt in the 3 mA path, 40 fF on the line when off (30 um left 0.98 Vpp of test-mode swing at slow, testmode row). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 3445 0 1 {name=l105 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1880 3475 0 0 {name=l106 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1920 3505 0 1 {name=l107 sig_type=std_logic lab=gn}
