@@ -98,5 +98,90 @@ that gave them and say whether they are schematic or extracted.
     now runs 300 ns after the edge.
 14. **Three devices could not share the excursion at slow_cold.** With the tail node at 0.81 V and
     11.3 mA tails the span after the edge was 3.57 V (1.19 V a device even with perfect shares), and
-    the gain cells read 1.36 V. Fix: vg1 0.46 vdd (tail node up by 0.07 V) and the tail mirror at
-    1:91 (10.5 to 11.4 mA over the corners), which takes 0.1 V off the excursion.
+    the gain cells read 1.36 V (static, slow_cold, copies). Fix: vg1 0.48 vdd (tail node about
+    0.9 V), vg2 0.785 vdd and C_i3 65 fF, so G3 follows the drain by about 0.7 in ac: 1.273 V at
+    slow_cold with 10.5 mA tails.
+15. **The drawn cell lost a third of the bandwidth.** First extraction of the drawn cell placed back
+    four times, ac at tt: 5.82 GHz against 8.74 GHz on the schematic. Cause: the extraction writes
+    each 5 um finger as a device of its own, and the kit's PSP card divides the outer fringe term by
+    ng (cfrw = 2e-16 / ng), so a multi-finger device in the schematic carries one finger's fringe
+    where the extraction carries every finger's. A lone device at tt read 224 fF of Cgg with ng = 36
+    and 294 fF as 36 single fingers, and 107 fF against 168 fF at the drain (ac at 5 GHz). The whole
+    driver's schematic written per finger read 6.08 GHz at tt and 5.53 GHz at slow, the same as the
+    extraction. Fix: every transistor of the gain cell and the mux is written per finger (w = 5 um,
+    m = fingers), so that the schematic predicts what the extraction simulates, and the cell was
+    sized again (item 16).
+16. **Gain and bandwidth cannot both be met at slow with per-finger capacitance.** ac at slow and
+    fast_hot, prbs16g at tt and slow, static at slow_cold, schematic per finger, copies (2026-12-20):
+
+    | M1 / M2, M3 (um), tail | gain, slow | bw, slow | gain, fast_hot | eye, slow | static edge |
+    |------------------------|-----------:|---------:|---------------:|----------:|------------:|
+    | 180 / 150, 10.5 mA     |   10.69 dB | 5.53 GHz |                |   1.02 V  |             |
+    | 120 / 100, 10.5 mA     |    9.55 dB | 7.34 GHz |        9.09 dB |   1.24 V  |     1.269 V |
+    | 120 / 100, 12 mA       |   10.30 dB | 7.45 GHz |        9.90 dB |   1.38 V  |     1.316 V |
+    | 100 / 100, 12 mA       |    9.62 dB | 8.11 GHz |        9.31 dB |   1.36 V  |     1.295 V |
+    | 140 / 110, 12 mA       |   10.84 dB | 6.77 GHz |       10.37 dB |   1.35 V  |     1.315 V |
+
+    A line sweep (Lg 0.9 to 1.1 nH, Ld 1.1 to 1.3 nH) moved the 100 um point by 0.2 GHz and 0.1 dB.
+    More tail current buys gain, but each mA adds about 0.1 V to the excursion after a static input,
+    and static_edge is already at 1.30 V at slow_cold. Chosen: 100 um cells, 12 mA, Lg 1.1 nH,
+    Ld 1.2 nH, which meets the bandwidth, eye and swing rows and misses gain_1g (pending).
+17. **The offset bench pulled vg1 to 1.08 V.** Its DC-coupled sources sat at the first cut's 1.05 V
+    and dragged the ladder's vg1 (1.58 V) through the termination, so the offset was read at a wrong
+    operating point (signoff sim offset, tt: vg1_v 1.08 V). Fix: the sources start at 0.48 vdd;
+    vg1_v now reads 1.584 V.
+18. **The input mux pulled vg1 down on the raised ladder.** testmode at tt read vg1 1.19 V and the
+    line at 1.147 V against 1.45 V, because the old divider's mean (about 1.10 V) drew current through
+    the termination centre. Fix: a divider of rppd ratios about vg1 with an hv open-drain device a
+    side, and after the ladder's last move Rup 360 ohm and Rsp 162 ohm (line mean -1.7 to +4.0 mV,
+    testmode at tt and slow).
+19. **The logic's buffers were kicked above vdd12.** testmode_entry at fast read 1.310 V on the first
+    buffer's nMOS (buf_4 into two buf_16, 30 ps bridge edges): fast edges couple through Cgd into
+    lightly loaded nodes. Fix: inv_1 into two inv_16, which load only the open-drain gates: 1.270 V.
+20. **The mux was near the limit in test mode.** testmode_entry at fast read 1.269 V on the mission
+    nMOS, whose off-state gate sat 0.97 V from vg1. Fix: off levels vml and vmh, 0.14 vdd from vg1:
+    1.05 V.
+21. **testmode_exit started from a wrong operating point.** With te high at time zero both
+    open-drain devices were off (the logic's outputs are not complementary at DC), the divider lifted
+    the line and the stress read 1.867 V (tt). Fix: the operating point is taken with te low, as the
+    pins sit at vg1 through 10 kohm in either mode: 1.217 V.
+22. **testmode_corners passed on a dead circuit.** At slow_cold (before item 25) it read 0 bit errors
+    on a 37 mV swing. Fix: rows testmode_swing and testmode_line_mean. A 30 um test gate later left
+    0.98 Vpp at slow (row testmode_swing), so the test gate is 60 um again.
+23. **Power-up with the bench's 100 nF input blocks overstresses the mux. Not fixed.** sequencing at
+    fast read 2.42 V on the mission nMOS (gate at its vdd-referred level, pins and line near 0 V for
+    about 1.6 ms) and the gain cells 1.5 to 1.9 V. Pins on their own bias with the mux held off until
+    they charge still read 1.94 V. A fix needs gate levels that follow the line's own DC, a low
+    impedance vg1, or a power-up rule in the datasheet (pending).
+24. **The common-mode kick on G2 no longer moved the drain line.** With C_i2 at 0.77 pF a 50 fF kick
+    moved the drain common mode by 3.4 mV, under the 5 mV that the decay needs to be read (row
+    cm_stability_kick, fast_hot). Fix in the bench: 0.15 pF into G2 (6.6 mV).
+25. **The whole driver's operating point failed at slow_cold** (ac slow_cold -74.4 dB, tails at
+    0.6 nA, transient fallback). Cause: the detector's weak-inversion pseudo-resistors, whose gate and
+    well nodes sit above 1e12 ohm cold and are held by nothing at DC. Fix: 5.4 Mohm of plain rhigh from
+    each sense node to vb: ac slow_cold now converges by dynamic gmin and reads 11.0 dB.
+26. **The vbase bleed ran out of headroom at slow_cold** (block deck, ss 0 C: vbase 1.107 V on 1.14 V,
+    the bleed in triode, K -8.5 at 0.3 Vpp). Cause: vb, a fixed 0.18 vdd12, under two Vsg that are
+    both largest there. Fix: vb tracks the pMOS Vsg (0.11 V at slow_cold, 0.23 V at fast_hot), wider
+    bleeds and followers: block error 2.0% at slow_cold.
+27. **vbase rose 9 mV for 50 ns after the pattern started** (block, tt, 1.6 Vpp): vpk's step kicked
+    the mirror gate through the bleed's Cgd. Fix: the mirror at 80 uA (4.3 mV, 13 ns), and the
+    baseline read 50 ns after the pattern starts.
+28. **The true swing included the overshoot at fast** (0.396 Vpp against 0.370 settled, error 9.0%).
+    meas/testpin.py sampled the eye's widest opening; it now samples half a bit after the output's
+    crossings (fast: 0.969 to 0.995).
+29. **The first pass absorbed the line's common-mode dip** (tt, 1.8 Vpp: +5.7 mV left on the sense
+    nodes, 1.9% low). Fix: k times the line's common-mode step is subtracted.
+30. **Reading mismatch at 0.4 Vpp was sigma 3.1%** (30 samples, tt): the stage-1 bleeds were
+    3.6 um2. At 28.8 um / 2 um it is sigma 2.67%; the rest is follower Vt.
+31. **The first DRC run of the drawn cell failed** LU.b at 40 places (taps only under the tail row)
+    and TM1.a (1.3 um TopMetal1 tabs). Fix: a tap strip in every row gap, tabs 1.8 um.
+32. **The static edge rose with the first drawing** (1.329 V extracted against 1.264 V schematic, tt):
+    12 fF between g3p and g3n and 14 fF to vss against C_i3, and Metal2 finger straps with 94 fF from
+    drain to source. Fix: resistors above the rows, gate buses 2 um apart, finger straps in Metal1:
+    g3p 46 to 30.5 fF, 1.291 V.
+33. **Dummies tied to the tail node** put its whole diffusion on one dummy finger, a false junction.
+    Fix: dummies at vss, strapped to the tap strip.
+34. **The whole driver with four extracted cells did not finish stress64 in 15 minutes.** Fix:
+    layout/merge_fingers.py writes m copies of one finger, as signoff's own extraction simulates them
+    (ac at tt 5.8241 GHz both ways), and drops the capacitors of the rhigh body nets.
