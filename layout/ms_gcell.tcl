@@ -5,22 +5,25 @@
 #------------------------------------------------------------------------------
 # Device sizes, one line a pair (as named in cells/ms_gcell.sch; um)
 #------------------------------------------------------------------------------
-set M1_w    200  ; set M1_l  0.13 ; set M1_ng 40
-set M2_w    200  ; set M2_l  0.13 ; set M2_ng 40
-set M3_w    200  ; set M3_l  0.13 ; set M3_ng 40
-set Mt_w    200  ; set Mt_l  0.2  ; set Mt_ng 40
-set Mb_w    20   ; set Mb_l  0.13 ; set Mb_ng 4
+# MOS: w and l of one finger, m fingers
+set M1_w    5    ; set M1_l  0.13 ; set M1_m  20
+set M2_w    5    ; set M2_l  0.13 ; set M2_m  20
+set M3_w    5    ; set M3_l  0.13 ; set M3_m  20
+set Mt_w    5    ; set Mt_l  0.2  ; set Mt_m  40
+set Mb_w    5    ; set Mb_l  0.13 ; set Mb_m  2
 set Ri2_w   0.5  ; set Ri2_l 85
 set Ri3_w   0.5  ; set Ri3_l 170
+set Ra3_w   0.5  ; set Ra3_l 113
 set Rc_w    0.5  ; set Rc_l  34
-set Ci2_w   16   ; set Ci2_l 16
-set Ci3_w   8.2  ; set Ci3_l 8.2
+set Ci2_w   22.6 ; set Ci2_l 22.6
+set Ci3_w   6.5  ; set Ci3_l 6.5
+set Cf3_w   11   ; set Cf3_l 11
 set Ccm_w   20   ; set Ccm_l 20
 
 #------------------------------------------------------------------------------
 # Drawing choices
 #------------------------------------------------------------------------------
-set unit_nf     4     ;# most fingers in one placed unit; fewer where ng needs it
+set unit_nf     5     ;# most fingers in one placed unit; fewer where m needs it
 set dummy_nf    2     ;# fingers of each M1 end dummy
 set unit_gap    0.8   ;# Activ gap between units
 set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
@@ -184,14 +187,15 @@ load ms_gcell -silent
 drc off
 set bus_y [dict create]
 
-# fingers per unit: unit_nf, or the largest smaller count that divides ng
+# fingers per unit: unit_nf, or the largest smaller count that divides m
+# M1p and M1n take an even number of units each, so that ABBA is common-centroid
 foreach dev {M1 M2 M3 Mt Mb} {
-    set ng [set ${dev}_ng]
+    set ng [set ${dev}_m]
     set nf $unit_nf
-    while {$ng % $nf} { incr nf -1 }
+    while {$ng % $nf || ($dev eq "M1" && ($ng / $nf) % 2)} { incr nf -1 }
     set nf$dev $nf
     set n$dev [expr {$ng / $nf}]
-    set fw$dev [expr {double([set ${dev}_w]) / $ng}]
+    set fw$dev [expr {double([set ${dev}_w])}]
 }
 if {abs($fwMb - $fwM1) > 1e-6} { error "Mb shares the M1 row: its finger width must be M1's" }
 
@@ -305,11 +309,13 @@ proc track_reach {net y} {
 
 # ---- resistor chains, above the rows ----
 set chains [list \
-    [list Ri3p $Ri3_w $Ri3_l vg3 g3p] [list Ri2p $Ri2_w $Ri2_l vg2 g2p] [list Rcp $Rc_w $Rc_l gp vcm] \
-    [list Rcn $Rc_w $Rc_l vcm gn]    [list Ri2n $Ri2_w $Ri2_l g2n vg2] [list Ri3n $Ri3_w $Ri3_l g3n vg3]]
-set line_nets {g3p g2p gp vcm gn g2n g3n vg2 vg3}
+    [list Ri3p $Ri3_w $Ri3_l vg3 g3p] [list Ri2p $Ri2_w $Ri2_l vg2 g2p] [list Ra3p $Ra3_w $Ra3_l dn g3p] \
+    [list Rcp $Rc_w $Rc_l gp vcm]    [list Rcn $Rc_w $Rc_l vcm gn] \
+    [list Ra3n $Ra3_w $Ra3_l g3n dp] [list Ri2n $Ri2_w $Ri2_l g2n vg2] [list Ri3n $Ri3_w $Ri3_l g3n vg3]]
+set line_nets {dn dp g3p g3n g2p gp vcm gn g2n vg2 vg3}
 set nlines [llength $line_nets]
-set y_lines [expr {$y_top + 2.0}]
+set y_cf3 [expr {$y_top + 2.0}]
+set y_lines [expr {$y_cf3 + $Cf3_l + 1.2 + 2.5}]
 set y_rbottom [expr {$y_lines + ($nlines - 1) * $gbus_pitch + $gbus_h / 2.0 + 1.2}]
 set nbars 0
 foreach c $chains {
@@ -370,6 +376,30 @@ foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
     set n [lindex [split $key .] 1]
     to_track $key [dict get $track_x $n]
     track_reach $n [lindex [dict get $bus_y $key] 0]
+}
+
+# ---- Ra3 and Cf3: the drain's share of G3, on a short strap from each drain bus ----
+# Each Cf3 sits over its drain's strap, just above the M3 row, at the Ra3 end
+# that meets the drain: the bottom plate drops by Via4 onto the strap and the
+# top plate rises in TopMetal1 to the G3 line. Both sides are mirror images,
+# so the drain taps carry equal wiring.
+foreach {net gate} {dn g3p dp g3n} {
+    foreach e $ends { if {[lindex $e 0] eq $net} { set xd [lindex $e 1] } }
+    strap M3.$net res.$net $xd
+
+    set hy [expr {$Cf3_l / 2.0 + 0.6}]
+    set yc [expr {$y_cf3 + $hy}]
+    place sg13g2::cap_cmim Cf3[string index $gate end] $xd $yc [list w $Cf3_w l $Cf3_l]
+    rect metal5 [expr {$xd - 0.6}] [expr {$y_cf3 - 1.0}] [expr {$xd + 0.6}] [expr {$y_cf3 + 1.5}]
+    rect via4 [expr {$xd - 0.3}] [expr {$y_cf3 - 0.8}] [expr {$xd + 0.3}] [expr {$y_cf3 - 0.2}]
+
+    set yg [lindex [dict get $bus_y res.$gate] 0]
+    rect metal6 [expr {$xd - 0.9}] [expr {$yc + $Cf3_l / 2.0 - 0.7}] [expr {$xd + 0.9}] [expr {$yg + 0.9}]
+    rect metal5 [expr {$xd - 0.9}] [expr {$yg - 0.9}] [expr {$xd + 0.9}] [expr {$yg + 0.9}]
+    rect via5 [expr {$xd - 0.31}] [expr {$yg - 0.31}] [expr {$xd + 0.31}] [expr {$yg + 0.31}]
+    rect metal4 [expr {$xd - 0.65}] [expr {$yg - 0.65}] [expr {$xd + 0.65}] [expr {$yg + 0.65}]
+    rect via4 [expr {$xd - 0.3}] [expr {$yg - 0.3}] [expr {$xd + 0.3}] [expr {$yg + 0.3}]
+    rect via3 [expr {$xd - 0.1}] [expr {$yg - 0.1}] [expr {$xd + 0.1}] [expr {$yg + 0.1}]
 }
 
 # ---- MIM capacitors: bottom plates on vss, top plates to the tracks ----
