@@ -26,7 +26,7 @@ set Ccm_w   20   ; set Ccm_l 20
 set unit_nf     5     ;# most fingers in one placed unit; fewer where m needs it
 set dummy_nf    2     ;# fingers of each M1 end dummy
 set unit_gap    0.8   ;# Activ gap between units
-set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
+set bar_max     22    ;# longest rhigh bar; every resistor is drawn as an even number of bars
 set bar_pitch   1.6
 set gbus_h      0.6   ;# gate buses (M3)
 set gbus_pitch  2.0   ;# wide gaps: the p and n gate nets move in opposition
@@ -286,7 +286,7 @@ straps M2.x2n M3.x2n $trunks 3 4
 #------------------------------------------------------------------------------
 # Gate bias network
 #------------------------------------------------------------------------------
-# R_i and Rc are rhigh bars above the rows, in series, joined in Metal2 at alternate ends, so
+# R_i, Ra3 and Rc are rhigh bars above the rows, in series, joined in Metal2 at alternate ends, so
 # that both ends of a chain are at the bottom; there each end drops in Metal2
 # to its Metal3 line. Lines and row buses reach the gate networks' M4 tracks,
 # right of the rows. The MIM capacitors are stacked right of the tracks, their
