@@ -383,8 +383,16 @@ foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
 # that meets the drain: the bottom plate drops by Via4 onto the strap and the
 # top plate rises in TopMetal1 to the G3 line. Both sides are mirror images,
 # so the drain taps carry equal wiring.
+# The Ra3 ends move with the resistor lengths: a cap is pushed out from the
+# axis, its line run on to it, when they come too close to keep the two apart.
 foreach {net gate} {dn g3p dp g3n} {
-    foreach e $ends { if {[lindex $e 0] eq $net} { set xd [lindex $e 1] } }
+    foreach e $ends { if {[lindex $e 0] eq $net} { set xe [lindex $e 1] } }
+    set side [expr {$xe < 0 ? -1 : 1}]
+    set xd [expr {$side * max(abs($xe), $Cf3_w / 2.0 + 1.6)}]
+    lassign [dict get $bus_y M3.$net] yb hb xb1 xb2
+    if {abs($xd) > $xb2 - 0.5} { error "Cf3 on $net lies beyond the drain bus: shorten the Ra3 bars or widen the rows" }
+    lassign [dict get $bus_y res.$net] yl hl
+    rect metal3 [expr {min($xe, $xd) - 0.5}] [expr {$yl - $hl / 2.0}] [expr {max($xe, $xd) + 0.5}] [expr {$yl + $hl / 2.0}]
     strap M3.$net res.$net $xd
 
     set hy [expr {$Cf3_l / 2.0 + 0.6}]
