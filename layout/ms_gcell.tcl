@@ -26,7 +26,7 @@ set Ccm_w   20   ; set Ccm_l 20
 set unit_nf     5     ;# most fingers in one placed unit; fewer where m needs it
 set dummy_nf    2     ;# fingers of each M1 end dummy
 set unit_gap    0.8   ;# Activ gap between units
-set bar_max     22    ;# longest rhigh bar; R_i and Rc are drawn as an even number of bars
+set bar_max     22    ;# longest rhigh bar; every resistor is drawn as an even number of bars
 set bar_pitch   1.6
 set gbus_h      0.6   ;# gate buses (M3)
 set gbus_pitch  2.0   ;# wide gaps: the p and n gate nets move in opposition
@@ -286,7 +286,7 @@ straps M2.x2n M3.x2n $trunks 3 4
 #------------------------------------------------------------------------------
 # Gate bias network
 #------------------------------------------------------------------------------
-# R_i and Rc are rhigh bars above the rows, in series, joined in Metal2 at alternate ends, so
+# R_i, Ra3 and Rc are rhigh bars above the rows, in series, joined in Metal2 at alternate ends, so
 # that both ends of a chain are at the bottom; there each end drops in Metal2
 # to its Metal3 line. Lines and row buses reach the gate networks' M4 tracks,
 # right of the rows. The MIM capacitors are stacked right of the tracks, their
@@ -383,8 +383,16 @@ foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
 # that meets the drain: the bottom plate drops by Via4 onto the strap and the
 # top plate rises in TopMetal1 to the G3 line. Both sides are mirror images,
 # so the drain taps carry equal wiring.
+# The Ra3 ends move with the resistor lengths: a cap is pushed out from the
+# axis, its line run on to it, when they come too close to keep the two apart.
 foreach {net gate} {dn g3p dp g3n} {
-    foreach e $ends { if {[lindex $e 0] eq $net} { set xd [lindex $e 1] } }
+    foreach e $ends { if {[lindex $e 0] eq $net} { set xe [lindex $e 1] } }
+    set side [expr {$xe < 0 ? -1 : 1}]
+    set xd [expr {$side * max(abs($xe), $Cf3_w / 2.0 + 1.6)}]
+    lassign [dict get $bus_y M3.$net] yb hb xb1 xb2
+    if {abs($xd) > $xb2 - 0.5} { error "Cf3 on $net lies beyond the drain bus: shorten the Ra3 bars or widen the rows" }
+    lassign [dict get $bus_y res.$net] yl hl
+    rect metal3 [expr {min($xe, $xd) - 0.5}] [expr {$yl - $hl / 2.0}] [expr {max($xe, $xd) + 0.5}] [expr {$yl + $hl / 2.0}]
     strap M3.$net res.$net $xd
 
     set hy [expr {$Cf3_l / 2.0 + 0.6}]
