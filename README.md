@@ -25,7 +25,40 @@ every other block is a transistor schematic.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml` in a
+clean clone (2026-12-20, the run behind this commit's pending list): the four gain cells simulate
+their extracted layout, every other block its schematic. Rows are held at every corner (tt, slow,
+slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
+
+| row (specification) | limit | worst corner and figure | view | status |
+|---|---|---|---|---|
+| differential gain at 1 GHz (ac) | >= 10 dB | fast_hot 9.43 dB (tt 10.68 dB) | extracted | pending, out of reach after three attempts |
+| 3-dB bandwidth (ac) | >= 8 GHz | slow 8.44 GHz (tt 9.56 GHz) | extracted | met |
+| eye height, 16 Gb/s PRBS7, slow (prbs16g) | >= 1.12 V | slow 1.41 V | extracted | met |
+| swing at tt, function_tt (prbs16g) | >= 1.6 Vpp | tt 1.79 Vpp | extracted | met |
+| bit errors, 16 Gb/s (prbs16g) | 0 | 0 at every corner | extracted | met |
+| power (prbs16g) | <= 340 mW | tt 169 mW | extracted | met |
+| largest lv device voltage, 64 ones (stress64) | <= 1.3 V | fast 1.264 V (output mux); gain cells 1.21 V | extracted | met |
+| lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.177 V | extracted | met |
+| offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -1.87 to 2.06 mV | extracted | met |
+| test-pin error, one K (testpin) | <= 10% | slow 4.3% | schematic (signoff sim, all corners) | met; the CI run's fast_hot run did not finish in 30 minutes on a machine loaded by other runs |
+| test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.369 / 1.725 Vpp | schematic (signoff sim) | met |
+| test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.33 Vpp; fast_hot 3.9 mV | extracted | met |
+| stability, least mu (ac) | >= 1 | slow_cold 1.087 | extracted | met |
+| common-mode ringing decay (cm_stability; project row) | <= 0.5 | fast_hot 0.036 | extracted | met |
+| static input then an edge (static; project row) | <= 1.3 V | slow_cold 1.314 V | extracted | pending |
+| test-mode entry and exit (project rows) | <= 1.3 V | fast_hot 1.278 V | extracted | met |
+| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | slow 2.58 V (input mux) | extracted | pending |
+| line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
+| drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
+| model, logic bench, flow rows | | not built | | pending |
+
+Stretch rows (printed, gate nothing): S11 -9.2 dB at fast_hot (limit -10 dB), S22 -10.3 dB at fast;
+junction reverse bias 4.0 V against 12 V. The crossed corners (`make crossed`, schematic) are in the
+design review table. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
+gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
+
+![drawn gain cell](doc/ms_gcell_layout.png)
 
 ## Use
 
