@@ -39,28 +39,28 @@ The table holds every finding in the order of the reviews.
        derived in ms_pdet, never fitted per corner.
      - Row testpin_error (four swings, every corner); ``make testpin-1010``; ``make
        testpin-mismatch`` (30 samples at 0.4 Vpp).
-     - RESULT_R1
+     - testpin_error 4.3% at worst (slow), reading/true 0.97 to 1.04 over 0.37 to 1.75 Vpp at every corner (signoff sim testpin, all corners, schematic, 2026-12-20). ``make testpin-1010``: the 1010 pattern within 0.6% of PRBS7 at tt. ``make testpin-mismatch``: sigma 2.67%, worst sample 6.0% at 0.4 Vpp (block bench, tt); both recorded on the detector's branch before the gain cells were resized. Met.
    * - R2
      - R_i of 50 kohm gives 5 to 14 ns against a 64-bit run: M3 at 1.33 to 1.45 V (fast, 3.465 V).
      - high
      - R_i about 0.25 Mohm on G2 and 0.5 Mohm on G3 (now 0.2 Mohm Thevenin from Ra3 and Rb3, with
        Cf3 and C_i3 about 0.3 pF: 60 ns); the corner fast_hot added.
      - Row stress_64_ones; recorded run ``benches/review.sh r2`` (R_i 50 kohm in a copy).
-     - RESULT_R2
+     - stress_64_ones 1.264 V at worst (fast, output mux), gain cells 1.21 V (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r2`` (tt, schematic): gain cells 1.169 V as drawn, 1.334 V with 50 kohm. Met.
    * - R3
      - The switched-off stack loses its division: M1's Vds about 1.44 V at tt, 3.465 V.
      - high
      - Keep-alive bleed (10 um, about 0.3 mA a side); shares set for the switched state; G3
        referenced to its own drain (R14, R18).
      - Rows stress_64_ones and static_edge.
-     - RESULT_R3
+     - stress_64_ones met (above); static_edge 1.314 V at slow_cold, 1.244 to 1.273 V elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending.
    * - R4
      - Gain misses 10 dB at slow (8.5 to 9.8 dB by hand).
      - high
      - M1 sized for gm/Id at slow (180 um, gm/Id 8.0 at slow); bench ac prints M1's gm, gm/Id and the
        tail current beside the gain.
      - Row gain_1g at every corner.
-     - RESULT_R4
+     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16).
    * - R5
      - The input mux cannot pass vg1 from a 1.2 V rail.
      - high
@@ -68,21 +68,21 @@ The table holds every finding in the order of the reviews.
        pMOS wells on vg1; no lv device or well on vdd12.
      - Rows testmode_corners, testmode_line_mean, testmode_swing; recorded run ``benches/review.sh
        r5`` (mux shorted, tt and slow_cold).
-     - RESULT_R5
+     - testmode_corners 0 errors, testmode_line_mean -2.2 to +3.9 mV, testmode_swing 1.33 Vpp at worst (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r5``: at tt 10.68 dB and 9.56 GHz with the mux, 11.43 dB and 11.18 GHz shorted; at slow_cold 11.05 dB against 12.13 dB (extracted). Met.
    * - R6
      - The PRBS7 register never loads its seed.
      - high
      - te = 0 presets 7'h7F asynchronously, release through two flops, all-zero escape.
      - Row testmode_corners (Verilator model from a random start, seed 7). The logic's own bench
        and Icarus reset test are not built yet (pending: logic_bench).
-     - RESULT_R6
+     - testmode_corners 0 errors at every corner (signoff run, CI clone, 2026-12-20, gain cells extracted). The logic's own bench is pending.
    * - R7
      - The offset bench cannot measure through DC blocks.
      - medium
      - DC-coupled sources at vg1 -/+ 1 mV; Gm from the choke currents over the gate voltages.
      - Row offset (30 samples at tt); recorded run ``benches/review.sh r7`` (5 mV planted on M1p of
        the first cell in a copy).
-     - RESULT_R7
+     - offset -1.87 to 2.06 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
    * - R8
      - vdd without vdd12 or ibias overstresses M1.
      - high
@@ -90,32 +90,32 @@ The table holds every finding in the order of the reviews.
        vdd12 at 0 gives mission mode with the test path open.
      - Row sequencing (fast and slow, four orders, 3.465 V, the bench's 100 nF input blocks);
        ``make sequencing`` adds 1 nF blocks.
-     - RESULT_R8
+     - sequencing 2.56 V at fast and 2.58 V at slow, every order, on the mux's mission nMOS while the 100 nF blocks charge (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks 1.29 V (``make sequencing``, recorded on the mux's branch). Pending (design notes, item 23).
    * - R9
      - No select for the test pin.
      - low
      - Pin tsel (1 peak, 0 baseline).
      - Benches testpin and testmode switch tsel within the run.
-     - RESULT_R9
+     - Both readings are printed by testmode and testpin at every corner. Met.
    * - Second review, case 1
      - The first edge after a static input overstresses the stacks (1.349 V at tt).
      - high
      - See R14 and R18.
      - Rows static_edge, testmode_entry.
-     - RESULT_S1
+     - static_edge pending (R3); testmode_entry 1.270 V at worst (signoff run, CI clone, 2026-12-20, gain cells extracted).
    * - Second review, case 2
      - The input pins have no DC bias in test mode, so leaving test mode pulls the line down.
      - medium
      - Each pin is held at vg1 through 10 kohm in ms_imux.
      - Row testmode_exit (te falls after a long test, 100 nF blocks).
-     - RESULT_S2
+     - testmode_exit 1.278 V at worst, the line back within 0.03 mV (signoff run, CI clone, 2026-12-20, gain cells extracted). Met.
    * - Second review, case 3
      - The stability row cannot see a common-mode oscillation.
      - medium
      - A bench, no circuit change.
      - Rows cm_stability (decay of the common-mode ringing after kicks on the inputs, on G2 and on
        G3) and cm_stability_kick.
-     - RESULT_S3
+     - cm_stability decay 0.036 at worst (fast_hot), smallest kick 6.4 mV (signoff run, CI clone, 2026-12-20, gain cells extracted). Met.
    * - Second review, case 4
      - A 1 uH choke droops a 500 Mb/s run by 30%.
      - medium
@@ -129,26 +129,26 @@ The table holds every finding in the order of the reviews.
        a line tap of its own at 170 um; no drain padding; Lg 1.3 nH, Ld 1.5 nH.
      - Recorded run ``benches/review.sh r10`` (where the bandwidth goes, at slow); rows gain_1g and
        bw_3db at every corner.
-     - RESULT_R10
+     - ``benches/review.sh r10`` before the change: 7.32 GHz as built, 10.19 GHz lossless (design notes, item 11). bw_3db 8.44 GHz at slow (signoff run, CI clone, 2026-12-20, gain cells extracted): met; gain_1g pending (R4).
    * - R11
      - The test divider drives the 1.2 V buffers above their rail (1.326 V, fast_hot).
      - high
      - See R15.
      - Row stress_64_ones (group logic).
-     - RESULT_R11
+     - The logic's inverters read at most 1.26 V in stress64 at the fast corners (signoff run, CI clone, 2026-12-20, gain cells extracted). Met.
    * - R12
      - At slow_cold the operating point fails and the driver is off (-74 dB).
      - high
      - The detector's weak-inversion bias elements (above 1e12 ohm cold) replaced by 5.4 Mohm of
        rhigh; every node has a DC path.
      - Every bench at every corner; signoff notes any transient fallback.
-     - RESULT_R12
+     - No bench noted a transient fallback at any corner (signoff run, CI clone, 2026-12-20, gain cells extracted); ac slow_cold 11.05 dB. Met.
    * - R13
      - The line inductor model has a Q of 1.25 at 1 GHz.
      - medium
      - A series R and two parallel RL sections fitted to Q = 10 over 1 to 10 GHz.
      - Rows line_q_min and line_q_max (bench lumped, Q at 1, 2, 4, 8 and 10 GHz).
-     - RESULT_R13
+     - line_q_min 9.90, line_q_max 10.09 (signoff run, CI clone, 2026-12-20). Met.
    * - R14
      - Three devices cannot share the first edge after a static input (1.324 to 1.360 V).
      - high
@@ -156,14 +156,14 @@ The table holds every finding in the order of the reviews.
        drain stays up for 0.8 us (M3 at 1.43 V, fast): G3 is now referenced to its own drain, 0.6
        in dc (Ra3, Rb3) and about 0.7 in ac (Cf3, C_i3).
      - Row static_edge (300 ns after the edge, phases static, edge and relax).
-     - RESULT_R14
+     - static_edge 1.314 V at slow_cold, the relax phase at most 1.22 V (signoff run, CI clone, 2026-12-20, gain cells extracted): pending.
    * - R15
      - Any divider driven from 1.2 V CMOS pushes vdd into the vdd12 domain.
      - high
      - The logic's inverters drive only the gates of one open-drain hv nMOS a side; the levels come
        from rppd to vdd and vss; the vdd path (hv pMOS) opens when te = 0.
      - Rows vdd12_draw_test, vdd12_draw_test_low, vdd12_draw_mission; stress_64_ones.
-     - RESULT_R15
+     - vdd12 is a net draw in both modes: 0.91 to 1.35 mA in test mode, 0.66 mA in mission mode at 3.465 V with vdd12 at 1.14 V (signoff run, CI clone, 2026-12-20, gain cells extracted). Met.
    * - R16
      - A 4 ohm mux does not fit in a half section.
      - medium
@@ -171,7 +171,7 @@ The table holds every finding in the order of the reviews.
        gate cost 0.7 GHz at slow for 0.2 dB).
      - Bench testmode prints the mux's Ron and its capacitance on each side; recorded run
        ``benches/review.sh r5``.
-     - RESULT_R16
+     - The mux reads 10.4 ohm at tt, 210 fF on the line side and 193 fF on the pin side (testmode, schematic). r5 (above): the mux costs 0.75 dB and 1.6 GHz at tt. Met as a tap; its bandwidth cost is part of R4.
    * - R17
      - The test-pin budget leaves out the driver against the block, and the driver's run reads an
        unsettled detector.
@@ -180,18 +180,62 @@ The table holds every finding in the order of the reviews.
        it in the same deck, then the read pass.
      - Row testpin_error; bench testpin_block at every corner; a copy at tt with the settling
        removed.
-     - RESULT_R17
+     - A copy at tt with the settling removed read 1.081 where the settled run read 1.007 and the block 1.000 at 0.8 Vpp; driver against block within 1.6% at every corner (recorded on the detector's branch). Met.
    * - R18
      - The static edge needs a higher tail node, not a clamp.
      - high
      - vg1 0.48 vdd (tail node about 0.9 V), vg2 0.785 vdd, the G3 reference at 0.8925 vdd; the mux
        rails and the test divider's mean follow vg1; the tails at 1:91 to keep the excursion down.
      - Row static_edge; recorded run ``benches/review.sh r18`` (the first cut's ladder in a copy).
-     - RESULT_R18
+     - ``benches/review.sh r18`` (tt, 3.465 V): gain cells 1.256 V with the raised ladder, 1.687 V with the first cut's ladder in the same cells (the mux, whose rails follow the raised vg1, reads 1.740 V there). static_edge: see R3.
    * - R19
      - A lone cell into its 25 ohm share swings a quarter of the driver's drain.
      - high
      - Bench cellstress: each drain on its choke and AC-coupled into 100 ohm, plus a static phase
        and an edge.
      - Row cell_stress_64_ones (signoff/gaincell.toml, extracted) and its two faults.
-     - RESULT_R19
+     - cell_stress_64_ones 1.136 to 1.177 V at every corner, DRC 0 errors, LVS match; faults ri_taps_exchanged (1.43 to 1.46 V) and ri_bars_short (1.24 to 1.36 V, fails the row at three corners, and LVS also reports the bar length) both caught (signoff run signoff/gaincell.toml, CI clone, 2026-12-20). The lone cell reads 1.162 V on the schematic against stress64's gain-cell group 1.169 V at tt (6.6 mV). No layout slip that LVS cannot see and the row catches has been found: open.
+   * - R20 (corners and drawn cell)
+     - The multi-finger schematic under-reads the capacitance that the extraction simulates: the
+       first extraction read 5.82 GHz at tt against 8.74 GHz on the schematic.
+     - high
+     - Every transistor of the gain cell and the mux written per finger (w = 5 um, m = fingers),
+       cells resized to 100 um (design notes, items 15 and 16).
+     - Row bw_3db on the extracted cells; ac at slow, fast_hot and tt schematic against extracted.
+     - Extracted within 0.2 GHz and 0.06 dB of the per-finger schematic at slow, fast_hot and tt;
+       bw_3db met, gain_1g pending (R4).
+
+3. Crossed corners
+==================
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow
+(``make crossed``, schematic, 2026-12-20). The static edge holds everywhere; the gain misses 10 dB
+where the passives are at bcs, as it does at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 GHz
+     - Bandwidth
+     - Static edge
+   * - ff, 3.135 V, 100 C, bcs
+     - 9.10 dB
+     - 9.93 GHz
+     - 1.241 V
+   * - tt, bcs
+     - 9.93 dB
+     - 10.10 GHz
+     - 1.240 V
+   * - tt, wcs
+     - 11.25 dB
+     - 8.69 GHz
+     - 1.241 V
+   * - ss, 3.135 V, 100 C, bcs
+     - 8.31 dB
+     - 9.85 GHz
+     - 1.232 V
+   * - ss, 3.135 V, 0 C, bcs
+     - 9.67 dB
+     - 10.09 GHz
+     - 1.288 V
