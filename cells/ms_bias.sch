@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ms_bias: tail mirror, stack gate ladder and detector bias. Not self-biased: ibias and the ladder set} -600 -200 0 0 0.3 0.3 {}
-T {everything, so no start-up circuit is needed (architecture, bias block).} -600 -175 0 0 0.3 0.3 {}
-T {Tails: the bench's 100 uA into Md (1.9 um / 0.2 um), copied 1:105 by each cell's 200 um / 0.2 um tail, about 12 mA} -600 -150 0 0 0.3 0.3 {}
+T {everything, so no start-up circuit is needed.} -600 -175 0 0 0.3 0.3 {}
+T {Tails: the bench's 100 uA into Md (1.9 um / 0.2 um), copied 1:105 by each cell's 200 um / 0.2 um tail, 12.1 to 13.2 mA over the corners} -600 -150 0 0 0.3 0.3 {}
 T {(the mirror's Vds differ, 0.65 V against the tail node's 0.9 V, so the ratio is set by simulation: bench ac prints the tail current).} -600 -125 0 0 0.3 0.3 {}
 T {Ladder: one rppd string from vdd, ratiometric: vg1 = 0.48 vdd, vg2 = 0.785 vdd, vg3 = 0.8925 vdd (1.58, 2.59, 2.95 V at 3.3 V).} -600 -100 0 0 0.3 0.3 {}
 T {vg1 is high so that the tail node sits near 0.9 V and takes a share of the excursion after a static input. vg3 is the} -600 -75 0 0 0.3 0.3 {}

@@ -8,11 +8,11 @@ T {ms_gcell: one stacked-FET gain cell of the distributed amplifier (four per dr
 T {Each side: M1 on the gate line, M2, M3 stacked over the shared tail Mt. dp is the drain of the stack driven by gn, so the cell is non-inverting.} -600 -535 0 0 0.3 0.3 {}
 T {Hand analysis (figures in brackets from signoff sim, schematic, 2026-12-20)} -600 -510 0 0 0.3 0.3 {}
 T { Tail about 12 mA from a 1:105 copy of the bias diode. Switched, the on side takes about 11 mA; the drain line sees 25 ohm a side,} -600 -485 0 0 0.3 0.3 {}
-T {  so four cells give 4 x 11 mA x 25 ohm = 1.1 V a side before line loss (prbs16g tt: 1.75 Vpp differential).} -600 -460 0 0 0.3 0.3 {}
+T {  so four cells give 4 x 11 mA x 25 ohm = 1.1 V a side before line loss (prbs16g tt, extracted: 1.79 Vpp differential).} -600 -460 0 0 0.3 0.3 {}
 T { Every transistor is written as m copies of one 5 um finger, as the extraction simulates it: the kit's outer fringe term (cfrw)} -600 -435 0 0 0.3 0.3 {}
 T {  is divided by ng in the multi-finger form, so ng = 36 read 224 fF of Cgg where 36 single fingers read 294 fF (ac at 5 GHz, tt).} -600 -410 0 0 0.3 0.3 {}
 T {  With that capacitance the taps must stay light: Q = 10 inductors lose (f / fc) / Q nepers a section, so bandwidth is bought only} -600 -385 0 0 0.3 0.3 {}
-T {  with a higher fc. M1, M2, M3 at 100 um each (ac slow: 9.66 dB, 8.20 GHz; 180 and 150 um gave 10.7 dB and 5.5 GHz).} -600 -360 0 0 0.3 0.3 {}
+T {  with a higher fc. M1, M2, M3 at 100 um each (ac slow, extracted: 9.72 dB, 8.44 GHz; 180 and 150 um gave 10.7 dB, 5.5 GHz).} -600 -360 0 0 0.3 0.3 {}
 T { C_i2 0.77 pF keeps G2 still, so little Miller charge on M1's gate. No drain padding: Cf3's bottom plate pads the drain tap.} -600 -335 0 0 0.3 0.3 {}
 T {Stack division (off side, drain up to vdd + 0.95 V after a static input): x1 = G2 - Vgs2(bleed), x2 = G3 - Vgs3(bleed).} -600 -310 0 0 0.3 0.3 {}
 T { G2 is held by the ladder (vg2 0.785 vdd), so M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6 in dc} -600 -285 0 0 0.3 0.3 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1020 530 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 980 560 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 590 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 560 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 32 mS at slow; 180 um gave 10.7 dB but 5.5 GHz at slow (per-finger form)} 1090 530 0 0 0.25 0.25 {}
+T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 34 mS at slow; 180 um gave 10.7 dB but 5.5 GHz at slow (per-finger form)} 1090 530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M2p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 1 {name=l9 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1880 560 0 0 {name=l10 sig_type=std_logic lab=g2p}
