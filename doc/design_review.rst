@@ -39,7 +39,7 @@ The table holds every finding in the order of the reviews.
        derived in ms_pdet, never fitted per corner.
      - Row testpin_error (four swings, every corner); ``make testpin-1010``; ``make
        testpin-mismatch`` (30 samples at 0.4 Vpp).
-     - testpin_error 4.3% at worst (slow), reading/true 0.97 to 1.04 over 0.37 to 1.75 Vpp at every corner (signoff sim testpin, all corners, schematic, 2026-12-20). ``make testpin-1010``: the 1010 pattern within 0.6% of PRBS7 at tt. ``make testpin-mismatch``: sigma 2.67%, worst sample 6.0% at 0.4 Vpp (block bench, tt); both recorded on the detector's branch before the gain cells were resized. Met.
+     - testpin_error 4.33% at worst (slow), 1.21 to 3.27% at the other corners, over 0.37 to 1.74 Vpp true swing (signoff run, CI clone, 2026-12-20, gain cells extracted). ``make testpin-1010``: the 1010 pattern within 0.6% of PRBS7 at tt. ``make testpin-mismatch``: sigma 2.67%, worst sample 6.0% at 0.4 Vpp (block bench, tt); both recorded on the detector's branch before the gain cells were resized. Met.
    * - R2
      - R_i of 50 kohm gives 5 to 14 ns against a 64-bit run: M3 at 1.33 to 1.45 V (fast, 3.465 V).
      - high

@@ -41,8 +41,8 @@ slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
 | largest lv device voltage, 64 ones (stress64) | <= 1.3 V | fast 1.264 V (output mux); gain cells 1.21 V | extracted | met |
 | lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.177 V | extracted | met |
 | offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -1.87 to 2.06 mV | extracted | met |
-| test-pin error, one K (testpin) | <= 10% | slow 4.3% | schematic (signoff sim, all corners) | met; the CI run's fast_hot run did not finish in 30 minutes on a machine loaded by other runs |
-| test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.369 / 1.725 Vpp | schematic (signoff sim) | met |
+| test-pin error, one K (testpin) | <= 10% | slow 4.33% (tt 1.92%) | extracted | met |
+| test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.369 / 1.726 Vpp | extracted | met |
 | test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.33 Vpp; fast_hot 3.9 mV | extracted | met |
 | stability, least mu (ac) | >= 1 | slow_cold 1.087 | extracted | met |
 | common-mode ringing decay (cm_stability; project row) | <= 0.5 | fast_hot 0.036 | extracted | met |
