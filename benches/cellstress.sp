@@ -1,15 +1,12 @@
-* cellstress: one gain cell through 64 ones at 16 Gb/s, another through a static input and its first edge
-* The stress cell (xcell) has its gates driven through 50 ohm and 100 nF by stress64's pattern without the
-* lead-in (build/stim/cellstress.inc: 64 ones from 1 ns, 64 zeros, then the 80 bits of PRBS7 that follow
-* the run in stress64) and terminated as at the gate line's far end, so each gate swings +/-0.15 V. Each
-* drain has its own choke to vdd and is AC-coupled into 100 ohm, so one cell's 9 mA step swings its
-* drains by about +/-0.45 V, as the four cells of the driver swing their 25 ohm drain line (design
-* review, R19). The static cell (xstatic) has its own bias and its gates DC-coupled through 50 ohm to
-* vg1 +/- 0.3 V, so its operating point is the state after an infinitely long run. Its input flips at
-* 1 ns with a 15 ps edge.
-* Figures (meas/stress.py, each cell judged from its own listing): vmax_lv_v over the stress cell from
-* 1 ns, vmax_run_v, vmax_after_v, vmax_gcell_v, vjunction_v; vmax_static_v (held) and vmax_edge_v (the
-* 5 ns after the edge) over the static cell.
+* cellstress: one gain cell through 64 ones, one through a static edge
+* ----------------------------------------------------------------------------------------------
+* The stress cell (xcell) gets stress64's pattern without the lead-in through 50 ohm and 100 nF,
+* terminated as at the gate line's far end, so each gate swings +/-0.15 V. Each drain has its own
+* choke and is AC-coupled into 100 ohm, so the cell's 12 to 13 mA tail swings its drains by about
+* +/-0.47 V, as the four cells swing their 25 ohm drain line (design review, R19). The static cell
+* (xstatic) has its own bias and its gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, then flips
+* at 1 ns with a 15 ps edge; its figures are printed, not judged. Each cell is read from its own
+* device listing.
 
 *** Include
 .include ../spice/ms_lumped.spice

@@ -1,12 +1,9 @@
-# mk/testpin.mk -- recorded test-pin runs of design review R1, through signoff sim
-#
-#   make testpin-1010      testpin at tt with a 1010 pattern in place of PRBS7, on a copy of the
-#                          project (build/testpin/copy) whose stimulus alone is changed, beside the
-#                          project's own PRBS7 run; prints both runs' figures
-#   make testpin-mismatch  the block bench at 0.4 Vpp, 30 mismatch samples at tt (fixed seeds);
-#                          prints the reading ratio of every sample
-#
-# Each run writes its own folder under build/testpin/ and takes minutes; neither is part of make test.
+# ==============================================================================================
+# mk/testpin.mk: recorded test-pin runs through signoff sim
+# ==============================================================================================
+# testpin-1010 runs a copy of the project whose stimulus alone is a 1010 pattern, beside the
+# project's own PRBS7 run (design review, R1). testpin-mismatch runs the block bench at 0.4 Vpp with
+# 30 fixed-seed mismatch samples. Neither is part of make test.
 
 TESTPIN_OUT := $(ROOT)/build/testpin
 TESTPIN_COPY := $(TESTPIN_OUT)/copy
