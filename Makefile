@@ -21,8 +21,8 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim layout layout-png cellstim eye crossed test clean sequencing
-all: netlists logic stim layout cellstim
+.PHONY: all netlists stim layout layout-png cellstim model eye crossed test clean sequencing
+all: netlists logic stim layout cellstim model
 
 netlists: $(NETS) build/netlists/cells.spice
 
@@ -78,6 +78,12 @@ build/layout/ms_gcell_pex.spice: build/layout/ms_gcell.gds layout/ms_gcell_pex.t
 # the layout plot of the datasheet, committed (doc/ms_gcell_layout.png)
 layout-png: build/layout/ms_gcell.gds layout/ms_gcell_png.py
 	$(PYTHON_KLAYOUT) layout/ms_gcell_png.py build/layout/ms_gcell.gds doc/ms_gcell_layout.png
+
+# The driver's Verilog-A model, compiled for ngspice (OSDI)
+model: build/models/ms_driver.osdi
+build/models/ms_driver.osdi: models/ms_driver.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 # the drawn cell's stress bench: stress64 without the lead-in, so the 80 bits after the run are
 # stress64's own (13 ns)

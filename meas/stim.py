@@ -12,7 +12,8 @@ edge of 0-100% time 'edge' centred on the bit boundary, so the differential sign
 on the boundary.  The first edge starts from 0 at t0 (half the swing, at the same slope) and
 after the last bit the sources go back to 0 the same way, reaching it at the end of that bit.
 With --segments K the pattern is sent again from each segment start t0 + k*T, with amplitude
-parameters amp1..ampK; the bits file then holds the bits of one segment.
+parameters amp1..ampK; the bits file then holds the bits of one segment.  With --filesource the
+same corners go to OUT.txt, read by one XSPICE filesource (for records of thousands of bits).
 """
 import argparse
 import os
@@ -79,12 +80,12 @@ def pwl_source(name, node, pts, amps, sign):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--pattern", required=True, choices=("prbs7", "stress64", "alt"))
+    ap.add_argument("--pattern", required=True, choices=("prbs7", "prbs15", "stress64", "alt"))
     ap.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
     ap.add_argument("--bits", type=int, required=True, help="bits sent (a segment)")
     ap.add_argument("--leadin", type=int, default=127,
                     help="stress64: PRBS7 bits before the 64 ones (the rest follow the zeros)")
-    ap.add_argument("--seed", type=lambda s: int(s, 0), default=0x7F, help="PRBS7 seed")
+    ap.add_argument("--seed", type=lambda s: int(s, 0), default=None, help="PRBS seed (default: all ones)")
     ap.add_argument("--edge", type=float, required=True, help="0-100%% edge time, s")
     ap.add_argument("--t0", type=float, required=True, help="start of the first bit, s")
     ap.add_argument("--amp", required=True,
@@ -93,21 +94,27 @@ def main(argv=None):
     ap.add_argument("--segments", type=int, default=1)
     ap.add_argument("--segment-time", type=float, default=None)
     ap.add_argument("--out", required=True, help="output path without extension")
+    ap.add_argument("--filesource", action="store_true",
+                    help="one XSPICE filesource reading OUT.txt, in place of two PWL sources")
     a = ap.parse_args(argv)
     try:
+        if a.filesource and a.segments > 1:
+            raise ValueError("--filesource sends one segment")
         if a.segments < 1:
             raise ValueError("--segments must be >= 1")
         if a.segments > 1 and not a.segment_time:
             raise ValueError("--segments > 1 needs --segment-time")
         if a.pattern == "prbs7":
-            bits = prbs.prbs7(a.bits, a.seed)
+            bits = prbs.prbs7(a.bits, 0x7F if a.seed is None else a.seed)
+        elif a.pattern == "prbs15":
+            bits = prbs.prbs15(a.bits, 0x7FFF if a.seed is None else a.seed)
         elif a.pattern == "alt":
             bits = [1 - k % 2 for k in range(a.bits)]  # 1010...: the detector's best case (R1)
         else:
             after = a.bits - a.leadin - 128
             if after < 0:
                 raise ValueError(f"stress64 needs --bits >= leadin + 128 = {a.leadin + 128}")
-            bits = prbs.stress64(a.leadin, after, a.seed)
+            bits = prbs.stress64(a.leadin, after, 0x7F if a.seed is None else a.seed)
         pts = waveform(bits, a.rate, a.edge, a.t0, a.segments, a.segment_time)
     except ValueError as e:
         print(f"stim.py: error: {e}", file=sys.stderr)
@@ -123,6 +130,12 @@ def main(argv=None):
            f"twice the parameter peak to peak",
            pwl_source("vstim_p", p, pts, amps, +1),
            pwl_source("vstim_n", n, pts, amps, -1), ""]
+    if a.filesource:
+        # ngspice searches a long PWL from its start at every step; filesource reads on
+        table = os.path.basename(a.out) + ".txt"
+        inc[2:4] = [f"astim %v([{p} {n}]) stim_table",
+                    f".model stim_table filesource (file=\"{table}\" amploffset=[0 0] "
+                    f"amplscale=[{{{a.amp}/2}} {{-{a.amp}/2}}] timerelative=false amplstep=false)"]
     seg = f", segments = {a.segments}, segment_time = {a.segment_time:g}" \
         if a.segments > 1 else ""
     bitsfile = [f"# {head}",
@@ -135,6 +148,9 @@ def main(argv=None):
         fh.write("\n".join(inc))
     with open(a.out + ".bits", "w") as fh:
         fh.write("\n".join(bitsfile))
+    if a.filesource:
+        with open(a.out + ".txt", "w") as fh:
+            fh.write("".join(f"{t:.15g} {lv} {lv}\n" for t, lv, _ in pts))
     return 0
 
 

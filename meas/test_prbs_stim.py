@@ -26,6 +26,21 @@ def test_prbs7_other_seed_is_a_shift():
         prbs.prbs7(10, seed=0)
 
 
+def test_prbs15_recurrence_and_period():
+    n = 32767
+    b = prbs.prbs15(2 * n + 20)
+    assert b[:15] == [1] * 15                                # the seed 0x7FFF, MSB first
+    assert all(b[k] == b[k - 15] ^ b[k - 14] for k in range(15, len(b)))
+    assert b[:n] == b[n:2 * n]
+    for p in (n // 7, n // 31, n // 151):       # 32767 = 7 x 31 x 151: no shorter period
+        assert b[:40] != b[p:p + 40]
+    assert sum(b[:n]) == 16384                               # 2^14 ones a period
+    s = "".join(map(str, b[:n + 14]))
+    assert "1" * 15 in s and "1" * 16 not in s and "0" * 14 in s and "0" * 15 not in s
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=0x8000)
+
+
 def test_stress64():
     p = prbs.prbs7(100 + 50)
     s = prbs.stress64(100, 50)
@@ -94,6 +109,24 @@ def test_stim_segments(tmp_path):
     assert open(f"{out}.bits").read().splitlines()[2] == "".join(map(str, bits))
 
 
+def test_stim_filesource(tmp_path):
+    out = tmp_path / "fs"
+    r = run_script("stim", "--pattern", "prbs15", "--rate", "25e9", "--bits", "60", "--edge",
+                   "15e-12", "--t0", "1e-9", "--amp", "ain", "--nodes", "sp", "sn",
+                   "--filesource", "--out", str(out))
+    assert r.returncode == 0, r.stderr
+    text = open(f"{out}.inc").read()
+    assert "astim %v([sp sn]) stim_table" in text and 'file="fs.txt"' in text
+    assert "amplscale=[{ain/2} {-ain/2}]" in text and "PWL" not in text
+    table = np.loadtxt(f"{out}.txt")
+    assert np.all(np.diff(table[:, 0]) > 0)
+    np.testing.assert_array_equal(table[:, 1], table[:, 2])
+    bits = prbs.prbs15(60)
+    centres = 1e-9 + (np.arange(60) + 0.5) / 25e9
+    np.testing.assert_array_equal(np.interp(centres, table[:, 0], table[:, 1]),
+                                  [1 if b else -1 for b in bits])
+
+
 def test_stim_stress64(tmp_path):
     out = tmp_path / "st"
     r = run_script("stim", "--pattern", "stress64", "--rate", "16e9", "--bits", "335",
@@ -108,6 +141,7 @@ def test_stim_stress64(tmp_path):
     (["--edge", "70e-12"], "shorter than a bit"),
     (["--segments", "2", "--segment-time", "1e-9"], "longer than a segment"),
     (["--segments", "2"], "needs --segment-time"),
+    (["--segments", "2", "--segment-time", "1e-6", "--filesource"], "one segment"),
 ])
 def test_stim_refuses(tmp_path, args, reason):
     base = {"--pattern": "prbs7", "--rate": "16e9", "--bits": "40", "--edge": "15e-12",
