@@ -73,9 +73,10 @@ The table holds every finding in the order of the reviews.
      - The PRBS7 register never loads its seed.
      - high
      - te = 0 presets 7'h7F asynchronously, release through two flops, all-zero escape.
-     - Row testmode_corners (Verilator model from a random start, seed 7). The logic's own bench
-       and Icarus reset test are not built yet (pending: logic_bench).
-     - testmode_corners 0 errors at every corner (signoff run, CI clone, 2026-12-20, gain cells extracted). The logic's own bench is pending.
+     - Row testmode_corners (Verilator model from a random start, seed 7). Rows logic_bench and
+       logic_reset (bench logic: the RTL in Verilator from a random start, seed 7, against its own
+       PRBS7 model, and in Icarus from X), fault prbs7_wrong_tap.
+     - testmode_corners 0 errors at every corner (signoff run, CI clone, 2026-12-20, gain cells extracted). logic_bench 0 failures (release on the third edge, sequence, all-zero escape, te toggled, te rising from 50 ps before to 50 ps after an edge) and logic_reset 0 unknown outputs (signoff sim, 2026-12-20, not yet in a clean-clone run); the wrong tap gives 1509 failures (signoff run --only faults). Met.
    * - R7
      - The offset bench cannot measure through DC blocks.
      - medium

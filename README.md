@@ -51,7 +51,8 @@ slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
 | supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | slow 2.58 V (input mux) | extracted | pending |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
-| model, logic bench, flow rows | | not built | | pending |
+| PRBS7 logic: self-checking bench, unknown outputs after te = 0 (logic; tt) | 0, 0 | 0 failures, 0 unknown outputs; wrong-tap fault caught | RTL | met (signoff sim, not yet in a clean-clone run) |
+| model, flow rows | | not built | | pending |
 
 Stretch rows (printed, gate nothing): S11 -9.2 dB at fast_hot (limit -10 dB), S22 -10.3 dB at fast;
 junction reverse bias 4.0 V against 12 V. The crossed corners (`make crossed`, schematic) are in the
@@ -63,10 +64,10 @@ gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 ## Use
 
 Tools the project needs, all on the machine: ngspice 45, xschem, Magic, KLayout (its Python
-module), Verilator, Python 3 with numpy, scikit-rf, matplotlib and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Only the last line `SIGNOFF PASS` of
-`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`).
+module), Verilator, Icarus Verilog, Python 3 with numpy, scikit-rf, matplotlib and pytest, the IHP
+SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Only the last line
+`SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+the pending list (`signoff/pending`).
 
 Set up and run the main job (the whole driver at typical, 16 Gb/s PRBS7, through `signoff sim`;
 prints eye height, swing, bit errors and power, and writes `build/eye_tt.png`):
@@ -90,6 +91,7 @@ Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r1
 | the drawn gain cell (Magic Tcl), its GDS fix-up, extraction and plot | `layout/`, `doc/ms_gcell_layout.png` |
 | SPICE above the cells: lumped lines and chokes, the lines, the logic's wrapper, the top | `spice/` |
 | PRBS7 logic (SystemVerilog, co-simulated by d_cosim with Verilator) | `rtl/ms_prbs7.sv`, `mk/logic.mk` |
+| the logic's testbenches (Verilator, Icarus) and the script that runs them | `tb/`, `benches/logic.py` |
 | benches (plain ngspice decks) | `benches/` |
 | measurement scripts and their tests | `meas/`, `tests/cases/` |
 | sign-off configurations, locked limits, pending list, planted faults | `signoff/`, `tests/faults/` |
