@@ -6,6 +6,8 @@
 #                   height, swing, bit errors and power, writes build/eye_tt.png
 #   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic);
 #                   make layout-png redraws doc/ms_gcell_layout.png from it
+#   make model-records  long records on the model at MODEL_CORNER (PRBS15 at 16 and 25 Gb/s, the
+#                   DC transfer), its plots to doc/
 #   make crossed    the crossed corners, recorded (build/crossed/)
 #   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
@@ -21,7 +23,7 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim layout layout-png cellstim model eye crossed test clean sequencing
+.PHONY: all netlists stim layout layout-png cellstim model model-records eye crossed test clean sequencing
 all: netlists logic stim layout cellstim model
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -84,6 +86,15 @@ model: build/models/ms_driver.osdi
 build/models/ms_driver.osdi: models/ms_driver.va
 	@mkdir -p build/models
 	openvaf $< -o $@
+
+# Long records on the model (PRBS15 at 16 and 25 Gb/s, the DC transfer), fitted at MODEL_CORNER by
+# the model bench; the datasheet's model plots go to doc/
+MODEL_CORNER ?= slow
+model-records: all
+	@rm -rf build/model
+	signoff sim signoff/moorstack.toml model --corner $(MODEL_CORNER) --out build/model | tee build/model.log
+	@grep -q '^model $(MODEL_CORNER):' build/model.log || { echo "model-records: the model bench printed no figures" >&2; exit 1; }
+	$(PYTHON) meas/records.py build/model/spec/model/$(MODEL_CORNER) --png-dir doc | tee build/model_records.log
 
 # the drawn cell's stress bench: stress64 without the lead-in, so the 80 bits after the run are
 # stress64's own (13 ns)

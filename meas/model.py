@@ -112,7 +112,7 @@ def fit_tanh(v, i):
 
 def ngspice(folder, deck):
     """Run one deck in folder; a non-zero exit, an error line or no raw file fails the run."""
-    log = os.path.join(folder, os.path.splitext(deck)[0] + ".log")
+    log = os.path.abspath(os.path.join(folder, os.path.splitext(deck)[0] + ".log"))
     done = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read() if os.path.exists(log) else ""

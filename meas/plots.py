@@ -1,0 +1,176 @@
+"""The datasheet's main curves from a sign-off run: raw files of the benches and spec/values.csv.
+
+  python3 meas/plots.py SPEC --bits build/stim/prbs16g.bits --png-dir doc
+
+SPEC is the spec folder of a run (build/signoff/moorstack/spec after make test), with one folder
+a bench and a corner.  Written: sdd21_corners.png (|Sdd21| of the ac bench at every corner),
+eye_slow.png (prbs16g at slow), stress64.png (the first gain cell's terminal voltages through
+the 64-ones run, at the corner where stress_64_ones is worst) and testpin.png (the test pin's
+reading against the true swing at every corner, from the testpin bench's figures).
+"""
+import argparse
+import csv
+import glob
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import eye  # noqa: E402
+import rawfile  # noqa: E402
+import sparam  # noqa: E402
+import stress  # noqa: E402
+from figures import MeasError, run  # noqa: E402
+
+CORNERS = ("tt", "slow", "slow_cold", "fast", "fast_hot")
+RUN_ONES = (8.9375e-9, 16.9375e-9)      # the 64 ones of stress64 (its post's phase 'run')
+STACK = ("xmtp", "xm1p", "xm2p", "xm3p")  # listed if present, tail first
+LIMIT_LV = 1.3
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def one(pattern):
+    found = sorted(glob.glob(pattern))
+    if len(found) != 1:
+        raise MeasError(f"{pattern}: {len(found)} matches, one expected")
+    return found[0]
+
+
+def values(spec):
+    """{(row, where): value} of spec/values.csv."""
+    path = os.path.join(spec, "values.csv")
+    out = {}
+    with open(path, newline="") as fh:
+        for r in csv.DictReader(fh):
+            out[(r["row"], r["where"])] = float(r["value"])
+    if not out:
+        raise MeasError(f"{path} holds no values")
+    return out
+
+
+def figures_of(path):
+    """'name = value' lines of a post.log as {name: float}."""
+    out = {}
+    for line in open(path):
+        name, sep, value = line.partition(" = ")
+        if sep:
+            out[name.strip()] = float(value)
+    return out
+
+
+def plot_sdd21(spec, path):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3.5), dpi=80)
+    for corner in CORNERS:
+        f, s = sparam.read_s4(one(os.path.join(spec, "ac", corner, "ac.raw")))
+        ax.semilogx(f / 1e9, sparam.db(sparam.mixed_mode(f, s)[:, 1, 0]), label=corner)
+    ax.axhline(10, color="k", lw=0.6, ls=":")
+    ax.set_xlim(0.1, 30)
+    ax.set_ylim(-10, 15)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|Sdd21| (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8, ncol=2)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_eye_slow(spec, bits_path, path):
+    raw = one(os.path.join(spec, "prbs16g", "slow", "prbs16g.raw"))
+    t, d = eye.load_diff(raw, "v(op)", "v(on)")
+    bits = eye.read_bits(bits_path)
+    a = eye.align(t, d, bits, 16e9, 1e-9, 3e-9)
+    eye.plot_eye(t, d, a, path)
+    return eye.eye_figures(bits, a)
+
+
+def plot_stress(spec, vals, path):
+    worst = max(((v, where) for (row, where), v in vals.items() if row == "stress_64_ones"),
+                default=None)
+    if worst is None:
+        raise MeasError("values.csv has no stress_64_ones value")
+    corner = worst[1].split()[0]
+    folder = one(os.path.join(spec, "stress64", f"{corner}_*"))
+    vecs = rawfile.read_raw(os.path.join(folder, "stress64.raw"))
+    t = np.real(rawfile.vector(vecs, "time", "stress64.raw"))
+    devs = {name.split(".")[-2]: (d, g, s) for name, d, g, s, b, kind, pol in
+            stress.devices(os.path.join(folder, "listing.txt"))
+            if ".xcell1." in name and kind == "lv"}
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3.5), dpi=80)
+    drawn = 0
+    for key in STACK:
+        if key not in devs:
+            continue
+        d, g, s = (np.real(rawfile.vector(vecs, f"v({n})", "stress64.raw")) if n != "0"
+                   else np.zeros_like(t) for n in devs[key])
+        worst_pair = np.max(np.abs([g - s, g - d, d - s]), axis=0)
+        ax.plot(t * 1e9, worst_pair, label=key[1:].upper().replace("P", "p"))
+        drawn += 1
+    if not drawn:
+        raise MeasError(f"{folder}: no stack device of the first gain cell in the listing")
+    ax.axhline(LIMIT_LV, color="k", lw=0.8, ls="--")
+    ax.axvspan(RUN_ONES[0] * 1e9, RUN_ONES[1] * 1e9, color="0.9")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("largest |Vgs|, |Vgd|, |Vds| (V)")
+    ax.set_title(f"first gain cell, p side, {worst[1]}")
+    ax.legend(fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return worst
+
+
+def plot_testpin(spec, path):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3.5), dpi=80)
+    top = 0.0
+    for corner in CORNERS:
+        figs = figures_of(one(os.path.join(spec, "testpin", corner, "post.log")))
+        k = sorted(int(n.split("_")[1]) for n in figs if n.startswith("swing_") and n.endswith("_vpp")
+                   and n.split("_")[1].isdigit())
+        if not k:
+            raise MeasError(f"testpin {corner}: no swing figures in post.log")
+        sw = [figs[f"swing_{i}_vpp"] for i in k]
+        rd = [figs[f"reading_{i}_vpp"] for i in k]
+        ax.plot(sw, rd, "o-", ms=4, label=corner)
+        top = max(top, *sw, *rd)
+    x = np.linspace(0, 1.1 * top, 10)
+    ax.plot(x, x, "k", lw=0.6)
+    ax.fill_between(x, 0.9 * x, 1.1 * x, color="0.9")
+    ax.set_xlabel("true output swing (Vpp)")
+    ax.set_ylabel("test-pin reading (Vpp)")
+    ax.legend(fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], allow_abbrev=False)
+    ap.add_argument("spec")
+    ap.add_argument("--bits", required=True, help="prbs16g's .bits file")
+    ap.add_argument("--png-dir", required=True)
+    o = ap.parse_args()
+    vals = values(o.spec)
+    os.makedirs(o.png_dir, exist_ok=True)
+    plot_sdd21(o.spec, os.path.join(o.png_dir, "sdd21_corners.png"))
+    e = plot_eye_slow(o.spec, o.bits, os.path.join(o.png_dir, "eye_slow.png"))
+    worst = plot_stress(o.spec, vals, os.path.join(o.png_dir, "stress64.png"))
+    plot_testpin(o.spec, os.path.join(o.png_dir, "testpin.png"))
+    print(f"eye at slow: {e['eye_height_v']:.3f} V high, {e['swing_vpp']:.3f} Vpp; "
+          f"stress plotted at {worst[1]} ({worst[0]:.3f} V)")
+
+
+if __name__ == "__main__":
+    run(main)
