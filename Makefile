@@ -8,6 +8,8 @@
 #                   make layout-png redraws doc/ms_gcell_layout.png from it
 #   make crossed    the crossed corners, recorded (build/crossed/)
 #   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
+#   make flow       the logic through the kit's stock OpenROAD flow at slow and fast (flow/run.py,
+#                   build/flow); prints violations and the worst setup and hold slack
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
 #                   prints signoff/pending
 SHELL := /bin/bash
@@ -21,7 +23,7 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim layout layout-png cellstim eye crossed test clean sequencing
+.PHONY: all netlists stim layout layout-png cellstim eye crossed test clean sequencing flow
 all: netlists logic stim layout cellstim
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -114,6 +116,11 @@ test: all
 sequencing: all
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --out build/sequencing/blocks_100n
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --at cblock=1n --out build/sequencing/blocks_1n
+
+# The same script as the flow bench, into its own folder.
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build

@@ -185,3 +185,19 @@ that gave them and say whether they are schematic or extracted.
 34. **The whole driver with four extracted cells did not finish stress64 in 15 minutes.** Fix:
     layout/merge_fingers.py writes m copies of one finger, as signoff's own extraction simulates them
     (ac at tt 5.8241 GHz both ways), and drops the capacitors of the rhigh body nets.
+
+## The logic's flow
+
+35. **The stock power grid stopped on a small core.** First run of the kit's flow with the core sized
+    from 30% utilisation (45 um wide): PDN-0185, because the kit's TopMetal1 straps (75.6 um pitch,
+    13.6 um offset) need a core of about 55 um. Fix: a fixed 100 um die with a 65 um core.
+36. **The final timing left out the clock tree's wires.** The clock tree names its buffers after the
+    clock net with bare brackets (clkbuf_0_in[0]), the final SPEF escapes them, and reading it back
+    did not find the three buffers (STA-1648). The flow's own final report gave 0.672 ns of setup
+    slack against 0.632 ns with the wires. Fix: those names lose their brackets before the final
+    extraction (flow/ms_prbs7/final_names.tcl), and flow/run.py fails if any driver that has a net
+    is left without parasitics.
+37. **te was an input without a clock.** With the 2 ns bound on te alone, check_setup reported an
+    input with no input delay. Fix: a zero input delay on te, so the bound is a clocked check that
+    includes the recovery time, with the removal check waived. flow/run.py fails on any check_setup
+    finding.
