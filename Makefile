@@ -10,6 +10,8 @@
 #                   DC transfer), its plots to doc/
 #   make crossed    the crossed corners, recorded (build/crossed/)
 #   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
+#   make flow       the logic through the kit's stock OpenROAD flow at slow and fast (flow/run.py,
+#                   build/flow); prints violations and the worst setup and hold slack
 #   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
 #                   prints signoff/pending
 SHELL := /bin/bash
@@ -23,7 +25,7 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim layout layout-png cellstim model model-records eye crossed test clean sequencing
+.PHONY: all netlists stim layout layout-png cellstim model model-records eye crossed test clean sequencing flow
 all: netlists logic stim layout cellstim model
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -131,6 +133,11 @@ test: all
 sequencing: all
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --out build/sequencing/blocks_100n
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --at cblock=1n --out build/sequencing/blocks_1n
+
+# The same script as the flow bench, into its own folder.
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build
