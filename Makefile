@@ -8,6 +8,7 @@
 #                   make layout-png redraws doc/ms_gcell_layout.png from it
 #   make model-records  long records on the model at MODEL_CORNER (PRBS15 at 16 and 25 Gb/s, the
 #                   DC transfer), its plots to doc/
+#   make datasheet-plots  the datasheet's curves to doc/, from the benches of the last make test
 #   make crossed    the crossed corners, recorded (build/crossed/)
 #   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
 #   make flow       the logic through the kit's stock OpenROAD flow at slow and fast (flow/run.py,
@@ -25,7 +26,7 @@ export PDK ?= ihp-sg13g2
 include mk/logic.mk
 include mk/testpin.mk
 
-.PHONY: all netlists stim layout layout-png cellstim model model-records eye crossed test clean sequencing flow
+.PHONY: all netlists stim layout layout-png cellstim model model-records datasheet-plots eye crossed test clean sequencing flow
 all: netlists logic stim layout cellstim model
 
 netlists: $(NETS) build/netlists/cells.spice
@@ -97,6 +98,11 @@ model-records: all
 	signoff sim signoff/moorstack.toml model --corner $(MODEL_CORNER) --out build/model | tee build/model.log
 	@grep -q '^model $(MODEL_CORNER):' build/model.log || { echo "model-records: the model bench printed no figures" >&2; exit 1; }
 	$(PYTHON) meas/records.py build/model/spec/model/$(MODEL_CORNER) --png-dir doc | tee build/model_records.log
+
+# The datasheet's curves from the benches of the last make test (signoff run, build/signoff/)
+SPEC ?= build/signoff/moorstack/spec
+datasheet-plots:
+	$(PYTHON) meas/plots.py $(SPEC) --bits build/stim/prbs16g.bits --png-dir doc
 
 # the drawn cell's stress bench: stress64 without the lead-in, so the 80 bits after the run are
 # stress64's own (13 ns)

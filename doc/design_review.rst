@@ -59,8 +59,9 @@ The table holds every finding in the order of the reviews.
      - high
      - M1 sized for gm/Id at slow (180 um, gm/Id 8.0 at slow); bench ac prints M1's gm, gm/Id and the
        tail current beside the gain.
-     - Row gain_1g at every corner.
-     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16).
+     - Row gain_1g at every corner; row model_gain (bench model, the model fitted to the
+       transistors at each corner) and its fault tail_halved.
+     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16). model_gain 9.47 dB at fast_hot and 9.74 dB at slow (signoff sim, model bench, 2026-12-20): pending with gain_1g.
    * - R5
      - The input mux cannot pass vg1 from a 1.2 V rail.
      - high

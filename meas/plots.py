@@ -25,7 +25,7 @@ from figures import MeasError, run  # noqa: E402
 
 CORNERS = ("tt", "slow", "slow_cold", "fast", "fast_hot")
 RUN_ONES = (8.9375e-9, 16.9375e-9)      # the 64 ones of stress64 (its post's phase 'run')
-STACK = ("xmtp", "xm1p", "xm2p", "xm3p")  # listed if present, tail first
+STACK = {"xmt": "Mt", "xm1p": "M1p", "xm2p": "M2p", "xm3p": "M3p"}   # the tail, then the p stack
 LIMIT_LV = 1.3
 
 
@@ -106,17 +106,13 @@ def plot_stress(spec, vals, path):
             if ".xcell1." in name and kind == "lv"}
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(5, 3.5), dpi=80)
-    drawn = 0
-    for key in STACK:
+    for key, label in STACK.items():
         if key not in devs:
-            continue
+            raise MeasError(f"{folder}: no {key} in the first gain cell's listing")
         d, g, s = (np.real(rawfile.vector(vecs, f"v({n})", "stress64.raw")) if n != "0"
                    else np.zeros_like(t) for n in devs[key])
         worst_pair = np.max(np.abs([g - s, g - d, d - s]), axis=0)
-        ax.plot(t * 1e9, worst_pair, label=key[1:].upper().replace("P", "p"))
-        drawn += 1
-    if not drawn:
-        raise MeasError(f"{folder}: no stack device of the first gain cell in the listing")
+        ax.plot(t * 1e9, worst_pair, label=label)
     ax.axhline(LIMIT_LV, color="k", lw=0.8, ls="--")
     ax.axvspan(RUN_ONES[0] * 1e9, RUN_ONES[1] * 1e9, color="0.9")
     ax.set_xlabel("time (ns)")

@@ -51,11 +51,14 @@ slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
 | supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | slow 2.58 V (input mux) | extracted | pending |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
-| PRBS7 logic: self-checking bench, unknown outputs after te = 0 (logic; tt) | 0, 0 | 0 failures, 0 unknown outputs; wrong-tap fault caught | RTL | met (signoff sim, not yet in a clean-clone run) |
-| model, flow rows | | not built | | pending |
+| model against the transistors at 1 GHz, model_agreement (model) | <= 0.5 dB | fast_hot 0.039 dB | model, fitted to extracted | met |
+| gain on the model, model_gain (model) | >= 10 dB | fast_hot 9.47 dB (tt 10.70 dB) | model, fitted to extracted | pending, follows gain_1g |
+| PRBS7 logic: self-checking bench, unknown outputs after te = 0 (logic; tt) | 0, 0 | 0 failures, 0 unknown outputs; wrong-tap fault caught | RTL | met |
+| PRBS7 logic through the kit's OpenROAD flow, 500 MHz, slow and fast, 5% derate (flow) | 0 violations, slack >= 0 | 0; setup 0.632 ns (slow), hold 0.077 ns (fast) | routed layout | met |
 
 Stretch rows (printed, gate nothing): S11 -9.2 dB at fast_hot (limit -10 dB), S22 -10.3 dB at fast;
-junction reverse bias 4.0 V against 12 V. The crossed corners (`make crossed`, schematic) are in the
+junction reverse bias 4.0 V against 12 V; PRBS15 eye at 25 Gb/s on the model 62.3% open at fast_hot
+(limit 50%). The datasheet is `doc/datasheet.md`. The crossed corners (`make crossed`, schematic) are in the
 design review table. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 
@@ -64,8 +67,9 @@ gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 ## Use
 
 Tools the project needs, all on the machine: ngspice 45, xschem, Magic, KLayout (its Python
-module), Verilator, Icarus Verilog, Python 3 with numpy, scikit-rf, matplotlib and pytest, the IHP
-SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Only the last line
+module), OpenVAF, Verilator, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and **`signoff`**, the project's sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 the pending list (`signoff/pending`).
 
@@ -81,7 +85,8 @@ Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each c
 
 While designing, one bench at one corner: `make all && signoff sim signoff/moorstack.toml ac --corner slow`.
 Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18`,
-`make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`.
+`make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`; long records on
+the model, `make model-records`; the logic's flow alone, `make flow`.
 
 ## Files
 
@@ -92,6 +97,9 @@ Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r1
 | SPICE above the cells: lumped lines and chokes, the lines, the logic's wrapper, the top | `spice/` |
 | PRBS7 logic (SystemVerilog, co-simulated by d_cosim with Verilator) | `rtl/ms_prbs7.sv`, `mk/logic.mk` |
 | the logic's testbenches (Verilator, Icarus) and the script that runs them | `tb/`, `benches/logic.py` |
+| the logic's OpenROAD flow (ihp-sg13g2 platform) and the script that runs it | `flow/ms_prbs7/`, `flow/run.py` |
+| the driver's Verilog-A model and its fit to the transistors | `models/ms_driver.va`, `meas/model.py` |
+| datasheet and its curves (`meas/plots.py`, `meas/records.py`) | `doc/datasheet.md`, `doc/*.png` |
 | benches (plain ngspice decks) | `benches/` |
 | measurement scripts and their tests | `meas/`, `tests/cases/` |
 | sign-off configurations, locked limits, pending list, planted faults | `signoff/`, `tests/faults/` |

@@ -201,3 +201,15 @@ that gave them and say whether they are schematic or extracted.
     input with no input delay. Fix: a zero input delay on te, so the bound is a clocked check that
     includes the recovery time, with the removal check waived. flow/run.py fails on any check_setup
     finding.
+
+## The model
+
+38. **Two poles and a zero fitted to 18 GHz missed the bandwidth by 1.6 GHz.** First model bench
+    run (tt, extracted gain cells): fitted over the whole band to 12 dB down, the model read 7.95 GHz
+    against the transistors' 9.56 GHz, with 0.93 dB rms error. The lines' cut-off falls far faster
+    than two poles above 12 GHz. Fix: the fit stops 6 dB down, and the 1 GHz gain and the 3 dB point
+    are held as anchors: 9.49 GHz, 0.29 dB rms, 1 GHz gain within 0.02 dB.
+39. **The PRBS15 record on the model took 3.5 minutes a corner.** Cause: ngspice searches a PWL
+    source from its first point at every step, so 65,000 corners cost time that grows with the
+    square of the record (2,048 bits 3 s, 8,192 bits 22 s). Fix: the record is read by an XSPICE
+    filesource (meas/stim.py --filesource), 40 s for the whole 32,767 bits at 25 Gb/s.
