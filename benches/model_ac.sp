@@ -1,12 +1,13 @@
-* model_ac: the Verilog-A driver model as a four-port, as the ac bench runs the transistors
-* Ports 1 inp, 2 inn, 3 outp, 4 outn, 50 ohm, each behind a 100 nF DC block. model.inc holds the
-* model card fitted at this corner (meas/model.py writes it beside the deck with the compiled model).
+* model_ac: the Verilog-A driver model as a four-port
+* ----------------------------------------------------------------------------------------------
 
+* the compiled model must load before the netlist is read
 .control
 pre_osdi ms_driver.osdi
 .endc
 
 *** Include
+* the card fitted at this corner, written by meas/model.py beside the compiled model
 .include model.inc
 
 *** Driver
@@ -15,6 +16,7 @@ vvdd vdd 0 {vdd}
 ndrv inp inn outp outn vdd 0 ms_driver_fit
 
 *** Ports
+* 1 inp, 2 inn, 3 outp, 4 outn, as the ac bench runs the transistors
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 vp3 p3 0 dc 0 ac 1 portnum 3 z0 50

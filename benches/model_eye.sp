@@ -1,13 +1,13 @@
-* model_eye: the Verilog-A driver model through a PRBS record, 600 mVpp differential input
-* EMF +-0.3 V a side through 50 ohm and 100 nF, as the prbs16g bench drives the transistors; output
-* AC-coupled into 2 x 50 ohm. meas/model.py writes model.inc (the card fitted at this corner),
-* stim.inc (meas/stim.py) and record.inc (.param tstep, tstop, tmax) beside the deck.
+* model_eye: the Verilog-A driver model through a PRBS record
+* ----------------------------------------------------------------------------------------------
 
+* the compiled model must load before the netlist is read
 .control
 pre_osdi ms_driver.osdi
 .endc
 
 *** Include
+* written by meas/model.py: the fitted card, the stimulus (meas/stim.py) and tstep, tstop, tmax
 .include model.inc
 .include stim.inc
 .include record.inc
@@ -18,6 +18,7 @@ vvdd vdd 0 {vdd}
 ndrv inp inn outp outn vdd 0 ms_driver_fit
 
 *** Force
+* EMF +-0.3 V a side through 50 ohm and 100 nF: 600 mVpp differential, as prbs16g
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n

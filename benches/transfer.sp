@@ -1,8 +1,5 @@
-* transfer: DC transfer of the whole driver, differential input swept about vg1
-* The inputs are DC-coupled through 50 ohm, the common mode first at 0.48 vdd and then at the vg1
-* read from that operating point, so the sweep does not pull the ladder. The output is the
-* choke-current difference (the stacks' summed pair-current imbalance), read with the pin voltages.
-* Mission mode; the outputs are AC-coupled, so at DC the chokes carry the stacks' currents alone.
+* transfer: DC transfer of the whole driver about vg1
+* ----------------------------------------------------------------------------------------------
 
 *** Include
 .include dut.inc
@@ -10,7 +7,8 @@
 *** Options
 .option method=gear reltol=1e-4 abstol=1e-10
 
-*** Force: common mode and differential EMF, 50 ohm a side
+*** Force
+* common mode and differential EMF, 50 ohm a side, DC-coupled
 vcm cm 0 dc {0.48*vdd}
 vdm dm 0 dc 0
 bsp sp 0 v = v(cm) + v(dm)/2
@@ -21,18 +19,22 @@ vte te 0 0
 vtclk tclk 0 0
 vtsel tsel 0 {vdd12}
 
-*** Load: AC-coupled outputs into 2 x 50 ohm
+*** Load
+* AC-coupled: at DC the chokes carry the stacks' currents alone
 cop outp op 100n
 con outn on 100n
 rop op 0 50
 ron on 0 50
 
 .control
+* the common mode moves to the vg1 of a first operating point at 0.48 vdd, so the sweep does not
+* pull the ladder
 op
 let vg1 = v(xdut.vg1)
 set vg1s = "$&vg1"
 alter vcm dc = $vg1s
 dc vdm -1.6 1.6 0.05
+* the stacks' summed pair-current imbalance
 let idiff = (v(xdut.xchp.m) - v(xdut.dbp))/0.5 - (v(xdut.xchn.m) - v(xdut.dbn))/0.5
 let vpin = v(inp) - v(inn)
 write transfer.raw vpin idiff

@@ -1,14 +1,9 @@
-"""Driver model fitted to the transistors at one corner, then run: the model command bench.
+# ==============================================================================================
+# model.py: driver model fitted to the transistors, then run
+# ==============================================================================================
+"""The model bench: fits models/ms_driver.va to the whole driver at one corner and runs it.
 
-  python3 meas/model.py             (signoff's command bench: SIGNOFF_DIR, _HEADER, _NETLIST set)
-
-In SIGNOFF_DIR it runs the ac bench (benches/ac.sp) and the DC transfer bench
-(benches/transfer.sp) on the whole driver, with the cells of SIGNOFF_NETLIST under the corner's
-SIGNOFF_HEADER.  From |Sdd21| it fits the gain, two poles and the zero of models/ms_driver.va;
-from the choke-current difference against the pin voltage it fits the tanh knee and the input
-offset.  It then runs the model in the same four-port (benches/model_ac.sp) and through PRBS15 at
-25 Gb/s (benches/model_eye.sp), and prints the model's 1 GHz gain, its error against the
-transistors' and the 25 Gb/s eye opening over the mean swing.  Nothing is read from another run.
+usage: python3 meas/model.py   (as signoff's command bench, with SIGNOFF_DIR, _HEADER, _NETLIST and _VDD set)
 """
 import argparse
 import glob
@@ -178,6 +173,9 @@ def run_eye(folder, rate, bits, tag):
 
 
 def main():
+    # Transistors: ac and DC transfer in SIGNOFF_DIR with signoff's cells. Fits: |Sdd21| gives gain,
+    # poles and zero, the choke-current difference the tanh knee and offset. Model: the same
+    # four-port, and PRBS15 at 25 Gb/s. Nothing is read from another run.
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], allow_abbrev=False)
     ap.parse_args()
     try:

@@ -1,12 +1,9 @@
-"""The datasheet's main curves from a sign-off run: raw files of the benches and spec/values.csv.
+# ==============================================================================================
+# plots.py: the datasheet's curves from a sign-off run
+# ==============================================================================================
+"""The datasheet's main curves, from the benches' raw files and spec/values.csv of a sign-off run.
 
-  python3 meas/plots.py SPEC --bits build/stim/prbs16g.bits --png-dir doc
-
-SPEC is the spec folder of a run (build/signoff/moorstack/spec after make test), with one folder
-a bench and a corner.  Written: sdd21_corners.png (|Sdd21| of the ac bench at every corner),
-eye_slow.png (prbs16g at slow), stress64.png (the first gain cell's terminal voltages through
-the 64-ones run, at the corner where stress_64_ones is worst) and testpin.png (the test pin's
-reading against the true swing at every corner, from the testpin bench's figures).
+usage: python3 meas/plots.py SPEC --bits build/stim/prbs16g.bits --png-dir doc
 """
 import argparse
 import csv

@@ -1,11 +1,9 @@
-"""Long records on the driver model of one corner, and the datasheet's model plots.
+# ==============================================================================================
+# records.py: long records on the fitted model, and its plots
+# ==============================================================================================
+"""Long records on the driver model of one corner (PRBS15 at 16 and 25 Gb/s), and its plots.
 
-  python3 meas/records.py RUN --png-dir DIR
-
-RUN is the model bench's run folder of that corner (make model-records), holding the fitted
-model.inc, the transistors' ac.raw and transfer.raw and the model's model_ac.raw.  PRBS15 goes
-through the model at 16 and 25 Gb/s; the plots are the two eyes, |Sdd21| of the transistors
-against the model, and the transistors' DC transfer against the model's tanh.
+usage: python3 meas/records.py RUN --png-dir DIR   (RUN: the model bench's run folder of one corner)
 """
 import argparse
 import os

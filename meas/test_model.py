@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_model.py: tests of the model fits
+# ==============================================================================================
 """meas/model.py: the response and transfer fits, and a refusal outside signoff."""
 import numpy as np
 import pytest

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_plots.py: tests of the plot scripts' inputs
+# ==============================================================================================
 """meas/plots.py and meas/records.py: the inputs they refuse."""
 import pytest
 

@@ -1,11 +1,6 @@
 // =================================================================================================
 // ms_driver.va: MoorStack driver, behavioural model
 // =================================================================================================
-// Input offset and tanh compression act on the pin voltage, then two real poles and one real zero
-// shape the response. The output is a differential current into the 50 ohm back terminations, so
-// that the model's |Sdd21| in a matched four-port bench is
-//   gain * |1 + jf/fz| / (|1 + jf/fp1| * |1 + jf/fp2|)
-// and its swing saturates at gain * vknee per side pair, as the stacks' tails run out of current.
 // Continuous time only: the poles and the zero are ddt() on internal nodes.
 
 `include "constants.vams"
@@ -39,16 +34,19 @@ module ms_driver(inp, inn, outp, outn, vdd, vss);
         I(inn, vss) <+ (V(inn, vss) - vcm) / rin;
 
         // ---- Offset and compression ----
+        // vknee is input-referred: the swing saturates at gain * vknee as the tails run out
         vc = vknee * tanh((V(inp, inn) + vos) / vknee);
 
-        // ---- First pole: v1 + tau1 dv1/dt = vc ----
+        // ---- H(s) = (1 + s tauz) / ((1 + s tau1)(1 + s tau2)) ----
+        // first pole: v1 + tau1 dv1/dt = vc
         I(pole1, vss) <+ V(pole1, vss) + tau1 * ddt(V(pole1, vss)) - vc;
 
-        // ---- Second pole and zero: v2 + tau2 dv2/dt = v1 + tauz dv1/dt ----
+        // second pole and the zero: v2 + tau2 dv2/dt = v1 + tauz dv1/dt
         I(pole2, vss) <+ V(pole2, vss) + tau2 * ddt(V(pole2, vss))
                          - V(pole1, vss) - tauz * ddt(V(pole1, vss));
 
-        // ---- Output: into rout a side, rout || 50 ohm load gives gain * v2 ----
+        // ---- Output ----
+        // a current into rout a side: with a 50 ohm load a side, v(outp, outn) = gain * v2
         iout = 2.0 * gain * V(pole2, vss) / rout;
         I(outp, vdd) <+ V(outp, vdd) / rout - iout / 2.0;
         I(outn, vdd) <+ V(outn, vdd) / rout + iout / 2.0;
