@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ms_dterm: drain-line back termination. Two 50 ohm rppd from each line end to a centre node AC-coupled} -600 -200 0 0 0.3 0.3 {}
-T {to vdd through 10 pF cap_cmim: the differential mode sees 100 ohm, the common mode 50 ohm above about} -600 -175 0 0 0.3 0.3 {}
-T {300 MHz and nothing at DC, so the termination burns no DC power and the chokes alone feed the stack.} -600 -150 0 0 0.3 0.3 {}
-T {vss is the substrate under the resistors and the capacitor's bottom plate well (the plan's ports plus vss).} -600 -125 0 0 0.3 0.3 {}
+T {ms_dterm: drain-line back termination} -600 -200 0 0 0.3 0.3 {}
+T {The centre is AC-coupled to vdd, so the termination burns no DC power and the chokes alone feed the stack.} -600 -175 0 0 0.3 0.3 {}
+T {vss is only the substrate under the resistors and the capacitor's bottom-plate well.} -600 -150 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -60 0 0 {name=p1 lab=lp}
 C {iopin.sym} -600 -30 0 0 {name=p2 lab=ln}
 C {iopin.sym} -600 0 0 0 {name=p3 lab=vdd}
@@ -23,8 +22,9 @@ T {Rtn: as Rtp} 1090 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 140 0 0 {name=Cc model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1900 110 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1900 170 0 0 {name=l6 sig_type=std_logic lab=vdd}
-T {Cc: 10 pF cmim (2 x 58 um square) to vdd: common mode only; |Z| 2 ohm at 8 GHz} 1990 110 0 0 0.25 0.25 {}
+T {Cc: 10 pF cmim (2 x 58 um square) to vdd: the common mode sees 50 ohm above about 300 MHz,} 1990 110 0 0 0.25 0.25 {}
+T {nothing at DC; |Z| 2 ohm at 8 GHz} 1990 132 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 100 360 0 0 {name=Wc model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 100 330 0 0 {name=l7 sig_type=std_logic lab=c}
 C {lab_pin.sym} 100 390 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {Wire load of the centre node} 190 330 0 0 0.25 0.25 {}
+T {Wc: centre node wire, 20 fF} 190 330 0 0 0.25 0.25 {}

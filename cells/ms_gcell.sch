@@ -4,25 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {ms_gcell: one stacked-FET gain cell of the distributed amplifier (four per driver)} -600 -560 0 0 0.3 0.3 {}
-T {Each side: M1 on the gate line, M2, M3 stacked over the shared tail Mt. dp is the drain of the stack driven by gn, so the cell is non-inverting.} -600 -535 0 0 0.3 0.3 {}
-T {Hand analysis (figures in brackets from signoff sim, schematic, 2026-12-20)} -600 -510 0 0 0.3 0.3 {}
-T { Tail about 12 mA from a 1:105 copy of the bias diode. Switched, the on side takes about 11 mA; the drain line sees 25 ohm a side,} -600 -485 0 0 0.3 0.3 {}
-T {  so four cells give 4 x 11 mA x 25 ohm = 1.1 V a side before line loss (prbs16g tt, extracted: 1.79 Vpp differential).} -600 -460 0 0 0.3 0.3 {}
-T { Every transistor is written as m copies of one 5 um finger, as the extraction simulates it: the kit's outer fringe term (cfrw)} -600 -435 0 0 0.3 0.3 {}
-T {  is divided by ng in the multi-finger form, so ng = 36 read 224 fF of Cgg where 36 single fingers read 294 fF (ac at 5 GHz, tt).} -600 -410 0 0 0.3 0.3 {}
-T {  With that capacitance the taps must stay light: Q = 10 inductors lose (f / fc) / Q nepers a section, so bandwidth is bought only} -600 -385 0 0 0.3 0.3 {}
-T {  with a higher fc. M1, M2, M3 at 100 um each (ac slow, extracted: 9.72 dB, 8.44 GHz; 180 and 150 um gave 10.7 dB, 5.5 GHz).} -600 -360 0 0 0.3 0.3 {}
-T { C_i2 0.77 pF keeps G2 still, so little Miller charge on M1's gate. No drain padding: Cf3's bottom plate pads the drain tap.} -600 -335 0 0 0.3 0.3 {}
-T {Stack division (off side, drain up to vdd + 0.95 V after a static input): x1 = G2 - Vgs2(bleed), x2 = G3 - Vgs3(bleed).} -600 -310 0 0 0.3 0.3 {}
-T { G2 is held by the ladder (vg2 0.785 vdd), so M1 takes its share from the ladder's spacing. G3 follows the drain by 0.6 in dc} -600 -285 0 0 0.3 0.3 {}
-T {  and about 0.7 in ac: Rb3 / (Ra3 + Rb3) from the drain itself, and Cf3 / (Cf3 + C_i3 + Cgd3). So the share holds while the} -600 -260 0 0 0.3 0.3 {}
-T {  choke's excursion decays over L / 25 ohm = 0.8 us (a ladder alone let G3 relax in 80 ns and left M3 at 1.43 V, fast).} -600 -235 0 0 0.3 0.3 {}
-T { Long runs: tau = R_th (C_i + Cf + Cgs). G3: 0.2 Mohm x 0.3 pF = 60 ns, 42 ns at rhigh bcs and 100 C (>= 40 ns).} -600 -210 0 0 0.3 0.3 {}
-T {  G2: 0.25 Mohm x (0.77 + 0.05 pF) = 0.2 us. A 64-bit run lasts 4 ns.} -600 -185 0 0 0.3 0.3 {}
-T { Keep-alive bleed: Mb from M1's drain to the tail node, gate on the gate line's common mode, about 0.5 mA a side at balance,} -600 -160 0 0 0.3 0.3 {}
-T {  so the off stack keeps M2 and M3 conducting and its division.} -600 -135 0 0 0.3 0.3 {}
-T { Junction areas: the kit's defaults for single fingers (as, ad from w), above the shared diffusions that the layout draws. No estimated wire loads: the cell is drawn, and the extraction carries its wiring.} -600 -110 0 0 0.3 0.3 {}
+T {ms_gcell: stacked-FET gain cell, four per driver} -600 -560 0 0 0.3 0.3 {}
+T {dp is the drain of the stack driven by gn, so the cell is non-inverting.} -600 -535 0 0 0.3 0.3 {}
+T {Every MOS is written as m single 5 um fingers, as the extraction simulates it, because the multi-finger form divides} -600 -510 0 0 0.3 0.3 {}
+T {the kit's fringe term (cfrw) by ng: 36 fingers read 224 fF of Cgg against 294 fF (ac at 5 GHz, tt).} -600 -485 0 0 0.3 0.3 {}
+T {Junction areas are the kit's single-finger defaults. No wire loads, because the drawn cell is extracted.} -600 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -600 240 0 0 {name=p1 lab=gp}
 C {iopin.sym} -600 270 0 0 {name=p2 lab=gn}
 C {iopin.sym} -600 300 0 0 {name=p3 lab=dp}
@@ -36,19 +22,24 @@ C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 560 0 0 {name=l2 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 120 590 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 560 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mt: tail, 40 fingers of 5 um / 0.2 um, 1:105 of the bias diode (about 12 mA); L 0.2 um for output resistance at Vds 0.9 V} 190 530 0 0 0.25 0.25 {}
+T {Mt: tail, 40 fingers of 5 um / 0.2 um, 1:105 of the bias diode (about 12 mA); L 0.2 um for output resistance} 190 530 0 0 0.25 0.25 {}
+T {at Vds 0.9 V. The on side takes about 11 mA: 4 x 11 mA x 25 ohm = 1.1 V a side before line loss} 190 552 0 0 0.25 0.25 {}
+T {(prbs16g, tt, extracted: 1.79 Vpp differential)} 190 574 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 980 560 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 590 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 560 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 34 mS at slow; 180 um gave 10.7 dB but 5.5 GHz at slow (per-finger form)} 1090 530 0 0 0.25 0.25 {}
+T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 34 mS at slow. Kept light for a high fc, because Q = 10} 1090 530 0 0 0.25 0.25 {}
+T {inductors lose (f / fc) / Q nepers a section: M1, M2, M3 at 100 um gave 9.72 dB, 8.44 GHz} 1090 552 0 0 0.25 0.25 {}
+T {(ac slow, extracted), 180 and 150 um gave 10.7 dB, 5.5 GHz} 1090 574 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M2p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 1 {name=l9 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1880 560 0 0 {name=l10 sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 1920 590 0 1 {name=l11 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1920 560 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {M2p: 20 fingers of 5 um: less capacitance on x1 and x2, still saturated at 0.45 V on at slow} 1990 530 0 0 0.25 0.25 {}
+T {M2p: 20 fingers of 5 um: less capacitance on x1 and x2, still saturated at 0.45 V on at slow.} 1990 530 0 0 0.25 0.25 {}
+T {G2 is held by the ladder, so M1 takes its share of the off-side excursion from the ladder's spacing} 1990 552 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 780 0 0 {name=M3p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 750 0 1 {name=l13 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 80 780 0 0 {name=l14 sig_type=std_logic lab=g3p}
@@ -58,7 +49,7 @@ T {M3p: 20 fingers of 5 um, drives dn: its drain capacitance and Cf3 set the dra
 C {sg13g2_pr/rhigh.sym} 1000 780 0 0 {name=Ri2p w=0.5e-6 l=85e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 750 0 0 {name=l17 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1000 810 0 0 {name=l18 sig_type=std_logic lab=g2p}
-T {Ri2p: 0.25 Mohm rhigh (w 0.5 um, 85 um) from the ladder: tau 0.21 us with C_i2} 1090 750 0 0 0.25 0.25 {}
+T {Ri2p: 0.25 Mohm rhigh (w 0.5 um, 85 um) from the ladder: tau 0.21 us with C_i2, against a 4 ns 64-bit run} 1090 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1900 780 0 0 {name=Ri3p w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 750 0 0 {name=l19 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1900 810 0 0 {name=l20 sig_type=std_logic lab=g3p}
@@ -70,13 +61,15 @@ T {Ci2p: 0.77 pF cmim (22.6 um square), about 4 Cgs: G2 nearly still, little Mil
 C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6, so M3 rides the first edge} 1090 970 0 0 0.25 0.25 {}
+T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6,} 1090 970 0 0 0.25 0.25 {}
+T {so M3 rides the first edge} 1090 992 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1920 1030 0 1 {name=l27 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1920 1000 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Mbp: keep-alive bleed, 2 fingers of 5 um at the gate line's common mode, about 0.5 mA at balance} 1990 970 0 0 0.25 0.25 {}
+T {Mbp: keep-alive bleed, M1's drain to the tail node, 2 fingers of 5 um at the gate line's common mode:} 1990 970 0 0 0.25 0.25 {}
+T {about 0.5 mA at balance keeps M2 and M3 of the off stack conducting, so the stack keeps its division} 1990 992 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1190 0 1 {name=l29 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 80 1220 0 0 {name=l30 sig_type=std_logic lab=gn}
@@ -132,11 +125,14 @@ T {Ccm: 0.6 pF cmim holds the bleed gates still (tau 30 ns against 62.5 ps bits)
 C {sg13g2_pr/rhigh.sym} 100 2760 0 0 {name=Ra3p w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2730 0 0 {name=lx1 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 2790 0 0 {name=lx2 sig_type=std_logic lab=g3p}
-T {Ra3p: 0.33 Mohm rhigh (113 um) from the drain: G3 tracks 0.6 of the drain in dc, R_th 0.2 Mohm} 190 2730 0 0 0.25 0.25 {}
+T {Ra3p: 0.33 Mohm rhigh (113 um) from the drain: G3 tracks 0.6 of the drain in dc, R_th 0.2 Mohm,} 190 2730 0 0 0.25 0.25 {}
+T {so M3 keeps its share while the off drain (up to vdd + 0.95 V) decays over L / 25 ohm = 0.8 us.} 190 2752 0 0 0.25 0.25 {}
+T {A ladder tap alone let G3 relax in 80 ns and left M3 at 1.43 V (fast).} 190 2774 0 0 0.25 0.25 {}
+T {Tau 60 ns with C_i3, Cf3 and Cgs3 (42 ns at rhigh bcs and 100 C), against a 4 ns 64-bit run} 190 2796 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 2760 0 0 {name=Cf3p model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2730 0 0 {name=lx5 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 2790 0 0 {name=lx6 sig_type=std_logic lab=dn}
-T {Cf3p: 0.18 pF cmim (11 um square), drain to G3, bottom plate on the drain line: ac share 0.6} 1090 2730 0 0 0.25 0.25 {}
+T {Cf3p: 0.18 pF cmim (11 um square), drain to G3, bottom plate on the drain line: sets the ac share} 1090 2730 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1900 2760 0 0 {name=Ra3n w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 2730 0 0 {name=lx9 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1900 2790 0 0 {name=lx10 sig_type=std_logic lab=g3n}

@@ -4,11 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ms_gterm: gate-line termination. Two 50 ohm rppd from each line end to a centre node held at vg1.} -600 -200 0 0 0.3 0.3 {}
-T {The differential mode sees 100 ohm with no coupling capacitor in its path; the common mode sees the} -600 -175 0 0 0.3 0.3 {}
-T {centre's 10 pF cap_cmim (|Z| 2 ohm at 8 GHz) and, at DC, vg1 through 0.5 kohm, which sets the line's DC.} -600 -150 0 0 0.3 0.3 {}
-T {rppd: R = 70e-6/w + 260 l/(w + 6 nm) (the kit's expression): w 10 um, l 1.655 um gives 50.0 ohm.} -600 -125 0 0 0.3 0.3 {}
-T {The centre carries no DC current (the bench input is DC-blocked), so the 0.5 kohm drops nothing.} -600 -100 0 0 0.3 0.3 {}
+T {ms_gterm: gate-line termination to vg1} -600 -200 0 0 0.3 0.3 {}
+T {The differential mode sees 100 ohm with no coupling capacitor in its path.} -600 -175 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -35 0 0 {name=p1 lab=lp}
 C {iopin.sym} -600 -5 0 0 {name=p2 lab=ln}
 C {iopin.sym} -600 25 0 0 {name=p3 lab=vg1}
@@ -16,7 +13,8 @@ C {iopin.sym} -600 55 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/rppd.sym} 100 165 0 0 {name=Rtp w=10e-6 l=1.655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 135 0 0 {name=l1 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 100 195 0 0 {name=l2 sig_type=std_logic lab=c}
-T {Rtp: 50 ohm rppd, w 10 um (0.2 mA/um at 1 V peak is far below the rating), l 1.655 um} 190 135 0 0 0.25 0.25 {}
+T {Rtp: 50 ohm rppd, w 10 um, l 1.655 um: R = 70e-6/w + 260 l/(w + 6 nm) (the kit's expression)} 190 135 0 0 0.25 0.25 {}
+T {gives 50.0 ohm; 0.2 mA/um at 1 V peak is far below the rating} 190 157 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 165 0 0 {name=Rtn w=10e-6 l=1.655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 135 0 0 {name=l3 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1000 195 0 0 {name=l4 sig_type=std_logic lab=c}
@@ -24,12 +22,13 @@ T {Rtn: as Rtp} 1090 135 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 165 0 0 {name=Cc model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1900 135 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1900 195 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {Cc: 10 pF cmim (2 x 58 um square): the centre is an AC ground above 100 MHz} 1990 135 0 0 0.25 0.25 {}
+T {Cc: 10 pF cmim (2 x 58 um square): the centre is an AC ground above 100 MHz, |Z| 2 ohm at 8 GHz} 1990 135 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 385 0 0 {name=Rc w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 355 0 0 {name=l7 sig_type=std_logic lab=c}
 C {lab_pin.sym} 100 415 0 0 {name=l8 sig_type=std_logic lab=vg1}
-T {Rc: 0.5 kohm rppd to vg1: DC only, keeps the ladder's tap out of the line's common mode} 190 355 0 0 0.25 0.25 {}
+T {Rc: 0.5 kohm rppd to vg1: sets the line's DC and keeps the ladder's tap out of its common mode.} 190 355 0 0 0.25 0.25 {}
+T {It drops nothing, because the bench input is DC-blocked} 190 377 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 385 0 0 {name=Wc model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 355 0 0 {name=l9 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1000 415 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {Wire load of the centre node} 1090 355 0 0 0.25 0.25 {}
+T {Wc: centre node wire, 20 fF} 1090 355 0 0 0.25 0.25 {}

@@ -4,36 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ms_imux: input mux. Mission (te = 0): the bench pair through lv transmission gates onto the gate line.} -600 -200 0 0 0.3 0.3 {}
-T {Test (te = 1): the on-chip PRBS7 through an hv divider, 300 mVpp a side at the line with a mean of vg1.} -600 -175 0 0 0.3 0.3 {}
-T {Gate drive: one rppd string gives vhi = 0.76 vdd and vlo = 0.20 vdd, which track vg1 = 0.48 vdd of the} -600 -150 0 0 0.3 0.3 {}
-T {ladder (vg1 -/+ 0.92 V at 3.3 V, -/+ 0.97 V at 3.465 V): on, the nMOS gate sits at vhi and the pMOS gate} -600 -125 0 0 0.3 0.3 {}
-T {at vlo, so the line's +-0.15 V and its ringing leave about 0.25 V to the 1.25 V target. Off (te = 1), the} -600 -100 0 0 0.3 0.3 {}
-T {gates sit at vml = 0.34 vdd and vmh = 0.62 vdd, 0.14 vdd from vg1: off over the test swing, and well clear} -600 -75 0 0 0.3 0.3 {}
-T {of 1.25 V. No lv switch is driven from the 1.2 V rail and no lv diffusion or well is on vdd12 (R5, R8):} -600 -50 0 0 0.3 0.3 {}
-T {the pMOS wells are on vg1, the nMOS bodies on vss.} -600 -25 0 0 0.3 0.3 {}
-T {Mission path as a line tap of its own (R16): Lg/2 from the pad, Lg/2 on to the first cell, so the mux} -600 0 0 0 0.3 0.3 {}
-T {may carry about one tap's capacitance. 170 um of lv gate: 150 um nMOS and 20 um pMOS, since the nMOS gives twice} -600 25 0 0 0.3 0.3 {}
-T {the conductance a micron, body effect and all. 220 um (180 + 40) cost 0.7 GHz at slow against 0.2 dB for} -600 50 0 0 0.3 0.3 {}
-T {this size (ac at slow, schematic, copies). The testmode bench prints Ron and the capacitance on each side} -600 75 0 0 0.3 0.3 {}
-T {at the mission operating point.} -600 100 0 0 0.3 0.3 {}
-T {Control: te drives one resistor-loaded hv pull-down (en3b), then static hv inverters give en3, en4b and} -600 125 0 0 0.3 0.3 {}
-T {the rail-referred gate levels enh, enhb. No latch, so the operating point is unique, and no node of the} -600 150 0 0 0.3 0.3 {}
-T {chain is on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 175 0 0 0.3 0.3 {}
-T {Test divider (R11, R15): no 1.2 V device on it. Each side, Ru from the shared top node (vdd through Sp),} -600 200 0 0 0.3 0.3 {}
-T {Rs and the open-drain hv nMOS Od to vss, a 20 kohm keeper, and the hv test gate Tt to the line, whose} -600 225 0 0 0.3 0.3 {}
-T {far end is 50 ohm to vg1. Od off: Ru and Tt feed 3 mA into the line (vg1 + 0.15 V). Od on: the line} -600 250 0 0 0.3 0.3 {}
-T {returns 3 mA (vg1 - 0.15 V) and Od sinks about 7 mA. The levels are ratios of vdd set by rppd, against} -600 275 0 0 0.3 0.3 {}
-T {the rppd termination and ladder; Tt, Od and Sp move them by a few percent. Sp opens the vdd path when} -600 300 0 0 0.3 0.3 {}
-T {te = 0 (about 8 mA saved). The logic's buffers drive only the gates of Od, so vdd12 is never a sink.} -600 325 0 0 0.3 0.3 {}
-T {testmode with te high (signoff sim, schematic): line mean 2.4 mV above vg1 at tt (2.0 mV at slow,} -600 350 0 0 0.3 0.3 {}
-T {4.8 mV at fast_hot), 0.43 Vpp a side peak to peak with its ringing at tt (0.35 Vpp at slow).} -600 375 0 0 0.3 0.3 {}
-T {Input pins are held at vg1 through 10 kohm (second review, case 2), so an input's DC block stays} -600 400 0 0 0.3 0.3 {}
-T {charged while the mux looks away and returning to mission mode does not pull the line down.} -600 425 0 0 0.3 0.3 {}
-T {Hazard, not covered: at power-up the input pins' DC blocks charge from vg1 through the mission gates,} -600 450 0 0 0.3 0.3 {}
-T {the line and its termination for about a millisecond, while the line sits near 0 V and the mission} -600 475 0 0 0.3 0.3 {}
-T {nMOS has vhi on its gate (2.4 V at fast, sequencing row).} -600 500 0 0 0.3 0.3 {}
-T {vdd12 is not used inside the cell; the pin stays for the top level's instance.} -600 525 0 0 0.3 0.3 {}
+T {ms_imux: input mux, bench pair or on-chip PRBS7} -600 -200 0 0 0.3 0.3 {}
+T {No lv device is driven from the 1.2 V rail or has a diffusion or well on vdd12 (design review R5, R8).} -600 -175 0 0 0.3 0.3 {}
+T {The control has no latch and no node on vdd12, so te = 0 or an unpowered vdd12 gives mission mode with the test path open.} -600 -150 0 0 0.3 0.3 {}
+T {vdd12 is not used inside the cell; the pin stays for the top level's instance.} -600 -125 0 0 0.3 0.3 {}
 C {iopin.sym} -600 615 0 0 {name=p1 lab=inp}
 C {iopin.sym} -600 645 0 0 {name=p2 lab=inn}
 C {iopin.sym} -600 675 0 0 {name=p3 lab=prbsp}
@@ -48,7 +22,8 @@ C {iopin.sym} -600 915 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/rppd.sym} 100 1055 0 0 {name=Rbp w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1025 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 1085 0 0 {name=l2 sig_type=std_logic lab=vg1}
-T {Rbp: 10 kohm rppd, pin to vg1: 0.5% of the 50 ohm pin load} 190 1025 0 0 0.25 0.25 {}
+T {Rbp: 10 kohm rppd, pin to vg1 (0.5% of the 50 ohm pin load): keeps the input's DC block charged in test} 190 1025 0 0 0.25 0.25 {}
+T {mode, so returning to mission mode does not pull the line down (second review, case 2)} 190 1047 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 1055 0 0 {name=Rbn w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1025 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 1085 0 0 {name=l4 sig_type=std_logic lab=vg1}
@@ -56,7 +31,8 @@ T {Rbn: as Rbp} 1090 1025 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rh1 w=1e-6 l=30.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1025 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1085 0 0 {name=l6 sig_type=std_logic lab=vhi}
-T {Rh1: 7.92 kohm rppd, vdd to vhi (0.24 of the string): vhi = 0.76 vdd, the mission nMOS gate} 1990 1025 0 0 0.25 0.25 {}
+T {Rh1: 7.92 kohm rppd, vdd to vhi (0.24 of the string): vhi = 0.76 vdd, the mission nMOS gate, vg1 + 0.92 V} 1990 1025 0 0 0.25 0.25 {}
+T {at 3.3 V (0.97 V at 3.465 V): the line's +/-0.15 V and ringing leave about 0.25 V to the 1.25 V target} 1990 1047 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 1275 0 0 {name=Rh2 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1245 0 0 {name=l7 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 100 1305 0 0 {name=l8 sig_type=std_logic lab=vmh}
@@ -68,7 +44,7 @@ T {Rh3: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gate in test mod
 C {sg13g2_pr/rppd.sym} 1900 1275 0 0 {name=Rh4 w=1e-6 l=17.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1245 0 0 {name=l11 sig_type=std_logic lab=vml}
 C {lab_pin.sym} 1900 1305 0 0 {name=l12 sig_type=std_logic lab=vlo}
-T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.20 vdd, the mission pMOS gate} 1990 1245 0 0 0.25 0.25 {}
+T {Rh4: 4.62 kohm rppd (0.14): vlo = 0.20 vdd, the mission pMOS gate, vg1 - 0.92 V at 3.3 V} 1990 1245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 1495 0 0 {name=Rh5 w=1e-6 l=25.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1465 0 0 {name=l13 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 100 1525 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -134,7 +110,8 @@ C {lab_pin.sym} 120 2345 0 1 {name=l49 sig_type=std_logic lab=vmh}
 C {lab_pin.sym} 80 2375 0 0 {name=l50 sig_type=std_logic lab=en3b}
 C {lab_pin.sym} 120 2405 0 1 {name=l51 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 120 2375 0 1 {name=l52 sig_type=std_logic lab=vmh}
-T {I3p: enh = vmh when te = 1 (mission pMOS off, 0.14 vdd above vg1, so the line's swing and ringing stay far from 1.25 V); off at en3b = vdd} 190 2345 0 0 0.25 0.25 {}
+T {I3p: enh = vmh when te = 1 (mission pMOS off, 0.14 vdd above vg1, so the line's swing and ringing} 190 2345 0 0 0.25 0.25 {}
+T {stay far from 1.25 V); off at en3b = vdd} 190 2367 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2375 0 0 {name=I4n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2345 0 1 {name=l53 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 980 2375 0 0 {name=l54 sig_type=std_logic lab=en3}
@@ -152,7 +129,11 @@ C {lab_pin.sym} 120 2565 0 1 {name=l61 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 2595 0 0 {name=l62 sig_type=std_logic lab=enhb}
 C {lab_pin.sym} 120 2625 0 1 {name=l63 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 2595 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {Tmnp: mission nMOS, 30 fingers of 5 um (written per finger, as the gain cell's): most of the conductance} 190 2565 0 0 0.25 0.25 {}
+T {Tmnp: mission nMOS, 30 fingers of 5 um (written per finger, as the gain cell's): twice the pMOS conductance} 190 2565 0 0 0.25 0.25 {}
+T {a micron. The path is a line tap of its own (R16), so the mux may carry about one tap's capacitance:} 190 2587 0 0 0.25 0.25 {}
+T {170 um of gate (150 + 20); 220 um (180 + 40) cost 0.7 GHz at slow against 0.2 dB (ac, schematic).} 190 2609 0 0 0.25 0.25 {}
+T {Hazard, not covered: at power-up the pins' DC blocks charge from vg1 through these gates, the line and its} 190 2631 0 0 0.25 0.25 {}
+T {termination for about 1 ms, with the line near 0 V and vhi on this gate (2.4 V at fast, sequencing row)} 190 2653 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2595 0 0 {name=Tmpp l=0.13u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2565 0 1 {name=l65 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 980 2595 0 0 {name=l66 sig_type=std_logic lab=enh}
@@ -176,11 +157,13 @@ C {lab_pin.sym} 1020 2785 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2815 0 0 {name=l78 sig_type=std_logic lab=en4b}
 C {lab_pin.sym} 1020 2845 0 1 {name=l79 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1020 2815 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt), open when te = 0} 1090 2785 0 0 0.25 0.25 {}
+T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt); open when te = 0,} 1090 2785 0 0 0.25 0.25 {}
+T {which saves about 8 mA} 1090 2807 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 2815 0 0 {name=Rup w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 2785 0 0 {name=l81 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1900 2845 0 0 {name=l82 sig_type=std_logic lab=dp}
-T {Rup: 360 ohm rppd, w 10 um (4.5 mA at most): sets the high level with Tt and the termination} 1990 2785 0 0 0.25 0.25 {}
+T {Rup: 360 ohm rppd, w 10 um (4.5 mA at most): with Od off, Ru and Tt feed 3 mA into the line (vg1 + 0.15 V).} 1990 2785 0 0 0.25 0.25 {}
+T {The divider levels are rppd ratios of vdd, against the rppd termination and ladder; no 1.2 V device (R11, R15)} 1990 2807 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 3035 0 0 {name=Run w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 3005 0 0 {name=l83 sig_type=std_logic lab=top}
 C {lab_pin.sym} 100 3065 0 0 {name=l84 sig_type=std_logic lab=dn}
@@ -188,7 +171,8 @@ T {Run: as Rup} 190 3005 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 3035 0 0 {name=Rsp w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3005 0 0 {name=l85 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1000 3065 0 0 {name=l86 sig_type=std_logic lab=odp}
-T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od, sets the low level. Rup and Rsp balance the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode: -1.7 to +4.0 mV, tt and slow)} 1090 3005 0 0 0.25 0.25 {}
+T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od on, the line returns 3 mA (vg1 - 0.15 V). Rup and Rsp balance} 1090 3005 0 0 0.25 0.25 {}
+T {the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode: -1.7 to +4.0 mV, tt and slow)} 1090 3027 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 3035 0 0 {name=Rsn w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 3005 0 0 {name=l87 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1900 3065 0 0 {name=l88 sig_type=std_logic lab=odn}
@@ -198,7 +182,8 @@ C {lab_pin.sym} 120 3225 0 1 {name=l89 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 80 3255 0 0 {name=l90 sig_type=std_logic lab=prbsn}
 C {lab_pin.sym} 120 3285 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 3255 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {Odp: open-drain hv nMOS, gate from the logic's buffer (0.86 pF): 16 ohm at tt, 29 ohm at ss, 100 C and 1.14 V. Driven by prbsn, so gp is high with prbsp} 190 3225 0 0 0.25 0.25 {}
+T {Odp: open-drain hv nMOS, sinks about 7 mA: 16 ohm at tt, 29 ohm at ss, 100 C and 1.14 V. Its gate (0.86 pF) is all} 190 3225 0 0 0.25 0.25 {}
+T {the logic's buffer drives, so vdd12 is never a sink. Driven by prbsn, so gp is high with prbsp} 190 3247 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3255 0 0 {name=Odn l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3225 0 1 {name=l93 sig_type=std_logic lab=odn}
 C {lab_pin.sym} 980 3255 0 0 {name=l94 sig_type=std_logic lab=prbsp}
@@ -218,7 +203,9 @@ C {lab_pin.sym} 1020 3445 0 1 {name=l101 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 980 3475 0 0 {name=l102 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1020 3505 0 1 {name=l103 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 3475 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {Ttp: hv test gate, 60 um: 48 ohm at tt in the 3 mA path, 40 fF on the line when off (30 um left 0.98 Vpp of test-mode swing at slow, testmode row). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 1090 3445 0 0 0.25 0.25 {}
+T {Ttp: hv test gate, 60 um: 48 ohm at tt in the 3 mA path, 40 fF on the line when off (30 um left 0.98 Vpp} 1090 3445 0 0 0.25 0.25 {}
+T {of test-mode swing at slow, testmode row). An hv pMOS beside it would add capacitance and pass almost} 1090 3467 0 0 0.25 0.25 {}
+T {nothing at 1.5 V} 1090 3489 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3475 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 3445 0 1 {name=l105 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1880 3475 0 0 {name=l106 sig_type=std_logic lab=en3}
@@ -228,7 +215,7 @@ T {Ttn: as Ttp} 1990 3445 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 100 3695 0 0 {name=Wgp model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 100 3665 0 0 {name=l109 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 100 3725 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {Wire loads: the line-side nodes 20 fF, divider nodes 10 fF} 190 3665 0 0 0.25 0.25 {}
+T {Wgp: line-side node, 20 fF} 190 3665 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 3695 0 0 {name=Wgn model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 3665 0 0 {name=l111 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1000 3725 0 0 {name=l112 sig_type=std_logic lab=vss}
@@ -236,7 +223,7 @@ T {Wgn: as Wgp} 1090 3665 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 3695 0 0 {name=Wdp model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 3665 0 0 {name=l113 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1900 3725 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {Wdp: divider node} 1990 3665 0 0 0.25 0.25 {}
+T {Wdp: divider node, 10 fF} 1990 3665 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 100 3915 0 0 {name=Wdn model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 3885 0 0 {name=l115 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 3945 0 0 {name=l116 sig_type=std_logic lab=vss}

@@ -4,15 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ms_omux: test-pin select (design review R9). tsel = 1: vpk to tpin (peak); tsel = 0: vbase to tpin (baseline).} -600 -1400 0 0 0.3 0.3 {}
-T {Transmission gates with their own select inverter, all sg13_lv on vdd12. tpin carries the meter, 100 pF parallel 1 Mohm;} -600 -1375 0 0 0.3 0.3 {}
-T {ms_pdet's output followers (400 uA bleeds) drive it through the selected gate.} -600 -1350 0 0 0.3 0.3 {}
-T {The benches read the baseline first, so the pin then falls to the peak (up to 0.33 V at 1.8 Vpp), pulled down by MOP: tau = 100 pF (1/gm + R_tg),} -600 -1325 0 0 0.3 0.3 {}
-T {R_tg about 100 ohm (80 um pMOS at the 0.8 to 1.0 V baseline, the nMOS at the lower peak levels): about 20 ns. A rising step slews at 4 mV/ns.} -600 -1300 0 0 0.3 0.3 {}
-T {Within 1 mV of the peak level 41 to 164 ns after tsel rises (testpin_block, all five corners, 0.3 to 2 Vpp, schematic).} -600 -1275 0 0 0.3 0.3 {}
-T {The nMOS halves serve the lower levels (vpk down to 0.42 V at fast_hot, 2 Vpp). Largest terminal voltage: 1.27 V, MI1N's Vgd at fast, 1.26 V (stress64, 3.465 V).} -600 -1250 0 0 0.3 0.3 {}
-T {Charge injection: about 0.2 pF of gate swings 1.2 V: 2.4 mV on 100 pF, gone within the settling above.} -600 -1225 0 0 0.3 0.3 {}
-T {Junction areas: the kit's defaults (as, ad, ps, pd from ng).} -600 -1200 0 0 0.3 0.3 {}
+T {ms_omux: test-pin select, peak or baseline (design review R9)} -600 -1400 0 0 0.3 0.3 {}
+T {tpin carries the meter (100 pF parallel 1 Mohm), driven by the ms_pdet followers through the selected gate.} -600 -1375 0 0 0.3 0.3 {}
+T {Read the baseline first, because the pin then falls to the peak (up to 0.33 V at 1.8 Vpp) in about 20 ns,} -600 -1350 0 0 0.3 0.3 {}
+T {while a rising step only slews at 4 mV/ns.} -600 -1325 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1135 0 0 {name=p1 lab=vpk}
 C {iopin.sym} -600 -1105 0 0 {name=p2 lab=vbase}
 C {iopin.sym} -600 -1075 0 0 {name=p3 lab=tsel}
@@ -24,8 +19,9 @@ C {lab_pin.sym} 120 -875 0 1 {name=l1 sig_type=std_logic lab=tselb}
 C {lab_pin.sym} 80 -845 0 0 {name=l2 sig_type=std_logic lab=tsel}
 C {lab_pin.sym} 120 -815 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -845 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {MI1N, MI1P: select inverter, 1 um and 2 um: drives 0.23 pF of gate} 190 -875 0 0 0.25 0.25 {}
-T {(MKP + MBN) in under 1 ns; tsel itself drives MKN and MBP} 190 -853 0 0 0.25 0.25 {}
+T {MI1N, MI1P: select inverter on vdd12, 1 um and 2 um: drives 0.23 pF of gate} 190 -875 0 0 0.25 0.25 {}
+T {(MKP + MBN) in under 1 ns; tsel itself drives MKN and MBP.} 190 -853 0 0 0.25 0.25 {}
+T {MI1N has the cell's largest terminal voltage, Vgd 1.27 V at fast (1.26 V in stress64 at 3.465 V)} 190 -831 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -845 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -875 0 1 {name=l5 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 980 -845 0 0 {name=l6 sig_type=std_logic lab=tsel}
@@ -37,20 +33,23 @@ C {lab_pin.sym} 120 -655 0 1 {name=l9 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 80 -625 0 0 {name=l10 sig_type=std_logic lab=tsel}
 C {lab_pin.sym} 120 -595 0 1 {name=l11 sig_type=std_logic lab=tpin}
 C {lab_pin.sym} 120 -625 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {MKN: peak gate, nMOS half, 20 um / 0.13 um: helps at the low vpk levels} 190 -655 0 0 0.25 0.25 {}
+T {MKN: peak gate (tsel = 1), nMOS half, 20 um / 0.13 um: serves the low vpk levels} 190 -655 0 0 0.25 0.25 {}
+T {(down to 0.42 V at fast_hot, 2 Vpp)} 190 -633 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -625 0 0 {name=MKP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -655 0 1 {name=l13 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 980 -625 0 0 {name=l14 sig_type=std_logic lab=tselb}
 C {lab_pin.sym} 1020 -595 0 1 {name=l15 sig_type=std_logic lab=tpin}
 C {lab_pin.sym} 1020 -625 0 1 {name=l16 sig_type=std_logic lab=vdd12}
-T {MKP: peak gate, pMOS half, 16 fingers of 5 um / 0.13 um:} 1090 -655 0 0 0.25 0.25 {}
-T {about 100 ohm at 0.7 to 1.0 V} 1090 -633 0 0 0.25 0.25 {}
+T {MKP: peak gate, pMOS half, 16 fingers of 5 um / 0.13 um: about 100 ohm at 0.7 to 1.0 V.} 1090 -655 0 0 0.25 0.25 {}
+T {MOP pulls the pin down with tau = 100 pF (1/gm + R_tg), about 20 ns: within 1 mV of the peak 41 to 164 ns after tsel rises} 1090 -633 0 0 0.25 0.25 {}
+T {(testpin_block, five corners, 0.3 to 2 Vpp, schematic).} 1090 -611 0 0 0.25 0.25 {}
+T {Charge injection: 0.2 pF of gate swings 1.2 V, 2.4 mV on 100 pF, gone within that settling} 1090 -589 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -405 0 0 {name=MBN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -435 0 1 {name=l17 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 80 -405 0 0 {name=l18 sig_type=std_logic lab=tselb}
 C {lab_pin.sym} 120 -375 0 1 {name=l19 sig_type=std_logic lab=tpin}
 C {lab_pin.sym} 120 -405 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MBN: baseline gate, nMOS half, as MKN} 190 -435 0 0 0.25 0.25 {}
+T {MBN: baseline gate (tsel = 0), nMOS half, as MKN} 190 -435 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -405 0 0 {name=MBP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -435 0 1 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 980 -405 0 0 {name=l22 sig_type=std_logic lab=tsel}

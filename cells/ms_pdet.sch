@@ -4,33 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ms_pdet: test-pin amplitude detector on vdd12 (design review R1, R12). Both drain lines are sensed at the output end. vpk is the valley} -600 -1400 0 0 0.3 0.3 {}
-T {of the two sense nodes plus two pMOS source-follower shifts, vbase the same chain from a replica follower whose gate sits at the} -600 -1375 0 0 0.3 0.3 {}
-T {sense bias vb. Reading = K (vpk - vbase); K is negative because vpk lies below vbase.} -600 -1350 0 0 0.3 0.3 {}
-T {Divider: Cs (CSP, 200 fF) from the line into the sense node; shunt: CPP (12 fF), the follower's gate, the wire (5 fF) and the bias} -600 -1325 0 0 0.3 0.3 {}
-T {resistor's head: k = 0.76 (sim, testpin at tt: sense swing over line swing at the bit centres). The line sees Cs (1 - k) = 48 fF a side.} -600 -1300 0 0 0.3 0.3 {}
-T {About a third of the shunt is MOS gate and rhigh, which do not follow cap_cmim's +/-10 %, so k moves about 2 % between cap corners.} -600 -1275 0 0 0.3 0.3 {}
-T {Sense bias: plain rhigh, 5.4 Mohm from each sense node to vb, so every node has a DC path at every corner (R12); the followers'} -600 -1250 0 0 0.3 0.3 {}
-T {gate leakage (2 to 20 pA) moves the sense mean by at most 0.1 mV. tau = 5.4 Mohm x 0.26 pF = 1.4 us (0.9 to 1.9 us over the} -600 -1225 0 0 0.3 0.3 {}
-T {corners): a 14 ns PRBS7 run droops 1 %, and the mean |sense| over PRBS7 is T / (2 tau) = 0.07 % below a square wave's.} -600 -1200 0 0 0.3 0.3 {}
-T {The followers' gate charge is not linear in their gate voltage, so the sense mean steps by 5 to 34 mV when a 0.4 to 1.8 Vpp signal} -600 -1175 0 0 0.3 0.3 {}
-T {starts (sim, testpin tt) and settles back to vb with tau: the tester waits 10 us, and both benches start from the settled state.} -600 -1150 0 0 0.3 0.3 {}
-T {Stage 1: MFP, MFN on h1 (valley), MFR on h1r (replica, alone on its bleed as the conducting follower is with signal: R1),} -600 -1125 0 0 0.3 0.3 {}
-T {20 um / 0.5 um at 3 uA: weak inversion, well on source, gain 0.99. Dead zone: the off follower's gate is 2 k a higher (a = Vpp / 4)} -600 -1100 0 0 0.3 0.3 {}
-T {and carries exp(-2 k a / n Ut) of the bleed, which lowers h1 by n Ut ln(1 + exp(-2 k a / n Ut)): 0.7 mV (1 %) at 0.4 Vpp and 27 C,} -600 -1075 0 0 0.3 0.3 {}
-T {1.8 mV (2.6 %) at 100 C, so readings rise at the low end when hot. h1 slews up at 3 uA into MOP's Cgd (about 15 mV/ns), so it holds} -600 -1050 0 0 0.3 0.3 {}
-T {the valley through the crossings.} -600 -1025 0 0 0.3 0.3 {}
-T {Stage 2: MOP, MOB 400 um / 0.13 um at 400 uA, gain 0.95 (their own and the bleeds' gds), the same in both paths. They drive the} -600 -1000 0 0 0.3 0.3 {}
-T {100 pF meter through ms_omux.} -600 -975 0 0 0.3 0.3 {}
-T {K: vpk - vbase = -(k g1 g2 / 4) Vpp (1 - e), with g1 = 1.00 (the follower's 0.99 and the dead zone's 0.5 % at 0.4 Vpp), g2 = 0.95,} -600 -950 0 0 0.3 0.3 {}
-T {and e = 0.006, the valley's time average below its bit-centre level (crossings, the driver's edges); all from testpin at tt, 0.37} -600 -925 0 0 0.3 0.3 {}
-T {and 1.45 Vpp. K = -4 / (k g1 g2 (1 - e)) = -4 / (0.76 x 1.00 x 0.95 x 0.994) = -5.6, in meas/testpin_k.txt, the same at every corner.} -600 -900 0 0 0.3 0.3 {}
-T {Headroom: vbase = vb + Vsg1 + Vsg2 must leave MB2B about 0.1 V at 1.14 V and slow_cold, where both Vsg are largest. So vb is not a} -600 -875 0 0 0.3 0.3 {}
-T {fixed fraction of vdd12 but (vdd12 - 2 Vsg) / 2 from two pMOS diodes (MVA, MVB): 0.11 V at slow_cold, 0.17 V at tt, 0.23 V at} -600 -850 0 0 0.3 0.3 {}
-T {fast_hot, where the followers' low Vsg needs the higher vb to stay saturated at the bottom of a 2 Vpp swing.} -600 -825 0 0 0.3 0.3 {}
-T {Current from vdd12: 80 + 2 x 400 + 2 x 3 + 2 (vb) = 890 uA (hand).} -600 -800 0 0 0.3 0.3 {}
-T {Junction areas: the kit's defaults (as, ad, ps, pd from ng). Wire loads: cparasitic estimates on the sense nodes (5 fF) and the} -600 -775 0 0 0.3 0.3 {}
-T {hold nodes (10 fF); the bias resistors' own capacitance is in the rhigh model, which is why their head piece is short.} -600 -750 0 0 0.3 0.3 {}
+T {ms_pdet: test-pin amplitude detector on vdd12 (design review R1, R12)} -600 -1400 0 0 0.3 0.3 {}
+T {Reading = K (vpk - vbase), K = -4 / (k g1 g2 (1 - e)) = -4 / (0.76 x 1.00 x 0.95 x 0.994) = -5.6 at every corner} -600 -1375 0 0 0.3 0.3 {}
+T {(meas/testpin_k.txt). e = 0.006 is the valley's time average below its bit-centre level (testpin at tt, 0.37 and 1.45 Vpp).} -600 -1350 0 0 0.3 0.3 {}
+T {Current from vdd12: 80 + 2 x 400 + 2 x 3 + 2 (vb) = 890 uA (hand)} -600 -1325 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -685 0 0 {name=p1 lab=dp}
 C {iopin.sym} -600 -655 0 0 {name=p2 lab=dn}
 C {iopin.sym} -600 -625 0 0 {name=p3 lab=vpk}
@@ -58,7 +35,7 @@ C {lab_pin.sym} 1880 -355 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1920 -325 0 1 {name=l11 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 1920 -355 0 1 {name=l12 sig_type=std_logic lab=vdd12}
 T {MB2P: vpk bleed, 240 fingers (5 x MP0): 400 uA;} 1990 -385 0 0 0.25 0.25 {}
-T {Vsd(sat) about 0.08 V, for slow_cold (see headroom)} 1990 -363 0 0 0.25 0.25 {}
+T {Vsd(sat) about 0.08 V, for slow_cold (see MVA)} 1990 -363 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -135 0 0 {name=MB2B l=0.5u w=960u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -165 0 1 {name=l13 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 80 -135 0 0 {name=l14 sig_type=std_logic lab=pb}
@@ -84,8 +61,9 @@ C {lab_pin.sym} 120 55 0 1 {name=l25 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 80 85 0 0 {name=l26 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 120 115 0 1 {name=l27 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 120 85 0 1 {name=l28 sig_type=std_logic lab=vdd12}
-T {MVA, MVB: two pMOS diodes, so vb falls as} 190 55 0 0 0.25 0.25 {}
-T {Vsg rises (slow, cold) and the stack keeps headroom} 190 77 0 0 0.25 0.25 {}
+T {MVA, MVB: two pMOS diodes, so vb = (vdd12 - 2 Vsg) / 2 falls as Vsg rises: vbase = vb + Vsg1 + Vsg2} 190 55 0 0 0.25 0.25 {}
+T {leaves MB2B about 0.1 V at 1.14 V and slow_cold (vb 0.11 V), and the followers' low Vsg at fast_hot} 190 77 0 0 0.25 0.25 {}
+T {gets the higher vb (0.23 V; 0.17 V at tt) to stay saturated at the bottom of a 2 Vpp swing} 190 99 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 85 0 0 {name=MVB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 55 0 1 {name=l29 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 980 85 0 0 {name=l30 sig_type=std_logic lab=m2}
@@ -109,13 +87,13 @@ T {and the replica's gate return here} 1090 297 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 305 0 0 {name=CSP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 275 0 0 {name=l39 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1900 335 0 0 {name=l40 sig_type=std_logic lab=dp}
-T {CSP: series sense cap, 11.5 um square, 200 fF;} 1990 275 0 0 0.25 0.25 {}
-T {bottom plate (and its parasitic) on the line} 1990 297 0 0 0.25 0.25 {}
+T {CSP: series sense cap on dp at the output end, 11.5 um square, 200 fF; bottom plate (and its} 1990 275 0 0 0.25 0.25 {}
+T {parasitic) on the line, which sees Cs (1 - k) = 48 fF a side} 1990 297 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 525 0 0 {name=CPP model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 495 0 0 {name=l41 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 100 555 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {CPP: shunt cap, 12 fF: sets k with the follower} 190 495 0 0 0.25 0.25 {}
-T {gate, the wire and the bias resistor's head} 190 517 0 0 0.25 0.25 {}
+T {CPP: shunt cap, 12 fF: sets k = 0.76 with the follower gate, the wire and the bias resistor's head} 190 495 0 0 0.25 0.25 {}
+T {(testpin at tt). A third of the shunt does not follow cap_cmim's +/-10 %, so k moves 2 % between cap corners} 190 517 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 525 0 0 {name=WSP model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 495 0 0 {name=l43 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1000 555 0 0 {name=l44 sig_type=std_logic lab=vss}
@@ -135,9 +113,11 @@ T {WSN: estimated wire load on sn, 5 fF} 1090 715 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1900 745 0 0 {name=RSP1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 715 0 0 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1900 775 0 0 {name=l52 sig_type=std_logic lab=rp1}
-T {RSP1..RSP6: sense bias, rhigh 0.5 um wide, 1840 um in six} 1990 715 0 0 0.25 0.25 {}
-T {pieces (40 to 640 um), 5.4 Mohm at tt: the short head keeps} 1990 737 0 0 0.25 0.25 {}
-T {the meander's own capacitance off sp} 1990 759 0 0 0.25 0.25 {}
+T {RSP1..RSP6: sense bias, rhigh 0.5 um wide, 1840 um in six pieces (40 to 640 um), 5.4 Mohm at tt, a DC} 1990 715 0 0 0.25 0.25 {}
+T {path at every corner (R12). Tau 5.4 Mohm x 0.26 pF = 1.4 us (0.9 to 1.9 us): a 14 ns PRBS7 run droops 1 %.} 1990 737 0 0 0.25 0.25 {}
+T {The followers' gate charge steps the sense mean by 5 to 34 mV when a signal starts, and it settles with tau,} 1990 759 0 0 0.25 0.25 {}
+T {so the tester waits 10 us. Gate leakage (2 to 20 pA) moves the mean by 0.1 mV at most, and PRBS7} 1990 781 0 0 0.25 0.25 {}
+T {reads T / (2 tau) = 0.07 % below a square wave. The short head keeps the meander's capacitance off sp} 1990 803 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 965 0 0 {name=RSP2 w=0.5e-6 l=80e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 935 0 0 {name=l53 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 100 995 0 0 {name=l54 sig_type=std_logic lab=rp2}
@@ -187,15 +167,16 @@ C {lab_pin.sym} 1920 1595 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 1625 0 0 {name=l76 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1920 1655 0 1 {name=l77 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1920 1625 0 1 {name=l78 sig_type=std_logic lab=h1}
-T {MFP: stage-1 follower, 20 um / 0.5 um (10 um2 for} 1990 1595 0 0 0.25 0.25 {}
-T {matching), well on source: no body effect} 1990 1617 0 0 0.25 0.25 {}
+T {MFP: stage-1 follower, 20 um / 0.5 um (10 um2 for matching), well on source: no body effect.} 1990 1595 0 0 0.25 0.25 {}
+T {At 3 uA in weak inversion, gain 0.99 (g1 = 1.00 with the dead zone)} 1990 1617 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1845 0 0 {name=MFN l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1815 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1845 0 0 {name=l80 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 120 1875 0 1 {name=l81 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 120 1845 0 1 {name=l82 sig_type=std_logic lab=h1}
-T {MFN: as MFP, on the same hold node: the lower} 190 1815 0 0 0.25 0.25 {}
-T {sense node takes the whole bleed (valley)} 190 1837 0 0 0.25 0.25 {}
+T {MFN: as MFP, on the same hold node: the lower sense node takes the whole bleed (valley).} 190 1815 0 0 0.25 0.25 {}
+T {Dead zone: the off gate, 2 k a higher (a = Vpp / 4), carries exp(-2 k a / n Ut) of the bleed and lowers} 190 1837 0 0 0.25 0.25 {}
+T {h1 by 0.7 mV (1 %) at 0.4 Vpp and 27 C, 1.8 mV (2.6 %) at 100 C, so readings rise at the low end when hot} 190 1859 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1845 0 0 {name=MFR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1815 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1845 0 0 {name=l84 sig_type=std_logic lab=vb}
@@ -206,7 +187,8 @@ T {on its bleed: the detector's state with signal (R1)} 1090 1837 0 0 0.25 0.25 
 C {sg13g2_pr/cap_cpara.sym} 1900 1845 0 0 {name=WH1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 1815 0 0 {name=l87 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1900 1875 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {WH1: estimated wire load on h1, 10 fF} 1990 1815 0 0 0.25 0.25 {}
+T {WH1: estimated wire load on h1, 10 fF; h1 slews up at 3 uA into MOP's Cgd (about 15 mV/ns),} 1990 1815 0 0 0.25 0.25 {}
+T {so it holds the valley through the crossings} 1990 1837 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 100 2065 0 0 {name=WH1R model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 2035 0 0 {name=l89 sig_type=std_logic lab=h1r}
 C {lab_pin.sym} 100 2095 0 0 {name=l90 sig_type=std_logic lab=vss}
@@ -216,8 +198,8 @@ C {lab_pin.sym} 1020 2035 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2065 0 0 {name=l92 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1020 2095 0 1 {name=l93 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 1020 2065 0 1 {name=l94 sig_type=std_logic lab=vpk}
-T {MOP: output follower, 80 fingers of 5 um / 0.13 um,} 1090 2035 0 0 0.25 0.25 {}
-T {well on source; drives the 100 pF meter} 1090 2057 0 0 0.25 0.25 {}
+T {MOP: output follower, 80 fingers of 5 um / 0.13 um at 400 uA, well on source: gain 0.95 (g2);} 1090 2035 0 0 0.25 0.25 {}
+T {drives the 100 pF meter through ms_omux} 1090 2057 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2065 0 0 {name=MOB l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 2035 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 2065 0 0 {name=l96 sig_type=std_logic lab=h1r}
