@@ -1,12 +1,5 @@
 * cellstress: one gain cell through 64 ones, one through a static edge
 * ----------------------------------------------------------------------------------------------
-* The stress cell (xcell) gets stress64's pattern without the lead-in through 50 ohm and 100 nF,
-* terminated as at the gate line's far end, so each gate swings +/-0.15 V. Each drain has its own
-* choke and is AC-coupled into 100 ohm, so the cell's 12 to 13 mA tail swings its drains by about
-* +/-0.47 V, as the four cells swing their 25 ohm drain line (design review, R19). The static cell
-* (xstatic) has its own bias and its gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, then flips
-* at 1 ns with a 15 ps edge; its figures are printed, not judged. Each cell is read from its own
-* device listing.
 
 *** Include
 .include ../spice/ms_lumped.spice
@@ -24,6 +17,8 @@ vvdd vdd 0 {vdd}
 vvdd12 vdd12 0 {vdd12}
 
 *** Stress cell
+* stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate
+* line's far end: +/-0.15 V a gate
 iibias vdd ibias 100u
 xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 ms_bias
 rsp sp spr 50
@@ -32,6 +27,8 @@ cbp spr gp 100n
 cbn snr gn 100n
 xgterm gp gn vg1 0 ms_gterm
 xcell gp gn dp dn vg2 vg3 vt 0 ms_gcell
+* Each drain has its own choke and is AC-coupled into 100 ohm, so the cell's 12 to 13 mA tail swings
+* its drains by about +/-0.47 V, as the four cells swing their 25 ohm drain line (design review, R19).
 xchp vdd dp ms_choke
 xchn vdd dn ms_choke
 cop dp op 100n
@@ -39,9 +36,11 @@ con dn on 100n
 rop op 0 100
 ron on 0 100
 
-*** Static cell: input held at one bit, flipped at 1 ns
+*** Static cell
+* own bias; its figures are printed, not judged
 iibias2 vdd ibias2 100u
 xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 ms_bias
+* gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps edge
 vsp2 sp2 vg12 pwl(0 0.3 1n 0.3 1.015n -0.3)
 vsn2 sn2 vg12 pwl(0 -0.3 1n -0.3 1.015n 0.3)
 rsp2 sp2 gp2 50
@@ -55,7 +54,9 @@ con2 dn2 on2 100n
 rop2 op2 0 100
 ron2 on2 0 100
 
+*** Control
 .control
+* each cell is read from its own device listing
 listing e > listing.txt
 * the nets of both cells' devices (meas/stress.py reads every terminal of every device)
 save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n

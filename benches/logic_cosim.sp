@@ -1,54 +1,39 @@
-* logic_cosim -- MoorStack: PRBS7 logic co-simulated (d_cosim, Verilator) with its stdcell drivers
-*
-* tt, vdd12 = 1.2 V. tclk 500 MHz through 50 ohm, 50 ps edges; te low for 20 ns, then high.
-* prbsp and prbsn each into 250 ohm to 0.6 V (the rppd divider's resistance to its mid-level
-* node). 300 ns: 10 bits with te low, then about 137 PRBS7 bits.
-* Needs build/logic/ms_prbs7.so (make logic); $ROOT is replaced by the sign-off tool.
-*
-* Checks (.control), each printed with its count; exit status 1 on any failure:
-*   static    with te low (bits 1 to 9) prbsp is high and prbsn low, both at full level
-*   compl     at every bit centre one output is above 0.9 V and the other below 0.3 V
-*   toggles   prbsp changes at bit centres after the release (count > 0)
-*   recur     every bit from 19 on equals bit(k-7) xor bit(k-6): x^7 + x^6 + 1 is primitive,
-*             so a nonzero sequence that obeys it has period 127
-*   ones      64 ones in the 127 bits 19 to 145 (one whole period)
-*   levels    with te low, prbsp above 0.9 V and prbsn below 0.3 V (averages over 1 to 19 ns)
-*   edges     10-90 % rise and fall of prbsp and prbsn below 100 ps, each measurement found;
-*             prbsp/prbsn skew and tclk-to-prbsp delay printed
-* A failed measurement keeps its -1 start value and fails the deck.
-* Bit k is launched by the tclk rising edge at 0.275 ns + 2 ns k (50 % point) and sampled
-* 1.3 ns later, at its centre (the outputs switch about 0.25 ns after the clock edge).
-* te rises at 20.025 ns: the synchroniser sees it at the edges of bits 10 and 11, the LFSR
-* shifts from bit 12 on, and bits 12 to 18 are the seed's 7 ones.
+* logic_cosim: PRBS7 logic with its stdcell drivers, co-simulated
+* ----------------------------------------------------------------------------------------------
 
-* --- Include -------------------------------------------------------------------------------
+*** Include
+* needs build/logic/ms_prbs7.so (make logic); signoff replaces $ROOT
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/spice/ms_logic.spice
 
-* --- OPTIONS -------------------------------------------------------------------------------
+*** Options
 .option method=gear reltol=1e-4
 
-* --- FORCE ---------------------------------------------------------------------------------
+*** Force
 vdd12 vdd12 0 1.2
 * tester clock: 500 MHz, 50 ps edges, 50 ohm source
 vclk  tclk_s 0 pulse(0 1.2 0.25n 50p 50p 0.95n 2n)
 rclk  tclk_s tclk 50
-* test enable: low for 20 ns, then high with a 50 ps edge, 50 ohm source
+* test enable: low for 20 ns, then high with a 50 ps edge, 50 ohm source. Its 50 % point at 20.025 ns
+* reaches the synchroniser at the edges of bits 10 and 11; the LFSR shifts from bit 12 on, and bits
+* 12 to 18 are the seed's 7 ones.
 vte   te_s 0 pwl(0 0 20n 0 20.05n 1.2)
 rte   te_s te 50
-* loads: 250 ohm to a 0.6 V mid-level node
+* loads: 250 ohm to 0.6 V, the rppd divider's resistance to its mid-level node
 vmid  mid 0 0.6
 rlp   prbsp mid 250
 rln   prbsn mid 250
 
-* --- DUT -----------------------------------------------------------------------------------
+*** DUT
 xlogic te tclk prbsp prbsn vdd12 0 ms_logic
 
-* --- saves ---------------------------------------------------------------------------------
+*** Saves
 .save v(prbsp) v(prbsn) v(tclk) v(te)
 
+*** Control
+* each check prints its count; any failure exits with status 1
 .control
 set num_threads=1
 tran 5p 300n
@@ -57,9 +42,10 @@ if length(time) lt 2
   quit 1
 end
 
-* --- levels and edges, on the transient itself ---
+* levels and edges, on the transient itself
 * levels with te low (1 to 19 ns: prbsp high, prbsn low); edges 10-90 % of that swing, first
 * ones after 38 ns (bit 19, the first change after the seed's ones, then onwards)
+* a failed measurement keeps its -1 and fails the deck
 let vhi = -1
 let vlo = -1
 let tr_p = -1
@@ -101,7 +87,9 @@ end
 * vectors belong to a plot and linearize makes a new one: carry the count in a variable
 set nedge = "$&nedge"
 
-* --- bits at their centres, on a 5 ps grid ---
+* bits at their centres, on a 5 ps grid
+* Bit k is launched by the tclk edge at 0.275 ns + 2 ns k (50 % point) and sampled 1.3 ns later, at
+* its centre, because the outputs switch about 0.25 ns after the clock edge.
 linearize v(prbsp) v(prbsn)
 let fails = $nedge
 let vp = v(prbsp)
@@ -114,7 +102,7 @@ while k lt 149
   let k = k + 1
 end
 
-* static while te is low
+* static: prbsp high and prbsn low at full level while te is low
 let nstatic = 0
 let k = 1
 while k lt 10
@@ -129,7 +117,7 @@ if nstatic gt 0
   let fails = fails + 1
 end
 
-* complementary at bit centres
+* compl: one output above 0.9 V and the other below 0.3 V at every bit centre
 let ncompl = 0
 let k = 1
 while k lt 149
@@ -160,7 +148,8 @@ if ntog lt 1
   let fails = fails + 1
 end
 
-* PRBS7 recurrence (x^7 + x^6 + 1) and one period's weight
+* recur: bit k = bit(k-7) xor bit(k-6) from bit 19. x^7 + x^6 + 1 is primitive, so a nonzero sequence
+* that obeys it has period 127, and one whole period (bits 19 to 145) holds 64 ones.
 let nrec = 0
 let k = 19
 while k lt 149

@@ -1,16 +1,18 @@
-* lumped: Q of the line inductor model over the band the rows judge
+* lumped: Q of the line inductor model over the judged band
 * ----------------------------------------------------------------------------------------------
-* The 1.2 nH gate-line section alone, driven by an ac current; Q = Im(Z) / Re(Z).
 
 *** Include
 .include ../spice/ms_lumped.spice
 
 *** Force
+* the 1.2 nH gate-line section alone, driven by an ac current
 iin 0 a dc 0 ac 1
 xl a 0 ms_lind lval=1.2n
 
+*** Control
 .control
 ac lin 10 1g 10g
+* Q = Im(Z) / Re(Z)
 let z = v(a)
 let q = imag(z) / real(z)
 meas ac q_1g  find q at=1g

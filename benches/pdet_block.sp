@@ -1,29 +1,17 @@
-* pdet_block: block bench of the test-pin detector, ms_pdet with ms_omux and the pin's meter
-* The drain lines dp, dn: vdd plus and minus half of the first segment of build/stim/testpin.inc (PRBS7,
-* 500 Mb/s, 50 ps edges, from 10 ns), each through 25 ohm (the line's source impedance: back
-* termination and load). ain1 = vpp / 2, so the true differential swing is vpp, set at the sources;
-* the detector's 48 fF a side does not move the settled levels. tsel and the pin's meter (1 Mohm,
-* 100 pF) as in the driver's bench. vbn is made as the bias block makes it: 20 uA into a 2 um / 1 um
-* diode from its own source, so that i(Vdd12) is the block's current alone.
-* Each swing is taken as in benches/testpin.sp: a 60 ns first pass gives the sense nodes' common-mode
-* shift, then the 260 ns read pass starts from vb less that shift (.ic), reads the baseline over 60 to
-* 80 ns (tsel 0) and the peak over 220 to 260 ns (tsel 1 from 80 ns). The lines' common mode is fixed
-* here, so the first pass needs no correction for it.
-* Swings 0.3, 0.4, 0.8, 1.2, 1.6 and 2.0 Vpp; with only > 0, that swing alone (the mismatch sweep).
-* Figures: read_v_N (peak - baseline), ratio_N (K read / vpp, K of meas/testpin_k.txt), k_N (vpp / read),
-* error_pct (largest |ratio - 1| over 0.4 to 1.6 Vpp), resid_mv_N (the read pass's sense mean less vb),
-* settle_ns_N (the pin within 1 mV of its peak level after tsel rises), idd_ua (largest mean
-* vdd12 current).
+* pdet_block: test-pin detector with its select and the pin's meter
+* ----------------------------------------------------------------------------------------------
 
 *** Include
 .include ../build/netlists/ms_pdet.spice
 .include ../build/netlists/ms_omux.spice
 .include ../meas/testpin_k.txt
+* PRBS7 at 500 Mb/s, 50 ps edges, from 10 ns: only the first segment is used
 .include ../build/stim/testpin.inc
 
 *** Options and parameters
 .option method=gear reltol=1e-4 abstol=1e-10
 .param vdd=3.3 vdd12=1.2
+* only > 0 runs that swing alone (the mismatch sweep)
 .param ain1=0.2 ain2=0 ain3=0 ain4=0 tselhi=0 sic=0.2 only=0
 .csparam kfix={testpin_k}
 .csparam vtselhi={vdd12}
@@ -31,14 +19,20 @@
 
 *** Force
 Vdd12 vdd12 0 {vdd12}
+* vbn made as the bias block makes it (20 uA into a 2 um / 1 um diode) from its own source, so that
+* i(Vdd12) is the block's current alone
 Vref vref 0 {vdd12}
 Ibn vref vbn 20u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* Each line is vdd plus its half of the stimulus (sp or sn) through 25 ohm, the line's source impedance
+* (back termination and load). ain1 = vpp / 2, so the true differential swing is vpp, set at the
+* sources; the detector's 48 fF a side does not move the settled levels.
 Vdc vdc 0 {vdd}
 Ep dps vdc sp 0 1
 En dns vdc sn 0 1
 Rp dps dp 25
 Rn dns dn 25
+* tsel and the meter as in the driver's bench
 Vtsel tsel_s 0 pwl(0 0 80n 0 80.1n {tselhi})
 Rtsel tsel_s tsel 50
 
@@ -49,6 +43,7 @@ Rm tpin 0 1meg
 Cm tpin 0 100p
 .ic v(x1.sp)={sic} v(x1.sn)={sic}
 
+*** Control
 .control
 save v(tpin) v(x1.sp) v(x1.sn) v(x1.vb) i(Vdd12)
 op
@@ -60,6 +55,7 @@ set idmax = 0
 set errmax = 0
 set onlys = "$&onlyv"
 set i = 0
+* swings, each taken as in testpin
 foreach vpps 0.3 0.4 0.8 1.2 1.6 2.0
   let i = $i + 1
   set i = "$&i"
@@ -71,7 +67,8 @@ foreach vpps 0.3 0.4 0.8 1.2 1.6 2.0
     let amp = $vpps/2
     set amps = "$&amp"
 
-    * first pass
+    * first pass: the sense nodes' common-mode shift. The lines' common mode is fixed here, so the
+    * shift needs no correction for it.
     alterparam ain1=$amps
     alterparam tselhi=0
     alterparam sic=$vbops
@@ -89,7 +86,7 @@ foreach vpps 0.3 0.4 0.8 1.2 1.6 2.0
     let icv = $vbops - (scm - vbm)
     set icvs = "$&icv"
 
-    * read pass
+    * read pass from vb less that shift: baseline over 60 to 80 ns, peak over 220 to 260 ns
     alterparam tselhi=$v12s
     alterparam sic=$icvs
     reset
@@ -116,6 +113,7 @@ foreach vpps 0.3 0.4 0.8 1.2 1.6 2.0
       echo "pdet_block: settling measurement failed at $vpps Vpp"
       quit 1
     end
+    * figures of this swing, K from meas/testpin_k.txt
     let rd = pk - bs
     let ratio = $kfs*rd/$vpps
     let kk = $vpps/rd
@@ -129,6 +127,7 @@ foreach vpps 0.3 0.4 0.8 1.2 1.6 2.0
     echo "settle_ns_$i = $&sns"
     let err = 100*abs(ratio - 1)
     let em = $errmax
+    * error over 0.4 to 1.6 Vpp
     if $vpps > 0.35 & $vpps < 1.65 & err > em
       set errmax = "$&err"
     end

@@ -1,11 +1,9 @@
-* prbs16g: the whole driver in mission mode, 16 Gb/s PRBS7, 600 mVpp differential input
-* Figures: eye_height_v, swing_vpp, bit_errors (meas/eye.py), power_mw (mean, both supplies).
-* Input: two PWL sources (build/stim/prbs16g.inc, meas/stim.py: 254 bits, 15 ps edges, from 1 ns),
-* EMF +-0.3 V a side through 50 ohm and the bench's 100 nF DC blocks: 300 mVpp a side at the matched
-* input, 600 mVpp differential. Output: AC-coupled (100 nF) into 2 x 50 ohm. te = tclk = 0, tsel = 1.
+* prbs16g: the whole driver at 16 Gb/s, PRBS7, 600 mVpp
+* ----------------------------------------------------------------------------------------------
 
 *** Include
 .include dut.inc
+* 254 bits of PRBS7 from 1 ns, 15 ps edges
 .include ../build/stim/prbs16g.inc
 
 *** Options and parameters
@@ -13,10 +11,12 @@
 .param ain=0.6
 
 *** Force
+* EMF +/-0.3 V a side through 50 ohm and DC blocks: 600 mVpp differential at the matched input
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n
 cbn snr inn 100n
+* mission mode
 vte te 0 0
 vtclk tclk 0 0
 vtsel tsel 0 {vdd12}
@@ -27,7 +27,7 @@ con outn on 100n
 rop op 0 50
 ron on 0 50
 
-
+*** Control
 .control
 save v(op) v(on) v(vdd) v(vdd12) i(vvdd) i(vvdd12)
 tran 1p 17n

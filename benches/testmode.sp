@@ -1,18 +1,9 @@
-* testmode: the production test mode through the whole IP. te rises at 20 ns; tclk runs at 500 MHz
-* from the start; the co-simulated PRBS7 logic (rtl/ms_prbs7.sv in d_cosim, starting from a random
-* state, design review R6) drives the input mux through the kit's stdcell buffers. The bench input
-* pins are left on their 100 nF DC blocks to a quiet 50 ohm source. tsel is 1 (peak) until 300 ns,
-* then 0 (baseline), so both readings of the test pin are printed (R9).
-* Figures: bit_errors (meas/eye.py against PRBS7, 500 Mb/s), swing_vpp, eye_height_v; tpin_peak_v and
-* tpin_base_v (the pin at the end of each window); vg1_v, the gate line's mean DC (gline_dc_v), its
-* offset from vg1 (gline_offset_mv) and the first cell's tail current (tail_ma), as design review R5
-* asks; the line's swing a side in test mode (gline_swing_vpp); vdd12_draw_ma, the mean current
-* drawn from vdd12 with te high (R15: positive, a draw). From the mission operating point at time
-* zero: the input mux's on resistance (mux_ron_ohm, from the channel conductances) and its
-* capacitance on the line side and the pin side (mux_cline_ff, mux_cpin_ff: the mission gates and
-* the test gate, intrinsic, overlap and junction terms; wire loads excluded).
+* testmode: the production test mode through the whole IP
+* ----------------------------------------------------------------------------------------------
 
 *** Include
+* the PRBS7 logic, co-simulated from a random state (design review R6), drives the mux through
+* the kit's stdcell buffers
 .include dut.inc
 
 *** Options
@@ -29,6 +20,7 @@ vte te_s 0 pwl(0 0 20n 0 20.05n {vdd12})
 rte te_s te 50
 vtclk tclk_s 0 pulse(0 {vdd12} 1n 50p 50p 0.95n 2n)
 rtclk tclk_s tclk 50
+* tsel: peak until 300 ns, then baseline, so both readings are printed (design review R9)
 vtsel tsel_s 0 pwl(0 {vdd12} 300n {vdd12} 300.05n 0)
 rtsel tsel_s tsel 50
 
@@ -38,10 +30,12 @@ con outn on 100n
 rop op 0 50
 ron on 0 50
 
+*** Control
 .control
 save v(op) v(on) v(tpin) v(xdut.vg1) v(xdut.glp) v(xdut.gln) @n.xdut.xcell1.xmt.nsg13_lv_nmos[ids] i(vvdd12)
 
-* mission gates at time zero (te low)
+* mux on resistance and its line-side and pin-side capacitance at the mission operating point
+* (mission gates and test gate: intrinsic, overlap and junction terms, wire loads excluded)
 op
 let gn = @n.xdut.ximux.xtmnp.nsg13_lv_nmos[gds]
 let gp = @n.xdut.ximux.xtmpp.nsg13_lv_pmos[gds]
@@ -55,9 +49,11 @@ let mux_cline_ff = (cl_n + cl_p + cl_t)*1e15
 let mux_cpin_ff = (cp_n + cp_p)*1e15
 print mux_ron_ohm mux_cline_ff mux_cpin_ff
 
+* test mode
 tran 10p 400n
 meas tran tpin_peak_v avg v(tpin) from=280n to=300n
 meas tran tpin_base_v avg v(tpin) from=380n to=400n
+* gate line, its offset from vg1 and the first tail (design review R5)
 meas tran vg1_v avg v(xdut.vg1) from=100n to=300n
 meas tran glp_dc avg v(xdut.glp) from=100n to=300n
 meas tran gln_dc avg v(xdut.gln) from=100n to=300n
@@ -69,6 +65,7 @@ let gline_dc_v = (glp_dc + gln_dc)/2
 let gline_offset_mv = (gline_dc_v - vg1_v)*1000
 let gline_swing_vpp = glp_max - glp_min
 let tail_ma = tail_a*1000
+* positive, a draw (design review R15)
 let vdd12_draw_ma = -ivdd12_a*1000
 print gline_dc_v gline_offset_mv gline_swing_vpp tail_ma vdd12_draw_ma
 write testmode.raw v(op) v(on) v(tpin)

@@ -1,28 +1,9 @@
-* testpin: the test pin's reading against the true output swing, bench input at 500 Mb/s
-* Mission mode (te = 0). Input through 50 ohm and 100 nF DC blocks; output AC-coupled into 2 x 50 ohm;
-* the pin's meter (1 Mohm, 100 pF) is in dut.inc. PRBS7, 50 ps edges, from 10 ns: the first segment of
-* build/stim/testpin.inc (125 bits, amplitude ain1), the only one used.
-* Each swing is taken as a tester takes it, after a gain pass that sets the input amplitudes.
-*   gain pass   40 ns at ain1 = 0.08: output swing per unit of ain1, the swing taken as 2 mean |op - on|
-*               over 20 to 40 ns. Each swing's ain1 is then its target over that gain, so that the
-*               output lands near 0.37, 0.8, 1.2 and 1.8 Vpp whatever the driver's gain (10 to 12 dB).
-*               The true swing that is judged is measured again, at the bit centres (meas/testpin.py).
-*   first pass  60 ns from the operating point. When the signal starts, the followers' gate charge
-*               shifts the sense nodes' mean, which then settles back to vb through the 5.4 Mohm bias
-*               in 1 to 2 us; the shift is their common mode less vb over 15 to 60 ns, less k times
-*               the line's own common-mode step over the same time (k measured in this pass). The
-*               pass is taken again once, at a corrected amplitude, if the swing misses by 5%.
-*   read pass   260 ns from the settled start: .ic puts both sense nodes at vb less that shift, so
-*               that their mean sits at vb once the signal runs, as after a tester's wait. tsel is 0
-*               (baseline, read over 60 to 80 ns) until 80 ns, then 1 (peak, read over 220 to 260 ns,
-*               when the pin is within 1 mV); testpin_N.raw holds the pass.
-* Figures (meas/testpin.py, K fixed in meas/testpin_k.txt): swing_N_vpp, reading_N_vpp, ratio_N,
-* error_pct, swing_min_vpp, swing_max_vpp. The deck prints ain_N, sense_k_N, sense_offset_mv_N (the
-* first pass's shift) and sense_residual_mv_N (the read pass's sense mean less vb over 30 to 260 ns:
-* what is left unsettled, mostly the line's common mode recovering after the pattern starts).
+* testpin: test-pin reading against the true output swing, 500 Mb/s
+* ----------------------------------------------------------------------------------------------
 
 *** Include
 .include dut.inc
+* PRBS7, 50 ps edges, from 10 ns: only the first segment (125 bits, amplitude ain1) is used
 .include ../build/stim/testpin.inc
 
 *** Options and parameters
@@ -32,6 +13,7 @@
 .csparam vtselhi={vdd12}
 
 *** Force
+* input through 50 ohm and DC blocks, mission mode
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n
@@ -49,8 +31,10 @@ rop op 0 50
 ron on 0 50
 
 *** Settled start of the sense nodes
+* set to vb less the first pass's shift, as after a tester's wait
 .ic v(xdut.xpdet.sp)={sic} v(xdut.xpdet.sn)={sic}
 
+*** Control
 .control
 save v(op) v(on) v(tpin) v(outp) v(outn) v(xdut.xpdet.sp) v(xdut.xpdet.sn) v(xdut.xpdet.vb)
 op
@@ -60,7 +44,7 @@ let vbop = v(xdut.xpdet.vb)
 set vbops = "$&vbop"
 set v12s = "$&vtselhi"
 
-* gain pass
+* gain pass: output swing per unit of ain1, as 2 mean |op - on| over 20 to 40 ns
 alterparam ain1=0.08
 alterparam tselhi=0
 alterparam sic=$vbops
@@ -77,6 +61,8 @@ let gain = 2*dmean/0.08
 set gains = "$&gain"
 echo "gain_vpp_per_ain = $gains"
 
+* Each ain1 is its target over that gain, so that the output lands near its target whatever the
+* driver's gain (10 to 12 dB). The true swing that is judged is measured again at the bit centres.
 set i = 0
 foreach target 0.37 0.8 1.2 1.8
   let i = $i + 1
@@ -84,7 +70,9 @@ foreach target 0.37 0.8 1.2 1.8
   let amp = $target/$gains
   set amps = "$&amp"
 
-  * first pass, taken again once at a corrected amplitude if the swing misses its target by 5%
+  * First pass, taken again once at a corrected amplitude if the swing misses its target by 5%. When
+  * the signal starts, the followers' gate charge shifts the sense mean, which settles back to vb
+  * through the 5.4 Mohm bias only in 1 to 2 us, so the shift is measured here (15 to 60 ns).
   set passes = 0
   set again = 1
   while $again > 0
@@ -134,7 +122,7 @@ foreach target 0.37 0.8 1.2 1.8
   set offmvs = "$&offmv"
   set kpasss = "$&kpass"
 
-  * read pass
+  * read pass from the settled start: baseline over 60 to 80 ns, peak over 220 to 260 ns
   alterparam tselhi=$v12s
   alterparam sic=$icvs
   reset
@@ -148,6 +136,7 @@ foreach target 0.37 0.8 1.2 1.8
     echo "testpin: read-pass measurement failed at swing $i"
     quit 1
   end
+  * what is left unsettled, mostly the line's common mode recovering after the pattern starts
   let resid = 1000*(rcm - rvb)
   echo "ain_$i = $amps"
   echo "sense_k_$i = $kpasss"

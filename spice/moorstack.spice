@@ -1,18 +1,14 @@
-* MoorStack top level: the whole driver, every pin of the plan (architecture, Pins).
-*   inp inn     CML data pair from the bench (DC-blocked on the bench; the IP sets vg1)
-*   outp outn   drain-line outputs, DC at vdd, AC-coupled by the bench into 2 x 50 ohm
-*   tpin        DC test pin (meter: 1 Mohm, 100 pF)
-*   te tclk tsel  1.2 V CMOS: test enable, 500 MHz tester clock, test-pin select (1 peak, 0 baseline)
-*   ibias       bench bias current, 100 uA into the pin
-*   vdd vdd12 vss  3.3 V stack supply, 1.2 V supply, ground (the grounded substrate)
-* Leaf cells (cells/*.sch, netlisted by make netlists) are instantiated by name; the lines, the chokes
-* and the logic are SPICE (spice/ms_lumped.spice, spice/ms_lines.spice, spice/ms_logic.spice).
-* Signal flow: inp/inn -> ms_imux -> gate line (taps t1..t4) -> four ms_gcell -> drain line -> outp/outn;
-* the drain line's near end carries the chokes and ms_dterm, its far end the outputs and ms_pdet.
+* moorstack.spice: the whole driver, top level
+* ----------------------------------------------------------------------------------------------
+
+*** Include
+* the lines, chokes and logic; the leaf cells come from make netlists
 .include ms_lumped.spice
 .include ms_lines.spice
 .include ms_logic.spice
 
+*** Top level
+* te, tclk and tsel are 1.2 V CMOS; vss is the grounded substrate
 .subckt moorstack inp inn outp outn tpin te tclk tsel ibias vdd vdd12 vss
 * bias: tails, ladder, detector bias
 xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss ms_bias
