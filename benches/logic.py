@@ -2,9 +2,10 @@
 # ==============================================================================================
 # logic.py: the PRBS7 logic's Verilator and Icarus testbenches
 # ==============================================================================================
-# Builds both testbenches from source into $SIGNOFF_DIR on every run, runs them, and prints their
-# figures (failures, unknown_outputs). A build or run that fails, or a figure line that is missing,
-# stops the script with a non-zero exit.
+"""Build and run the PRBS7 logic's two testbenches in $SIGNOFF_DIR and print their figures.
+
+usage: signoff sim signoff/moorstack.toml logic
+"""
 
 import os
 import re
@@ -19,8 +20,8 @@ TB_SEQUENCE = ROOT / "tb" / "ms_prbs7_tb.sv"
 TB_RESET = ROOT / "tb" / "ms_prbs7_reset_tb.sv"
 
 # Forcing lfsr_q (the all-zero case) makes Verilator report it as flopped both synchronously and
-# asynchronously, so that one warning is not an error here. Every delay in the testbench is
-# non-zero, hence --no-sched-zero-delay.
+# asynchronously, so that one warning is not an error here. --no-sched-zero-delay is safe, because
+# every delay in the testbench is non-zero.
 VERILATOR_FLAGS = ["--binary", "--timing", "-Wall", "-Wno-SYNCASYNCNET", "--no-sched-zero-delay",
                    "--x-initial", "unique", "--build-jobs", "2"]
 # registers start from random values drawn from a fixed seed

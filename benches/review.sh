@@ -2,16 +2,6 @@
 # ==============================================================================================
 # review.sh: recorded runs of the design review on changed copies
 # ==============================================================================================
-# Each run copies the project and its build into build/review/RUN/VARIANT/project, changes the
-# copy there (never the product's files), and runs `signoff sim` in it. The figures go into the
-# design review table with the date of the run.
-#   r2    stress64, tt, 3.465 V: R_i of 50 kohm on G2 and G3 against 0.25 / 0.5 Mohm (schematic)
-#   r5    ac, tt and slow_cold: the input mux against the mux shorted
-#   r7    offset, tt: a 5 mV threshold shift planted on M1p of the first cell (schematic)
-#   r10   ac, slow: where the bandwidth goes (lossless inductors, mux shorted, each tap extra
-#         removed, the cells into ideal lines), schematic
-#   r18   static, tt, 3.465 V: the first cut's ladder and mirror (vg1 0.32 vdd, 1:100) against
-#         the raised ladder (vg1 0.48 vdd, 1:105)
 # usage: benches/review.sh r2|r5|r7|r10|r18
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -21,7 +11,8 @@ run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18}
 
 # ---- copy, change, run ----------------------------------------------------------------------
 
-# variant NAME PYTHON: copy the project, apply PYTHON (run in the copy's root) to it
+# variant NAME PYTHON: copy the project into build/review/RUN/NAME/project and apply PYTHON there,
+# so that the product's own files are never changed
 variant() {
   local name=$1 edit=$2 dir="build/review/$run/$1"
   rm -rf "$dir"; mkdir -p "$dir/project"
@@ -57,17 +48,22 @@ def sub(path, pattern, repl, count=None):
 '
 export REVIEW_EDITS
 
+# ---- the runs -------------------------------------------------------------------------------
+
 gcell=build/netlists/ms_gcell.spice
 mux_short='sub("spice/moorstack.spice", r"^(ximux .*)$", r"* \1\nrshp imp glp 1m\nrshn imn gln 1m", 1)'
 lossless='sub("spice/ms_lumped.spice", r"^\.subckt ms_lind a b lval=1n\n(.*\n)*?\.ends ms_lind", ".subckt ms_lind a b lval=1n\nl0 a b {lval}\n.ends ms_lind", 1)'
 
 case $run in
+  # stress64, tt, 3.465 V: R_i of 50 kohm on G2 and G3 against 0.25 / 0.5 Mohm
   r2) variant chosen ''
       variant ri50k "sub('$gcell', r'^(XRi[23][pn] .* rhigh w=0.5e-6) l=[0-9.e-]+', r'\1 l=16.9e-6', 4)"
       sim chosen stress64 tt --schematic; sim ri50k stress64 tt --schematic ;;
+  # ac: the input mux against the mux shorted
   r5) variant mux ''
       variant short "$mux_short"
       for c in tt slow_cold; do sim mux ac $c; sim short ac $c; done ;;
+  # offset: a 5 mV threshold shift planted on M1p of the first cell
   r7) variant reference ''
       variant planted "text = open('$gcell').read()
 cell = re.search(r'(?ms)^\.subckt ms_gcell .*?^\.ends', text)[0]
@@ -77,6 +73,8 @@ assert 'vplant' in planted
 open('$gcell', 'w').write(text + '\n' + planted + '\n')
 sub('spice/moorstack.spice', r'^(xcell1 .*) ms_gcell$', r'\1 ms_gcell_planted', 1)"
       sim reference offset tt --schematic; sim planted offset tt --schematic ;;
+  # ac, slow: where the bandwidth goes (lossless inductors, mux shorted, each tap extra removed,
+  # the cells into ideal lines)
   r10) variant as_built ''
       variant lossless "$lossless"
       variant mux_shorted "$mux_short"
@@ -89,6 +87,8 @@ sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.48*vdd}\n.ends', 1)"
 $mux_short"
       for v in as_built lossless mux_shorted no_bleed no_cm_network no_wire_loads ideal_lines; do
         sim $v ac slow --schematic; done ;;
+  # static, tt: the first cut's ladder and mirror (vg1 0.32 vdd, 1:100) against the raised ladder
+  # (vg1 0.48 vdd, 1:105)
   r18) variant raised ''
       variant first_cut "sub('build/netlists/ms_bias.spice', r'^(XRl3 .*) l=[0-9.e-]+', r'\1 l=11.2e-6', 1)
 sub('build/netlists/ms_bias.spice', r'^(XRl2 .*) l=[0-9.e-]+', r'\1 l=38e-6', 1)
