@@ -1,47 +1,8 @@
-# mk/logic.mk -- MoorStack logic: the PRBS7 RTL built for ngspice's d_cosim.
-#
-# Included by the top Makefile; works from any directory, with only tools on
-# PATH (ngspice, verilator, a C++ compiler, make) and with an empty HOME.
-#
-#   make logic        build/logic/ms_prbs7.so, the d_cosim model of rtl/ms_prbs7.sv
-#   make logic-clean  remove build/logic
-#
-# How it is built, and why:
-# - ngspice's own vlnggen script runs Verilator (to C++) and then the C++
-#   compiler, and links the model with ngspice's verilator_shim.cpp into a
-#   shared library that d_cosim loads. No -march=native anywhere (Verilator's
-#   default flags, -Os, plus vlnggen's -fpic).
-# - vlnggen names its output after the first source whose name ends in ".v";
-#   given ms_prbs7.sv it finds no name and writes a hidden ".so" and
-#   "_obj_dir". The RTL is therefore linked as build/logic/ms_prbs7.v
-#   (Verilator parses every file as SystemVerilog by default).
-# - ngspice's stock verilator_shim.cpp ignores d_cosim's sim_args, so
-#   Verilator's +verilator+rand+reset+2 and +verilator+seed+N never reach the
-#   model, and it also frees the VerilatedContext when Cosim_setup returns
-#   while the model keeps using it. The build copies the stock shim into
-#   build/logic/shim with edits (context kept for the model's life; sim_args
-#   passed to the context before the model is built) and puts that folder
-#   first in vlnggen's sourcepath through a generated start-up file
-#   (SPICE_USERINIT_DIR). If the stock shim no longer matches the edits, the
-#   build stops.
-# - Verilator (5.046, commandArgVlUint64) parses a +verilator+...+N value
-#   with strtoull and then tests errno == ERANGE without clearing errno.
-#   Cosim_setup runs inside ngspice's set-up, where errno may be a stale
-#   ERANGE (whole-driver decks: exp() underflow in the PSP models' set-up);
-#   the run then aborted with
-#   "Argument '+verilator+rand+reset+' must be an unsigned integer ... Value
-#   out of range of uint64_t". The edited shim passes the arguments one at a
-#   time (commandArgsAdd) with errno = 0 before each, then restores errno.
-# - d_cosim sets the model up again for each analysis (new model, outputs
-#   ZERO), but the stock shim keeps its last reported outputs in a static
-#   array, so after a first tran an output equal to its old value was never
-#   reported and stayed ZERO. The edited shim clears that array in
-#   Cosim_setup. It is shared by all instances: one instance per deck.
-# - Random start (design review R6): in the .model card,
-#     sim_args=["+verilator+rand+reset+2" "+verilator+seed+N"]
-#   starts every register from a random value drawn from seed N (N >= 1);
-#   without sim_args the model starts from zeros, as the stock shim does.
+# ==============================================================================================
+# mk/logic.mk: the PRBS7 RTL built for ngspice's d_cosim
+# ==============================================================================================
 
+# works from any directory, with only tools on PATH and with an empty HOME
 LOGIC_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 LOGIC_DIR   := $(LOGIC_ROOT)/build/logic
 LOGIC_RTL   := $(LOGIC_ROOT)/rtl/ms_prbs7.sv
@@ -49,9 +10,9 @@ LOGIC_SO    := $(LOGIC_DIR)/ms_prbs7.so
 NGSPICE     ?= ngspice
 # ngspice's installed shim sources sit beside its scripts: <prefix>/share/ngspice/scripts/src
 LOGIC_NGSRC  = $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
-# Verilator options: warnings are errors (-Wall), registers take their start
-# value at run time (--x-initial unique, Verilator's default, stated), two
-# compile jobs at most.
+# Verilator options: warnings are errors (-Wall), registers take their start value at run
+# time (--x-initial unique, the default, stated), two compile jobs at most. No -march=native
+# anywhere: vlnggen adds only -fpic to the default -Os.
 LOGIC_VLFLAGS = -Wall --top-module ms_prbs7 --x-initial unique --build-jobs 2
 
 .PHONY: logic logic-clean
@@ -63,9 +24,25 @@ $(LOGIC_SO): $(LOGIC_RTL) $(LOGIC_ROOT)/mk/logic.mk
 	  { echo "logic: ngspice's verilator_shim.cpp not found in '$(LOGIC_NGSRC)'" >&2; exit 1; }
 	rm -rf $(LOGIC_DIR)
 	mkdir -p $(LOGIC_DIR)/shim
+# The RTL is linked as ms_prbs7.v, because vlnggen names its output after the first source
+# ending in ".v" and otherwise writes a hidden ".so" and "_obj_dir". Verilator still parses
+# it as SystemVerilog.
 	ln -s $(LOGIC_RTL) $(LOGIC_DIR)/ms_prbs7.v
 	ln -s $(LOGIC_NGSRC)/ngspice $(LOGIC_DIR)/shim/ngspice
 	ln -s $(LOGIC_NGSRC)/verilator_main.cpp $(LOGIC_DIR)/shim/verilator_main.cpp
+# The stock shim is copied with three edits, and the build stops if they no longer apply.
+# - sim_args: the stock shim ignores them, so +verilator+rand+reset+2 and +verilator+seed+N
+#   (a random start from seed N >= 1, design review R6) never reach the model. They are passed
+#   to the context before the model is built, one at a time with errno = 0 before each, because
+#   Verilator 5.046 (commandArgVlUint64) tests errno == ERANGE after strtoull without clearing
+#   it, and a stale ERANGE from the PSP models' set-up aborted whole-driver decks with "Value
+#   out of range of uint64_t". ngspice's errno is restored after.
+# - The stock shim frees the VerilatedContext when Cosim_setup returns while the model keeps
+#   using it: the context is kept for the model's life.
+# - d_cosim sets the model up again for each analysis with its outputs at ZERO, but the stock
+#   shim keeps its last outputs in a static array, so after a first tran an output equal to
+#   its old value stayed ZERO. The array is cleared in Cosim_setup. It is shared by every
+#   instance, so a deck holds one instance.
 	printf '%s\n' \
 	  '    /* sim_args, errno cleared before each: Verilator takes a stale ERANGE for an' \
 	  '       overflow (see mk/logic.mk); ngspice gets its errno back. */' \
@@ -89,6 +66,8 @@ $(LOGIC_SO): $(LOGIC_RTL) $(LOGIC_ROOT)/mk/logic.mk
 	@test "$$(grep -c -e '^#include <cerrno>$$' -e 'kept: the model uses it' -e 'commandArgsAdd(1, ' \
 	          -e 'new Vlng{contextp}' $(LOGIC_DIR)/shim/verilator_shim.cpp)" = 4 || \
 	  { echo "logic: ngspice's verilator_shim.cpp changed; the shim edits did not apply" >&2; exit 1; }
+# A generated start-up file (SPICE_USERINIT_DIR) puts the edited shim first in vlnggen's
+# sourcepath.
 	{ echo '* Generated by mk/logic.mk: puts the edited shim first for vlnggen.'; \
 	  echo 'set sourcepath = ( $(LOGIC_DIR)/shim $$sourcepath )'; } > $(LOGIC_DIR)/shim/.spiceinit
 	cd $(LOGIC_DIR) && SPICE_USERINIT_DIR=$(LOGIC_DIR)/shim \

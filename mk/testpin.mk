@@ -1,17 +1,17 @@
 # ==============================================================================================
 # mk/testpin.mk: recorded test-pin runs through signoff sim
 # ==============================================================================================
-# testpin-1010 runs a copy of the project whose stimulus alone is a 1010 pattern, beside the
-# project's own PRBS7 run (design review, R1). testpin-mismatch runs the block bench at 0.4 Vpp with
-# 30 fixed-seed mismatch samples. Neither is part of make test.
 
 TESTPIN_OUT := $(ROOT)/build/testpin
 TESTPIN_COPY := $(TESTPIN_OUT)/copy
 
+# recorded runs, not part of make test
 .PHONY: testpin-1010 testpin-mismatch
 
-# The copy holds the sources and the built netlists, logic and stimuli; its testpin.inc and
-# testpin.bits are then written again with the 1010 pattern, the same length, edges and timing.
+# A copy of the project whose stimulus alone is a 1010 pattern runs beside the project's own PRBS7
+# run (design review, R1). The copy holds the sources and the built netlists, logic and stimuli; its
+# testpin.inc and testpin.bits are then written again with the 1010 pattern, the same length, edges
+# and timing.
 testpin-1010: all
 	rm -rf $(TESTPIN_OUT)/prbs7 $(TESTPIN_OUT)/1010 $(TESTPIN_COPY)
 	mkdir -p $(TESTPIN_COPY)/build
@@ -27,6 +27,7 @@ testpin-1010: all
 	echo "== PRBS7 (the project)"; cat $(TESTPIN_OUT)/prbs7.log; \
 	echo "== 1010 (the copy)"; cat $(TESTPIN_OUT)/1010.log; test $$a -eq 0 -a $$b -eq 0
 
+# the block bench at 0.4 Vpp, 30 fixed-seed mismatch samples
 testpin-mismatch: all
 	rm -rf $(TESTPIN_OUT)/mismatch
 	mkdir -p $(TESTPIN_OUT)
