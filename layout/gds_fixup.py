@@ -1,9 +1,11 @@
-#------------------------------------------------------------------------------
-# gds_fixup.py: adds the implant layers Magic omits on IHP resistors
-#------------------------------------------------------------------------------
-# Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD
-# (7/0). Both are drawn here over each resistor cell's pSD, as the kit's own
-# resistor cells draw them.
+# ==============================================================================================
+# gds_fixup.py: implant layers that Magic omits on IHP resistors
+# ==============================================================================================
+"""Draw EXTBlock (111/0) over every rppd and rhigh, and nSD (7/0) over every rhigh, where Magic
+leaves them out.
+
+usage: gds_fixup.py SOURCE.gds TARGET.gds
+"""
 import sys
 
 import klayout.db as db
@@ -27,6 +29,7 @@ def main(source, target):
         region = db.Region(cell.shapes(psd))
         if region.is_empty():
             sys.exit(f"gds_fixup: {cell.name} has no pSD")
+        # over the pSD, as the kit's own resistor cells draw them
         cell.shapes(extblock).insert(region)
         if kind == "rhigh":
             cell.shapes(nsd).insert(region)

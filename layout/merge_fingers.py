@@ -1,19 +1,11 @@
-#------------------------------------------------------------------------------
+# ==============================================================================================
 # merge_fingers.py: one device for each set of parallel MOS fingers
-#------------------------------------------------------------------------------
-# Magic extracts every gate finger as a device of its own (292 in one gain
-# cell), which made a whole-driver transient too slow to finish. Fingers with
-# the same gate, bulk, width, length and source-drain pair become m copies of one
-# finger with their mean junction areas and perimeters, which simulates as the
-# separate fingers do. Note that the kit's models treat a device of ng
-# fingers differently (edge terms divided by ng), so this is not the schematic's
-# form. Every device keeps pre_layout=0, because the wiring capacitance is
-# extracted (the kit's models then drop their own estimate of it). Every other
-# line, the wiring capacitances too, is kept, except capacitors of zero and those
-# of resistor bodies. Dots in net names become underscores and the '#' of
-# unnamed nets is dropped. Given the schematic's netlist, each merged device
-# takes its schematic instance's name, so that benches can probe it
-# (@n.xdut.xcell1.xm1p.nsg13_lv_nmos[gm]).
+# ==============================================================================================
+"""Merge the single fingers of Magic's extraction into m copies of one finger a device, because 292
+separate fingers in one gain cell made a whole-driver transient too slow to finish.
+
+usage: merge_fingers.py SOURCE.spice TARGET.spice CELL [SCHEMATIC.spice]
+"""
 import re
 import sys
 
@@ -21,8 +13,9 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np
 SUMMED = ("w", "ad", "as", "pd", "ps")
 # nets inside generated devices are named CELL.PORT: ngspice reads the dot as hierarchy
 NODE_DOT = re.compile(r"(?<=\s)([A-Za-z]\w*)\.(?=[A-Za-z]\w*(\s|$))")
-# unnamed nets end in '#', which ngspice does not take in a node name
+# capacitors of zero, dropped
 ZERO_CAP = re.compile(r"^C\S*\s+\S+\s+\S+\s+0$")
+# unnamed nets end in '#', which ngspice does not take in a node name
 NODE_HASH = re.compile(r"(?<=\s)(a_[\w]+)#(?=\s|$)")
 SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "m": 1e-3, "f": 1e-15, "": 1.0}
 
@@ -65,6 +58,9 @@ def main(source, target, cell, schematic=None):
         params = {k.lower(): value(v) for k, v in re.findall(r"(\w+)=(\S+)", rest)}
         if params.get("m", 1) != 1 or "w" not in params or "l" not in params:
             raise ValueError(f"merge_fingers: {name} is not a single finger")
+        # Fingers with the same gate, bulk, width, length and source-drain pair become m copies of
+        # one finger with their mean junction areas and perimeters, which simulates as the separate
+        # fingers do. m is used rather than ng, because the kit's models divide edge terms by ng.
         key = (model.lower(), g, b, frozenset((d, s)), round(params["l"] * 1e9), round(params["w"] * 1e9))
         if key not in groups:
             groups[key] = {"d": d, "s": s, "g": g, "b": b, "model": model, "l": params["l"],
@@ -171,6 +167,9 @@ def main(source, target, cell, schematic=None):
             for j, b in enumerate(sides[1]):
                 if a != b:
                     head.append(f"{words[0]}_{i}{j} {a} {b} {part:.6g}")
+    # Each merged device takes its schematic instance's name, so that benches can probe it
+    # (@n.xdut.xcell1.xm1p.nsg13_lv_nmos[gm]). pre_layout=0, because the wiring capacitance is
+    # extracted and the kit's models then drop their own estimate of it.
     names = schematic_names(schematic) if schematic else {}
     devices = []
     for i, key in enumerate(order):

@@ -1,8 +1,10 @@
-#------------------------------------------------------------------------------
-# ms_gcell_png.py: generates doc/ms_gcell_layout.png from the drawn gain cell
-#------------------------------------------------------------------------------
-# Run with KLayout's Python module: $PYTHON_EXE layout/ms_gcell_png.py GDS PNG
-# (or klayout -zz -r layout/ms_gcell_png.py -rd gds=GDS -rd png=PNG).
+# ==============================================================================================
+# ms_gcell_png.py: plot of the drawn gain cell for the datasheet
+# ==============================================================================================
+"""Plot the drawn layers of the gain cell's GDS as doc/ms_gcell_layout.png.
+
+usage: $PYTHON_EXE layout/ms_gcell_png.py GDS PNG
+"""
 import os
 import sys
 
@@ -33,6 +35,7 @@ def main(gds, png):
 
 
 if __name__ == "__main__":
+    # also klayout -zz -r layout/ms_gcell_png.py -rd gds=GDS -rd png=PNG
     if "gds" in globals() and "png" in globals():
         main(gds, png)  # noqa: F821 (klayout -rd)
     elif len(sys.argv) == 3:
