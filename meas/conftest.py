@@ -1,3 +1,6 @@
+# ==============================================================================================
+# conftest.py: helpers of the meas/ tests
+# ==============================================================================================
 """Helpers of the meas/ tests: run a script as a subprocess and read or reject its figures."""
 import os
 import re

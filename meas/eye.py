@@ -1,16 +1,9 @@
+# ==============================================================================================
+# eye.py: eye figures of a differential transient
+# ==============================================================================================
 """Eye of a differential transient: height, swing, bit errors and delay against the bits sent.
 
-  python3 meas/eye.py RAW --p 'v(op)' --n 'v(on)' --bits FILE --rate 16e9 --t0 T0 --skip TS
-      [--png out.png]
-
-The signal is p - n; the driver is non-inverting, so an output one is positive.  Bit i is sent
-from t0 + i/rate.  The integer lag (0 to 64 bits) is the one whose bit-averaged output has the
-largest |correlation| with the +-1 bits; the sampling phase (one of 64 a bit, searched over that
-lag's bit slot and its two neighbours) is the one with the widest vertical opening for the
-polarity that correlation found (ties go to the widest mean separation, then to the middle of
-the run of phases).
-Errors are then counted at that phase against the bits as sent, never inverted, with the
-decision at 0 V, over the bits whose sample time is after TS.
+usage: python3 meas/eye.py RAW --p 'v(op)' --n 'v(on)' --bits FILE --rate 16e9 --t0 T0 --skip TS [--png PNG]
 """
 import argparse
 import os
@@ -58,7 +51,8 @@ def sample(t, d, times):
 def align(t, d, bits, rate, t0, tmin, tmax=None):
     """Lag, phase and samples of the output against the bits sent from t0.
 
-    Only bit slots and sample times inside [tmin, tmax] are used (tmax: end of the data).
+    The signal is p - n, and bit i is sent from t0 + i/rate. Only bit slots and sample times
+    inside [tmin, tmax] are used (tmax: end of the data).
     Returns a dict: lag (bits), phase (0..NPHASE-1), polarity (+1/-1), delay (s, sample instant
     minus the centre of the bit sent), ts (sample time of each bit), y (p - n there), use (bits
     that count).
@@ -76,6 +70,7 @@ def align(t, d, bits, rate, t0, tmin, tmax=None):
     inside = (t0 + slot * ui >= tmin) & (t0 + (slot + 1) * ui <= tmax)
     ybar = np.where(inside, ygrid.mean(axis=1), np.nan)          # bit-averaged output
 
+    # lag: the bit-averaged output's largest |correlation| with the +-1 bits
     best = None
     for lag in range(MAXLAG + 1):
         yl = ybar[lag:lag + nb]
@@ -105,7 +100,7 @@ def align(t, d, bits, rate, t0, tmin, tmax=None):
     y1, y0 = pol * y_all[ones], pol * y_all[zeros]
     opening = y1.min(axis=0) - y0.max(axis=0)
     sep = y1.mean(axis=0) - y0.mean(axis=0)             # mean separation, for ties
-    # widest opening; among equal ones (a flat ideal eye, or a few wrong bits that pin the
+    # widest opening for the polarity found; among equal ones (a flat ideal eye, or a few wrong bits that pin the
     # opening) the widest mean separation; then the middle of that run of phases
     best = opening >= opening.max() - 1e-9
     best &= sep >= sep[best].max() - 1e-9
@@ -120,7 +115,10 @@ def align(t, d, bits, rate, t0, tmin, tmax=None):
 
 
 def eye_figures(bits, a):
-    """Eye height, swing, errors and bits checked at the aligned phase, against bits as sent."""
+    """Eye height, swing, errors and bits checked at the aligned phase, against bits as sent.
+
+    The bits are never inverted, because the driver is non-inverting, and each is decided at 0 V.
+    """
     use = a["use"]
     y, b = a["y"][use], bits[use]
     if not (b == 1).any() or not (b == 0).any():

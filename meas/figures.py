@@ -1,7 +1,12 @@
+# ==============================================================================================
+# figures.py: error type, figure printer and runner
+# ==============================================================================================
 """Shared plumbing of the measurement scripts: the error type, the figure printer, the runner.
 
 A script prints its figures as 'name = number' lines only when every figure is a finite number;
 any error goes to stderr with no figure line, and the exit code is 1.
+
+usage: from figures import MeasError, print_figures, run
 """
 import math
 import sys

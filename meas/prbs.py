@@ -1,13 +1,19 @@
+# ==============================================================================================
+# prbs.py: PRBS7, PRBS15 and the stress pattern
+# ==============================================================================================
 """PRBS7 (x^7 + x^6 + 1), PRBS15 (x^15 + x^14 + 1) and the 64-ones / 64-zeros stress pattern.
 
-Fibonacci form: the first seven bits are the seed, most significant bit first; after them
-b[k] = b[k-7] xor b[k-6].  The period is 127 for any nonzero seed (seed 0x7F by default:
-seven ones, then 0000001...).  PRBS15 is the same with b[k] = b[k-15] xor b[k-14], period 32767.
+usage: from prbs import prbs7, prbs15, stress64
 """
 
 
 def prbs7(nbits, seed=0x7F):
-    """List of nbits PRBS7 bits (0/1)."""
+    """List of nbits PRBS7 bits (0/1).
+
+    Fibonacci form: the first seven bits are the seed, most significant bit first; after them
+    b[k] = b[k-7] xor b[k-6]. The period is 127 for any nonzero seed (0x7F by default: seven
+    ones, then 0000001...).
+    """
     if not 0 < seed < 0x80:
         raise ValueError(f"PRBS7 seed must be 1..0x7F, got {seed:#x}")
     if nbits < 0:
@@ -22,7 +28,7 @@ def prbs7(nbits, seed=0x7F):
 
 
 def prbs15(nbits, seed=0x7FFF):
-    """List of nbits PRBS15 bits (0/1)."""
+    """List of nbits PRBS15 bits (0/1): b[k] = b[k-15] xor b[k-14], period 32767."""
     if not 0 < seed < 0x8000:
         raise ValueError(f"PRBS15 seed must be 1..0x7FFF, got {seed:#x}")
     if nbits < 0:

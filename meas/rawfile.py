@@ -1,9 +1,11 @@
+# ==============================================================================================
+# rawfile.py: reader for ngspice raw files
+# ==============================================================================================
 """Reader for ngspice raw files (binary and ascii, real and complex, one or more plots).
 
-A plot is a header of 'Key: value' lines, a 'Variables:' list, then 'Binary:' (native
-little-endian doubles, one or two a value) or 'Values:' (ascii, 'index<TAB>value' then one value
-a line, 're,im' when complex).  Another plot may follow.  Anything else is an error that names
-the file and the reason: the reader never guesses.
+Anything unexpected is an error that names the file and the reason: the reader never guesses.
+
+usage: from rawfile import read_raw, real_vector
 """
 import numpy as np
 
@@ -38,7 +40,12 @@ def _count(text, key, path):
 
 
 def _read_plot(data, pos, path):
-    """Parse one plot from offset pos; return (plot dict, position after it)."""
+    """Parse one plot from offset pos; return (plot dict, position after it).
+
+    A plot is a header of 'Key: value' lines, a 'Variables:' list, then 'Binary:' (native
+    little-endian doubles, one or two a value) or 'Values:' (ascii, 'index<TAB>value' then one
+    value a line, 're,im' when complex). Another plot may follow.
+    """
     head = {}
     while True:
         text, pos = _line(data, pos, path)

@@ -1,12 +1,9 @@
+# ==============================================================================================
+# sparam.py: mixed-mode figures of the driver's four-port
+# ==============================================================================================
 """Mixed-mode figures of an ngspice .sp run of the driver as a four-port.
 
-  python3 meas/sparam.py RAW [--png out.png]
-
-Ports: 1 inp, 2 inn, 3 outp, 4 outn, each 50 ohm.  ngspice 45 writes S_ij (response at port i,
-drive at port j) as the vectors s_i_j, and the scale as a complex 'frequency'.  scikit-rf's
-se2gmm(p=2) pairs consecutive ports, (1,2) and (3,4), takes the differential wave as the first
-port of a pair minus the second, and orders the result d1, d2, c1, c2; so the ngspice port order
-goes in as it is (tests/cases/sp_amp.cir checks this against the analytic answer).
+usage: python3 meas/sparam.py RAW [--png PNG]
 """
 import argparse
 import os
@@ -23,7 +20,11 @@ F_MATCH = 8e9       # S11 and S22 are judged up to here, Hz
 
 
 def read_s4(path):
-    """(frequency in Hz, S as an array nf x 4 x 4) from an ngspice .sp raw file."""
+    """(frequency in Hz, S as an array nf x 4 x 4) from an ngspice .sp raw file.
+
+    Ports 1 inp, 2 inn, 3 outp, 4 outn, each 50 ohm. ngspice 45 writes S_ij (response at port i,
+    drive at port j) as the vectors s_i_j, and the scale as a complex 'frequency'.
+    """
     vecs = rawfile.read_raw(path)
     f = rawfile.vector(vecs, "frequency", path)
     if np.iscomplexobj(f):
@@ -42,7 +43,12 @@ def read_s4(path):
 
 
 def mixed_mode(f, s, z0=50.0):
-    """Mixed-mode S (nf x 4 x 4, order d1 d2 c1 c2) of the single-ended four-port."""
+    """Mixed-mode S (nf x 4 x 4, order d1 d2 c1 c2) of the single-ended four-port.
+
+    se2gmm(p=2) pairs consecutive ports, (1,2) and (3,4), and takes the differential wave as the
+    first port of a pair minus the second, so the ngspice port order goes in as it is
+    (tests/cases/sp_amp.cir checks this against the analytic answer).
+    """
     import skrf
     net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=z0)
     net.se2gmm(p=2)

@@ -1,19 +1,10 @@
+# ==============================================================================================
+# stim.py: PWL bench sources for a bit pattern
+# ==============================================================================================
 """Differential PWL bench source pair for a bit pattern, and a sidecar file of the bits sent.
 
-  python3 meas/stim.py --pattern prbs7 --rate 16e9 --bits 254 --edge 15e-12 --t0 1e-9 \
-      --amp ain --nodes sp sn --out build/stim/prbs16g
-
-writes build/stim/prbs16g.inc (vstim_p, vstim_n) and build/stim/prbs16g.bits.
-
-Waveform: both sources are 0 before t0.  Bit i spans t0 + i/rate to t0 + (i+1)/rate; a one puts
-the positive node at +amp/2 and the negative node at -amp/2 (so p - n swings 2 amp peak to
-peak: amp = 0.3 for a 600 mVpp differential input).  Every change of level is a linear
-edge of 0-100% time 'edge' centred on the bit boundary, so the differential signal crosses zero
-on the boundary.  The first edge starts from 0 at t0 (half the swing, at the same slope) and
-after the last bit the sources go back to 0 the same way, reaching it at the end of that bit.
-With --segments K the pattern is sent again from each segment start t0 + k*T, with amplitude
-parameters amp1..ampK; the bits file then holds the bits of one segment.  With --filesource the
-same corners go to OUT.txt, read by one XSPICE filesource (for records of thousands of bits).
+usage: python3 meas/stim.py --pattern prbs7 --rate 16e9 --bits 254 --edge 15e-12 --t0 1e-9 --amp ain
+       --nodes sp sn --out build/stim/prbs16g
 """
 import argparse
 import os
@@ -25,7 +16,13 @@ import prbs  # noqa: E402
 
 
 def segment_points(bits, start, ui, edge):
-    """PWL corners of one segment as (time, level) with level in -1, 0, +1 (units of amp/2)."""
+    """PWL corners of one segment as (time, level) with level in -1, 0, +1 (units of amp/2).
+
+    Bit i spans start + i ui to start + (i+1) ui. Every change of level is a linear edge of 0-100%
+    time edge centred on the bit boundary, so the differential signal crosses zero on the boundary.
+    The first edge starts from 0 at start (half the swing, at the same slope), and after the last
+    bit the level returns to 0 the same way, reaching it at the end of that bit.
+    """
     h = edge / 2
     lv = [1 if b else -1 for b in bits]
     pts = [(start, 0), (start + h, lv[0])]
@@ -39,7 +36,11 @@ def segment_points(bits, start, ui, edge):
 
 
 def waveform(bits, rate, edge, t0, segments=1, segment_time=None):
-    """Corners of the whole stimulus as (time, level, segment index)."""
+    """Corners of the whole stimulus as (time, level, segment index).
+
+    Both sources are 0 before t0. With segments K the pattern is sent again from each segment
+    start t0 + k segment_time, with amplitude parameters amp1..ampK.
+    """
     ui = 1.0 / rate
     if not 0 < edge < ui:
         raise ValueError(f"edge {edge:g} s must be > 0 and shorter than a bit ({ui:g} s)")
@@ -65,7 +66,11 @@ def waveform(bits, rate, edge, t0, segments=1, segment_time=None):
 
 
 def pwl_source(name, node, pts, amps, sign):
-    """One PWL voltage source; values are expressions of the amplitude parameters."""
+    """One PWL voltage source; values are expressions of the amplitude parameters.
+
+    A one puts the positive node at +amp/2 and the negative node at -amp/2, so p - n swings 2 amp
+    peak to peak: amp = 0.6 gives 600 mVpp differential at a matched 50 ohm input.
+    """
     words = []
     for t, lv, k in pts:
         v = sign * lv
@@ -131,7 +136,8 @@ def main(argv=None):
            pwl_source("vstim_p", p, pts, amps, +1),
            pwl_source("vstim_n", n, pts, amps, -1), ""]
     if a.filesource:
-        # ngspice searches a long PWL from its start at every step; filesource reads on
+        # ngspice searches a long PWL from its start at every step; filesource reads on, so it
+        # serves records of thousands of bits
         table = os.path.basename(a.out) + ".txt"
         inc[2:4] = [f"astim %v([{p} {n}]) stim_table",
                     f".model stim_table filesource (file=\"{table}\" amploffset=[0 0] "
@@ -144,6 +150,7 @@ def main(argv=None):
     d = os.path.dirname(a.out)
     if d:
         os.makedirs(d, exist_ok=True)
+    # OUT.inc holds vstim_p and vstim_n; OUT.bits holds the bits of one segment
     with open(a.out + ".inc", "w") as fh:
         fh.write("\n".join(inc))
     with open(a.out + ".bits", "w") as fh:

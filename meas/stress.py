@@ -1,17 +1,9 @@
+# ==============================================================================================
+# stress.py: largest terminal voltages of the lv devices
+# ==============================================================================================
 """Largest voltage across any pair of terminals of every sg13_lv device, from a transient.
 
-  python3 meas/stress.py RAW --listing FILE --t0 T0 [--phase NAME:START:END ...] [--group NAME:TEXT ...]
-
-The device list is ngspice's own expanded netlist ('listing e > FILE' in the deck): each line of an
-sg13_lv MOS reads 'n.PATH.nsg13_lv_Xmos D G S B PATH:sg13g2_lv_Xmos_psp ...', with the nodes as the
-raw file names them, so no hierarchy is parsed here.  The raw file must hold every node voltage
-('save all').  For each device, |Vgs|, |Vgd| and |Vds| are taken at every time point after T0;
-the largest over all devices is vmax_lv_v.  Each --phase also prints vmax_NAME_v over its window,
-and the worst device, its terminal pair and time are printed as a plain line (not a figure).  Each
---group prints vmax_NAME_v over the devices whose name holds TEXT (for example gcell:.xcell, the
-gain cells alone), with its worst device on a plain line.
-vjunction_v is the largest reverse bias of an nMOS drain or source junction to its bulk (sg13_lv
-and sg13_hv), the grounded substrate.
+usage: python3 meas/stress.py RAW --listing FILE --t0 T0 [--phase NAME:START:END ...] [--group NAME:TEXT ...]
 """
 import argparse
 import os
@@ -28,7 +20,12 @@ DEVICE = re.compile(r"^\s*(?:\d+\s*:\s*)?(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+
 
 
 def devices(path):
-    """[(name, d, g, s, b, kind 'lv'/'hv', 'n'/'p')] from an ngspice expanded listing."""
+    """[(name, d, g, s, b, kind 'lv'/'hv', 'n'/'p')] from an ngspice expanded listing.
+
+    The listing is the deck's own ('listing e > FILE'): each MOS line reads
+    'n.PATH.nsg13_lv_Xmos D G S B PATH:sg13g2_lv_Xmos_psp ...', with the nodes as the raw file
+    names them, so no hierarchy is parsed here.
+    """
     found = []
     with open(path, errors="replace") as fh:
         for line in fh:
@@ -75,8 +72,12 @@ def main():
     in_group = {name: (0.0, "", 0.0) for name, _ in groups}
     zero = np.zeros_like(t)
     worst, junction, per_phase = (0.0, "", 0.0), 0.0, {name: 0.0 for name, _ in phases}
+    # |Vgs|, |Vgd| and |Vds| of every lv device at every point after t0; the worst device of the
+    # whole span and of each group is printed on a plain line, not as a figure
     for name, d, g, s, b, kind, pol in devices(a.listing):
         vd, vg, vs, vb = (zero if (x := node(vecs, n, a.raw)) is None else x for n in (d, g, s, b))
+        # vjunction_v: the largest reverse bias of an nMOS drain or source junction to its bulk,
+        # the grounded substrate (lv and hv)
         if kind == "hv":
             if pol == "n":
                 junction = max(junction, float(np.max((np.maximum(vd, vs) - vb)[keep])))

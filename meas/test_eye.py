@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_eye.py: tests of eye.py
+# ==============================================================================================
 """meas/eye.py on the ngspice eye cases, on ideal waveforms with a known answer, and on bad input."""
 import struct
 

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_prbs_stim.py: tests of prbs.py and stim.py
+# ==============================================================================================
 """meas/prbs.py and meas/stim.py: the sequence, the stress pattern and the PWL sources."""
 import re
 

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_rawfile.py: tests of rawfile.py
+# ==============================================================================================
 """meas/rawfile.py on raw files written by a real ngspice run, and on garbled copies of them."""
 import os
 import shutil

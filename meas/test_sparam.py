@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_sparam.py: tests of sparam.py
+# ==============================================================================================
 """meas/sparam.py on ngspice .sp runs of tests/cases/sp_amp.cir, against the analytic answer."""
 import numpy as np
 import pytest

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_testpin.py: tests of testpin.py
+# ==============================================================================================
 """meas/testpin.py on the ngspice test-pin case (tests/cases/testpin_dut.cir) and on bad input."""
 import numpy as np
 import pytest

@@ -1,14 +1,11 @@
+# ==============================================================================================
+# testpin.py: test-pin reading against the true output swing
+# ==============================================================================================
 """Test-pin reading against the true output swing, swing by swing.
 
-  python3 meas/testpin.py RAW [RAW ...] --p 'v(op)' --n 'v(on)' --pin 'v(tpin)' --bits FILE
-      --rate 500e6 --t0 T0 --base-window A:B --peak-window A:B --swing-window A:B --k K
-      [--segments N --segment-time T]
-
-Each RAW holds one swing, or N segments T apart; segment k starts at t0 + k T and sends the bits
-of FILE from its start.  Windows are times from the segment's start.  base and peak are the
-pin's means over their windows, reading = K (peak - base) with K fixed (never fitted), and the
-true swing is the mean one level minus the mean zero level of p - n at the bit centres (found as
-in eye.py) over the swing window.  Swings are numbered in the order read, from 1.
+usage: python3 meas/testpin.py RAW [RAW ...] --p 'v(op)' --n 'v(on)' --pin 'v(tpin)' --bits FILE
+       --rate 500e6 --t0 T0 --base-window A:B --peak-window A:B --swing-window A:B --k K
+       [--segments N --segment-time T]
 """
 import argparse
 import os
@@ -82,7 +79,11 @@ def window(text):
 
 
 def read_swing(t, d, pin, bits, o, start):
-    """(true swing, reading) of the segment that starts at start."""
+    """(true swing, reading) of the segment that starts at start.
+
+    Windows are times from the segment's start. base and peak are the pin's means over their
+    windows, and reading = K (peak - base) with K fixed, never fitted.
+    """
     base = window_mean(t, pin, start + o.base_window[0], start + o.base_window[1])
     peak = window_mean(t, pin, start + o.peak_window[0], start + o.peak_window[1])
     swing = true_swing(t, d, bits, o.rate, start,
@@ -117,6 +118,7 @@ def main():
         pin = rawfile.real_vector(rawfile.read_raw(path), o.pin, path)
         if not np.all(np.isfinite(pin)):
             raise MeasError(f"{path}: {o.pin} holds NaN or inf")
+        # each RAW holds one swing, or N segments T apart that each send the bits from their start
         for k in range(o.segments):
             start = o.t0 + k * (o.segment_time or 0.0)
             try:
@@ -125,6 +127,7 @@ def main():
                 raise MeasError(f"{path}, segment {k + 1}: {e}")
             swings.append(swing)
             readings.append(reading)
+    # swings numbered in the order read, from 1
     figs, errs = {}, []
     for i, (swing, reading) in enumerate(zip(swings, readings), 1):
         figs[f"swing_{i}_vpp"] = swing
