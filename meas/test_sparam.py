@@ -8,7 +8,7 @@ import pytest
 from conftest import assert_failed, case, figures, run_script
 import sparam
 
-GAIN_ROW_DB = 10.0      # specification.md: differential gain at 1 GHz of at least 10 dB
+GAIN_ROW_DB = 10.0      # gain row: at least 10 dB differential at 1 GHz
 
 # sp_amp.cir parameters of each case (make_cases.py)
 CASES = {"sp_13db": dict(gd=0.089337, gc=0.02, cin=0.2e-12, cout=0.5e-12, rdiff=1e9),
