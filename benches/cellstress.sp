@@ -1,4 +1,4 @@
-* cellstress: one gain cell through 64 ones, one through a static edge
+* cellstress: two gain cells, through 64 ones and a static edge
 * ----------------------------------------------------------------------------------------------
 
 *** Include

@@ -1,4 +1,4 @@
-* static: the input held static, then the first opposite edge, 3.465 V
+* static: input held static, then the first opposite edge, 3.465 V
 * ----------------------------------------------------------------------------------------------
 
 *** Include

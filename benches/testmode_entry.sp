@@ -1,4 +1,4 @@
-* testmode_entry: te raised while tclk is low, then PRBS7 at 500 Mb/s
+* testmode_entry: te raised with tclk low, then PRBS7 at 500 Mb/s
 * ----------------------------------------------------------------------------------------------
 
 *** Include

@@ -1,4 +1,4 @@
-* testmode_exit: te falls after a long test, DC blocks on the inputs
+* testmode_exit: te falls after a long test
 * ----------------------------------------------------------------------------------------------
 
 *** Include

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ms_omux: test-pin select, peak or baseline (design review R9)} -600 -1400 0 0 0.3 0.3 {}
+T {ms_omux: test-pin select, peak or baseline} -600 -1400 0 0 0.3 0.3 {}
 T {tpin carries the meter (100 pF parallel 1 Mohm), driven by the ms_pdet followers through the selected gate.} -600 -1375 0 0 0.3 0.3 {}
 T {Read the baseline first, because the pin then falls to the peak (up to 0.33 V at 1.8 Vpp) in about 20 ns,} -600 -1350 0 0 0.3 0.3 {}
 T {while a rising step only slews at 4 mV/ns.} -600 -1325 0 0 0.3 0.3 {}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 120 -435 0 1 {name=l17 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 80 -405 0 0 {name=l18 sig_type=std_logic lab=tselb}
 C {lab_pin.sym} 120 -375 0 1 {name=l19 sig_type=std_logic lab=tpin}
 C {lab_pin.sym} 120 -405 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MBN: baseline gate (tsel = 0), nMOS half, as MKN} 190 -435 0 0 0.25 0.25 {}
+T {MBN: baseline gate (tsel = 0), nMOS half, as MKN; both levels are read (design review R9)} 190 -435 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -405 0 0 {name=MBP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -435 0 1 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 980 -405 0 0 {name=l22 sig_type=std_logic lab=tsel}

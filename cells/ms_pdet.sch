@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ms_pdet: test-pin amplitude detector on vdd12 (design review R1, R12)} -600 -1400 0 0 0.3 0.3 {}
+T {ms_pdet: test-pin amplitude detector on vdd12} -600 -1400 0 0 0.3 0.3 {}
 T {Reading = K (vpk - vbase), K = -4 / (k g1 g2 (1 - e)) = -4 / (0.76 x 1.00 x 0.95 x 0.994) = -5.6 at every corner} -600 -1375 0 0 0.3 0.3 {}
 T {(meas/testpin_k.txt). e = 0.006 is the valley's time average below its bit-centre level (testpin at tt, 0.37 and 1.45 Vpp).} -600 -1350 0 0 0.3 0.3 {}
 T {Current from vdd12: 80 + 2 x 400 + 2 x 3 + 2 (vb) = 890 uA (hand)} -600 -1325 0 0 0.3 0.3 {}
