@@ -100,8 +100,8 @@ def align(t, d, bits, rate, t0, tmin, tmax=None):
     y1, y0 = pol * y_all[ones], pol * y_all[zeros]
     opening = y1.min(axis=0) - y0.max(axis=0)
     sep = y1.mean(axis=0) - y0.mean(axis=0)             # mean separation, for ties
-    # widest opening for the polarity found; among equal ones (a flat ideal eye, or a few wrong bits that pin the
-    # opening) the widest mean separation; then the middle of that run of phases
+    # widest opening for the polarity found; among equal ones (a flat ideal eye, or a few wrong
+    # bits that pin the opening) the widest mean separation; then the middle of that run of phases
     best = opening >= opening.max() - 1e-9
     best &= sep >= sep[best].max() - 1e-9
     k = k1 = int(np.argmax(best))
