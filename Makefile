@@ -127,11 +127,18 @@ crossed: all
 	  grep -E "^$$b $$c|^row .*missed|Transient op" build/crossed/$$b-$$c.log || echo "$$b $$c: no figures (build/crossed/$$b-$$c.log)"; \
 	done; done
 
+# The configurations run side by side: the drawn cell's on two cores, beside the driver's, whose
+# longest run (testpin at fast_hot, about 28 minutes) sets the time either way.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES   := $(shell nproc)
 test: all
 	$(PYTHON) -m pytest -q meas/
-	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff_$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff_$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' ; done
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  if [ $$c = signoff/moorstack.toml ]; then j=$(CORES); else j=2; fi; \
+	  signoff run -j $$j $$c > build/signoff_$$n.log 2>&1 & done; wait
+	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  tail -n 1 build/signoff_$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)'; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Every supply order at fast and slow, with the bench's 100 nF input blocks (the sequencing row) and

@@ -92,7 +92,7 @@ The table holds every finding in the order of the reviews.
        vdd12 at 0 gives mission mode with the test path open.
      - Row sequencing (fast and slow, four orders, 3.465 V, the bench's 100 nF input blocks);
        ``make sequencing`` adds 1 nF blocks.
-     - sequencing 2.56 V at fast and 2.58 V at slow, every order, on the mux's mission nMOS while the 100 nF blocks charge (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks 1.29 V (``make sequencing``, recorded on the mux's branch). Pending (design notes, item 23).
+     - sequencing 2.56 V at fast and 2.58 V at slow, every order, on the mux's mission nMOS while the 100 nF blocks charge (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks 1.29 V when ibias comes with or before vdd and 1.40 V when it comes after (signoff sim, 2026-12-20). Two more recorded attempts, 2.58 V and 1.90 V: pending after three attempts (design notes, items 23 and 40).
    * - R9
      - No select for the test pin.
      - low

@@ -94,8 +94,7 @@ def plot_stress(spec, vals, path):
                 default=None)
     if worst is None:
         raise MeasError("values.csv has no stress_64_ones value")
-    corner = worst[1].split()[0]
-    folder = one(os.path.join(spec, "stress64", f"{corner}_*"))
+    folder = one(os.path.join(spec, "stress64", worst[1].replace(" ", "_").replace("=", "_")))
     vecs = rawfile.read_raw(os.path.join(folder, "stress64.raw"))
     t = np.real(rawfile.vector(vecs, "time", "stress64.raw"))
     devs = {name.split(".")[-2]: (d, g, s) for name, d, g, s, b, kind, pol in

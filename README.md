@@ -76,7 +76,7 @@ the pending list (`signoff/pending`).
 Set up and run the main job (the whole driver at typical, 16 Gb/s PRBS7, through `signoff sim`;
 prints eye height, swing, bit errors and power, and writes `build/eye_tt.png`):
 
-    python3 -m pip install numpy scikit-rf matplotlib pytest klayout && make eye
+    python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout && make eye
 
 Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each configuration in
 `signoff/`, then the pending list), exactly as CI does:

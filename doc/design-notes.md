@@ -213,3 +213,16 @@ that gave them and say whether they are schematic or extracted.
     source from its first point at every step, so 65,000 corners cost time that grows with the
     square of the record (2,048 bits 3 s, 8,192 bits 22 s). Fix: the record is read by an XSPICE
     filesource (meas/stim.py --filesource), 40 s for the whole 32,767 bits at 25 Gb/s.
+
+## Power-up
+
+40. **Sequencing still fails with the bench's 100 nF blocks, and with 1 nF when ibias comes late.**
+    The blocks charge from vg1's ladder tap (about 8 kohm): at the end of the vdd ramp vg1 is at
+    0.17 V and the gate line at 0.05 V, while the mux's on-rail is at 2.63 V and vg2 at 2.1 V, so the
+    mux's mission nMOS reads 2.58 V and M1 1.89 V (slow, 3.465 V). Two recorded attempts on copies
+    (`signoff sim ... sequencing`, fast and slow, every order): an hv follower from a ladder tap 0.4 V
+    above vg1 into vg1 left 2.58 V, because the follower sits near its threshold while vg1 lags; the
+    mux's rail ladder split at vg1, so that its rails follow vg1, gave 1.90 V with M1 still at 1.88 V,
+    since vg2 and vg3 hang off the same ladder above a lagging vg1. Neither is adopted. With 1 nF
+    blocks the current design reads 1.29 V when ibias comes with or before vdd and 1.40 V when it
+    comes after (M1, the tails off). A fix needs a vg1 buffer that can source the blocks' charge.

@@ -1,0 +1,229 @@
+# MoorStack datasheet
+
+MoorStack is a 16 Gb/s differential driver for a Mach-Zehnder modulator on IHP SG13G2. Four
+stacked-FET gain cells form a distributed amplifier between a gate line and a drain line, and the
+3.3 V supply swings 1.6 Vpp differential into the modulator's 2 x 50 ohm while no sg13_lv device
+sees more than 1.3 V, even through long runs of one symbol. A production test mode drives the amplifier from an on-chip PRBS7 generator
+and puts its output swing on one DC pin, so that a DC tester can screen the part without a
+high-speed probe.
+
+## 1. Description
+
+Each gain cell is a differential pair of three sg13_lv nMOS in series over an sg13_lv tail. The
+second gate is held by the bias ladder through R_i and C_i, the third follows its own drain through
+a resistive and capacitive divider, so the drain swing is shared between the three devices of a stack in every
+state, through long runs of one symbol and after a static input. The bias mirror copies the bench
+current into the tails and sets the ladder as fractions of vdd. The input mux passes the bench pair
+in mission mode and a divided PRBS7 in test mode. A replica-subtracted peak detector on 1.2 V
+senses the drain line through cap_cmim, and the output mux puts its peak reading or its
+zero-signal baseline on the test pin.
+
+The block diagram shows the signal path and the test block.
+
+```
+ inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre at vg1)
+ (bench,              ▲  ▲           │      │      │      │
+  50 ohm)             │  └ hv open-drain divider   ms_gcell x4, drawn (M1, M2, M3 over Mt; G2 from the ladder,
+ te ──────────────────┘                           │      │      │      │   G3 from its own drain; bleed)
+ tclk ▶ ms_prbs7 (SystemVerilog) ▶ stdcell inverters        ▼
+   ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
+   (2 x 50 ohm rppd, centre ─ cmim ─ vdd)  ▲ 20 uH choke to vdd (each side)   │
+ ibias ▶ ms_bias ▶ vt, vg1, vg2, vg3, vbn                       ms_pdet (cmim sense, replica), 1.2 V
+ tsel ─────────────────────────────────────────────────────────▶ ms_omux ─▶ tpin
+```
+
+Line inductors (Lg 1.1 nH, Ld 1.2 nH) and the chokes are lumped models with a Q of 10, outside the
+drawn cells.
+
+## 2. Pins
+
+The driver has twelve pins. Levels are those of the benches.
+
+| pin        | kind   | level          | function |
+|------------|--------|----------------|----------|
+| inp, inn   | input  | ac             | CML data through 50 ohm, DC-blocked on the board; held at vg1 through 10 kohm inside |
+| outp, outn | output | 3.3 V dc       | drain-line outputs, AC-coupled into the modulator's 2 x 50 ohm |
+| vdd        | supply | 3.3 V          | stacks, chokes, ladder, mux gate drive, test divider |
+| vdd12      | supply | 1.2 V          | detector, output mux, logic |
+| vss        | ground | 0 V            | grounded p-substrate |
+| ibias      | input  | about 0.65 V   | bias current, 100 uA into the pin |
+| tclk       | input  | 1.2 V CMOS     | 500 MHz tester clock, held low in mission mode |
+| te         | input  | 1.2 V CMOS     | 1: test mode (on-chip PRBS7); 0: mission mode |
+| tsel       | input  | 1.2 V CMOS     | test-pin select: 1 peak reading, 0 zero-signal baseline |
+| tpin       | output | 0 to 1.2 V dc  | DC test pin, for a meter of 1 Mohm and 100 pF |
+
+## 3. Operating conditions
+
+The figures of section 4 are taken over these conditions, at the five corners named there.
+
+| parameter                   | min    | typ   | max    | unit |
+|-----------------------------|--------|-------|--------|------|
+| vdd                         | 3.135  | 3.3   | 3.465  | V    |
+| vdd12                       | 1.14   | 1.2   | 1.26   | V    |
+| ambient temperature         | 0      | 27    | 100    | C    |
+| ibias                       |        | 100   |        | uA   |
+| input swing, differential   |        | 600   |        | mVpp |
+| bit rate, mission mode      |        | 16    |        | Gb/s |
+| load, each output           |        | 50    |        | ohm  |
+| tclk, test mode             |        | 500   |        | MHz  |
+
+The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
+(ff, 3.465 V, 0 C) and fast_hot (ff, 3.465 V, 100 C), with resistors, capacitors and bipolars at wcs
+in the slow corners and bcs in the fast ones; vdd12 is 1.2, 1.14, 1.14, 1.26 and 1.26 V. The stress
+rows are taken at 3.465 V at every corner.
+
+## 4. Electrical characteristics
+
+The table gives each row at every corner from one run: `bash .ci/run` on a clean clone,
+2026-12-20 (`signoff run signoff/moorstack.toml`). The four gain cells simulate their extracted
+layout (*extracted*); every other block simulates its schematic. Model rows come from the Verilog-A
+model fitted to those transistors at the same corner (*model*).
+
+| row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
+|---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
+| differential gain at 1 GHz            | >= 10      | 10.68  | 9.72   | 11.05     | 10.78  | 9.43     | dB   | extracted |
+| 3-dB bandwidth                        | >= 8       | 9.56   | 8.44   | 8.84      | 10.40  | 10.14    | GHz  | extracted |
+| least mu, 10 MHz to 50 GHz            | >= 1       | 1.093  | 1.089  | 1.087     | 1.098  | 1.100    |      | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.209     | 1.264  | 1.263    | V    | extracted |
+| junction reverse bias, 64 ones        | <= 12      | 3.97   | 3.92   | 3.98      | 4.00   | 3.94     | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.256  | 1.244  | 1.314     | 1.273  | 1.269    | V    | extracted |
+| test-mode entry, 3.465 V              | <= 1.3     | 1.211  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
+| test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278    | V    | extracted |
+| bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
+| test-pin error against true swing     | <= 10      | 1.92   | 4.33   | 3.27      | 2.34   | 1.21     | %    | extracted |
+| test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
+| test-mode output swing                |            | 1.77   | 1.33   | 1.68      | 1.98   | 1.64     | Vpp  | extracted |
+| common-mode ringing, decay ratio      | <= 0.5     | 0.022  | 0.019  | 0.015     | 0.029  | 0.036    |      | extracted |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -9.48  | -9.85  | -9.99     | -9.24  | -9.18    | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.50 | -12.91 | -12.73    | -10.31 | -10.47   | dB   | extracted |
+| model against transistors at 1 GHz    | <= 0.5     | 0.022  | 0.022  | 0.016     | 0.035  | 0.039    | dB   | model     |
+| gain at 1 GHz on the model            | >= 10      | 10.70  | 9.74   | 11.07     | 10.82  | 9.47     | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 65.1   | 64.5   | 66.0      | 63.4   | 62.3     | %    | model     |
+
+The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
+cell alone. The next table gives the worst figure of each, from the same run.
+
+| row                                                  | limit      | figure              | view      |
+|------------------------------------------------------|------------|---------------------|-----------|
+| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.41 V              | extracted |
+| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.79 Vpp            | extracted |
+| power, both supplies, tt                             | <= 340 mW  | 169 mW              | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -1.87 to 2.06 mV    | extracted |
+| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.369 (slow_cold), 1.726 Vpp (slow) | extracted |
+| supply sequencing, any order, 100 nF input blocks    | <= 1.3 V   | 2.58 V (slow)       | extracted |
+| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.177 V (slow_cold) | extracted |
+| PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
+| logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
+
+Figures that miss their limit are listed in section 9 with the reason.
+
+## 5. Typical curves
+
+|Sdd21| of the whole driver at the five corners, from the ac bench (extracted gain cells):
+
+![Sdd21 at the corners](sdd21_corners.png)
+
+The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.41 V high
+and 1.53 Vpp of mean swing.
+
+![eye at slow](eye_slow.png)
+
+The first gain cell's devices through the 64-ones run (shaded) at the corner where the stress row is
+worst (fast, 3.465 V). Each trace is the largest of |Vgs|, |Vgd| and |Vds| of one device. The
+row's worst figure at this corner, 1.264 V, is in the output mux; the gain cells stay below 1.21 V.
+
+![stack voltages through 64 ones](stress64.png)
+
+The test pin's reading against the true output swing at the five corners, with the 10% band, from
+the testpin bench:
+
+![test-pin reading against swing](testpin.png)
+
+The curves were drawn by `make datasheet-plots` (meas/plots.py) from the run of section 4.
+
+## 6. Test mode and tester procedure
+
+In test mode the on-chip PRBS7 generator (x^7 + x^6 + 1, seed 7'h7F) drives the gate line through
+the input mux's divider at the tester's clock rate, and the detector reads the drain line's swing.
+The reading is the difference of two DC levels at the test pin taken with the same meter, so the
+meter's offset cancels, and the baseline is the replica's zero-signal level.
+
+1. Enable: apply vdd, vdd12 and ibias, then take te high with tclk running at 500 MHz. The
+   generator leaves its seed on the third rising tclk edge after te rises.
+2. Pattern: keep tclk running and wait 10 us before the first reading. The detector's sense nodes
+   settle through their 5.4 Mohm bias within 1 to 2 us of the pattern's start (testpin bench).
+3. Read the baseline: set tsel low and read tpin once it has settled (within 1 mV 140 ns after
+   tsel switches, with a 1 Mohm, 100 pF meter).
+4. Read the peak: set tsel high and read tpin after the same wait.
+5. Subtract and scale: the swing is K (peak - baseline) with K = -5.60 (the peak lies below the
+   baseline). K is fixed by the design and is the same at every corner.
+6. Return to mission mode by taking te low. The generator is preset to its seed at once, and its
+   outputs stay static.
+
+The swing can also be read in mission mode with the bench's own 500 Mb/s pattern on inp and inn,
+which is how the test-pin rows above were measured (0.37 to 1.74 Vpp true swing). In test mode the
+output swing is 1.33 Vpp at slow and up to 1.98 Vpp at fast (section 4).
+
+## 7. Behavioural model
+
+models/ms_driver.va (OpenVAF) models the driver as input offset, a tanh compression and the
+transfer function gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), driving a current into two 50 ohm
+back terminations. At each corner the model bench fits it to the transistors: gain, poles and zero
+to |Sdd21| from 0.2 GHz to 6 dB below the 1 GHz gain, holding the 1 GHz gain and the 3-dB point;
+the knee and the offset to the DC transfer of the whole driver. The fitted parameters of the run of
+section 4 are given in the table.
+
+| corner    | gain (V/V) | fp1 = fp2 (GHz) | fz (GHz) | vknee (mV) | fit rms (dB) | model / transistor bandwidth (GHz) |
+|-----------|------------|-----------------|----------|------------|--------------|------------------------------------|
+| tt        | 3.268      | 4.12            | 2.07     | 405        | 0.29         | 9.49 / 9.56                        |
+| slow      | 2.963      | 3.94            | 2.15     | 477        | 0.33         | 8.29 / 8.44                        |
+| slow_cold | 3.457      | 4.11            | 2.23     | 415        | 0.28         | 8.72 / 8.84                        |
+| fast      | 3.242      | 4.05            | 1.85     | 383        | 0.47         | 10.28 / 10.40                      |
+| fast_hot  | 2.775      | 3.97            | 1.82     | 452        | 0.51         | 9.98 / 10.14                       |
+
+The fit always lands on two equal real poles. The offset of the nominal DC transfer is below 0.1 uV
+at every corner, so the model's offset parameter is set by the user (section 4 gives the spread
+over mismatch). Above the fit band the lines' cut-off falls much faster than two poles: at 20 GHz
+the transistors are 16 dB below their 1 GHz gain and the model 8.5 dB (tt). Eyes at 25 Gb/s on the
+model are therefore optimistic.
+
+`make model-records` fits the model at slow and runs PRBS15 through it: at 16 Gb/s the eye is
+1.38 V high with 1.61 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.41 V), and at
+25 Gb/s 0.88 V with 1.37 Vpp (64.5% open).
+
+![model and transistors, slow](model_sdd21.png)
+![DC transfer and the model's tanh, slow](model_transfer.png)
+![model eye, PRBS15 at 16 Gb/s, slow](model_eye16g.png)
+![model eye, PRBS15 at 25 Gb/s, slow](model_eye25g.png)
+
+## 8. Logic and layout
+
+The test-mode generator, rtl/ms_prbs7.sv, has 11 flip-flops. Its testbench checks it in Verilator
+against an independent PRBS7 model (release on the third edge, period 127, the all-zero escape, te
+toggled mid-pattern, te near a clock edge), and a reset test in Icarus finds no unknown output
+after te = 0. Through the kit's stock OpenROAD flow at 500 MHz with slow and fast Liberty and a 5%
+derate it routes with no violation; the worst setup slack is 0.632 ns (slow) and the worst hold
+slack 0.077 ns (fast).
+
+The gain cell is drawn in Magic (layout/ms_gcell.tcl): 11,515 um2, DRC clean and LVS matched in the
+run of section 4, with the pair common-centroid (ABBA) and dummies at the ends. The whole driver
+places it four times as its capacitance extraction.
+
+![drawn gain cell](ms_gcell_layout.png)
+
+## 9. Limits and open rows
+
+Four rows of the specification are not met in the run of section 4. They are carried on the
+project's pending list with their best figures and attempts.
+
+| row                  | limit     | worst figure             | reason |
+|----------------------|-----------|--------------------------|--------|
+| gain at 1 GHz        | >= 10 dB  | 9.43 dB (fast_hot)       | out of reach with the bandwidth row at this power and stress budget (three attempts) |
+| gain on the model    | >= 10 dB  | 9.47 dB (fast_hot)       | the model follows the transistors within 0.04 dB |
+| static input, then an edge | <= 1.3 V | 1.314 V (slow_cold, 3.465 V) | three attempts; 1.244 to 1.273 V at the other corners |
+| supply sequencing    | <= 1.3 V  | 2.58 V (slow)            | the board's 100 nF input blocks charge from vg1's ladder and hold the pins low at power-up (three attempts) |
+
+Until the sequencing row is met, power-up is limited to input coupling capacitors of 1 nF or less
+with ibias applied with or before vdd: the largest lv voltage is then 1.29 V at fast and slow
+(`signoff sim` of the sequencing bench with 1 nF blocks, 2026-12-20). With ibias after vdd it is
+1.40 V, on M1 with the tails off.
