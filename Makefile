@@ -1,20 +1,6 @@
-# MoorStack: build, main job and tests.
-#   make netlists   SPICE of every leaf cell from its xschem schematic (build/netlists/)
-#   make logic      the PRBS7 RTL built for ngspice's d_cosim (build/logic/, mk/logic.mk)
-#   make stim       bench stimuli (build/stim/, written by meas/stim.py)
-#   make eye        the main job: the whole driver at tt, 16 Gb/s PRBS7 (signoff sim); prints eye
-#                   height, swing, bit errors and power, writes build/eye_tt.png
-#   make layout     the drawn gain cell, build/layout/ms_gcell.gds (layout/ms_gcell.tcl, Magic);
-#                   make layout-png redraws doc/ms_gcell_layout.png from it
-#   make model-records  long records on the model at MODEL_CORNER (PRBS15 at 16 and 25 Gb/s, the
-#                   DC transfer), its plots to doc/
-#   make datasheet-plots  the datasheet's curves to doc/, from the benches of the last make test
-#   make crossed    the crossed corners, recorded (build/crossed/)
-#   make sequencing every supply order at fast and slow (benches/sequencing.sp), two block sizes
-#   make flow       the logic through the kit's stock OpenROAD flow at slow and fast (flow/run.py,
-#                   build/flow); prints violations and the worst setup and hold slack
-#   make test       pytest of meas/, then signoff run on each configuration in signoff/, then
-#                   prints signoff/pending
+# ==============================================================================================
+# Makefile: MoorStack build, main job and tests
+# ==============================================================================================
 SHELL := /bin/bash
 ROOT  := $(abspath .)
 CELLS := ms_gcell ms_gterm ms_dterm ms_bias ms_imux ms_pdet ms_omux
@@ -27,8 +13,11 @@ include mk/logic.mk
 include mk/testpin.mk
 
 .PHONY: all netlists stim layout layout-png cellstim model model-records datasheet-plots eye crossed test clean sequencing flow
+
+# ---- Build ----
 all: netlists logic stim layout cellstim model
 
+# leaf cells from xschem
 netlists: $(NETS) build/netlists/cells.spice
 
 # xschem writes its top cell with the .subckt and .ends lines commented out: restore them, and drop .end,
@@ -110,12 +99,30 @@ cellstim: build/stim/cellstress.inc
 build/stim/cellstress.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 208 --leadin 0 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/cellstress
 
+# ---- Main job and tests ----
+# the whole driver at tt, 16 Gb/s PRBS7: eye height, swing, bit errors, power, build/eye_tt.png
 eye: all
 	@rm -rf build/eye
 	signoff sim signoff/moorstack.toml prbs16g --corner tt --out build/eye | tee build/eye.log
 	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
+# The configurations run side by side: the drawn cell's on two cores, beside the driver's, whose
+# longest run (testpin at fast_hot, about 28 minutes) sets the time either way.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES   := $(shell nproc)
+# pytest of meas/, signoff run of every configuration, the pending list
+test: all
+	$(PYTHON) -m pytest -q meas/
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  if [ $$c = signoff/moorstack.toml ]; then j=$(CORES); else j=2; fi; \
+	  signoff run -j $$j $$c > build/signoff_$$n.log 2>&1 & done; wait
+	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  tail -n 1 build/signoff_$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)'; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ---- Recorded runs, not in CI ----
 # Crossed corners (benches/crossed.toml), run once and recorded, never in CI: each block's shortest
 # bench at every crossed corner, one folder a run, on the schematic (the drawn cell as written per finger).
 CROSSED_CORNERS := ff_hot_low tt_bcs tt_wcs ss_bcs_hot ss_bcs_cold
@@ -126,20 +133,6 @@ crossed: all
 	  signoff sim benches/crossed.toml $$b --schematic --corner $$c --out build/crossed/$$b-$$c > build/crossed/$$b-$$c.log 2>&1; \
 	  grep -E "^$$b $$c|^row .*missed|Transient op" build/crossed/$$b-$$c.log || echo "$$b $$c: no figures (build/crossed/$$b-$$c.log)"; \
 	done; done
-
-# The configurations run side by side: the drawn cell's on two cores, beside the driver's, whose
-# longest run (testpin at fast_hot, about 28 minutes) sets the time either way.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES   := $(shell nproc)
-test: all
-	$(PYTHON) -m pytest -q meas/
-	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  if [ $$c = signoff/moorstack.toml ]; then j=$(CORES); else j=2; fi; \
-	  signoff run -j $$j $$c > build/signoff_$$n.log 2>&1 & done; wait
-	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
-	  tail -n 1 build/signoff_$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)'; done
-	@echo "== signoff/pending"; cat signoff/pending
 
 # Every supply order at fast and slow, with the bench's 100 nF input blocks (the sequencing row) and
 # with 1 nF blocks that settle within the hold, so that the order alone is seen.
