@@ -7,6 +7,22 @@ usage: from prbs import prbs7, prbs15, stress64
 """
 
 
+def lfsr(order, nbits, seed, name):
+    """nbits of the Fibonacci LFSR x^order + x^(order-1) + 1, the seed first, MSB first."""
+    top = (1 << order) - 1
+    if not 0 < seed <= top:
+        raise ValueError(f"{name} seed must be 1..{top:#x}, got {seed:#x}")
+    if nbits < 0:
+        raise ValueError(f"number of bits must be >= 0, got {nbits}")
+    state = seed                                  # the top bit is the next bit out
+    bits = []
+    for _ in range(nbits):
+        bits.append((state >> (order - 1)) & 1)
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & top
+    return bits
+
+
 def prbs7(nbits, seed=0x7F):
     """List of nbits PRBS7 bits (0/1).
 
@@ -14,32 +30,12 @@ def prbs7(nbits, seed=0x7F):
     b[k] = b[k-7] xor b[k-6]. The period is 127 for any nonzero seed (0x7F by default: seven
     ones, then 0000001...).
     """
-    if not 0 < seed < 0x80:
-        raise ValueError(f"PRBS7 seed must be 1..0x7F, got {seed:#x}")
-    if nbits < 0:
-        raise ValueError(f"number of bits must be >= 0, got {nbits}")
-    state = seed                                # bit 6 is the next bit out
-    bits = []
-    for _ in range(nbits):
-        bits.append((state >> 6) & 1)
-        new = ((state >> 6) ^ (state >> 5)) & 1  # taps x^7 and x^6
-        state = ((state << 1) | new) & 0x7F
-    return bits
+    return lfsr(7, nbits, seed, "PRBS7")
 
 
 def prbs15(nbits, seed=0x7FFF):
     """List of nbits PRBS15 bits (0/1): b[k] = b[k-15] xor b[k-14], period 32767."""
-    if not 0 < seed < 0x8000:
-        raise ValueError(f"PRBS15 seed must be 1..0x7FFF, got {seed:#x}")
-    if nbits < 0:
-        raise ValueError(f"number of bits must be >= 0, got {nbits}")
-    state = seed                                  # bit 14 is the next bit out
-    bits = []
-    for _ in range(nbits):
-        bits.append((state >> 14) & 1)
-        new = ((state >> 14) ^ (state >> 13)) & 1  # taps x^15 and x^14
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
+    return lfsr(15, nbits, seed, "PRBS15")
 
 
 def stress64(leadin_bits, after_bits, seed=0x7F):
