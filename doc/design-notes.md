@@ -184,7 +184,8 @@ that gave them and say whether they are schematic or extracted.
     Fix: dummies at vss, strapped to the tap strip.
 34. **The whole driver with four extracted cells did not finish stress64 in 15 minutes.** Fix:
     layout/merge_fingers.py writes m copies of one finger, as signoff's own extraction simulates them
-    (ac at tt 5.8241 GHz both ways), and splits the capacitance of each rhigh body net between the ends of its bar.
+    (ac at tt 5.8241 GHz both ways), and splits the capacitance of each rhigh body net between the
+    ends of its bar.
 
 ## The logic's flow
 
