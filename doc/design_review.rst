@@ -61,7 +61,7 @@ The table holds every finding in the order of the reviews.
        tail current beside the gain.
      - Row gain_1g at every corner; row model_gain (bench model, the model fitted to the
        transistors at each corner) and its fault tail_halved.
-     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16). model_gain 9.47 dB at fast_hot and 9.74 dB at slow (signoff sim, model bench, 2026-12-20): pending with gain_1g.
+     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16). model_gain 9.47 dB at fast_hot and 9.74 dB at slow, model_agreement 0.039 dB at worst (signoff run, CI clone, 2026-12-20, model fitted to the extracted gain cells): model_gain pending with gain_1g. Fault tail_halved: model_gain 6.79 dB at tt (signoff sim on a patched copy), listed because the row misses without it.
    * - R5
      - The input mux cannot pass vg1 from a 1.2 V rail.
      - high
@@ -77,7 +77,7 @@ The table holds every finding in the order of the reviews.
      - Row testmode_corners (Verilator model from a random start, seed 7). Rows logic_bench and
        logic_reset (bench logic: the RTL in Verilator from a random start, seed 7, against its own
        PRBS7 model, and in Icarus from X), fault prbs7_wrong_tap.
-     - testmode_corners 0 errors at every corner (signoff run, CI clone, 2026-12-20, gain cells extracted). logic_bench 0 failures (release on the third edge, sequence, all-zero escape, te toggled, te rising from 50 ps before to 50 ps after an edge) and logic_reset 0 unknown outputs (signoff sim, 2026-12-20, not yet in a clean-clone run); the wrong tap gives 1509 failures (signoff run --only faults). Met.
+     - testmode_corners 0 errors at every corner (signoff run, CI clone, 2026-12-20, gain cells extracted). logic_bench 0 failures (release on the third edge, sequence, all-zero escape, te toggled, te rising from 50 ps before to 50 ps after an edge) and logic_reset 0 unknown outputs; fault prbs7_wrong_tap caught (signoff run, CI clone, 2026-12-20). Met.
    * - R7
      - The offset bench cannot measure through DC blocks.
      - medium

@@ -116,6 +116,9 @@ def ngspice(folder, deck):
     if done.returncode or bad:
         raise MeasError(f"ngspice {deck} in {folder} failed (exit {done.returncode}): "
                         f"{bad[0] if bad else 'see ' + log}")
+    # a failed operating point silently becomes a transient one: its figures are of an unsettled circuit
+    if re.search(r"transient op started", text, re.I):
+        raise MeasError(f"ngspice {deck}: the operating point converged only by the transient fallback")
     return text
 
 

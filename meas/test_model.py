@@ -42,7 +42,7 @@ def test_response_fit_orders_the_poles():
 
 def test_response_fit_refuses_a_short_band():
     with pytest.raises(MeasError):
-        model.fit_response(F[:20] * 0 + np.linspace(1e9, 1.1e9, 20), np.full(20, 10.0))
+        model.fit_response(np.linspace(1e9, 1.1e9, 20), np.full(20, 10.0))
 
 
 @pytest.mark.parametrize("vos", [-0.012, 0.007])

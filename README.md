@@ -46,9 +46,9 @@ slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
 | test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.33 Vpp; fast_hot 3.9 mV | extracted | met |
 | stability, least mu (ac) | >= 1 | slow_cold 1.087 | extracted | met |
 | common-mode ringing decay (cm_stability; project row) | <= 0.5 | fast_hot 0.036 | extracted | met |
-| static input then an edge (static; project row) | <= 1.3 V | slow_cold 1.314 V | extracted | pending |
+| static input then an edge (static; project row) | <= 1.3 V | slow_cold 1.314 V | extracted | pending after three attempts |
 | test-mode entry and exit (project rows) | <= 1.3 V | fast_hot 1.278 V | extracted | met |
-| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | slow 2.58 V (input mux) | extracted | pending |
+| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | slow 2.58 V (input mux) | extracted | pending after three attempts |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
 | model against the transistors at 1 GHz, model_agreement (model) | <= 0.5 dB | fast_hot 0.039 dB | model, fitted to extracted | met |
