@@ -107,10 +107,11 @@ eye: all
 	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
-# The configurations run side by side: the drawn cell's on two cores, beside the driver's, whose
-# longest run (testpin at fast_hot, about 28 minutes) sets the time either way.
+# The configurations run side by side: the drawn cell's on two cores, the driver's on the rest, whose
+# longest run (testpin at fast_hot, about 28 minutes alone) sets the time. With all cores given to the
+# driver as well, that run slowed to 33 minutes.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES   := $(shell nproc)
+CORES   := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : 2 )))
 # pytest of meas/, signoff run of every configuration, the pending list
 test: all
 	$(PYTHON) -m pytest -q meas/
