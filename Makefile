@@ -107,11 +107,11 @@ eye: all
 	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
-# The configurations run side by side: the drawn cell's on two cores, the driver's on the rest, whose
-# longest run (testpin at fast_hot, about 28 minutes alone) sets the time. With all cores given to the
-# driver as well, that run slowed to 33 minutes.
+# The configurations run side by side: the drawn cell's on two cores beside the driver's on every
+# core. The driver's longest run (testpin at fast_hot, 28 to 33 minutes) sets the time: 35.1 and
+# 39.8 minutes in all on 8 cores, against 40.9 one after the other and 40.5 with the driver on six.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES   := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : 2 )))
+CORES   := $(shell nproc)
 # pytest of meas/, signoff run of every configuration, the pending list
 test: all
 	$(PYTHON) -m pytest -q meas/
