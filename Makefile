@@ -125,13 +125,14 @@ test: all
 
 # ---- Recorded runs, not in CI ----
 # Crossed corners (benches/crossed.toml), run once and recorded, never in CI: each block's shortest
-# bench at every crossed corner, one folder a run, on the schematic (the drawn cell as written per finger).
+# bench at every crossed corner, one folder a run, with the gain cells extracted: C_i3 is sized against
+# the drawn G3 wiring, which the schematic leaves out.
 CROSSED_CORNERS := ff_hot_low tt_bcs tt_wcs ss_bcs_hot ss_bcs_cold
 CROSSED_BENCHES := ac static
 crossed: all
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do \
-	  signoff sim benches/crossed.toml $$b --schematic --corner $$c --out build/crossed/$$b-$$c > build/crossed/$$b-$$c.log 2>&1; \
+	  signoff sim benches/crossed.toml $$b --corner $$c --out build/crossed/$$b-$$c > build/crossed/$$b-$$c.log 2>&1; \
 	  grep -E "^$$b $$c|^row .*missed|Transient op" build/crossed/$$b-$$c.log || echo "$$b $$c: no figures (build/crossed/$$b-$$c.log)"; \
 	done; done
 

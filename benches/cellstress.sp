@@ -20,7 +20,7 @@ vvdd12 vdd12 0 {vdd12}
 * stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate
 * line's far end: +/-0.15 V a gate
 iibias vdd ibias 100u
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd ms_bias
 rsp sp spr 50
 rsn sn snr 50
 cbp spr gp 100n
@@ -39,7 +39,7 @@ ron on 0 100
 *** Static cell
 * own bias; its figures are printed, not judged
 iibias2 vdd ibias2 100u
-xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 ms_bias
+xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 vdd ms_bias
 * gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps edge
 vsp2 sp2 vg12 pwl(0 0.3 1n 0.3 1.015n -0.3)
 vsn2 sn2 vg12 pwl(0 -0.3 1n -0.3 1.015n 0.3)

@@ -2,11 +2,11 @@
 # ==============================================================================================
 # review.sh: recorded runs of the design review on changed copies
 # ==============================================================================================
-# usage: benches/review.sh r2|r5|r7|r10|r18
+# usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18}
+run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25}
 [ -d build/netlists ] || { echo "review: run make all first" >&2; exit 1; }
 
 # ---- copy, change, run ----------------------------------------------------------------------
@@ -24,15 +24,16 @@ $edit")
 }
 
 # sim NAME BENCH CORNER [VIEW]: signoff sim in the copy; its figures, then its notes. A change to the
-# gain cell's own netlist needs VIEW --schematic, because the driver otherwise simulates its extraction.
+# gain cell's own netlist needs VIEW --schematic, or a new layout (relayout), because the driver
+# otherwise simulates its extraction. CONFIG names another configuration (the crossed corners).
 sim() {
-  local dir="build/review/$run/$1" view=${4:-}
+  local dir="build/review/$run/$1" view=${4:-} out="out_$2_$3"
   echo "== $1 ($2, $3${view:+, $view})"
   # a missed row makes signoff sim exit non-zero; a run with no figures line is the failure here
-  (cd "$dir/project" && signoff sim signoff/moorstack.toml "$2" --corner "$3" $view --out "$root/$dir/out_$3") \
-    > "$dir/sim_$3.log" 2>&1 || true
-  grep -E "^$2 $3" "$dir/sim_$3.log" || { tail -5 "$dir/sim_$3.log" >&2; exit 1; }
-  if grep -rqs 'Transient op' "$dir/out_$3/spec/$2"/*/run.log; then
+  (cd "$dir/project" && signoff sim "${CONFIG:-signoff/moorstack.toml}" "$2" --corner "$3" $view --out "$root/$dir/$out") \
+    > "$dir/$out.log" 2>&1 || true
+  grep -E "^$2 $3" "$dir/$out.log" || { tail -5 "$dir/$out.log" >&2; exit 1; }
+  if grep -rqs 'Transient op' "$dir/$out/spec/$2"/*/run.log; then
     echo "   note: the operating point converged only by ngspice's transient fallback"
   fi
 }
@@ -45,13 +46,16 @@ def sub(path, pattern, repl, count=None):
     new, n = re.subn(pattern, repl, text, flags=re.M)
     assert n and (count is None or n == count), f"{path}: {pattern!r} matched {n} times"
     open(path, "w").write(new)
+def relayout():
+    import subprocess
+    subprocess.run(["make", "netlists", "layout"], check=True, capture_output=True)
 '
 export REVIEW_EDITS
 
 # ---- the runs -------------------------------------------------------------------------------
 
 gcell=build/netlists/ms_gcell.spice
-mux_short='sub("spice/moorstack.spice", r"^(ximux .*)$", r"* \1\nrshp imp glp 1m\nrshn imn gln 1m", 1)'
+mux_short='sub("spice/moorstack.spice", r"^(ximux .*)$", r"* \1\nrshp imp glp 1m\nrshn imn gln 1m\nrimb imb vdd 10k", 1)'
 lossless='sub("spice/ms_lumped.spice", r"^\.subckt ms_lind a b lval=1n\n(.*\n)*?\.ends ms_lind", ".subckt ms_lind a b lval=1n\nl0 a b {lval}\n.ends ms_lind", 1)'
 
 case $run in
@@ -94,8 +98,51 @@ $mux_short"
 sub('build/netlists/ms_bias.spice', r'^(XRl2 .*) l=[0-9.e-]+', r'\1 l=38e-6', 1)
 sub('build/netlists/ms_bias.spice', r'^(XRl1 .*) l=[0-9.e-]+', r'\1 l=36.8e-6', 1)
 sub('build/netlists/ms_bias.spice', r'^(XRl0 .*) l=[0-9.e-]+', r'\1 l=40.6e-6', 1)
-sub('build/netlists/ms_bias.spice', r'^(XMd .*) w=1.9u', r'\1 w=2u', 1)
+sub('build/netlists/ms_bias.spice', r'^(XMd .*) w=[0-9.]+u', r'\1 w=2u', 1)
+sub('build/netlists/ms_bias.spice', r'^(XRk .*)$', r'* \1', 1)
 sub('benches/static.sp', r'0\.48\*vdd', '0.318*vdd', 1)"
       sim raised static tt; sim first_cut static tt ;;
-  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18" >&2; exit 2 ;;
+  # ac, slow and fast_hot, gain cells extracted: the input mux as built before its gates followed
+  # the line (the last commit with vhi and vlo rails), a wire with the pin bias kept, and the mux
+  # whose gates follow their channels
+  r21) old=
+      for c in $(git log --format=%h -- cells/ms_imux.sch); do
+        git show "$c:cells/ms_imux.sch" | grep -q 'name=Rh1 ' && { old=$c; break; }; done
+      [ -n "$old" ] || { echo "review: no commit with the rail-driven mux in this clone's history" >&2; exit 1; }
+      variant rail_mux "import subprocess
+open('cells/ms_imux.sch', 'w').write(subprocess.run(['git', '-C', '$root', 'show', '$old:cells/ms_imux.sch'], capture_output=True, text=True, check=True).stdout)
+subprocess.run(['make', 'netlists'], check=True, capture_output=True)
+sub('spice/moorstack.spice', r'^(ximux .*) vg1 imb vdd ', r'\1 vg1 vdd ', 1)
+sub('spice/moorstack.spice', r'^(\.ends moorstack)', r'rimb imb vdd 10k\n\1', 1)"
+      variant wire "sub('spice/moorstack.spice', r'^(ximux .*)$', r'* \1\nrwp imp glp 1m\nrwn imn gln 1m\nrbp imp vg1 10k\nrbn imn vg1 10k\nrimb imb vdd 10k', 1)"
+      variant follower_mux ''
+      for c in slow fast_hot; do for v in rail_mux wire follower_mux; do sim $v ac $c; done; done ;;
+  # The cell's levers priced on the extracted cell (each variant redrawn): ac at slow and fast_hot,
+  # static at slow_cold and fast, ac at the crossed corner ss, 3.135 V, 100 C, bcs
+  r25) gsch=cells/ms_gcell.sch tcl=layout/ms_gcell.tcl bsch=cells/ms_bias.sch
+      m1="sub('$gsch', r'(name=M1[pn] l=0.13u w=5u ng=1) m=22', r'\\1 m=FINGERS', 2)
+sub('$tcl', r'set M1_m  22', 'set M1_m  FINGERS', 1)"
+      tail44="sub('$gsch', r'(name=Mt l=0.2u w=5u ng=1) m=42', r'\\1 m=44', 1)
+sub('$tcl', r'set Mt_m  42', 'set Mt_m  44', 1)"
+      rk40="sub('$bsch', r'name=Md l=0.2u w=2.28u', 'name=Md l=0.2u w=2.66u', 1)
+sub('$bsch', r'name=Rk w=0.5e-6 l=44.71e-6', 'name=Rk w=0.5e-6 l=22.30e-6', 1)"
+      variant as_built ''
+      variant m1_20 "${m1//FINGERS/20}
+relayout()"
+      variant m1_24 "${m1//FINGERS/24}
+relayout()"
+      variant tail_44 "$tail44
+relayout()"
+      variant rk_40 "$rk40
+relayout()"
+      variant tail_44_rk_40 "$tail44
+$rk40
+relayout()"
+      variant m1_24_rk_40 "${m1//FINGERS/24}
+$rk40
+relayout()"
+      for v in as_built m1_20 m1_24 tail_44 rk_40 tail_44_rk_40 m1_24_rk_40; do
+        sim $v ac slow; sim $v ac fast_hot; sim $v static slow_cold; sim $v static fast
+        CONFIG=benches/crossed.toml sim $v ac ss_bcs_hot; done ;;
+  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25" >&2; exit 2 ;;
 esac

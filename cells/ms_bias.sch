@@ -16,13 +16,14 @@ C {iopin.sym} -600 265 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -600 295 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 325 0 0 {name=p8 lab=vdd12}
 C {iopin.sym} -600 355 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {iopin.sym} -600 385 0 0 {name=p10 lab=imb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=2.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 435 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 495 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 465 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Md: tail reference diode, 1.9 um / 0.2 um at 100 uA: 1:105 to a 200 um tail, because the tails} 190 435 0 0 0.25 0.25 {}
-T {sit at 0.9 V and Md at 0.65 V (12.1 to 13.2 mA over the corners, printed by ac)} 190 457 0 0 0.25 0.25 {}
+T {Md: tail reference diode, 2.28 um / 0.2 um at 120 uA (ibias and Rk): 1:92 to a 210 um tail, because the tails} 190 435 0 0 0.25 0.25 {}
+T {sit at 0.9 V and Md at 0.65 V (11.9 to 14.6 mA over the corners, printed by ac)} 190 457 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 465 0 0 {name=Rf w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 435 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vt}
@@ -31,15 +32,15 @@ C {sg13g2_pr/cap_cmim.sym} 1900 465 0 0 {name=Cvt model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1900 435 0 0 {name=l7 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1900 495 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {Cvt: 1.35 pF cmim (30 um square) on the tail gates} 1990 435 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=13.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=9.94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
-T {Rl3: 3.55 kohm rppd, vdd to vg3 (0.1075 of 33 kohm, 0.1 mA): vg3 = 0.8925 vdd, 2.95 V at 3.3 V,} 190 655 0 0 0.25 0.25 {}
-T {the reference of the gain cell's G3 divider} 190 677 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=13.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rl3: 2.64 kohm rppd, vdd to vg3 (0.08 of 33 kohm, 0.1 mA): vg3 = 0.92 vdd, 3.04 V at 3.3 V, the reference} 190 655 0 0 0.25 0.25 {}
+T {of the gain cell's G3 divider; 0.8925, 0.91 and 0.935 vdd left more static edge at slow_cold (M3 or M2)} 190 677 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=16.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 655 0 0 {name=l11 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 715 0 0 {name=l12 sig_type=std_logic lab=vg2}
-T {Rl2: 3.55 kohm rppd, vg3 to vg2 (0.1075): vg2 = 0.785 vdd, 2.59 V at 3.3 V} 1090 655 0 0 0.25 0.25 {}
+T {Rl2: 4.46 kohm rppd, vg3 to vg2 (0.135): vg2 = 0.785 vdd, 2.59 V at 3.3 V} 1090 655 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=38.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 655 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1900 715 0 0 {name=l14 sig_type=std_logic lab=vg1}
@@ -102,3 +103,21 @@ C {sg13g2_pr/cap_cpara.sym} 1900 1565 0 0 {name=Wg3 model=cparasitic C=20f spice
 C {lab_pin.sym} 1900 1535 0 0 {name=l45 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1900 1595 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {Wg3: as Wg1} 1990 1535 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1785 0 0 {name=Mb2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1755 0 1 {name=l101 sig_type=std_logic lab=mc2}
+C {lab_pin.sym} 80 1785 0 0 {name=l102 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 120 1815 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1785 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {Mb2: 2 um / 0.2 um, 89 to 118 uA: the input mux's gate offset current (imb), ibias in rppd and not vdd} 190 1755 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1785 0 0 {name=Mc2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1755 0 1 {name=l105 sig_type=std_logic lab=imb}
+C {lab_pin.sym} 980 1785 0 0 {name=l106 sig_type=std_logic lab=vg1}
+C {lab_pin.sym} 1020 1815 0 1 {name=l107 sig_type=std_logic lab=mc2}
+C {lab_pin.sym} 1020 1785 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {Mc2: hv cascode on vg1, holds Mb2's drain near 0.8 V against the mux's pMOS diode at vdd - 1 V;} 1090 1755 0 0 0.25 0.25 {}
+T {with vg1 down at power-up it passes nothing, so the mux gates sit on their channels} 1090 1777 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1900 1785 0 0 {name=Rk w=0.5e-6 l=44.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1755 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1815 0 0 {name=l110 sig_type=std_logic lab=ibias}
+T {Rk: 0.13 Mohm rhigh, vdd to the diode, 20 uA at tt: rhigh's -2300 ppm/K gives the tails 12% more current at} 1990 1755 0 0 0.25 0.25 {}
+T {fast_hot and 3% less at slow_cold, where mobility and the static edge want it; tails stay alive without ibias} 1990 1777 0 0 0.25 0.25 {}

@@ -17,22 +17,22 @@ C {iopin.sym} -600 360 0 0 {name=p5 lab=vg2}
 C {iopin.sym} -600 390 0 0 {name=p6 lab=vg3}
 C {iopin.sym} -600 420 0 0 {name=p7 lab=vt}
 C {iopin.sym} -600 450 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=Mt l=0.2u w=5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=Mt l=0.2u w=5u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 560 0 0 {name=l2 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 120 590 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 560 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mt: tail, 40 fingers of 5 um / 0.2 um, 1:105 of the bias diode (about 12 mA); L 0.2 um for output resistance} 190 530 0 0 0.25 0.25 {}
-T {at Vds 0.9 V. The on side takes about 11 mA: 4 x 11 mA x 25 ohm = 1.1 V a side before line loss} 190 552 0 0 0.25 0.25 {}
-T {(prbs16g, tt, extracted: 1.79 Vpp differential)} 190 574 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+T {Mt: tail, 42 fingers of 5 um / 0.2 um, 1:92 of the bias diode (12.9 mA at tt, 14.6 mA at fast_hot with Rk);} 190 530 0 0 0.25 0.25 {}
+T {L 0.2 um for output resistance at Vds 0.9 V. 44 fingers bought 0.25 dB and cost 24 mV of static edge at slow_cold} 190 552 0 0 0.25 0.25 {}
+T {(ac and static, schematic)} 190 574 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=5u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 1 {name=l5 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 980 560 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 590 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1020 560 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M1p: input, 20 fingers of 5 um at about 6 mA: gm 34 mS at slow. Kept light for a high fc, because Q = 10} 1090 530 0 0 0.25 0.25 {}
-T {inductors lose (f / fc) / Q nepers a section: M1, M2, M3 at 100 um gave 9.72 dB, 8.44 GHz} 1090 552 0 0 0.25 0.25 {}
-T {(ac slow, extracted), 180 and 150 um gave 10.7 dB, 5.5 GHz} 1090 574 0 0 0.25 0.25 {}
+T {M1p: input, 22 fingers of 5 um at about 6 mA: gm 36 mS at slow. Kept light for a high fc, because Q = 10} 1090 530 0 0 0.25 0.25 {}
+T {inductors lose (f / fc) / Q nepers a section. Each 10 um more cost 0.55 GHz at slow and bought 0.3 dB} 1090 552 0 0 0.25 0.25 {}
+T {at fast_hot (ac, schematic), so the bandwidth that the follower mux returned at slow buys 10 um} 1090 574 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M2p l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 1 {name=l9 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1880 560 0 0 {name=l10 sig_type=std_logic lab=g2p}
@@ -53,16 +53,16 @@ T {Ri2p: 0.25 Mohm rhigh (w 0.5 um, 85 um) from the ladder: tau 0.21 us with C_i
 C {sg13g2_pr/rhigh.sym} 1900 780 0 0 {name=Ri3p w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 750 0 0 {name=l19 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1900 810 0 0 {name=l20 sig_type=std_logic lab=g3p}
-T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.8925 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
+T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.92 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=Ci2p model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l21 sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 100 1030 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {Ci2p: 0.77 pF cmim (22.6 um square), about 4 Cgs: G2 nearly still, little Miller charge on M1} 190 970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Ci3p: 65 fF cmim (6.5 um square): with Cf3 the ac share of G3 is about 0.7 of the drain, above the dc 0.6,} 1090 970 0 0 0.25 0.25 {}
-T {so M3 rides the first edge} 1090 992 0 0 0.25 0.25 {}
+T {Ci3p: 47 fF cmim (5.5 um square): with Cf3 and the drawn G3 wiring the ac share of G3 is about 0.75 of the} 1090 970 0 0 0.25 0.25 {}
+T {drain, so M3 rides the first edge (extracted static edge at slow_cold: 1.304 V at 6.5 um, 1.279 V at 5.5 um, 1.296 V at 5 um)} 1090 992 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1920 1030 0 1 {name=l27 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1920 1000 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {Mbp: keep-alive bleed, M1's drain to the tail node, 2 fingers of 5 um at the gate line's common mode:} 1990 970 0 0 0.25 0.25 {}
 T {about 0.5 mA at balance keeps M2 and M3 of the off stack conducting, so the stack keeps its division} 1990 992 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=M1n l=0.13u w=5u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1190 0 1 {name=l29 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 80 1220 0 0 {name=l30 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 120 1250 0 1 {name=l31 sig_type=std_logic lab=s}
@@ -100,7 +100,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 1440 0 0 {name=Ci2n model=cap_cmim w=22.6e-6 l=2
 C {lab_pin.sym} 1900 1410 0 0 {name=l45 sig_type=std_logic lab=g2n}
 C {lab_pin.sym} 1900 1470 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {Ci2n: as Ci2p} 1990 1410 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=Ci3n model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1630 0 0 {name=l47 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 100 1690 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Ci3n: as Ci3p} 190 1630 0 0 0.25 0.25 {}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 100 2790 0 0 {name=lx2 sig_type=std_logic lab=g3p}
 T {Ra3p: 0.33 Mohm rhigh (113 um) from the drain: G3 tracks 0.6 of the drain in dc, R_th 0.2 Mohm,} 190 2730 0 0 0.25 0.25 {}
 T {so M3 keeps its share while the off drain (up to vdd + 0.95 V) decays over L / 25 ohm = 0.8 us.} 190 2752 0 0 0.25 0.25 {}
 T {A ladder tap alone let G3 relax in 80 ns and left M3 at 1.43 V (fast).} 190 2774 0 0 0.25 0.25 {}
-T {Tau 60 ns with C_i3, Cf3 and Cgs3 (42 ns at rhigh bcs and 100 C), against a 4 ns 64-bit run} 190 2796 0 0 0.25 0.25 {}
+T {Tau about 57 ns with C_i3, Cf3 and Cgs3 (40 ns at rhigh bcs and 100 C), against a 4 ns 64-bit run} 190 2796 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 2760 0 0 {name=Cf3p model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2730 0 0 {name=lx5 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 2790 0 0 {name=lx6 sig_type=std_logic lab=dn}

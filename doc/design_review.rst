@@ -6,7 +6,8 @@ MoorStack design review table
 ========
 
 The plan was reviewed before any circuit existed (findings R1 to R9), the revised plan again (the
-second review, cases 1 to 4), and the first cut after its first whole sign-off run (R10 to R19).
+second review, cases 1 to 4), the first cut after its first whole sign-off run (R10 to R19), and the
+drawn driver with the plan that closes the gain row (R21 to R25).
 Each finding is listed once below with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A *row* is a row of ``signoff run
 signoff/moorstack.toml`` (or ``signoff/gaincell.toml``), run by CI at every corner that it names. A
@@ -206,6 +207,60 @@ The table holds every finding in the order of the reviews.
      - Row bw_3db on the extracted cells; ac at slow, fast_hot and tt schematic against extracted.
      - Extracted within 0.2 GHz and 0.06 dB of the per-finger schematic at slow, fast_hot and tt;
        bw_3db met, gain_1g pending (R4).
+   * - R21 (drawn driver)
+     - The gain row is lost in the input mux: fast_hot 9.43 dB, slow 9.72 dB extracted, against
+       10.01 dB and 10.75 dB with the mux replaced by a wire. The rail-driven mission nMOS had
+       about 0.3 V of overdrive over a threshold raised by body effect, and its gate on a stiff
+       rail loaded the line with its whole capacitance.
+     - high
+     - Each mission gate held through its own 20 kohm at a fixed offset above (nMOS) or below
+       (pMOS) its own channel's DC, set by 20 uA of the bias current in 52.5 kohm rppd taken from
+       the pin; mission nMOS 300 um, pMOS 10 um; hv switches to the off levels in test mode
+       (design notes, item 41).
+     - Recorded run ``benches/review.sh r21`` (rail mux, wire, follower mux; ac at slow and
+       fast_hot, extracted cells); rows gain_1g and bw_3db at every corner.
+     - ``benches/review.sh r21`` (2026-12-20): against the wire the follower mux costs 0.31 dB and
+       0.02 GHz at slow, 0.25 dB and no bandwidth at fast_hot (the rail mux 1.04 dB and 1.04 GHz,
+       0.59 dB and 1.28 GHz). gain_1g and bw_3db: see section 4 of the datasheet.
+   * - R22
+     - A strong vg1 source behind the termination's Rc still leaves the line about 1 V low at the
+       end of the supply ramp with 100 nF blocks, so M1 and the mux's gates are overstressed.
+     - high
+     - The mux gates now follow their own channels, so the mux no longer sees the line's lag. The
+       source that charges the blocks through the termination centre is not built yet.
+     - Row sequencing (fast and slow, every order).
+     - Open: sequencing stays on the pending list with its figures (see R24).
+   * - R23
+     - A gate floated at vg1 + 1.1 V meets a static line 0.15 V away: 1.247 V, and 1.302 V with the
+       offset a fraction of vdd.
+     - high
+     - Each gate's DC is its own channel's DC plus an offset of bias current in rppd, with no vdd
+       in it: 0.99 to 1.12 V over the corners (ac operating points).
+     - Rows static_edge (imux group), stress_64_ones, testmode_entry, testmode_exit at every
+       corner; project row imux_idle (the mux with its neighbours, the input idle for 10 us at one
+       level and then toggled at 16 Gb/s).
+     - Mux group at most 1.19 V in static and 1.10 V in stress64; imux_idle 1.03 V at fast (signoff
+       sim, 2026-12-20); every corner in the run of the datasheet's section 4.
+   * - R24
+     - With ibias after vdd the tails are off and M1 reads 1.40 V even with 1 nF blocks.
+     - high
+     - Rk, 20 uA from vdd through rhigh into the mirror diode (2.2 mA a tail without ibias), with
+       the diode widened so that the nominal tail is unchanged. Its order runs are not recorded yet.
+     - Row sequencing; ``make sequencing`` (1 nF and 100 nF blocks).
+     - Open, with sequencing (pending list).
+   * - R25
+     - The plan's numbers did not close: fast_hot reached 10.37 dB against a 10.4 dB target, and
+       the mux width is the expensive lever.
+     - high
+     - Mux 300 um (0.31 dB at slow against the wire); M1 110 um; tail 42 fingers; Rk, whose
+       -2300 ppm/K gives the tails 12% more current at fast_hot and 3% less at slow_cold; vg3 at
+       0.92 vdd; C_i3 47 fF against the drawn G3 wiring (design notes, items 42 and 43).
+     - Recorded run ``benches/review.sh r25`` (M1, tail and Rk priced on the redrawn cell: ac at
+       slow and fast_hot, static at slow_cold, ac at ss, 3.135 V, 100 C, bcs); rows gain_1g,
+       bw_3db, static_edge, eye_slow at every corner.
+     - See design notes, item 42, for the table. gain_1g 10.69 dB at fast_hot and 10.79 dB at
+       slow, bw_3db 8.91 GHz at slow, static_edge 1.279 V at slow_cold (signoff sim, extracted,
+       2026-12-20).
 
 3. Crossed corners
 ==================

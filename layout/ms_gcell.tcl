@@ -6,17 +6,17 @@
 # Device sizes, one line a pair (as named in cells/ms_gcell.sch; um)
 #------------------------------------------------------------------------------
 # MOS: w and l of one finger, m fingers
-set M1_w    5    ; set M1_l  0.13 ; set M1_m  20
+set M1_w    5    ; set M1_l  0.13 ; set M1_m  22
 set M2_w    5    ; set M2_l  0.13 ; set M2_m  20
 set M3_w    5    ; set M3_l  0.13 ; set M3_m  20
-set Mt_w    5    ; set Mt_l  0.2  ; set Mt_m  40
+set Mt_w    5    ; set Mt_l  0.2  ; set Mt_m  42
 set Mb_w    5    ; set Mb_l  0.13 ; set Mb_m  2
 set Ri2_w   0.5  ; set Ri2_l 85
 set Ri3_w   0.5  ; set Ri3_l 170
 set Ra3_w   0.5  ; set Ra3_l 113
 set Rc_w    0.5  ; set Rc_l  34
 set Ci2_w   22.6 ; set Ci2_l 22.6
-set Ci3_w   6.5  ; set Ci3_l 6.5
+set Ci3_w   5.5  ; set Ci3_l 5.5
 set Cf3_w   11   ; set Cf3_l 11
 set Ccm_w   20   ; set Ccm_l 20
 

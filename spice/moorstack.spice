@@ -11,14 +11,14 @@
 * te, tclk and tsel are 1.2 V CMOS; vss is the grounded substrate
 .subckt moorstack inp inn outp outn tpin te tclk tsel ibias vdd vdd12 vss
 * bias: tails, ladder, detector bias
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss imb ms_bias
 * logic: PRBS7 from d_cosim through kit stdcell buffers (test mode)
 xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 * pad to mux: a half section, so the mux is a line tap of its own (design review R16)
 xlip inp imp ms_lind lval=0.55n
 xlin inn imn ms_lind lval=0.55n
 * input mux: bench pair (te = 0) or divided PRBS7 (te = 1) onto the gate line
-ximux imp imn prbsp prbsn te glp gln vg1 vdd vdd12 vss ms_imux
+ximux imp imn prbsp prbsn te glp gln vg1 imb vdd vdd12 vss ms_imux
 * gate line and its termination at the far end
 xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
 xgterm gep gen vg1 vss ms_gterm
