@@ -154,11 +154,12 @@ C {sg13g2_pr/rppd.sym} 1000 2815 0 0 {name=Rgnn w=0.5e-6 l=38.65e-6 model=rppd b
 C {lab_pin.sym} 1000 2785 0 0 {name=l75 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 1000 2845 0 0 {name=l76 sig_type=std_logic lab=gnn}
 T {Rgnn: as Rgnp} 1090 2785 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 2815 0 0 {name=Rgpp w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1900 2815 0 0 {name=Rgpp w=0.5e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 2785 0 0 {name=l77 sig_type=std_logic lab=pbp}
 C {lab_pin.sym} 1900 2845 0 0 {name=l78 sig_type=std_logic lab=gpp}
-T {Rgpp: as Rgnp, into the mission pMOS gate} 1990 2785 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 3035 0 0 {name=Rgpn w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rgpp: 200 kohm rhigh into the mission pMOS gate: its 15 fF of gate needs ten times Rgnp so that the gate} 1990 2785 0 0 0.25 0.25 {}
+T {holds its jump through a bit while pbp follows the pin (20 kohm left 1.25 V on it at slow in stress64)} 1990 2807 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 100 3035 0 0 {name=Rgpn w=0.5e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 3005 0 0 {name=l79 sig_type=std_logic lab=pbn}
 C {lab_pin.sym} 100 3065 0 0 {name=l80 sig_type=std_logic lab=gpn}
 T {Rgpn: as Rgpp} 190 3005 0 0 0.25 0.25 {}

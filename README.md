@@ -84,7 +84,7 @@ Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each c
     bash .ci/run
 
 While designing, one bench at one corner: `make all && signoff sim signoff/moorstack.toml ac --corner slow`.
-Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18`,
+Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18|r21|r25`,
 `make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`; long records on
 the model, `make model-records`; the logic's flow alone, `make flow`.
 

@@ -13,8 +13,11 @@ Each gain cell is a differential pair of three sg13_lv nMOS in series over an sg
 second gate is held by the bias ladder through R_i and C_i, the third follows its own drain through
 a resistive and capacitive divider, so the drain swing is shared between the three devices of a stack in every
 state, through long runs of one symbol and after a static input. The bias mirror copies the bench
-current into the tails and sets the ladder as fractions of vdd. The input mux passes the bench pair
-in mission mode and a divided PRBS7 in test mode. A replica-subtracted peak detector on 1.2 V
+current, with a share from vdd through rhigh that rises with temperature, into the tails and sets
+the ladder as fractions of vdd. The input mux passes the bench pair in mission mode and a divided
+PRBS7 in test mode. Each of its mission gates is held through its own resistor at about 1 V from
+its own channel's DC, so its capacitance follows the line and its Vgs stays fixed through the
+swing, after a static input and while the line is low at power-up. A replica-subtracted peak detector on 1.2 V
 senses the drain line through cap_cmim, and the output mux puts its peak reading or its
 zero-signal baseline on the test pin.
 

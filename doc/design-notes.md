@@ -227,3 +227,69 @@ that gave them and say whether they are schematic or extracted.
     since vg2 and vg3 hang off the same ladder above a lagging vg1. Neither is adopted. With 1 nF
     blocks the current design reads 1.29 V when ibias comes with or before vdd and 1.40 V when it
     comes after (M1, the tails off). A fix needs a vg1 buffer that can source the blocks' charge.
+
+## Closing the gain row
+
+41. **The input mux cost 0.6 to 1.0 dB of gain and about 1.5 GHz** (design review R21). The
+    mission nMOS (150 um) sat on a ladder rail at vg1 + 0.28 vdd, so it had about 0.3 V of overdrive
+    over a threshold raised by the line's 1.5 V above the substrate, and its gate on a stiff node
+    loaded the line with its whole capacitance. Fix: each mission gate is held through its own
+    20 kohm at an offset above (nMOS) or below (pMOS) its own channel's DC, taken from the pin
+    through 52.5 kohm of rppd that carries 20 uA of the bias current, so its Vgs is the offset at DC
+    and follows the line above 1 GHz; hv switches pull the gate networks to 0.62 and 0.34 vdd in test
+    mode. The first cut of the offset current came from a 0.38 um copy of the tail diode and read
+    15 to 21 uA over the corners (offset 0.82 to 0.95 V): the copy is now 2 um wide at about 100 uA,
+    divided by five units in the hv pMOS mirror (offset 0.99 to 1.12 V). Width, ac at slow against a
+    wire: 250 um cost 0.36 dB, 300 um 0.30 dB; a 40 um pMOS added 0.01 dB and cost 0.17 GHz. Recorded
+    run `benches/review.sh r21` (ac, gain cells extracted, the cells of item 42, 2026-12-20):
+
+    | mux                                   | gain, slow | bw, slow | gain, fast_hot | bw, fast_hot |
+    |---------------------------------------|-----------:|---------:|---------------:|-------------:|
+    | rails at vg1 -/+ 0.28 vdd, 150 um     |   10.05 dB | 7.88 GHz |       10.34 dB |     9.61 GHz |
+    | a wire, pin bias kept                 |   11.09 dB | 8.92 GHz |       10.93 dB |    10.88 GHz |
+    | gates on their channels, 300 um       |   10.79 dB | 8.91 GHz |       10.69 dB |    11.13 GHz |
+
+42. **The recovered bandwidth bought gain only with current, and current costs the static edge**
+    (R25). With the new mux the 100 um cells read 10.41 dB and 9.60 GHz at slow but 9.65 dB at
+    fast_hot (ac, schematic). M1's width cost 0.55 GHz at slow for each 0.3 dB it bought at fast_hot
+    (120 um: 8.45 GHz at slow), and the tail current bought gain at both corners but lifted the
+    static edge at slow_cold (48 tail fingers: 10.61 dB at fast_hot and 1.380 V). Fix: M1 110 um, 42
+    tail fingers, and Rk, 20 uA from vdd through rhigh into the tail diode with the diode widened to
+    2.28 um, so the nominal tail is unchanged while rhigh's -2300 ppm/K gives the tails 12% more
+    current at fast_hot and 3% less at slow_cold, where the static edge is worst. The line sections
+    were swept again (Lg 1.0 to 1.2 nH, Ld 1.1 to 1.3 nH, ac at slow and fast_hot, extracted): within
+    0.1 dB and 0.3 GHz, the S11 best at 1.1 nH, so they stay at 1.1 and 1.2 nH. Recorded run
+    `benches/review.sh r25` prices each lever on the redrawn cell (extracted, 2026-12-20):
+
+    | variant                    | gain, slow | bw, slow | gain, fast_hot | static, slow_cold | static, fast | gain, ss 3.135 V 100 C bcs |
+    |----------------------------|-----------:|---------:|---------------:|------------------:|-------------:|---------------------------:|
+    R25_TABLE
+
+43. **The static edge rose with the extraction again** (static, slow_cold: 1.286 V on the schematic,
+    1.304 V extracted). The drawn G3 wiring (about 15 fF to vss) lowers G3's share of the drain's
+    first edge, so M3 takes more of it. Fix: vg3 at 0.92 vdd (0.8925, 0.91 and 0.935 vdd left more
+    on M3 or M2) and C_i3 47 fF (5.5 um square) in the schematic and the layout: extracted 1.304 V
+    at 6.5 um, 1.289 V at 6 um, 1.279 V at 5.5 um, 1.296 V at 5 um, 1.312 V at 4.5 um. The schematic
+    now reads M2's share high, because it has no G3 wiring, so the crossed corners are run on the
+    extracted cell.
+44. **The crossed corner ss, 3.135 V, 100 C with bcs passives misses the gain row** (make crossed,
+    extracted: 9.71 dB; the other crossings 10.40 to 12.04 dB). Doubling Rk moves its tail little
+    there (Rk 40 uA: 13.2 against 13.0 mA, 9.79 dB; the tail saturated, 0.73 V over 0.30 V). M1
+    120 um reaches 10.04 dB with the static edge at 1.304 V (slow_cold); with Rk 40 uA as well the
+    static edge is 1.297 V at fast and the mux reads 1.246 V at fast_hot, because the mux's offset
+    current is a copy of the tail diode's. Not adopted: it stays a listed miss (crossed_gain).
+45. **Power-up is still open.** The mux's gates follow their channels, so the lagging line no
+    longer overstresses the mux (0.48 V at most), but M1 still reads 1.60 to 1.63 V while the 100 nF
+    blocks charge (sequencing, fast and slow, every order),
+    because vg2 and vg3 stand at their vdd-referred levels above a line near 0 V.
+46. **The mission pMOS read 1.246 V in stress64 at slow.** With 20 kohm into its 15 fF gate, the
+    gate relaxed in 0.3 ns toward pbp, which follows the pin through 52.5 kohm only in about 1 ns,
+    so the pMOS held little of its jump at each edge. Fix: 200 kohm of rhigh into each pMOS gate
+    (1.198 V; 100 kohm gave 1.201 V). What remains is the offset itself at 3.465 V with rppd at wcs,
+    about 1.2 V with the pin high.
+47. **The lone cell's stress row no longer caught R_i drawn a tenth long.** With C_i3 at 47 fF, vg3 at
+    0.92 vdd and 42 tail fingers, the planted ri_bars_short read 1.20 to 1.28 V through 64 ones
+    (signoff run signoff/gaincell.toml, CI clone), under the limit, while the same slip lifts the
+    lone cell's static edge to 1.43 to 1.54 V, because G2 and G3 then relax to the ladder within the
+    13 ns after the edge. Fix: the static cell's whole-run figure, printed before, is now the
+    project's row cell_static_edge (1.212 to 1.274 V as drawn), and the fault is judged by it.
