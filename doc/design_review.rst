@@ -47,14 +47,14 @@ The table holds every finding in the order of the reviews.
      - R_i about 0.25 Mohm on G2 and 0.5 Mohm on G3 (now 0.2 Mohm Thevenin from Ra3 and Rb3, with
        Cf3 and C_i3 about 0.3 pF: 60 ns); the corner fast_hot added.
      - Row stress_64_ones; recorded run ``benches/review.sh r2`` (R_i 50 kohm in a copy).
-     - stress_64_ones 1.264 V at worst (fast, output mux), gain cells 1.21 V (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r2`` (tt, schematic): gain cells 1.169 V as drawn, 1.334 V with 50 kohm. Met.
+     - stress_64_ones 1.265 V at worst (fast, output mux), gain cells 1.19 V (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r2`` (tt, schematic): gain cells 1.169 V as drawn, 1.334 V with 50 kohm. Met.
    * - R3
      - The switched-off stack loses its division: M1's Vds about 1.44 V at tt, 3.465 V.
      - high
      - Keep-alive bleed (10 um, about 0.3 mA a side); shares set for the switched state; G3
        referenced to its own drain (R14, R18).
      - Rows stress_64_ones and static_edge.
-     - stress_64_ones met (above); static_edge 1.314 V at slow_cold, 1.244 to 1.273 V elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending.
+     - stress_64_ones met (above); static_edge 1.285 V at slow_cold, 1.223 to 1.276 V elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): met (R25).
    * - R4
      - Gain misses 10 dB at slow (8.5 to 9.8 dB by hand).
      - high
@@ -62,7 +62,7 @@ The table holds every finding in the order of the reviews.
        tail current beside the gain.
      - Row gain_1g at every corner; row model_gain (bench model, the model fitted to the
        transistors at each corner) and its fault tail_halved.
-     - gain_1g 9.43 dB at fast_hot and 9.72 dB at slow, 10.68 to 11.05 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): pending, out of reach after three attempts (design notes, items 11, 15, 16). model_gain 9.47 dB at fast_hot and 9.74 dB at slow, model_agreement 0.039 dB at worst (signoff run, CI clone, 2026-12-20, model fitted to the extracted gain cells): model_gain pending with gain_1g. Fault tail_halved: model_gain 6.79 dB at tt (signoff sim on a patched copy), listed because the row misses without it.
+     - gain_1g 10.69 dB at fast_hot and 10.79 dB at slow, 11.53 to 11.97 dB elsewhere (signoff run, CI clone, 2026-12-20, gain cells extracted): met after the mux and cell changes of R21 and R25. model_gain 10.71 dB at worst, model_agreement 0.021 dB at worst (same run, model fitted to the extracted gain cells): met. Fault tail_halved caught by model_gain at every corner (6.59 to 8.31 dB).
    * - R5
      - The input mux cannot pass vg1 from a 1.2 V rail.
      - high
@@ -93,7 +93,7 @@ The table holds every finding in the order of the reviews.
        vdd12 at 0 gives mission mode with the test path open.
      - Row sequencing (fast and slow, four orders, 3.465 V, the bench's 100 nF input blocks);
        ``make sequencing`` adds 1 nF blocks.
-     - sequencing 2.56 V at fast and 2.58 V at slow, every order, on the mux's mission nMOS while the 100 nF blocks charge (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks 1.29 V when ibias comes with or before vdd and 1.40 V when it comes after (signoff sim, 2026-12-20). Two more recorded attempts, 2.58 V and 1.90 V: pending after three attempts (design notes, items 23 and 40).
+     - sequencing 1.60 to 1.63 V, every order at fast and slow, on M1 while the 100 nF blocks charge, the input mux at most 0.48 V (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks at most 1.26 V in every order, ibias after vdd included (``make sequencing``, 2026-12-20). Pending after three attempts (design notes, items 23, 40 and 45).
    * - R9
      - No select for the test pin.
      - low
@@ -105,7 +105,7 @@ The table holds every finding in the order of the reviews.
      - high
      - See R14 and R18.
      - Rows static_edge, testmode_entry.
-     - static_edge pending (R3); testmode_entry 1.270 V at worst (signoff run, CI clone, 2026-12-20, gain cells extracted).
+     - static_edge met (R3); testmode_entry 1.270 V at worst (signoff run, CI clone, 2026-12-20, gain cells extracted).
    * - Second review, case 2
      - The input pins have no DC bias in test mode, so leaving test mode pulls the line down.
      - medium
@@ -132,7 +132,7 @@ The table holds every finding in the order of the reviews.
        a line tap of its own at 170 um; no drain padding; Lg 1.3 nH, Ld 1.5 nH.
      - Recorded run ``benches/review.sh r10`` (where the bandwidth goes, at slow); rows gain_1g and
        bw_3db at every corner.
-     - ``benches/review.sh r10`` before the change: 7.32 GHz as built, 10.19 GHz lossless (design notes, item 11). bw_3db 8.44 GHz at slow (signoff run, CI clone, 2026-12-20, gain cells extracted): met; gain_1g pending (R4).
+     - ``benches/review.sh r10`` before the change: 7.32 GHz as built, 10.19 GHz lossless (design notes, item 11). bw_3db 8.91 GHz at slow (signoff run, CI clone, 2026-12-20, gain cells extracted): met; gain_1g met (R4).
    * - R11
      - The test divider drives the 1.2 V buffers above their rail (1.326 V, fast_hot).
      - high
@@ -159,7 +159,7 @@ The table holds every finding in the order of the reviews.
        drain stays up for 0.8 us (M3 at 1.43 V, fast): G3 is now referenced to its own drain, 0.6
        in dc (Ra3, Rb3) and about 0.7 in ac (Cf3, C_i3).
      - Row static_edge (300 ns after the edge, phases static, edge and relax).
-     - static_edge 1.314 V at slow_cold, the relax phase at most 1.22 V (signoff run, CI clone, 2026-12-20, gain cells extracted): pending.
+     - static_edge 1.285 V at slow_cold (signoff run, CI clone, 2026-12-20, gain cells extracted): met.
    * - R15
      - Any divider driven from 1.2 V CMOS pushes vdd into the vdd12 domain.
      - high
@@ -197,7 +197,7 @@ The table holds every finding in the order of the reviews.
      - Bench cellstress: each drain on its choke and AC-coupled into 100 ohm, plus a static phase
        and an edge.
      - Row cell_stress_64_ones (signoff/gaincell.toml, extracted) and its two faults.
-     - cell_stress_64_ones 1.136 to 1.177 V at every corner, DRC 0 errors, LVS match; faults ri_taps_exchanged (1.43 to 1.46 V) and ri_bars_short (1.24 to 1.36 V, fails the row at three corners, and LVS also reports the bar length) both caught (signoff run signoff/gaincell.toml, CI clone, 2026-12-20). The lone cell reads 1.162 V on the schematic against stress64's gain-cell group 1.169 V at tt (6.6 mV). No layout slip that LVS cannot see and the row catches has been found: open.
+     - cell_stress_64_ones 1.135 to 1.153 V and cell_static_edge 1.212 to 1.274 V at every corner, DRC 0 errors, LVS match; fault ri_taps_exchanged caught by cell_stress_64_ones (1.50 to 1.54 V), fault ri_bars_short by cell_static_edge (1.43 to 1.54 V; it reads 1.20 to 1.28 V through 64 ones since the redrawn cell, and LVS also reports the bar length) at every corner (signoff run signoff/gaincell.toml, CI clone, 2026-12-20; design notes, item 47). No layout slip that LVS cannot see and a row catches has been found: open.
    * - R20 (corners and drawn cell)
      - The multi-finger schematic under-reads the capacitance that the extraction simulates: the
        first extraction read 5.82 GHz at tt against 8.74 GHz on the schematic.
@@ -206,7 +206,7 @@ The table holds every finding in the order of the reviews.
        cells resized to 100 um (design notes, items 15 and 16).
      - Row bw_3db on the extracted cells; ac at slow, fast_hot and tt schematic against extracted.
      - Extracted within 0.2 GHz and 0.06 dB of the per-finger schematic at slow, fast_hot and tt;
-       bw_3db met, gain_1g pending (R4).
+       bw_3db met; gain_1g met since R21 and R25 (R4).
    * - R21 (drawn driver)
      - The gain row is lost in the input mux: fast_hot 9.43 dB, slow 9.72 dB extracted, against
        10.01 dB and 10.75 dB with the mux replaced by a wire. The rail-driven mission nMOS had
@@ -229,7 +229,7 @@ The table holds every finding in the order of the reviews.
      - The mux gates now follow their own channels, so the mux no longer sees the line's lag. The
        source that charges the blocks through the termination centre is not built yet.
      - Row sequencing (fast and slow, every order).
-     - Open: sequencing stays on the pending list with its figures (see R24).
+     - The mux at most 0.48 V in sequencing, M1 1.60 to 1.63 V: open, on the pending list (R24).
    * - R23
      - A gate floated at vg1 + 1.1 V meets a static line 0.15 V away: 1.247 V, and 1.302 V with the
        offset a fraction of vdd.
@@ -239,15 +239,17 @@ The table holds every finding in the order of the reviews.
      - Rows static_edge (imux group), stress_64_ones, testmode_entry, testmode_exit at every
        corner; project row imux_idle (the mux with its neighbours, the input idle for 10 us at one
        level and then toggled at 16 Gb/s).
-     - Mux group at most 1.19 V in static and 1.10 V in stress64; imux_idle 1.03 V at fast (signoff
-       sim, 2026-12-20); every corner in the run of the datasheet's section 4.
+     - Mux group at most 1.20 V in stress64 and in static, 1.13 V in test-mode entry and exit;
+       imux_idle 1.07 to 1.17 V (signoff run, CI clone, 2026-12-20, every corner; design notes,
+       item 46).
    * - R24
      - With ibias after vdd the tails are off and M1 reads 1.40 V even with 1 nF blocks.
      - high
      - Rk, 20 uA from vdd through rhigh into the mirror diode (2.2 mA a tail without ibias), with
-       the diode widened so that the nominal tail is unchanged. Its order runs are not recorded yet.
+       the diode widened so that the nominal tail is unchanged.
      - Row sequencing; ``make sequencing`` (1 nF and 100 nF blocks).
-     - Open, with sequencing (pending list).
+     - With 1 nF blocks every order at most 1.26 V, ibias after vdd included (``make sequencing``,
+       2026-12-20); with 100 nF blocks open, with sequencing (pending list).
    * - R25
      - The plan's numbers did not close: fast_hot reached 10.37 dB against a 10.4 dB target, and
        the mux width is the expensive lever.
@@ -259,15 +261,18 @@ The table holds every finding in the order of the reviews.
        slow and fast_hot, static at slow_cold, ac at ss, 3.135 V, 100 C, bcs); rows gain_1g,
        bw_3db, static_edge, eye_slow at every corner.
      - See design notes, item 42, for the table. gain_1g 10.69 dB at fast_hot and 10.79 dB at
-       slow, bw_3db 8.91 GHz at slow, static_edge 1.279 V at slow_cold (signoff sim, extracted,
-       2026-12-20).
+       slow, bw_3db 8.91 GHz at slow, eye_slow 1.66 V, static_edge 1.285 V at slow_cold (signoff
+       run, CI clone, 2026-12-20, extracted). The crossed corner ss, 3.135 V, 100 C, bcs reads
+       9.71 dB and stays a listed miss (design notes, item 44).
 
 3. Crossed corners
 ==================
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow
-(``make crossed``, schematic, 2026-12-20). The static edge holds everywhere; the gain misses 10 dB
-where the passives are at bcs, as it does at fast_hot.
+(``make crossed``, gain cells extracted, 2026-12-20, before the mux's pMOS gate resistor of design
+notes item 46, which moves only the mux's figures). The static edge holds everywhere, with 2 mV to
+spare at ss, 0 C, bcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
+(design notes, item 44).
 
 .. list-table::
    :header-rows: 1
@@ -277,22 +282,22 @@ where the passives are at bcs, as it does at fast_hot.
      - Bandwidth
      - Static edge
    * - ff, 3.135 V, 100 C, bcs
-     - 9.10 dB
-     - 9.93 GHz
-     - 1.241 V
+     - 10.40 dB
+     - 10.94 GHz
+     - 1.225 V
    * - tt, bcs
-     - 9.93 dB
-     - 10.10 GHz
-     - 1.240 V
+     - 11.02 dB
+     - 11.17 GHz
+     - 1.248 V
    * - tt, wcs
-     - 11.25 dB
-     - 8.69 GHz
-     - 1.241 V
+     - 12.04 dB
+     - 9.50 GHz
+     - 1.275 V
    * - ss, 3.135 V, 100 C, bcs
-     - 8.31 dB
-     - 9.85 GHz
-     - 1.232 V
+     - 9.71 dB
+     - 10.51 GHz
+     - 1.249 V
    * - ss, 3.135 V, 0 C, bcs
-     - 9.67 dB
-     - 10.09 GHz
-     - 1.288 V
+     - 10.74 dB
+     - 10.97 GHz
+     - 1.298 V

@@ -78,43 +78,46 @@ rows are taken at 3.465 V at every corner.
 ## 4. Electrical characteristics
 
 The table gives each row at every corner from one run: `bash .ci/run` on a clean clone,
-2026-12-20 (`signoff run signoff/moorstack.toml`). The four gain cells simulate their extracted
+2026-12-20 (`signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml`). The four
+gain cells simulate their extracted
 layout (*extracted*); every other block simulates its schematic. Model rows come from the Verilog-A
 model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 10.68  | 9.72   | 11.05     | 10.78  | 9.43     | dB   | extracted |
-| 3-dB bandwidth                        | >= 8       | 9.56   | 8.44   | 8.84      | 10.40  | 10.14    | GHz  | extracted |
-| least mu, 10 MHz to 50 GHz            | >= 1       | 1.093  | 1.089  | 1.087     | 1.098  | 1.100    |      | extracted |
-| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.209     | 1.264  | 1.263    | V    | extracted |
-| junction reverse bias, 64 ones        | <= 12      | 3.97   | 3.92   | 3.98      | 4.00   | 3.94     | V    | extracted |
-| static input, then an edge, 3.465 V   | <= 1.3     | 1.256  | 1.244  | 1.314     | 1.273  | 1.269    | V    | extracted |
+| differential gain at 1 GHz            | >= 10      | 11.53  | 10.79  | 11.97     | 11.72  | 10.69    | dB   | extracted |
+| 3-dB bandwidth                        | >= 8       | 10.31  | 8.91   | 9.34      | 11.46  | 11.13    | GHz  | extracted |
+| least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107    |      | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.263    | V    | extracted |
+| junction reverse bias, 64 ones        | <= 12      | 4.01   | 3.95   | 4.00      | 4.07   | 4.01     | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.258  | 1.223  | 1.285     | 1.276  | 1.271    | V    | extracted |
+| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.102  | 1.171  | 1.104     | 1.074  | 1.151    | V    | extracted |
 | test-mode entry, 3.465 V              | <= 1.3     | 1.211  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278    | V    | extracted |
 | bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-pin error against true swing     | <= 10      | 1.92   | 4.33   | 3.27      | 2.34   | 1.21     | %    | extracted |
+| test-pin error against true swing     | <= 10      | 2.01   | 4.34   | 3.82      | 2.59   | 1.55     | %    | extracted |
 | test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-mode output swing                |            | 1.77   | 1.33   | 1.68      | 1.98   | 1.64     | Vpp  | extracted |
-| common-mode ringing, decay ratio      | <= 0.5     | 0.022  | 0.019  | 0.015     | 0.029  | 0.036    |      | extracted |
-| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -9.48  | -9.85  | -9.99     | -9.24  | -9.18    | dB   | extracted |
-| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.50 | -12.91 | -12.73    | -10.31 | -10.47   | dB   | extracted |
-| model against transistors at 1 GHz    | <= 0.5     | 0.022  | 0.022  | 0.016     | 0.035  | 0.039    | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 10.70  | 9.74   | 11.07     | 10.82  | 9.47     | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 65.1   | 64.5   | 66.0      | 63.4   | 62.3     | %    | model     |
+| test-mode output swing                | >= 1.2     | 1.84   | 1.37   | 1.69      | 2.13   | 1.83     | Vpp  | extracted |
+| common-mode ringing, decay ratio      | <= 0.5     | 0.022  | 0.020  | 0.016     | 0.030  | 0.038    |      | extracted |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.98 | -15.16    | -13.75 | -13.50   | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.13 | -12.95    | -10.74 | -10.90   | dB   | extracted |
+| model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.007  | 0.007     | 0.018  | 0.021    | dB   | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.54  | 10.79  | 11.98     | 11.74  | 10.71    | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.1   | 71.3   | 71.6      | 69.5   | 68.2     | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
 
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
-| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.41 V              | extracted |
-| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.79 Vpp            | extracted |
-| power, both supplies, tt                             | <= 340 mW  | 169 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -1.87 to 2.06 mV    | extracted |
-| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.369 (slow_cold), 1.726 Vpp (slow) | extracted |
-| supply sequencing, any order, 100 nF input blocks    | <= 1.3 V   | 2.58 V (slow)       | extracted |
-| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.177 V (slow_cold) | extracted |
+| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.66 V              | extracted |
+| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.99 Vpp            | extracted |
+| power, both supplies, tt                             | <= 340 mW  | 173 mW              | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -2.17 to 2.18 mV    | extracted |
+| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.754 Vpp (slow_cold) | extracted |
+| supply sequencing, any order, 100 nF input blocks    | <= 1.3 V   | 1.63 V (fast)       | extracted |
+| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.153 V (slow_cold) | extracted |
+| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.274 V (slow_cold) | extracted |
 | PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
 | logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
 
@@ -126,14 +129,15 @@ Figures that miss their limit are listed in section 9 with the reason.
 
 ![Sdd21 at the corners](sdd21_corners.png)
 
-The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.41 V high
-and 1.53 Vpp of mean swing.
+The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.66 V high
+and 1.77 Vpp of mean swing.
 
 ![eye at slow](eye_slow.png)
 
 The first gain cell's devices through the 64-ones run (shaded) at the corner where the stress row is
 worst (fast, 3.465 V). Each trace is the largest of |Vgs|, |Vgd| and |Vds| of one device. The
-row's worst figure at this corner, 1.264 V, is in the output mux; the gain cells stay below 1.21 V.
+row's worst figure at this corner, 1.265 V, is in the output mux; the gain cells stay below
+1.19 V and the input mux below 1.20 V at every corner.
 
 ![stack voltages through 64 ones](stress64.png)
 
@@ -164,8 +168,8 @@ meter's offset cancels, and the baseline is the replica's zero-signal level.
    outputs stay static.
 
 The swing can also be read in mission mode with the bench's own 500 Mb/s pattern on inp and inn,
-which is how the test-pin rows above were measured (0.37 to 1.74 Vpp true swing). In test mode the
-output swing is 1.33 Vpp at slow and up to 1.98 Vpp at fast (section 4).
+which is how the test-pin rows above were measured (0.37 to 1.76 Vpp true swing). In test mode the
+output swing is 1.37 Vpp at slow and up to 2.13 Vpp at fast (section 4).
 
 ## 7. Behavioural model
 
@@ -178,21 +182,21 @@ section 4 are given in the table.
 
 | corner    | gain (V/V) | fp1 = fp2 (GHz) | fz (GHz) | vknee (mV) | fit rms (dB) | model / transistor bandwidth (GHz) |
 |-----------|------------|-----------------|----------|------------|--------------|------------------------------------|
-| tt        | 3.268      | 4.12            | 2.07     | 405        | 0.29         | 9.49 / 9.56                        |
-| slow      | 2.963      | 3.94            | 2.15     | 477        | 0.33         | 8.29 / 8.44                        |
-| slow_cold | 3.457      | 4.11            | 2.23     | 415        | 0.28         | 8.72 / 8.84                        |
-| fast      | 3.242      | 4.05            | 1.85     | 383        | 0.47         | 10.28 / 10.40                      |
-| fast_hot  | 2.775      | 3.97            | 1.82     | 452        | 0.51         | 9.98 / 10.14                       |
+| tt        | 3.766      | 4.61            | 2.42     | 361        | 0.27         | 10.23 / 10.31                      |
+| slow      | 3.247      | 4.55            | 2.69     | 395        | 0.21         | 8.82 / 8.91                        |
+| slow_cold | 3.721      | 4.59            | 2.64     | 337        | 0.28         | 9.20 / 9.34                        |
+| fast      | 4.143      | 4.54            | 2.13     | 357        | 0.41         | 11.36 / 11.46                      |
+| fast_hot  | 3.668      | 4.44            | 2.11     | 425        | 0.44         | 10.99 / 11.13                      |
 
 The fit always lands on two equal real poles. The offset of the nominal DC transfer is below 0.1 uV
 at every corner, so the model's offset parameter is set by the user (section 4 gives the spread
 over mismatch). Above the fit band the lines' cut-off falls much faster than two poles: at 20 GHz
-the transistors are 16 dB below their 1 GHz gain and the model 8.5 dB (tt). Eyes at 25 Gb/s on the
-model are therefore optimistic.
+the transistors fall much further below their 1 GHz gain than the model does. Eyes at 25 Gb/s on
+the model are therefore optimistic.
 
 `make model-records` fits the model at slow and runs PRBS15 through it: at 16 Gb/s the eye is
-1.38 V high with 1.61 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.41 V), and at
-25 Gb/s 0.88 V with 1.37 Vpp (64.5% open).
+1.55 V high with 1.74 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.66 V), and at
+25 Gb/s 1.07 V with 1.50 Vpp (71.3% open).
 
 ![model and transistors, slow](model_sdd21.png)
 ![DC transfer and the model's tanh, slow](model_transfer.png)
@@ -208,25 +212,28 @@ after te = 0. Through the kit's stock OpenROAD flow at 500 MHz with slow and fas
 derate it routes with no violation; the worst setup slack is 0.632 ns (slow) and the worst hold
 slack 0.077 ns (fast).
 
-The gain cell is drawn in Magic (layout/ms_gcell.tcl): 11,515 um2, DRC clean and LVS matched in the
+The gain cell is drawn in Magic (layout/ms_gcell.tcl): 15,413 um2, DRC clean and LVS matched in the
 run of section 4, with the pair common-centroid (ABBA) and dummies at the ends. The whole driver
-places it four times as its capacitance extraction.
+places it four times as its capacitance extraction. On its own it holds its two rows through 64 ones
+and after a static input, and both planted slips of the drawn cell fail one of them.
 
 ![drawn gain cell](ms_gcell_layout.png)
 
 ## 9. Limits and open rows
 
-Four rows of the specification are not met in the run of section 4. They are carried on the
-project's pending list with their best figures and attempts.
+One row of the specification is not met in the run of section 4. It is carried on the project's
+pending list with its best figure and attempts.
 
 | row                  | limit     | worst figure             | reason |
 |----------------------|-----------|--------------------------|--------|
-| gain at 1 GHz        | >= 10 dB  | 9.43 dB (fast_hot)       | out of reach with the bandwidth row at this power and stress budget (three attempts) |
-| gain on the model    | >= 10 dB  | 9.47 dB (fast_hot)       | the model follows the transistors within 0.04 dB |
-| static input, then an edge | <= 1.3 V | 1.314 V (slow_cold, 3.465 V) | three attempts; 1.244 to 1.273 V at the other corners |
-| supply sequencing    | <= 1.3 V  | 2.58 V (slow)            | the board's 100 nF input blocks charge from vg1's ladder and hold the pins low at power-up (three attempts) |
+| supply sequencing    | <= 1.3 V  | 1.63 V (fast, M1)        | the board's 100 nF input blocks charge from vg1's ladder and hold the pins and the gate line low at power-up while vg2 and vg3 stand at their vdd-referred levels (three attempts) |
 
-Until the sequencing row is met, power-up is limited to input coupling capacitors of 1 nF or less
-with ibias applied with or before vdd: the largest lv voltage is then 1.29 V at fast and slow
-(`signoff sim` of the sequencing bench with 1 nF blocks, 2026-12-20). With ibias after vdd it is
-1.40 V, on M1 with the tails off.
+Until the sequencing row is met, power-up is limited to input coupling capacitors of 1 nF or less.
+With 1 nF blocks every supply order holds at fast and slow, including ibias after vdd, because Rk
+keeps the tails alive without ibias: the largest lv voltage is 1.26 V (the logic's buffers at
+1.26 V of vdd12), the gain cells at most 1.13 V and the input mux 1.15 V (`make sequencing`,
+2026-12-20).
+
+At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
+allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted);
+the other four crossings read 10.40 to 12.04 dB.

@@ -261,9 +261,15 @@ that gave them and say whether they are schematic or extracted.
     0.1 dB and 0.3 GHz, the S11 best at 1.1 nH, so they stay at 1.1 and 1.2 nH. Recorded run
     `benches/review.sh r25` prices each lever on the redrawn cell (extracted, 2026-12-20):
 
-    | variant                    | gain, slow | bw, slow | gain, fast_hot | static, slow_cold | static, fast | gain, ss 3.135 V 100 C bcs |
-    |----------------------------|-----------:|---------:|---------------:|------------------:|-------------:|---------------------------:|
-    R25_TABLE
+    | variant                                        | gain, slow | bw, slow | gain, fast_hot | static, slow_cold | static, fast | gain, ss 3.135 V 100 C bcs |
+    |------------------------------------------------|-----------:|---------:|---------------:|------------------:|-------------:|---------------------------:|
+    | as built: M1 110 um, 42 tail fingers, Rk 20 uA |   10.79 dB | 8.91 GHz |       10.69 dB |           1.285 V |      1.276 V |                    9.71 dB |
+    | M1 100 um                                      |   10.43 dB | 9.75 GHz |       10.37 dB |           1.288 V |      1.286 V |                    9.34 dB |
+    | M1 120 um                                      |   11.11 dB | 8.92 GHz |       10.96 dB |           1.304 V |      1.295 V |                   10.04 dB |
+    | 44 tail fingers                                |   11.01 dB | 8.97 GHz |       10.93 dB |           1.308 V |      1.300 V |                    9.92 dB |
+    | Rk 40 uA                                       |   10.55 dB | 8.84 GHz |       10.91 dB |           1.256 V |      1.279 V |                    9.79 dB |
+    | 44 tail fingers, Rk 40 uA                      |   10.78 dB | 8.92 GHz |       11.15 dB |           1.278 V |      1.303 V |                   10.01 dB |
+    | M1 120 um, Rk 40 uA                            |   10.87 dB | 8.86 GHz |       11.19 dB |           1.274 V |      1.298 V |                   10.13 dB |
 
 43. **The static edge rose with the extraction again** (static, slow_cold: 1.286 V on the schematic,
     1.304 V extracted). The drawn G3 wiring (about 15 fF to vss) lowers G3's share of the drain's
@@ -275,9 +281,10 @@ that gave them and say whether they are schematic or extracted.
 44. **The crossed corner ss, 3.135 V, 100 C with bcs passives misses the gain row** (make crossed,
     extracted: 9.71 dB; the other crossings 10.40 to 12.04 dB). Doubling Rk moves its tail little
     there (Rk 40 uA: 13.2 against 13.0 mA, 9.79 dB; the tail saturated, 0.73 V over 0.30 V). M1
-    120 um reaches 10.04 dB with the static edge at 1.304 V (slow_cold); with Rk 40 uA as well the
-    static edge is 1.297 V at fast and the mux reads 1.246 V at fast_hot, because the mux's offset
-    current is a copy of the tail diode's. Not adopted: it stays a listed miss (crossed_gain).
+    120 um reaches 10.04 dB with the static edge at 1.304 V (slow_cold); with Rk 40 uA as well,
+    10.13 dB with the static edge 2 mV under its limit at fast (item 42), and the mux's offset, whose
+    current is a copy of the tail diode's, 6% higher at fast_hot. Not adopted: it stays a listed miss
+    (crossed_gain).
 45. **Power-up is still open.** The mux's gates follow their channels, so the lagging line no
     longer overstresses the mux (0.48 V at most), but M1 still reads 1.60 to 1.63 V while the 100 nF
     blocks charge (sequencing, fast and slow, every order),
