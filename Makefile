@@ -108,8 +108,8 @@ eye: all
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
 # The configurations run side by side: the drawn cell's on two cores beside the driver's on every
-# core. The driver's longest run (testpin at fast_hot, 28 to 33 minutes) sets the time: 35.1 and
-# 39.8 minutes in all on 8 cores, against 40.9 one after the other and 40.5 with the driver on six.
+# core. On 8 cores the whole of CI took 21.3 and 28.1 minutes in two clean-clone runs; the longest
+# run is now testmode at fast_hot with vdd12 at 1.14 V (5 and 12 minutes), testpin 5 to 6 minutes.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES   := $(shell nproc)
 # pytest of meas/, signoff run of every configuration, the pending list

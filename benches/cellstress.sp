@@ -20,6 +20,7 @@ vvdd12 vdd12 0 {vdd12}
 * stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate
 * line's far end: +/-0.15 V a gate
 iibias vdd ibias 100u
+* the mux's offset current (imb) has no mux here: it returns to vdd
 xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd ms_bias
 rsp sp spr 50
 rsn sn snr 50

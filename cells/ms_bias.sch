@@ -119,5 +119,5 @@ T {with vg1 down at power-up it passes nothing, so the mux gates sit on their ch
 C {sg13g2_pr/rhigh.sym} 1900 1785 0 0 {name=Rk w=0.5e-6 l=44.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1755 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1815 0 0 {name=l110 sig_type=std_logic lab=ibias}
-T {Rk: 0.13 Mohm rhigh, vdd to the diode, 20 uA at tt: rhigh's -2300 ppm/K gives the tails 12% more current at} 1990 1755 0 0 0.25 0.25 {}
-T {fast_hot and 3% less at slow_cold, where mobility and the static edge want it; tails stay alive without ibias} 1990 1777 0 0 0.25 0.25 {}
+T {Rk: 0.13 Mohm rhigh, vdd to the diode, 20 uA at tt: with rhigh's -2300 ppm/K the tails run 14.6 mA at fast_hot,} 1990 1755 0 0 0.25 0.25 {}
+T {11.9 at slow_cold, 12.9 at tt (ac), where mobility and the static edge want it; tails stay alive without ibias} 1990 1777 0 0 0.25 0.25 {}

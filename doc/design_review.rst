@@ -255,7 +255,7 @@ The table holds every finding in the order of the reviews.
        the mux width is the expensive lever.
      - high
      - Mux 300 um (0.31 dB at slow against the wire); M1 110 um; tail 42 fingers; Rk, whose
-       -2300 ppm/K gives the tails 12% more current at fast_hot and 3% less at slow_cold; vg3 at
+       -2300 ppm/K sets the tails at 14.6 mA at fast_hot and 11.9 mA at slow_cold (12.9 mA at tt); vg3 at
        0.92 vdd; C_i3 47 fF against the drawn G3 wiring (design notes, items 42 and 43).
      - Recorded run ``benches/review.sh r25`` (M1, tail and Rk priced on the redrawn cell: ac at
        slow and fast_hot, static at slow_cold, ac at ss, 3.135 V, 100 C, bcs); rows gain_1g,

@@ -255,8 +255,9 @@ that gave them and say whether they are schematic or extracted.
     (120 um: 8.45 GHz at slow), and the tail current bought gain at both corners but lifted the
     static edge at slow_cold (48 tail fingers: 10.61 dB at fast_hot and 1.380 V). Fix: M1 110 um, 42
     tail fingers, and Rk, 20 uA from vdd through rhigh into the tail diode with the diode widened to
-    2.28 um, so the nominal tail is unchanged while rhigh's -2300 ppm/K gives the tails 12% more
-    current at fast_hot and 3% less at slow_cold, where the static edge is worst. The line sections
+    2.28 um, so that rhigh's -2300 ppm/K raises the tails where mobility is lowest and lowers them
+    where the static edge is worst: 14.6 mA at fast_hot, 11.9 mA at slow_cold, 12.9 mA at tt (ac,
+    clean-clone run), against 13.0, 12.3 and 12.7 mA with 40 fingers and no Rk. The line sections
     were swept again (Lg 1.0 to 1.2 nH, Ld 1.1 to 1.3 nH, ac at slow and fast_hot, extracted): within
     0.1 dB and 0.3 GHz, the S11 best at 1.1 nH, so they stay at 1.1 and 1.2 nH. Recorded run
     `benches/review.sh r25` prices each lever on the redrawn cell (extracted, 2026-12-20):
@@ -275,7 +276,9 @@ that gave them and say whether they are schematic or extracted.
     1.304 V extracted). The drawn G3 wiring (about 15 fF to vss) lowers G3's share of the drain's
     first edge, so M3 takes more of it. Fix: vg3 at 0.92 vdd (0.8925, 0.91 and 0.935 vdd left more
     on M3 or M2) and C_i3 47 fF (5.5 um square) in the schematic and the layout: extracted 1.304 V
-    at 6.5 um, 1.289 V at 6 um, 1.279 V at 5.5 um, 1.296 V at 5 um, 1.312 V at 4.5 um. The schematic
+    at 6.5 um, 1.289 V at 6 um, 1.279 V at 5.5 um, 1.296 V at 5 um, 1.312 V at 4.5 um (signoff sim,
+    before the mux's offset current and pMOS gate resistors were last changed; the clean-clone run
+    reads 1.285 V at 5.5 um). The schematic
     now reads M2's share high, because it has no G3 wiring, so the crossed corners are run on the
     extracted cell.
 44. **The crossed corner ss, 3.135 V, 100 C with bcs passives misses the gain row** (make crossed,
