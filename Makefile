@@ -3,7 +3,7 @@
 # ==============================================================================================
 SHELL := /bin/bash
 ROOT  := $(abspath .)
-CELLS := ms_gcell ms_gterm ms_dterm ms_bias ms_imux ms_pdet ms_omux
+CELLS := ms_gcell ms_gterm ms_gbuf ms_dterm ms_bias ms_imux ms_pdet ms_omux
 NETS  := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -136,11 +136,13 @@ crossed: all
 	  grep -E "^$$b $$c|^row .*missed|Transient op" build/crossed/$$b-$$c.log || echo "$$b $$c: no figures (build/crossed/$$b-$$c.log)"; \
 	done; done
 
-# Every supply order at fast and slow, with the bench's 100 nF input blocks (the sequencing row) and
-# with 1 nF blocks that settle within the hold, so that the order alone is seen.
+# Every supply order at fast and slow, up and down (the sequencing and powerdown rows), with the
+# bench's 100 nF input blocks, with 1 nF blocks that settle within the hold, so that the order alone
+# is seen, and with 40 us ramps against the bench's 100 us.
 sequencing: all
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --out build/sequencing/blocks_100n
 	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --at cblock=1n --out build/sequencing/blocks_1n
+	signoff sim signoff/moorstack.toml sequencing -j 2 --corner fast,slow --at order=1,2,3,4 --at tramp=40u --out build/sequencing/ramp_40u
 
 # The same script as the flow bench, into its own folder.
 flow:

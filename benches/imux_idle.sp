@@ -21,9 +21,10 @@ xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 imb ms_bias
 * The cells' drains sit on vdd, their DC level in the driver, since only the mux is judged here.
 xlip inp imp ms_lind lval=0.55n
 xlin inn imn ms_lind lval=0.55n
-ximux imp imn prbsp prbsn te glp gln vg1 imb vdd vdd12 0 ms_imux
+ximux imp imn prbsp prbsn te glp gln gcm imb vdd vdd12 0 ms_imux
 xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
-xgterm gep gen vg1 0 ms_gterm
+xgterm gep gen gcm 0 ms_gterm
+xgbuf vg1 gcm gcm vdd 0 ms_gbuf
 xcell1 g1p g1n vdd vdd vg2 vg3 vt 0 ms_gcell
 xcell2 g2p g2n vdd vdd vg2 vg3 vt 0 ms_gcell
 xcell3 g3p g3n vdd vdd vg2 vg3 vt 0 ms_gcell
@@ -50,7 +51,7 @@ cbn snr inn 100n
 .control
 listing e > listing.txt
 * the mux's own nodes only: a 10 us record of every node runs to 170 MB
-save imp imn glp gln vg1 imb vdd te prbsp prbsn
+save imp imn glp gln vg1 gcm imb vdd te prbsp prbsn
 + ximux.dn ximux.dp ximux.en3 ximux.en3b ximux.en4b ximux.gnn ximux.gnp ximux.gpn ximux.gpp ximux.kd ximux.nbn ximux.nbp ximux.odn ximux.odp ximux.pbn ximux.pbp ximux.top ximux.vmh ximux.vml
 * 10 ns steps at most through the idle (1 ns steps gave the same figures at fast)
 tran 2p 10.004u 0 10n

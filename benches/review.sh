@@ -2,11 +2,11 @@
 # ==============================================================================================
 # review.sh: recorded runs of the design review on changed copies
 # ==============================================================================================
-# usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25
+# usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25}
+run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25}
 [ -d build/netlists ] || { echo "review: run make all first" >&2; exit 1; }
 
 # ---- copy, change, run ----------------------------------------------------------------------
@@ -25,12 +25,14 @@ $edit")
 
 # sim NAME BENCH CORNER [VIEW]: signoff sim in the copy; its figures, then its notes. A change to the
 # gain cell's own netlist needs VIEW --schematic, or a new layout (relayout), because the driver
-# otherwise simulates its extraction. CONFIG names another configuration (the crossed corners).
+# otherwise simulates its extraction. CONFIG names another configuration (the crossed corners), AT
+# a bench parameter (signoff sim --at).
 sim() {
   local dir="build/review/$run/$1" view=${4:-} out="out_$2_$3"
   echo "== $1 ($2, $3${view:+, $view})"
   # a missed row makes signoff sim exit non-zero; a run with no figures line is the failure here
-  (cd "$dir/project" && signoff sim "${CONFIG:-signoff/moorstack.toml}" "$2" --corner "$3" $view --out "$root/$dir/$out") \
+  (cd "$dir/project" && signoff sim "${CONFIG:-signoff/moorstack.toml}" "$2" --corner "$3" $view ${AT:+--at "$AT"} \
+     --out "$root/$dir/$out") \
     > "$dir/$out.log" 2>&1 || true
   grep -E "^$2 $3" "$dir/$out.log" || { tail -5 "$dir/$out.log" >&2; exit 1; }
   if grep -rqs 'Transient op' "$dir/$out/spec/$2"/*/run.log; then
@@ -117,6 +119,25 @@ sub('spice/moorstack.spice', r'^(\.ends moorstack)', r'rimb imb vdd 10k\n\1', 1)
       variant wire "sub('spice/moorstack.spice', r'^(ximux .*)$', r'* \1\nrwp imp glp 1m\nrwn imn gln 1m\nrbp imp vg1 10k\nrbn imn vg1 10k\nrimb imb vdd 10k', 1)"
       variant follower_mux ''
       for c in slow fast_hot; do for v in rail_mux wire follower_mux; do sim $v ac $c; done; done ;;
+  # sequencing up and down, slow and fast, order 1, 100 nF blocks: the termination centre on the
+  # ladder through Rc (the last commit whose top level ties the termination to vg1), the same with
+  # vg2 and vg3 held at most their nominal offsets above the line's common mode (ideal sources
+  # standing in for such a circuit), and the buffer that drives the centre
+  r22) old=
+      for c in $(git log --format=%h -- spice/moorstack.spice); do
+        git show "$c:spice/moorstack.spice" | grep -q '^xgterm gep gen vg1 ' && { old=$c; break; }; done
+      [ -n "$old" ] || { echo "review: no commit with the termination on vg1 in this clone's history" >&2; exit 1; }
+      restore="import subprocess
+for f in ['cells/ms_gterm.sch', 'spice/moorstack.spice']:
+    open(f, 'w').write(subprocess.run(['git', '-C', '$root', 'show', '$old:' + f], capture_output=True, text=True, check=True).stdout)
+subprocess.run(['make', 'netlists'], check=True, capture_output=True)"
+      variant centre_on_ladder "$restore"
+      variant gates_follow_line "$restore
+sub('spice/moorstack.spice', r'^xbias ibias vt vg1 vg2 vg3 ', 'xbias ibias vt vg1 vg2l vg3l ', 1)
+sub('spice/moorstack.spice', r'^(\.ends moorstack)', r'bvg2 vg2 vss v = min(v(vg2l), (v(gep) + v(gen))/2 + 0.305*v(vdd))\nbvg3 vg3 vss v = min(v(vg3l), (v(gep) + v(gen))/2 + 0.44*v(vdd))\n\1', 1)"
+      variant buffer ''
+      for c in slow fast; do for v in centre_on_ladder gates_follow_line buffer; do
+        AT=order=1 sim $v sequencing $c; done; done ;;
   # The cell's levers priced on the extracted cell (each variant redrawn): ac at slow and fast_hot,
   # static at slow_cold and fast, ac at the crossed corner ss, 3.135 V, 100 C, bcs
   r25) gsch=cells/ms_gcell.sch tcl=layout/ms_gcell.tcl bsch=cells/ms_bias.sch
@@ -144,5 +165,5 @@ relayout()"
       for v in as_built m1_20 m1_24 tail_44 rk_40 tail_44_rk_40 m1_24_rk_40; do
         sim $v ac slow; sim $v ac fast_hot; sim $v static slow_cold; sim $v static fast
         CONFIG=benches/crossed.toml sim $v ac ss_bcs_hot; done ;;
-  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18|r21|r25" >&2; exit 2 ;;
+  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25" >&2; exit 2 ;;
 esac

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {ms_gterm: gate-line termination to vg1} -600 -200 0 0 0.3 0.3 {}
+T {ms_gterm: gate-line termination} -600 -200 0 0 0.3 0.3 {}
 T {The differential mode sees 100 ohm with no coupling capacitor in its path.} -600 -175 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -35 0 0 {name=p1 lab=lp}
 C {iopin.sym} -600 -5 0 0 {name=p2 lab=ln}
-C {iopin.sym} -600 25 0 0 {name=p3 lab=vg1}
+C {iopin.sym} -600 25 0 0 {name=p3 lab=c}
 C {iopin.sym} -600 55 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/rppd.sym} 100 165 0 0 {name=Rtp w=10e-6 l=1.655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 135 0 0 {name=l1 sig_type=std_logic lab=lp}
@@ -22,12 +22,7 @@ T {Rtn: as Rtp} 1090 135 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 165 0 0 {name=Cc model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1900 135 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1900 195 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {Cc: 10 pF cmim (2 x 58 um square): the centre is an AC ground above 100 MHz, |Z| 2 ohm at 8 GHz} 1990 135 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 385 0 0 {name=Rc w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 355 0 0 {name=l7 sig_type=std_logic lab=c}
-C {lab_pin.sym} 100 415 0 0 {name=l8 sig_type=std_logic lab=vg1}
-T {Rc: 0.5 kohm rppd to vg1: sets the line's DC and keeps the ladder's tap out of its common mode.} 190 355 0 0 0.25 0.25 {}
-T {It drops nothing, because the bench input is DC-blocked} 190 377 0 0 0.25 0.25 {}
+T {Cc: 10 pF cmim (2 x 58 um square): the centre is an AC ground above 100 MHz, |Z| 2 ohm at 8 GHz; ms_gbuf holds its DC} 1990 135 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 385 0 0 {name=Wc model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 355 0 0 {name=l9 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1000 415 0 0 {name=l10 sig_type=std_logic lab=vss}

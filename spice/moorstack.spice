@@ -18,10 +18,11 @@ xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 xlip inp imp ms_lind lval=0.55n
 xlin inn imn ms_lind lval=0.55n
 * input mux: bench pair (te = 0) or divided PRBS7 (te = 1) onto the gate line
-ximux imp imn prbsp prbsn te glp gln vg1 imb vdd vdd12 vss ms_imux
-* gate line and its termination at the far end
+ximux imp imn prbsp prbsn te glp gln gcm imb vdd vdd12 vss ms_imux
+* gate line and its termination at the far end, whose centre the buffer holds at vg1
 xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
-xgterm gep gen vg1 vss ms_gterm
+xgterm gep gen gcm vss ms_gterm
+xgbuf vg1 gcm gcm vdd vss ms_gbuf
 * four gain cells: four instances, so each draws its own mismatch
 xcell1 g1p g1n d1p d1n vg2 vg3 vt vss ms_gcell
 xcell2 g2p g2n d2p d2n vg2 vg3 vt vss ms_gcell

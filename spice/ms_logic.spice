@@ -22,15 +22,14 @@ abr_in [te tclk] [te_d tclk_d] ms_logic_adc
 * The shim maps a vector's first element to its MSB: [te_d tclk_d] -> in[1:0] and
 * [prbsb_d prbs_d] <- out[1:0].
 * delay: 50 ps from a clk edge to the outputs, the model's and not a flop timing (default 1 ns)
-* sim_args: every register starts from a random value drawn from seed 7 (design review R6). This
-* needs the shim built by mk/logic.mk, because the stock ngspice shim ignores sim_args. With te low
-* from time zero the preset acts at the first tclk edge, because a two-state model sees no te edge.
-* Seed 7 starts the synchroniser released and the LFSR at 7'h11. The seed must be set here, because
-* a subckt parameter is not substituted inside the quoted string.
+* Every register starts from a random value drawn from seed 7 (design review R6), set in the
+* shim that mk/logic.mk builds. The model line carries no sim_args vector, because a vector
+* parameter makes ngspice lowercase the whole line, the library's path too. With te low from
+* time zero the preset acts at the first tclk edge, because a two-state model sees no te edge.
+* Seed 7 starts the synchroniser released and the LFSR at 7'h11.
 acosim [te_d tclk_d] [prbsb_d prbs_d] ms_prbs7_vl
 * signoff replaces $ROOT with the project's root; for a hand run, substitute it in a copy
-.model ms_prbs7_vl d_cosim (simulation="$ROOT/build/logic/ms_prbs7.so" delay=50p
-+ sim_args=["+verilator+rand+reset+2" "+verilator+seed+7"])
+.model ms_prbs7_vl d_cosim (simulation="$ROOT/build/logic/ms_prbs7.so" delay=50p)
 
 * outputs, digital to analog
 * 30 ps edges, set because the XSPICE default is 1 ns; the first buffer sets the real edge
