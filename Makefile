@@ -7,7 +7,7 @@ CELLS := ms_gcell ms_gterm ms_gbuf ms_dterm ms_bias ms_imux ms_pdet ms_omux
 NETS  := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 include mk/logic.mk
 include mk/testpin.mk
