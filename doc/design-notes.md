@@ -303,3 +303,45 @@ that gave them and say whether they are schematic or extracted.
     lone cell's static edge to 1.43 to 1.54 V, because G2 and G3 then relax to the ladder within the
     13 ns after the edge. Fix: the static cell's whole-run figure, printed before, is now the
     project's row cell_static_edge (1.212 to 1.274 V as drawn), and the fault is judged by it.
+
+## The layout fault
+
+48. **No layout slip that LVS passes was found that a row catches.** The sign-off simulates a
+    capacitance-only extraction of a layout that matches its schematic, so such a slip can only add
+    wiring capacitance, and the rows need tens of fF where a drawn slip adds a few. Capacitors added
+    to the merged extraction (signoff sim, slow_cold) give the scale. The least mu (1.094) lies at
+    45 GHz, where Sdd12 and Sdd21 are below -90 dB and mu is 1/|Sdd22| of the drain line, so 20 fF
+    from each drain to the in-phase gate of every cell leaves it at 1.080, 50 fF on one side at
+    1.084, and only 100 fF a side drives it negative. The lone cell's static edge rises by
+    about 1 mV for each fF from dp to g2p and 0.5 mV for each fF from dn to g3p, and falls with any
+    capacitance on G3, against a margin of 26 mV. Three slips were drawn on copies and judged, each
+    with 0 DRC errors and an LVS match (signoff run signoff/gaincell.toml --only drc,lvs):
+    1. the resistor lines listed from the input gates up, so that dp's Cf3 strap crosses the gp, vcm
+       and gn lines (dp to gp 0.07 to 0.28 fF in the merged extraction);
+    2. the gate buses and lines at 0.9 um pitch (g3p to g3n 3.9 to 15.3 fF, g2p to g3n 1.5 to
+       6.3 fF, gp to gn 5.1 to 15.1 fF);
+    3. Metal2 finger straps down the whole finger (dn to x2p and x2p to x1p 24 to 48 fF, s to x1p
+       41 to 76 fF).
+
+    The figures below are from signoff sim of the ac bench (signoff/moorstack.toml) and the
+    cellstress bench (signoff/gaincell.toml) on those copies, extracted, clean and with each slip:
+
+    | row, corner                      | clean    | slip 1   | slip 2   | slip 3   |
+    |----------------------------------|---------:|---------:|---------:|---------:|
+    | stability, tt                    | 1.0997   | 1.0995   | 1.0905   |          |
+    | stability, slow                  | 1.0956   | 1.0954   | 1.0869   |          |
+    | stability, slow_cold             | 1.0944   | 1.0942   | 1.0861   |          |
+    | stability, fast                  | 1.1044   | 1.1042   | 1.0944   |          |
+    | stability, fast_hot              | 1.1068   | 1.1066   | 1.0964   |          |
+    | bw_3db, slow                     | 8.91 GHz | 8.93 GHz | 8.70 GHz |          |
+    | cell_static_edge, tt             | 1.252 V  |          | 1.224 V  | 1.251 V  |
+    | cell_static_edge, slow           | 1.214 V  |          | 1.190 V  | 1.214 V  |
+    | cell_static_edge, slow_cold      | 1.274 V  |          | 1.246 V  | 1.274 V  |
+    | cell_static_edge, fast           | 1.267 V  |          | 1.237 V  | 1.267 V  |
+    | cell_static_edge, fast_hot       | 1.212 V  |          | 1.186 V  | 1.212 V  |
+    | cell_stress_64_ones, slow_cold   | 1.153 V  |          | 1.150 V  | 1.151 V  |
+
+    Result: none is caught, and fault_layout_unseen stays on the pending list with these attempts.
+    A fault in the driver's configuration does re-extract the patched layout, because its build
+    (make layout) runs in its copy, and the fault run of slip 1 simulated dp to gp at 0.28 fF
+    against 0.07 fF in its clean run.
