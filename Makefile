@@ -128,7 +128,7 @@ test: all
 # bench at every crossed corner, one folder a run, with the gain cells extracted: C_i3 is sized against
 # the drawn G3 wiring, which the schematic leaves out.
 CROSSED_CORNERS := ff_hot_low tt_bcs tt_wcs ss_bcs_hot ss_bcs_cold
-CROSSED_BENCHES := ac static
+CROSSED_BENCHES := ac static gbuf_loop
 crossed: all
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do \

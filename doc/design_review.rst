@@ -226,10 +226,15 @@ The table holds every finding in the order of the reviews.
      - A strong vg1 source behind the termination's Rc still leaves the line about 1 V low at the
        end of the supply ramp with 100 nF blocks, so M1 and the mux's gates are overstressed.
      - high
-     - The mux gates now follow their own channels, so the mux no longer sees the line's lag. The
-       source that charges the blocks through the termination centre is not built yet.
-     - Row sequencing (fast and slow, every order).
-     - The mux at most 0.48 V in sequencing, M1 1.60 to 1.63 V: open, on the pending list (R24).
+     - Rc removed: ms_gbuf, an hv OTA with a class-AB follower pair on its own rppd reference (no
+       ibias), drives the termination centre, sources the blocks' charge on the ramp and sinks it at
+       power-down; the pins' bias resistors on the buffered centre, so vg1 drives gates only; the
+       mux gates follow their own channels (design notes, items 49 to 52).
+     - Rows sequencing and powerdown (fast and slow, every order, 100 nF blocks); rows
+       gbuf_phase_margin (100 nF and 10 pF blocks), gbuf_gain_margin and gbuf_load_step at every
+       corner; recorded runs ``benches/review.sh r22`` (centre on the ladder, gates following the
+       line, buffer) and ``make sequencing`` (1 nF blocks, 40 us ramps).
+     - RESULT_R22
    * - R23
      - A gate floated at vg1 + 1.1 V meets a static line 0.15 V away: 1.247 V, and 1.302 V with the
        offset a fraction of vdd.
@@ -248,8 +253,7 @@ The table holds every finding in the order of the reviews.
      - Rk, 20 uA from vdd through rhigh into the mirror diode (2.2 mA a tail without ibias), with
        the diode widened so that the nominal tail is unchanged.
      - Row sequencing; ``make sequencing`` (1 nF and 100 nF blocks).
-     - With 1 nF blocks every order at most 1.26 V, ibias after vdd included (``make sequencing``,
-       2026-12-20); with 100 nF blocks open, with sequencing (pending list).
+     - RESULT_R24
    * - R25
      - The plan's numbers did not close: fast_hot reached 10.37 dB against a 10.4 dB target, and
        the mux width is the expensive lever.

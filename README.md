@@ -12,7 +12,7 @@ every other block is a transistor schematic.
 ## Block diagram
 
 ```
- inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre at vg1)
+ inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre ◀─ ms_gbuf ◀─ vg1)
  (bench,              ▲  ▲           │      │      │      │
   50 ohm)             │  └ hv open-drain divider   ms_gcell x4, drawn (M1, M2, M3 over Mt; G2 from the ladder,
  te ──────────────────┘                           │      │      │      │   G3 from its own drain; bleed)
@@ -79,7 +79,7 @@ the pending list (`signoff/pending`).
 Set up and run the main job (the whole driver at typical, 16 Gb/s PRBS7, through `signoff sim`;
 prints eye height, swing, bit errors and power, and writes `build/eye_tt.png`):
 
-    python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout && make eye
+    python3 -m venv .venv && .venv/bin/pip install numpy scipy scikit-rf matplotlib pytest klayout && PATH=$PWD/.venv/bin:$PATH make eye
 
 Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each configuration in
 `signoff/`, then the pending list), exactly as CI does:
@@ -87,7 +87,7 @@ Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each c
     bash .ci/run
 
 While designing, one bench at one corner: `make all && signoff sim signoff/moorstack.toml ac --corner slow`.
-Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18|r21|r25`,
+Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25`,
 `make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`; long records on
 the model, `make model-records`; the logic's flow alone, `make flow`.
 
@@ -95,7 +95,7 @@ the model, `make model-records`; the logic's flow alone, `make flow`.
 
 | what | where |
 |---|---|
-| leaf cells (xschem), one block a file, sizes with their reasons beside the devices | `cells/ms_gcell.sch`, `ms_gterm`, `ms_dterm`, `ms_bias`, `ms_imux`, `ms_pdet`, `ms_omux` |
+| leaf cells (xschem), one block a file, sizes with their reasons beside the devices | `cells/ms_gcell.sch`, `ms_gterm`, `ms_gbuf`, `ms_dterm`, `ms_bias`, `ms_imux`, `ms_pdet`, `ms_omux` |
 | the drawn gain cell (Magic Tcl), its GDS fix-up, extraction and plot | `layout/`, `doc/ms_gcell_layout.png` |
 | SPICE above the cells: lumped lines and chokes, the lines, the logic's wrapper, the top | `spice/` |
 | PRBS7 logic (SystemVerilog, co-simulated by d_cosim with Verilator) | `rtl/ms_prbs7.sv`, `mk/logic.mk` |
@@ -112,7 +112,7 @@ the model, `make model-records`; the logic's flow alone, `make flow`.
 
 | pin | kind | level | function |
 |---|---|---|---|
-| inp, inn | input | ac | CML data through 50 ohm, DC-blocked on the bench; the IP holds the pins at vg1 through 10 kohm |
+| inp, inn | input | ac | CML data through 50 ohm, DC-blocked on the bench; the IP holds the pins at the gate line's buffered common mode (vg1) through 10 kohm |
 | outp, outn | output | 3.3 V dc | drain-line outputs, AC-coupled by the bench into 2 x 50 ohm |
 | vdd | supply | 3.3 V +/-5% | stack, chokes, ladder, mux gate drive, test divider |
 | vdd12 | supply | 1.2 V +/-5% | detector, output mux, logic |

@@ -17,14 +17,17 @@ current, with a share from vdd through rhigh that rises with temperature, into t
 the ladder as fractions of vdd. The input mux passes the bench pair in mission mode and a divided
 PRBS7 in test mode. Each of its mission gates is held through its own resistor at about 1 V from
 its own channel's DC, so its capacitance follows the line and its Vgs stays fixed through the
-swing, after a static input and while the line is low at power-up. A replica-subtracted peak detector on 1.2 V
+swing, after a static input and while the line is low at power-up. The gate line's termination
+centre is held at vg1 by a buffer of hv devices with its own reference, which charges the input
+coupling capacitors on the supply ramp and takes their charge back at power-down, so the line never
+lags the stack's gate levels by more than the stack can share. A replica-subtracted peak detector on 1.2 V
 senses the drain line through cap_cmim, and the output mux puts its peak reading or its
 zero-signal baseline on the test pin.
 
 The block diagram shows the signal path and the test block.
 
 ```
- inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre at vg1)
+ inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre ◀─ ms_gbuf ◀─ vg1)
  (bench,              ▲  ▲           │      │      │      │
   50 ohm)             │  └ hv open-drain divider   ms_gcell x4, drawn (M1, M2, M3 over Mt; G2 from the ladder,
  te ──────────────────┘                           │      │      │      │   G3 from its own drain; bleed)
@@ -44,7 +47,7 @@ The driver has twelve pins. Levels are those of the benches.
 
 | pin        | kind   | level          | function |
 |------------|--------|----------------|----------|
-| inp, inn   | input  | ac             | CML data through 50 ohm, DC-blocked on the board; held at vg1 through 10 kohm inside |
+| inp, inn   | input  | ac             | CML data through 50 ohm, DC-blocked on the board; held at the gate line's common mode through 10 kohm inside |
 | outp, outn | output | 3.3 V dc       | drain-line outputs, AC-coupled into the modulator's 2 x 50 ohm |
 | vdd        | supply | 3.3 V          | stacks, chokes, ladder, mux gate drive, test divider |
 | vdd12      | supply | 1.2 V          | detector, output mux, logic |
@@ -69,6 +72,8 @@ The figures of section 4 are taken over these conditions, at the five corners na
 | bit rate, mission mode      |        | 16    |        | Gb/s |
 | load, each output           |        | 50    |        | ohm  |
 | tclk, test mode             |        | 500   |        | MHz  |
+| supply ramp time, each      | 100    |       |        | us   |
+| input coupling capacitor    |        | 100   | 100    | nF   |
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
 (ff, 3.465 V, 0 C) and fast_hot (ff, 3.465 V, 100 C), with resistors, capacitors and bipolars at wcs

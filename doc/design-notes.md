@@ -345,3 +345,51 @@ that gave them and say whether they are schematic or extracted.
     A fault in the driver's configuration does re-extract the patched layout, because its build
     (make layout) runs in its copy, and the fault run of slip 1 simulated dp to gp at 0.28 fF
     against 0.07 fF in its clean run.
+
+## Power-up with the gate-line buffer
+
+49. **The buffer followed a ladder tap that the pins pulled down.** First sequencing run with ms_gbuf
+    on the termination centre (slow, order 1, 100 nF blocks, schematic): M1 still read 1.54 V. The
+    pins' 10 kohm bias resistors returned to vg1, so the blocks, charging through them, held the
+    ladder tap at 0.67 V at the end of the ramp. The buffer followed vg1 down, and the mux's offset
+    current, whose cascode sits on vg1, stayed off, so the mux kept the pins apart from the line
+    until vdd12 came up. Fix: the input mux's bias port (the pins' resistors and the mission pMOS
+    wells) is tied to the buffered centre, so vg1 drives gates only. The same run then read 1.20 V
+    (the logic's inverters at vdd12), the gain cells 1.07 V and the mux 1.15 V.
+50. **Power-up with 100 nF blocks is met** (design review R22). ms_gbuf, an hv OTA with a class-AB
+    follower pair, drives the termination centre directly in place of Rc, sources the blocks' charge
+    on the ramp and sinks it at power-down, and needs no ibias. The choice was made on the recorded
+    run `benches/review.sh r22` (sequencing up and down, order 1, 100 nF blocks, gain cells
+    extracted), which compares the centre on the ladder through Rc, the same with vg2 and vg3 held
+    at most their nominal offsets above the line (ideal sources standing in for such a circuit) and
+    the buffer:
+
+    | variant                  | slow, up | slow, down          | fast, up | fast, down |
+    |--------------------------|---------:|--------------------:|---------:|-----------:|
+    | centre on the ladder, Rc | 1.602 V  | 1.592 V             | 1.619 V  | 1.581 V    |
+    | gates follow the line    | 1.265 V  | no figure (timestep too small) | 1.282 V | 1.578 V |
+    | buffer on the centre     | 1.200 V  | 1.200 V             | 1.260 V  | 1.270 V    |
+
+    Gate levels that follow the line only move the stress within the stack on the way up, and on
+    the way down nothing takes the blocks' charge back, so M1 reads 1.58 V. With the buffer the
+    largest figure in every order is the logic's inverters at vdd12; the gain cells read at most
+    1.07 V up and 1.23 V down, the mux 1.20 V (`signoff sim ... sequencing`, fast and slow, every
+    order, schematic; 1 nF blocks at most 1.08 V on the gain cells).
+51. **Power-down leaves the pins charged when ibias falls first.** powerdown at slow, order 2
+    (ibias, then vdd and vdd12): the mux's offset current copies the tail diode, so without ibias it
+    falls to Rk's share and the mux opens at about 220 us. The buffer takes the line down with vdd,
+    while the pins keep 1.3 to 1.4 V on their blocks; once vdd is at zero the line rises again to
+    1.22 V and the gain cells read 1.23 V (the keep-alive bleed device), under the limit. The pins'
+    blocks then discharge through the pins' 10 kohm, in about 1 ms by estimate.
+52. **Ramps faster than the bench's 100 us are not held.** The buffer's slew follows its reference,
+    which follows vdd. sequencing with 40 us ramps read 1.38 V up and 1.35 V down at slow, order 2,
+    and with 25 us ramps 1.45 V up (order 1) and 1.39 V down (order 2) (`make sequencing` records
+    40 us). The datasheet therefore asks for supply ramps of 100 us or longer.
+53. **A clone whose path has capitals could not run test mode.** Two causes: vlnggen's start-up file
+    set the shim's folder with `set`, which lowercases it, so the stock shim was compiled (the build
+    stopped on its own check); and d_cosim's model line carried sim_args, and a vector parameter
+    makes ngspice lowercase the whole line, the library's path too. Fix: `setcs` in the start-up
+    file, the seed (randReset 2, randSeed 7) set in the shim before the model is built, and no
+    vector on the model line. `signoff sim signoff/moorstack.toml testmode --corner tt` from a clone
+    under .../CapsClone/MoorStack then read 0 bit errors, 1.839 Vpp and a line mean of -0.71 mV,
+    the same as the clone without capitals.
