@@ -107,21 +107,22 @@ eye: all
 	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
-# The configurations run side by side: the drawn cell's on two cores beside the driver's on every
-# core. On 8 cores the whole of CI took 21.3 and 28.1 minutes in two clean-clone runs; the longest
-# run is now testmode at fast_hot with vdd12 at 1.14 V (5 and 12 minutes), testpin 5 to 6 minutes.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The configurations run side by side, the driver's first, since it is the longest, on every core,
+# and the drawn cell's on two (one on a single core). The simulation time that signoff's run folders
+# record is printed beside the verdicts, which are judged last.
+CONFIGS := signoff/moorstack.toml $(filter-out signoff/moorstack.toml %.limits.toml,$(wildcard signoff/*.toml))
 CORES   := $(shell nproc)
-# pytest of meas/, signoff run of every configuration, the pending list
+# pytest of meas/, signoff run of every configuration, the simulation time, the pending list
 test: all
 	$(PYTHON) -m pytest -q meas/
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  if [ $$c = signoff/moorstack.toml ]; then j=$(CORES); else j=2; fi; \
+	  if [ $$c = signoff/moorstack.toml ]; then j=$(CORES); else j=$$(( $(CORES) > 1 ? 2 : 1 )); fi; \
 	  signoff run -j $$j $$c > build/signoff_$$n.log 2>&1 & done; wait
-	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
-	  tail -n 1 build/signoff_$$n.log | grep -qE '^SIGNOFF (PASS|OPEN)'; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/signoff_$$(basename $$c .toml).log; done
+	@echo "== simulation time"; $(PYTHON) meas/simtime.py build/signoff --cores $(CORES)
 	@echo "== signoff/pending"; cat signoff/pending
+	@for c in $(CONFIGS); do \
+	  tail -n 1 build/signoff_$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "test: $$c did not pass" >&2; exit 1; }; done
 
 # ---- Recorded runs, not in CI ----
 # Crossed corners (benches/crossed.toml), run once and recorded, never in CI: each block's shortest
