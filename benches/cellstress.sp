@@ -1,4 +1,4 @@
-* cellstress: two gain cells, through 64 ones and a static edge
+* cellstress: one drawn gain cell through 64 ones at 16 Gb/s
 * ----------------------------------------------------------------------------------------------
 
 *** Include
@@ -16,17 +16,21 @@
 vvdd vdd 0 {vdd}
 vvdd12 vdd12 0 {vdd12}
 
-*** Stress cell
-* stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate
-* line's far end: +/-0.15 V a gate
+*** Bias
 iibias vdd ibias 100u
 * the mux's offset current (imb) has no mux here: it returns to vdd
 xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd ms_bias
+
+*** Force
+* stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate
+* line's far end: +/-0.15 V a gate
 rsp sp spr 50
 rsn sn snr 50
 cbp spr gp 100n
 cbn snr gn 100n
 xgterm gp gn vg1 0 ms_gterm
+
+*** Cell and load
 xcell gp gn dp dn vg2 vg3 vt 0 ms_gcell
 * Each drain has its own choke and is AC-coupled into 100 ohm, so the cell's 12 to 13 mA tail swings
 * its drains by about +/-0.47 V, as the four cells swing their 25 ohm drain line (design review, R19).
@@ -37,33 +41,13 @@ con dn on 100n
 rop op 0 100
 ron on 0 100
 
-*** Static cell
-* own bias; its figures are printed, not judged
-iibias2 vdd ibias2 100u
-xbias2 ibias2 vt2 vg12 vg22 vg32 vbn2 vdd vdd12 0 vdd ms_bias
-* gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps edge
-vsp2 sp2 vg12 pwl(0 0.3 1n 0.3 1.015n -0.3)
-vsn2 sn2 vg12 pwl(0 -0.3 1n -0.3 1.015n 0.3)
-rsp2 sp2 gp2 50
-rsn2 sn2 gn2 50
-xgterm2 gp2 gn2 vg12 0 ms_gterm
-xstatic gp2 gn2 dp2 dn2 vg22 vg32 vt2 0 ms_gcell
-xchp2 vdd dp2 ms_choke
-xchn2 vdd dn2 ms_choke
-cop2 dp2 op2 100n
-con2 dn2 on2 100n
-rop2 op2 0 100
-ron2 on2 0 100
-
 *** Control
 .control
-* each cell is read from its own device listing
+* the cell is read from its own device listing
 listing e > listing.txt
-* the nets of both cells' devices (meas/stress.py reads every terminal of every device)
+* the nets of the cell's devices (meas/stress.py reads every terminal of every device)
 save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n
 + xcell.g2p xcell.g2n xcell.g3p xcell.g3n xcell.vcm
-save gp2 gn2 dp2 dn2 vg22 vg32 vt2 xstatic.s xstatic.x1p xstatic.x1n xstatic.x2p xstatic.x2n
-+ xstatic.g2p xstatic.g2n xstatic.g3p xstatic.g3n xstatic.vcm
 tran 2p 14n
 write cellstress.raw
 .endc
