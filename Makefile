@@ -109,7 +109,8 @@ eye: all
 
 # The configurations run side by side, the driver's first, since it is the longest, on every core,
 # and the drawn cell's on two (one on a single core). The simulation time that signoff's run folders
-# record is printed beside the verdicts, which are judged last.
+# record is printed beside the verdicts, which are judged last. Priced bench by bench, CI's
+# simulations take about 1.8 hours of one core (design notes, item 48).
 CONFIGS := signoff/moorstack.toml $(filter-out signoff/moorstack.toml %.limits.toml,$(wildcard signoff/*.toml))
 CORES   := $(shell nproc)
 # pytest of meas/, signoff run of every configuration, the simulation time, the pending list

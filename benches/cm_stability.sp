@@ -5,7 +5,8 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 *** Force
 * mu sees the differential two-port only, so the common modes of the gate line, the tails and a
@@ -44,6 +45,9 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 save v(xdut.gep) v(xdut.gen) v(outp) v(outn) v(xdut.xcell2.g2p) v(xdut.xcell2.g2n)
 + v(xdut.xcell2.g3p) v(xdut.xcell2.g3n) i(vvdd12)
 tran 5p 31n

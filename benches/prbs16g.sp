@@ -7,7 +7,8 @@
 .include ../build/stim/prbs16g.inc
 
 *** Options and parameters
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 .param ain=0.6
 
 *** Force
@@ -29,8 +30,12 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 save v(op) v(on) v(vdd) v(vdd12) i(vvdd) i(vvdd12)
-tran 1p 17n
+* steps of at most 3 ps, since tran 1p alone caps every step at 1 ps
+tran 1p 17n 0 3p
 * mean power from both supplies over the pattern (after the first 2 ns)
 let pwr = -(v(vdd)*i(vvdd) + v(vdd12)*i(vvdd12))
 meas tran pwr_avg avg pwr from=3n to=17n

@@ -5,7 +5,8 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 *** Force
 * The input is DC-coupled at one bit (vg1 +/- 0.3 V EMF through 50 ohm, halved by the termination),
@@ -28,12 +29,16 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 listing e > listing.txt
 save allv
 * The turned-off side's choke lifts its drain by about 0.9 V, decaying over L / 25 ohm = 0.8 us, so the
 * run lasts 300 ns: longer than every gate network's time constant, where a ladder-referenced gate
-* would have let its share go.
-tran 2p 300n 0 20p
+* would have let its share go. The edge sets its own steps, and the slow relaxation needs no more
+* than 100 ps.
+tran 2p 300n 0 100p
 write static.raw allv
 .endc
 .end

@@ -7,7 +7,8 @@
 .include ../build/stim/stress64.inc
 
 *** Options and parameters
-.option method=gear reltol=1e-4 abstol=1e-10 interp
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu interp
 .param ain=0.6
 
 *** Force
@@ -29,6 +30,9 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 listing e > listing.txt
 save allv
 tran 2p 22n

@@ -7,7 +7,8 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 *** Force
 * quiet bench source on the data pins (50 ohm, DC-blocked)
@@ -32,6 +33,9 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 save v(op) v(on) v(tpin) v(xdut.vg1) v(xdut.glp) v(xdut.gln) @n.xdut.xcell1.xmt.nsg13_lv_nmos[ids] i(vvdd12)
 
 * mux on resistance and its line-side and pin-side capacitance at the mission operating point
@@ -49,8 +53,9 @@ let mux_cline_ff = (cl_n + cl_p + cl_t)*1e15
 let mux_cpin_ff = (cp_n + cp_p)*1e15
 print mux_ron_ohm mux_cline_ff mux_cpin_ff
 
-* test mode
-tran 10p 400n
+* test mode. The edges set their own steps, and 50 ps between them is enough for 2 ns bits (a 10 ps
+* cap tripled the time points).
+tran 10p 400n 0 50p
 meas tran tpin_peak_v avg v(tpin) from=280n to=300n
 meas tran tpin_base_v avg v(tpin) from=380n to=400n
 * gate line, its offset from vg1 and the first tail (design review R5)

@@ -5,7 +5,8 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10 interp
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 
 *** Force
 * quiet input on its DC blocks
@@ -32,9 +33,14 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 listing e > listing.txt
 save allv
-tran 5p 120n
+* Steps of at most 50 ps between the edges, which set their own. Every computed point is written,
+* because ngspice's interp drops points once a step is longer than the print step.
+tran 5p 120n 0 50p
 * Gate line and pins against vg1 after the exit. The pins are held at vg1 through 10 kohm in test
 * mode, so their DC blocks must still be charged and not pull the line (second review, case 2).
 meas tran vg1_end avg v(xdut.vg1) from=100n to=120n

@@ -7,7 +7,8 @@
 .include ../build/stim/testpin.inc
 
 *** Options and parameters
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU, because ngspice's default solver took up to four times as long on each step of the driver
+.option method=gear reltol=1e-4 abstol=1e-10 klu
 .param ain1=0.08 ain2=0 ain3=0 ain4=0
 .param tselhi=0 sic=0.2
 .csparam vtselhi={vdd12}
@@ -36,6 +37,9 @@ ron on 0 50
 
 *** Control
 .control
+* The logic's XSPICE devices make ngspice lower trtol to 1 for the whole circuit. The analog circuit
+* keeps ngspice's default of 7, since the lower value only adds steps.
+set xtrtol=7
 save v(op) v(on) v(tpin) v(outp) v(outn) v(xdut.xpdet.sp) v(xdut.xpdet.sn) v(xdut.xpdet.vb)
 op
 let lcmop = (v(outp) + v(outn))/2
@@ -44,12 +48,14 @@ let vbop = v(xdut.xpdet.vb)
 set vbops = "$&vbop"
 set v12s = "$&vtselhi"
 
+* Every pass steps at most 100 ps through the 2 ns bits, whose 50 ps edges set their own steps.
+
 * gain pass: output swing per unit of ain1, as 2 mean |op - on| over 20 to 40 ns
 alterparam ain1=0.08
 alterparam tselhi=0
 alterparam sic=$vbops
 reset
-tran 50p 40n 0 50p
+tran 50p 40n 0 100p
 let dabs = abs(v(op) - v(on))
 let dmean = -1
 meas tran dmean avg dabs from=20n to=40n
@@ -80,7 +86,7 @@ foreach target 0.37 0.8 1.2 1.8
     alterparam tselhi=0
     alterparam sic=$vbops
     reset
-    tran 50p 60n 0 50p
+    tran 50p 60n 0 100p
     let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
     let lcm = (v(outp) + v(outn))/2 - $lcmops
     let dsense = abs(v(xdut.xpdet.sp) - v(xdut.xpdet.sn))
@@ -126,7 +132,7 @@ foreach target 0.37 0.8 1.2 1.8
   alterparam tselhi=$v12s
   alterparam sic=$icvs
   reset
-  tran 50p 260n 0 50p
+  tran 50p 260n 0 100p
   let cm = (v(xdut.xpdet.sp) + v(xdut.xpdet.sn))/2
   let rcm = 1
   meas tran rcm avg cm from=30n to=260n

@@ -158,7 +158,8 @@ C {sg13g2_pr/rhigh.sym} 1900 2815 0 0 {name=Rgpp w=0.5e-6 l=67.54e-6 model=rhigh
 C {lab_pin.sym} 1900 2785 0 0 {name=l77 sig_type=std_logic lab=pbp}
 C {lab_pin.sym} 1900 2845 0 0 {name=l78 sig_type=std_logic lab=gpp}
 T {Rgpp: 200 kohm rhigh into the mission pMOS gate: its 15 fF of gate needs ten times Rgnp so that the gate} 1990 2785 0 0 0.25 0.25 {}
-T {holds its jump through a bit while pbp follows the pin (20 kohm left 1.25 V on it at slow in stress64)} 1990 2807 0 0 0.25 0.25 {}
+T {holds its jump through a bit while pbp follows the pin (20 kohm left 1.25 V on it at slow in stress64).} 1990 2807 0 0 0.25 0.25 {}
+T {rhigh for its small body capacitance: 200 kohm of rppd, five times the area, lifted this pMOS by 62 to 119 mV} 1990 2829 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 3035 0 0 {name=Rgpn w=0.5e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 3005 0 0 {name=l79 sig_type=std_logic lab=pbn}
 C {lab_pin.sym} 100 3065 0 0 {name=l80 sig_type=std_logic lab=gpn}

@@ -303,3 +303,63 @@ that gave them and say whether they are schematic or extracted.
     lone cell's static edge to 1.43 to 1.54 V, because G2 and G3 then relax to the ladder within the
     13 ns after the edge. Fix: the static cell's whole-run figure, printed before, is now the
     project's row cell_static_edge (1.212 to 1.274 V as drawn), and the fault is judged by it.
+
+## CI time
+
+48. **CI's simulations took 4.6 hours of one core, and `make eye` 9 minutes** (clean-clone run of
+    commit 9326143 on 8 cores; about 2.4 hours of CI on two cores against its 120-minute limit).
+    None of the cost was in the circuit. The logic's XSPICE devices make ngspice lower its
+    truncation tolerance trtol from 7 to 1 for the whole circuit. ngspice's default solver, Sparse
+    1.3, spent three to four times as long on each Newton step of the whole driver at tt and at
+    fast_hot with vdd12 at 1.14 V as at the other corners (cm_stability at fast_hot: about 13,470
+    iterations took 26.8 s at 1.26 V and 87.7 s at 1.14 V, and 23.6 s with KLU). Several decks capped
+    their steps far below what their edges need: prbs16g at 1 ps through `tran 1p` alone, testmode
+    at 10 ps through 2 ns bits, testmode_entry and testmode_exit at 5 ps, static at 20 ps through
+    300 ns. Each fault of the drawn cell reran both cells of cellstress, whose static cell stepped at
+    the stress cell's 2 ps. Fix: every transient deck of the driver solves with KLU and sets
+    `xtrtol=7`, steps are capped at 3 ps (prbs16g), 50 ps (testmode, testmode_entry, testmode_exit)
+    and 100 ps (testpin, static), and the drawn cell's rows have a deck each (cellstress,
+    cellstatic), so that each fault reruns only its own. The decks with longer steps than print
+    steps write every computed point, because ngspice's interp drops points once a step is longer
+    than the print step (the first cellstatic run kept 728 of 7,001 points and its post failed).
+    sequencing keeps ngspice's defaults. KLU gained nothing on the lone cell's decks or imux_idle.
+
+    Each pair below is one bench at one corner, `signoff sim CONFIG BENCH --corner C -j 1`, before
+    on a copy of commit 9326143 and after on this commit, 2026-12-21, with the gain cells extracted
+    and every other block from its schematic. Times are those that the run folders record
+    (simulation and post script), on 8 cores under a one-minute load of 0.7 to 7.9 from other
+    work, which moves a time by up to a third.
+
+    | bench, corner                        | before, s | after, s | figure                     | before             | after              |
+    |--------------------------------------|----------:|---------:|----------------------------|--------------------|--------------------|
+    | prbs16g, tt                          |       520 |       67 | eye height, swing          | 1.8825, 1.9892 V   | 1.8796, 1.9909 V   |
+    | prbs16g, slow                        |       167 |       68 | eye height, swing          | 1.6585, 1.7678 V   | 1.6639, 1.7720 V   |
+    | prbs16g, slow_cold                   |       351 |       75 | eye height, swing          | 1.8865, 1.9788 V   | 1.8920, 1.9828 V   |
+    | testpin, tt                          |       351 |      192 | error                      | 2.014%             | 2.016%             |
+    | testpin, slow                        |       382 |      186 | error                      | 4.340%             | 4.397%             |
+    | testmode, tt                         |       228 |       81 | swing, line offset         | 1.845 Vpp, 0.78 mV | 1.841 Vpp, 0.78 mV |
+    | testmode, fast_hot                   |       278 |       87 | swing, line offset         | 1.826 Vpp, 4.17 mV | 1.826 Vpp, 4.16 mV |
+    | testmode, fast_hot, vdd12 1.14 V     |       825 |       80 | vdd12 draw                 | 1.3425 mA          | 1.3424 mA          |
+    | stress64, fast                       |       137 |       68 | vmax_lv                    | 1.2650 V           | 1.2650 V           |
+    | stress64, slow                       |       184 |       71 | vmax_lv, mux               | 1.2001, 1.1984 V   | 1.2001, 1.1984 V   |
+    | static, slow_cold                    |        77 |       19 | vmax_lv                    | 1.2850 V           | 1.2848 V           |
+    | testmode_entry, fast_hot             |        82 |       18 | vmax_lv                    | 1.2686 V           | 1.2687 V           |
+    | testmode_exit, fast_hot              |       157 |       33 | vmax_lv                    | 1.2780 V           | 1.2781 V           |
+    | cm_stability, fast_hot               |        26 |       25 | decay ratio                | 0.03777            | 0.03776            |
+    | cm_stability, fast_hot, vdd12 1.14 V |        94 |       29 | decay ratio                | 0.03781            | 0.03778            |
+    | cellstress, slow_cold (gaincell)     |        70 |       29 | vmax_lv                    | 1.1530 V           | 1.1530 V           |
+    | cellstatic, slow_cold (gaincell)     | in the 70 |        4 | vmax_lv (cell_static_edge) | 1.2743 V           | 1.2749 V           |
+
+    The testmode runs before at tt ran two at a time. Priced with these ratios on the clean-clone
+    times, bench by bench and with the unchanged benches as they were, CI's simulations come to
+    about 1.8 hours of one core, or about 55 minutes of simulation on two cores. `make test` prints
+    the sum that its own run folders record (meas/simtime.py).
+49. **rppd in place of rhigh in the mux's pMOS gate resistors lifted the mux by 62 to 119 mV.**
+    Trial on a copy, with Sparse 1.3: 200 kohm of rppd (w 0.5 um,
+    l 388.96 um by the kit's expression) made prbs16g at tt 3.7 times faster (520 to 141 s, eye
+    1.8828 V against 1.8825 V), because the slow tt runs came from the solver as well. Its body
+    capacitance, about five times rhigh's for the same value with half of it on the 15 fF gate,
+    lets the gate follow its channel less through each edge: imux_idle at slow 1.171 to 1.232 V,
+    stress64's mux at slow 1.198 to 1.264 V and at fast 1.103 to 1.182 V, static's mux at
+    slow_cold 1.130 to 1.249 V. Not adopted: the gates keep rhigh, and KLU took the time away
+    (item 48).
