@@ -16,7 +16,9 @@ from figures import MeasError, print_figures, run  # noqa: E402
 # A run folder holds run.log.cmd. signoff writes the command files of all its runs before it starts
 # them, and runs the post scripts after the simulations, so neither file's modification time marks
 # a start. Each log is created as its process starts and last written as it ends, so a run lasts
-# from run.log's birth to its last change, and its post script likewise in post.log.
+# from run.log's birth to its last change, and its post script likewise in post.log. A fault's
+# folder has a run.log.cmd of its own, for the whole signoff run on the planted copy, whose
+# simulations are run folders below it, so only folders with no run folder below them count.
 MARK = "run.log.cmd"
 LOGS = ("run.log", "post.log")
 
@@ -48,13 +50,22 @@ def run_seconds(folder):
 
 def runs(top):
     """{configuration: [(run folder, seconds)]}, the configuration being the first folder under top."""
+    top = os.path.normpath(top)
     if not os.path.isdir(top):
         raise MeasError(f"{top}: no such folder")
+    marked = [folder for folder, _, files in os.walk(top) if MARK in files]
+    outer = set()
+    for folder in marked:
+        parent = os.path.dirname(folder)
+        while len(parent) > len(top) and parent not in outer:
+            outer.add(parent)
+            parent = os.path.dirname(parent)
     found = {}
-    for folder, _, files in os.walk(top):
-        if MARK in files:
-            config = os.path.relpath(folder, top).split(os.sep)[0]
-            found.setdefault(config, []).append((folder, run_seconds(folder)))
+    for folder in marked:
+        if folder in outer:
+            continue
+        config = os.path.relpath(folder, top).split(os.sep)[0]
+        found.setdefault(config, []).append((folder, run_seconds(folder)))
     if not found:
         raise MeasError(f"{top}: no run folder (no {MARK})")
     return found

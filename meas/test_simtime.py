@@ -29,19 +29,22 @@ def test_known_sum(tmp_path):
     folder(tmp_path, "moorstack/spec/prbs16g/tt", {"run.log": 130, "post.log": 6})
     folder(tmp_path, "moorstack/spec/logic/tt", {"run.log": 30})
     folder(tmp_path, "gaincell/spec/cellstress/fast", {"run.log": 3600, "post.log": 4})
+    # a fault's own signoff run, whose simulation below counts alone
+    folder(tmp_path, "gaincell/faults/ri_taps_exchanged", {"run.log": 5000})
+    folder(tmp_path, "gaincell/faults/ri_taps_exchanged/run/spec/cellstress/tt", {"run.log": 40, "post.log": 2})
     # the logs of other tools are no run
     d = tmp_path / "gaincell/cells/ms_gcell"
     d.mkdir(parents=True)
     (d / "extract.log.cmd").write_text("magic\n")
     (d / "extract.log").write_text("x\n")
-    r = run_script("simtime", str(tmp_path), "--cores", "2")
+    r = run_script("simtime", str(tmp_path) + "/", "--cores", "2")
     f = parse(r)
-    assert f["sim_runs"] == 3
-    assert f["sim_seconds"] == 136 + 30 + 3604
-    assert f["sim_core_hours"] == round(3770 / 3600, 2)
+    assert f["sim_runs"] == 4
+    assert f["sim_seconds"] == 136 + 30 + 3604 + 42
+    assert f["sim_core_hours"] == round(3812 / 3600, 2)
     assert f["sim_wall_minutes_2_cores"] == round(3604 / 60, 1)
     assert "simulation moorstack: 2 runs, 166 s" in r.stdout
-    assert "simulation gaincell: 1 runs, 3604 s" in r.stdout
+    assert "simulation gaincell: 2 runs, 3646 s" in r.stdout
     assert "longest run: gaincell/spec/cellstress/fast, 3604 s" in r.stdout
 
 

@@ -82,7 +82,8 @@ prints eye height, swing, bit errors and power, and writes `build/eye_tt.png`):
     python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout && make eye
 
 Set up and pass the tests (pytest of `meas/`, then `signoff run` whole on each configuration in
-`signoff/`, then the pending list), exactly as CI does:
+`signoff/`, the simulation time that their run folders record, then the pending list), exactly as
+CI does:
 
     bash .ci/run
 

@@ -353,7 +353,10 @@ that gave them and say whether they are schematic or extracted.
     The testmode runs before at tt ran two at a time. Priced with these ratios on the clean-clone
     times, bench by bench and with the unchanged benches as they were, CI's simulations come to
     about 1.8 hours of one core, or about 55 minutes of simulation on two cores. `make test` prints
-    the sum that its own run folders record (meas/simtime.py).
+    the sum that its own run folders record (meas/simtime.py). The drawn cell's whole configuration,
+    `signoff run signoff/gaincell.toml -j 2` on this commit, passed with 410 s of simulation in 20
+    runs: cell_stress_64_ones 1.135 to 1.153 V, cell_static_edge 1.213 to 1.275 V, and both faults
+    caught (ri_taps_exchanged 1.50 to 1.54 V, ri_bars_short 1.43 to 1.54 V).
 49. **rppd in place of rhigh in the mux's pMOS gate resistors lifted the mux by 62 to 119 mV.**
     Trial on a copy, with Sparse 1.3: 200 kohm of rppd (w 0.5 um,
     l 388.96 um by the kit's expression) made prbs16g at tt 3.7 times faster (520 to 141 s, eye
