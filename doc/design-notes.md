@@ -307,8 +307,8 @@ that gave them and say whether they are schematic or extracted.
 ## CI time
 
 48. **CI's simulations took 4.6 hours of one core, and `make eye` 9 minutes** (clean-clone run of
-    commit 9326143 on 8 cores; about 2.4 hours of CI on two cores against its 120-minute limit).
-    None of the cost was in the circuit. The logic's XSPICE devices make ngspice lower its
+    commit 9326143 on 8 cores, which puts CI on two cores at about 2.4 hours against its 120-minute
+    limit). None of the cost was in the circuit. The logic's XSPICE devices make ngspice lower its
     truncation tolerance trtol from 7 to 1 for the whole circuit. ngspice's default solver, Sparse
     1.3, spent three to four times as long on each Newton step of the whole driver at tt and at
     fast_hot with vdd12 at 1.14 V as at the other corners (cm_stability at fast_hot: about 13,470
@@ -343,6 +343,7 @@ that gave them and say whether they are schematic or extracted.
     | stress64, fast                       |       137 |       68 | vmax_lv                    | 1.2650 V           | 1.2650 V           |
     | stress64, slow                       |       184 |       71 | vmax_lv, mux               | 1.2001, 1.1984 V   | 1.2001, 1.1984 V   |
     | static, slow_cold                    |        77 |       19 | vmax_lv                    | 1.2850 V           | 1.2848 V           |
+    | static, fast                         |        76 |       21 | vmax_lv                    | 1.2758 V           | 1.2761 V           |
     | testmode_entry, fast_hot             |        82 |       18 | vmax_lv                    | 1.2686 V           | 1.2687 V           |
     | testmode_exit, fast_hot              |       157 |       33 | vmax_lv                    | 1.2780 V           | 1.2781 V           |
     | cm_stability, fast_hot               |        26 |       25 | decay ratio                | 0.03777            | 0.03776            |
@@ -350,19 +351,20 @@ that gave them and say whether they are schematic or extracted.
     | cellstress, slow_cold (gaincell)     |        70 |       29 | vmax_lv                    | 1.1530 V           | 1.1530 V           |
     | cellstatic, slow_cold (gaincell)     | in the 70 |        4 | vmax_lv (cell_static_edge) | 1.2743 V           | 1.2749 V           |
 
-    The testmode runs before at tt ran two at a time. Priced with these ratios on the clean-clone
-    times, bench by bench and with the unchanged benches as they were, CI's simulations come to
-    about 1.8 hours of one core, or about 55 minutes of simulation on two cores. `make test` prints
-    the sum that its own run folders record (meas/simtime.py). The drawn cell's whole configuration,
-    `signoff run signoff/gaincell.toml -j 2` on this commit, passed with 410 s of simulation in 20
-    runs: cell_stress_64_ones 1.135 to 1.153 V, cell_static_edge 1.213 to 1.275 V, and both faults
-    caught (ri_taps_exchanged 1.50 to 1.54 V, ri_bars_short 1.43 to 1.54 V).
+    The testmode runs before at tt ran two at a time. Run after only: prbs16g at fast and fast_hot (73
+    and 66 s, no bit errors), stress64 at fast_hot (73 s, 1.2635 V), testpin at fast_hot (207 s,
+    1.514%). Priced with these ratios on the clean-clone times, bench by bench and with the unchanged
+    benches as they were, CI's simulations come to about 1.8 hours of one core, or about 55 minutes of
+    simulation on two cores. `make test` prints the sum that its own run folders record
+    (meas/simtime.py). The drawn cell's whole configuration, `signoff run signoff/gaincell.toml -j 2`
+    on this commit, passed with 410 s of simulation in 20 runs: cell_stress_64_ones 1.135 to 1.153 V,
+    cell_static_edge 1.213 to 1.275 V, and both faults caught (ri_taps_exchanged 1.50 to 1.54 V,
+    ri_bars_short 1.43 to 1.54 V).
 49. **rppd in place of rhigh in the mux's pMOS gate resistors lifted the mux by 62 to 119 mV.**
-    Trial on a copy, with Sparse 1.3: 200 kohm of rppd (w 0.5 um,
-    l 388.96 um by the kit's expression) made prbs16g at tt 3.7 times faster (520 to 141 s, eye
-    1.8828 V against 1.8825 V), because the slow tt runs came from the solver as well. Its body
-    capacitance, about five times rhigh's for the same value with half of it on the 15 fF gate,
-    lets the gate follow its channel less through each edge: imux_idle at slow 1.171 to 1.232 V,
-    stress64's mux at slow 1.198 to 1.264 V and at fast 1.103 to 1.182 V, static's mux at
-    slow_cold 1.130 to 1.249 V. Not adopted: the gates keep rhigh, and KLU took the time away
-    (item 48).
+    Trial on a copy, with Sparse 1.3: 200 kohm of rppd (w 0.5 um, l 388.96 um by the kit's expression)
+    made prbs16g at tt 3.7 times faster (520 to 141 s, eye 1.8828 V against 1.8825 V), but its body
+    capacitance, about five times rhigh's for the same value with half of it on the 15 fF gate, lets
+    the gate follow its channel less through each edge: imux_idle at slow 1.171 to 1.232 V, stress64's
+    mux at slow 1.198 to 1.264 V and at fast 1.103 to 1.182 V, static's mux at slow_cold 1.130 to
+    1.249 V. Not adopted. The gates keep rhigh, and with KLU the driver runs as fast with it (prbs16g
+    at tt, 67 s after the fixes of item 48).
