@@ -22,9 +22,11 @@ iibias vdd ibias 100u
 xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd ms_bias
 
 *** Force
-* gates DC-coupled to vg1 +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps edge
-vsp sp vg1 pwl(0 0.3 1n 0.3 1.015n -0.3)
-vsn sn vg1 pwl(0 -0.3 1n -0.3 1.015n 0.3)
+* gates DC-coupled to the buffered centre +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps
+* edge; sources on the ladder's own vg1 would pull it down through the termination by the buffer's
+* offset over 50 ohm
+vsp sp gcm pwl(0 0.3 1n 0.3 1.015n -0.3)
+vsn sn gcm pwl(0 -0.3 1n -0.3 1.015n 0.3)
 rsp sp gp 50
 rsn sn gn 50
 * the termination centre held at vg1 by the gate-line buffer, as in the driver

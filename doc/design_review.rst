@@ -7,7 +7,8 @@ MoorStack design review table
 
 The plan was reviewed before any circuit existed (findings R1 to R9), the revised plan again (the
 second review, cases 1 to 4), the first cut after its first whole sign-off run (R10 to R19), and the
-drawn driver with the plan that closes the gain row (R21 to R25).
+drawn driver with the plan that closes the gain row (R21 to R25), and the plan of the swing control,
+the offset trim and the blocks drawn next (R26 to R30).
 Each finding is listed once below with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A *row* is a row of ``signoff run
 signoff/moorstack.toml`` (or ``signoff/gaincell.toml``), run by CI at every corner that it names. A
@@ -85,7 +86,7 @@ The table holds every finding in the order of the reviews.
      - DC-coupled sources at vg1 -/+ 1 mV; Gm from the choke currents over the gate voltages.
      - Row offset (30 samples at tt); recorded run ``benches/review.sh r7`` (5 mV planted on M1p of
        the first cell in a copy).
-     - offset -1.87 to 2.06 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-20, gain cells extracted). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
+     - RESULT_R7. ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
    * - R8
      - vdd without vdd12 or ibias overstresses M1.
      - high
@@ -194,10 +195,11 @@ The table holds every finding in the order of the reviews.
    * - R19
      - A lone cell into its 25 ohm share swings a quarter of the driver's drain.
      - high
-     - Bench cellstress: each drain on its choke and AC-coupled into 100 ohm, plus a static phase
-       and an edge.
-     - Row cell_stress_64_ones (signoff/gaincell.toml, extracted) and its two faults.
-     - cell_stress_64_ones 1.135 to 1.153 V and cell_static_edge 1.212 to 1.274 V at every corner, DRC 0 errors, LVS match; fault ri_taps_exchanged caught by cell_stress_64_ones (1.50 to 1.54 V), fault ri_bars_short by cell_static_edge (1.43 to 1.54 V; it reads 1.20 to 1.28 V through 64 ones since the redrawn cell, and LVS also reports the bar length) at every corner (signoff run signoff/gaincell.toml, CI clone, 2026-12-20; design notes, item 47). No layout slip that LVS cannot see and a row catches has been found: open.
+     - Bench cellstress: each drain on its choke and AC-coupled into 100 ohm; bench cellstatic: the
+       same cell and load with a static input and its first edge (design notes, items 47 and 54).
+     - Rows cell_stress_64_ones and cell_static_edge (signoff/gaincell.toml, extracted) and their
+       faults.
+     - RESULT_R19
    * - R20 (corners and drawn cell)
      - The multi-finger schematic under-reads the capacitance that the extraction simulates: the
        first extraction read 5.82 GHz at tt against 8.74 GHz on the schematic.
@@ -268,6 +270,45 @@ The table holds every finding in the order of the reviews.
        slow, bw_3db 8.91 GHz at slow, eye_slow 1.66 V, static_edge 1.285 V at slow_cold (signoff
        run, CI clone, 2026-12-20, extracted). The crossed corner ss, 3.135 V, 100 C, bcs reads
        9.71 dB and stays a listed miss (design notes, item 44).
+   * - R26
+     - A swing-code change drives the chokes' held current into the load: both drains lift 0.66 V
+       at fast_hot for code 3 to 0, and the first edge after a static input reaches about 4.8 V.
+     - high
+     - The switched share of the tail reference gets its own RC of a few microseconds (planned).
+     - Project rows for a code change after a settled static input (planned).
+     - Open: the swing control is not built yet (pending list, swing_control).
+   * - R27
+     - The offset row's method extrapolates to zero differential at the first cell's gates, which
+       is what the trim DAC moves, so it cannot see the trim or an exchanged sign bit.
+     - high
+     - A trim search on the output imbalance with the input at rest and AC-coupled, Gm from codes
+       +1 and -1 (planned); the locked offset row keeps its method.
+     - Trim search deck and its planted sign slip (planned).
+     - Open: the trim DAC is not built yet (pending list, offset_trim).
+   * - R28
+     - The new benches did not fit the time given to them: the clean-clone run's simulations added
+       up to about 4.6 hours of one core (43.7 minutes on 8 cores), about 2.4 hours on a 2-core
+       machine against CI's 120 minutes.
+     - high
+     - KLU and ngspice's default trtol in the driver's transient decks, step caps that fit each
+       bench's edges, the drawn cell's two rows on benches of their own so that each fault reruns
+       one; the mux's pMOS gate resistors keep rhigh, because rppd lifted the mux by 62 to 119 mV
+       (design notes, items 54 and 55). Each new bench priced from its run folders.
+     - ``make test`` prints the simulation time that the run folders record (meas/simtime.py);
+       the figures before and after, bench by bench, in design notes item 54.
+     - RESULT_R28
+   * - R29
+     - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
+     - medium
+     - A 5 uA step (0.25 mV) with a sixth pin, trim[5:0] (planned).
+     - Residual row over 30 samples (planned).
+     - Open: the trim DAC is not built yet (pending list, offset_trim).
+   * - R30
+     - Swing ratios of 0.85, 0.70 and 0.55 step by 1.41, 1.69 and 2.09 dB, not equal steps.
+     - medium
+     - Ratios 0.85, 0.72 and 0.61, 1.4 dB a step (planned).
+     - Swing-step row at every corner (planned).
+     - Open: the swing control is not built yet (pending list, swing_control).
 
 3. Crossed corners
 ==================

@@ -458,3 +458,18 @@ that gave them and say whether they are schematic or extracted.
     mux at slow 1.198 to 1.264 V and at fast 1.103 to 1.182 V, static's mux at slow_cold 1.130 to
     1.249 V. Not adopted. The gates keep rhigh, and with KLU the driver runs as fast with it (prbs16g
     at tt, 67 s after the fixes of item 54).
+56. **The lone cell's static edge read 1.325 V with the buffer in its bench** (cellstatic,
+    slow_cold, extracted). The bench's DC sources were referred to the ladder's vg1, and the buffer
+    holds the centre a few mV below vg1 (its offset), so the sources drove that offset over 50 ohm
+    out of the ladder tap, which fell from 1.664 to 1.471 V and lowered the whole stack's bias.
+    Fix in the bench: the sources are referred to the buffered centre (1.2747 V, against 1.2749 V
+    with the centre on vg1 before the buffer).
+57. **KLU's operating point failed with the buffer in place** (make eye, tt: dynamic and true gmin
+    stepping and source stepping failed, and the transient fallback gave 261 mW and a 1.807 V eye).
+    The default solver converged (173 mW), as did KLU with Rc in place of the buffer, or with the
+    buffer on a load of its own, so the stiff source on the termination centre is what KLU's default
+    pivoting could not take. An operating-point check of the eight KLU decks at the five corners
+    (`signoff sim` on a copy whose first tran is an op) fell back to a transient operating point in
+    seven of the eight decks, at fast or at tt with 3.465 V, even with 1 Tohm from every node to
+    ground (rshunt). Fix: pivrel = 0.1 in those decks; the same check then converged at every corner
+    at the first gmin stepping.
