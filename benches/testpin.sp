@@ -8,9 +8,10 @@
 
 *** Options and parameters
 * KLU, because ngspice's default solver took up to four times as long on each step of the driver.
-* pivrel 0.1, because with the gate-line buffer holding the termination centre KLU's operating
-* point failed at fast and at tt with 3.465 V (gmin and source stepping) with the default pivoting.
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
+* pivrel 0.01: KLU's default pivoting lost the operating point at fast and slow_cold with the
+* gate-line buffer in place, and the other decks' 0.1 stopped this one's passes at an edge
+* (timestep too small at inp).
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 .param ain1=0.08 ain2=0 ain3=0 ain4=0
 .param tselhi=0 sic=0.2
 .csparam vtselhi={vdd12}

@@ -76,25 +76,30 @@ C {lab_pin.sym} 980 1125 0 0 {name=l38 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1020 1155 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1125 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {Ms: level-shift sink, 1.25 x Mr, 25 uA: the output idles at 0.4 mA (class AB)} 1090 1095 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1125 0 0 {name=Mn l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1095 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 1125 0 0 {name=l42 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1920 1155 0 1 {name=l43 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1920 1125 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {Mn: source follower, 160 um / 0.45 um: sources the blocks' charge at power-up (200 nF at 16 V/ms} 1990 1095 0 0 0.25 0.25 {}
-T {is 3.2 mA) with o1 near vdd; both followers at 0.4 mA, about 90 ohm into 10 pF, put the output pole near 0.2 GHz} 1990 1117 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1345 0 0 {name=Mp l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1315 0 1 {name=l45 sig_type=std_logic lab=out}
-C {lab_pin.sym} 80 1345 0 0 {name=l46 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 120 1375 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 1345 0 1 {name=l48 sig_type=std_logic lab=out}
-T {Mp: sink follower, 200 um / 0.45 um, well on the output: takes the blocks' charge back at power-down,} 190 1315 0 0 0.25 0.25 {}
-T {with nb pulled to vss, about 2.4 mA at 1.2 V Vsg} 190 1337 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1345 0 0 {name=Wo model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1000 1315 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1000 1375 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {Wo: output wire to the termination centre, 40 fF} 1090 1315 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 1345 0 0 {name=Wo1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 1315 0 0 {name=l51 sig_type=std_logic lab=o1}
+C {sg13g2_pr/rppd.sym} 1900 1125 0 0 {name=Rs1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1095 0 0 {name=l41 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1900 1155 0 0 {name=l42 sig_type=std_logic lab=out}
+T {Rs1: 0.1 Mohm rppd, s1 to the output, where s1 sits at the operating point (no current): it holds s1} 1990 1095 0 0 0.25 0.25 {}
+T {while Ml and Md are off; left floating, it failed the driver's operating point in KLU} 1990 1117 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1345 0 0 {name=Mn l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1315 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1345 0 0 {name=l44 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 120 1375 0 1 {name=l45 sig_type=std_logic lab=out}
+C {lab_pin.sym} 120 1345 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {Mn: source follower, 160 um / 0.45 um: sources the blocks' charge at power-up (200 nF at 16 V/ms} 190 1315 0 0 0.25 0.25 {}
+T {is 3.2 mA) with o1 near vdd; both followers at 0.4 mA, about 90 ohm into 10 pF, put the output pole near 0.2 GHz} 190 1337 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1345 0 0 {name=Mp l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1315 0 1 {name=l47 sig_type=std_logic lab=out}
+C {lab_pin.sym} 980 1345 0 0 {name=l48 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1020 1375 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1345 0 1 {name=l50 sig_type=std_logic lab=out}
+T {Mp: sink follower, 200 um / 0.45 um, well on the output: takes the blocks' charge back at power-down,} 1090 1315 0 0 0.25 0.25 {}
+T {with nb pulled to vss, about 2.4 mA at 1.2 V Vsg} 1090 1337 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 1345 0 0 {name=Wo model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1900 1315 0 0 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1900 1375 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {Wo1: o1 wire, 10 fF} 1990 1315 0 0 0.25 0.25 {}
+T {Wo: output wire to the termination centre, 40 fF} 1990 1315 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1565 0 0 {name=Wo1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 1535 0 0 {name=l53 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 100 1595 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {Wo1: o1 wire, 10 fF} 190 1535 0 0 0.25 0.25 {}

@@ -75,6 +75,10 @@ The figures of section 4 are taken over these conditions, at the five corners na
 | supply ramp time, each      | 100    |       |        | us   |
 | input coupling capacitor    |        | 100   | 100    | nF   |
 
+vdd, vdd12 and ibias may be applied and removed in any order, each ramp taking 100 us or longer,
+with input coupling capacitors of up to 100 nF (rows sequencing and powerdown, section 4). Ramps of
+40 us are not held: the lv devices then reach 1.38 V at slow (`make sequencing`).
+
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
 (ff, 3.465 V, 0 C) and fast_hot (ff, 3.465 V, 100 C), with resistors, capacitors and bipolars at wcs
 in the slow corners and bcs in the fast ones; vdd12 is 1.2, 1.14, 1.14, 1.26 and 1.26 V. The stress
@@ -226,19 +230,14 @@ and after a static input, and both planted slips of the drawn cell fail one of t
 
 ## 9. Limits and open rows
 
-One row of the specification is not met in the run of section 4. It is carried on the project's
-pending list with its best figure and attempts.
-
-| row                  | limit     | worst figure             | reason |
-|----------------------|-----------|--------------------------|--------|
-| supply sequencing    | <= 1.3 V  | 1.63 V (fast, M1)        | the board's 100 nF input blocks charge from vg1's ladder and hold the pins and the gate line low at power-up while vg2 and vg3 stand at their vdd-referred levels (three attempts) |
-
-Until the sequencing row is met, power-up is limited to input coupling capacitors of 1 nF or less.
-With 1 nF blocks every supply order holds at fast and slow, including ibias after vdd, because Rk
-keeps the tails alive without ibias: the largest lv voltage is 1.26 V (the logic's buffers at
-1.26 V of vdd12), the gain cells at most 1.13 V and the input mux 1.15 V (`make sequencing`,
-2026-12-20).
+Every row of the specification is met in the run of section 4. The project's pending list carries
+what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
+passes were tried, and none moves a row past its limit), the 2-bit swing control and the trimmed
+offset DAC.
 
 At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
-allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted);
-the other four crossings read 10.40 to 12.04 dB.
+allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted,
+2026-12-20, before the gate-line buffer, with which ac at tt moved by under 0.01 dB); the other four
+crossings read 10.40 to 12.04 dB. The buffer's loop at the five crossings keeps a phase margin of
+65.7 to 90.2 degrees and moves the centre by at most 0.53 mV for a 0.3 mA load (`signoff sim
+benches/crossed.toml gbuf_loop`, 2026-12-21, schematic).

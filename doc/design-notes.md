@@ -467,9 +467,13 @@ that gave them and say whether they are schematic or extracted.
 57. **KLU's operating point failed with the buffer in place** (make eye, tt: dynamic and true gmin
     stepping and source stepping failed, and the transient fallback gave 261 mW and a 1.807 V eye).
     The default solver converged (173 mW), as did KLU with Rc in place of the buffer, or with the
-    buffer on a load of its own, so the stiff source on the termination centre is what KLU's default
-    pivoting could not take. An operating-point check of the eight KLU decks at the five corners
-    (`signoff sim` on a copy whose first tran is an op) fell back to a transient operating point in
-    seven of the eight decks, at fast or at tt with 3.465 V, even with 1 Tohm from every node to
-    ground (rshunt). Fix: pivrel = 0.1 in those decks; the same check then converged at every corner
-    at the first gmin stepping.
+    buffer on a load of its own. A check of the transient operating point of the nine KLU decks at
+    the five corners (`signoff sim` on a copy whose trans stop at 4 ps, 55 runs) fell back to a
+    transient operating point in 22 runs with KLU's default pivoting. Two causes were found: s1,
+    the buffer's level-shift node, floats while Ml and Md are off (ngspice named it singular), and
+    the stiff source on the centre needs KLU to pivot harder. Fix: Rs1 (0.1 Mohm, s1 to the output,
+    no current at the operating point) and pivrel 0.1 in the decks: no run fell back. pivrel 0.1
+    stopped testpin at an edge at four corners (timestep too small at inp, clean-clone run), so
+    testpin pivots at 0.01, which ran every corner to its end with no fallback and the same
+    figures (error 1.51 to 4.40 %, before 1.55 to 4.34 %). imux_idle, on the default solver until
+    then, also lost its operating point at slow_cold and runs on KLU at 0.1 like the others.
