@@ -5,7 +5,9 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU with pivrel 0.1, as the driver's transient decks: the default solver lost this operating point at
+* slow_cold with the gate-line buffer in place
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
 
 *** Force
 * common mode and differential EMF, 50 ohm a side, DC-coupled

@@ -378,9 +378,11 @@ that gave them and say whether they are schematic or extracted.
 51. **Power-down leaves the pins charged when ibias falls first.** powerdown at slow, order 2
     (ibias, then vdd and vdd12): the mux's offset current copies the tail diode, so without ibias it
     falls to Rk's share and the mux opens at about 220 us. The buffer takes the line down with vdd,
-    while the pins keep 1.3 to 1.4 V on their blocks; once vdd is at zero the line rises again to
-    1.22 V and the gain cells read 1.23 V (the keep-alive bleed device), under the limit. The pins'
-    blocks then discharge through the pins' 10 kohm, in about 1 ms by estimate.
+    while the pins keep 1.3 to 1.45 V on their blocks. Once vdd collapses the mux gates, which are
+    referred to the pins, turn the mux on again and the line rises to the pins' level, while the
+    tail nodes were already pulled to ground. The first run (before Rs1) read 1.23 V at slow, the
+    clean-clone run with Rs1 1.45 V at slow and 1.36 V at fast (orders 2 and 3, M1's Vgs at about
+    294 us). Not met: item 58.
 52. **Ramps faster than the bench's 100 us are not held.** The buffer's slew follows its reference,
     which follows vdd. sequencing with 40 us ramps read 1.38 V up and 1.35 V down at slow, order 2,
     and with 25 us ramps 1.45 V up (order 1) and 1.39 V down (order 2) (`make sequencing` records
@@ -477,3 +479,15 @@ that gave them and say whether they are schematic or extracted.
     testpin pivots at 0.01, which ran every corner to its end with no fallback and the same
     figures (error 1.51 to 4.40 %, before 1.55 to 4.34 %). imux_idle, on the default solver until
     then, also lost its operating point at slow_cold and runs on KLU at 0.1 like the others.
+58. **Power-down with ibias first stays above the limit after three attempts.** Each attempt on a copy,
+    `signoff sim ... sequencing --at down=1`, orders 2 and 3, schematic except the extracted cells:
+    the buffer alone read 1.45 V at slow (clean-clone run); a 20 kohm pull-down from the centre to
+    vss, meant to hold the line at two thirds of the pins through their 10 kohm, read 1.42 V,
+    because the mux itself connects the line to the pins once they stand a threshold above it; the
+    pins' bias resistors at 2 kohm, to discharge the pins within the ramp, read 1.42 V at slow and
+    1.33 V at fast and cost 0.1 dB of gain at fast_hot (10.59 dB). None is adopted. The row is lost
+    in the mux's bias: with ibias present (orders 1 and 4) the mux stays on, the buffer discharges
+    the pins through it and the row reads at most 1.27 V. The lever left is an offset current for
+    the mux that does not come from ibias, which the reference planned with the swing control can
+    give; the row stays on the pending list.
+
