@@ -86,7 +86,7 @@ The table holds every finding in the order of the reviews.
      - DC-coupled sources at vg1 -/+ 1 mV; Gm from the choke currents over the gate voltages.
      - Row offset (30 samples at tt); recorded run ``benches/review.sh r7`` (5 mV planted on M1p of
        the first cell in a copy).
-     - RESULT_R7. ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
+     - offset -3.20 to 2.98 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-21, gain cells extracted). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
    * - R8
      - vdd without vdd12 or ibias overstresses M1.
      - high
@@ -94,7 +94,7 @@ The table holds every finding in the order of the reviews.
        vdd12 at 0 gives mission mode with the test path open.
      - Row sequencing (fast and slow, four orders, 3.465 V, the bench's 100 nF input blocks);
        ``make sequencing`` adds 1 nF blocks.
-     - sequencing 1.60 to 1.63 V, every order at fast and slow, on M1 while the 100 nF blocks charge, the input mux at most 0.48 V (signoff run, CI clone, 2026-12-20, gain cells extracted); with 1 nF blocks at most 1.26 V in every order, ibias after vdd included (``make sequencing``, 2026-12-20). Pending after three attempts (design notes, items 23, 40 and 45).
+     - sequencing at most 1.26 V in every order at fast and slow with 100 nF blocks, gain cells 1.07 V (signoff run, CI clone, 2026-12-21, gain cells extracted), since the gate-line buffer of R22. Met. Power-down with ibias first is open (R22).
    * - R9
      - No select for the test pin.
      - low
@@ -199,7 +199,12 @@ The table holds every finding in the order of the reviews.
        same cell and load with a static input and its first edge (design notes, items 47 and 54).
      - Rows cell_stress_64_ones and cell_static_edge (signoff/gaincell.toml, extracted) and their
        faults.
-     - RESULT_R19
+     - cell_stress_64_ones 1.136 to 1.156 V and cell_static_edge 1.213 to 1.275 V at every corner,
+       DRC 0 errors, LVS match; fault ri_taps_exchanged caught by cell_stress_64_ones (1.50 to
+       1.55 V), fault ri_bars_short by cell_static_edge (1.43 to 1.54 V; LVS also reports the bar
+       length) at every corner (signoff run signoff/gaincell.toml, CI clone, 2026-12-21). No layout
+       slip that LVS cannot see and a row catches was found in three drawn attempts (design notes,
+       item 48): open, on the pending list.
    * - R20 (corners and drawn cell)
      - The multi-finger schematic under-reads the capacitance that the extraction simulates: the
        first extraction read 5.82 GHz at tt against 8.74 GHz on the schematic.
@@ -236,7 +241,14 @@ The table holds every finding in the order of the reviews.
        gbuf_phase_margin (100 nF and 10 pF blocks), gbuf_gain_margin and gbuf_load_step at every
        corner; recorded runs ``benches/review.sh r22`` (centre on the ladder, gates following the
        line, buffer) and ``make sequencing`` (1 nF blocks, 40 us ramps).
-     - RESULT_R22
+     - sequencing met: at most 1.26 V (the logic's inverters at vdd12), gain cells 1.07 V, mux
+       1.20 V, every order at fast and slow. powerdown open: 1.45 V at slow and 1.36 V at fast with
+       ibias removed first (orders 2 and 3), at most 1.27 V in orders 1 and 4, on the pending list
+       after three attempts (design notes, item 58). gbuf rows met: phase margin 65.3 to 90.4
+       degrees, gain margin at least 43.2 dB, centre move at most 0.53 mV for 0.3 mA (signoff run,
+       CI clone, 2026-12-21). ``benches/review.sh r22`` (2026-12-21, before Rs1, whose sequencing
+       figures agree within 1 mV): centre on the ladder 1.58 to 1.62 V, gates following the line
+       1.27 to 1.28 V up and 1.58 V down, buffer 1.20 to 1.27 V (design notes, item 50).
    * - R23
      - A gate floated at vg1 + 1.1 V meets a static line 0.15 V away: 1.247 V, and 1.302 V with the
        offset a fraction of vdd.
@@ -255,7 +267,9 @@ The table holds every finding in the order of the reviews.
      - Rk, 20 uA from vdd through rhigh into the mirror diode (2.2 mA a tail without ibias), with
        the diode widened so that the nominal tail is unchanged.
      - Row sequencing; ``make sequencing`` (1 nF and 100 nF blocks).
-     - RESULT_R24
+     - With ibias after vdd (orders 2 and 3) the tails run on Rk: sequencing at most 1.20 V with
+       100 nF blocks (signoff run, CI clone, 2026-12-21) and 1.08 V on the gain cells with 1 nF
+       blocks (``make sequencing`` runs, 2026-12-21, before Rs1). Met.
    * - R25
      - The plan's numbers did not close: fast_hot reached 10.37 dB against a 10.4 dB target, and
        the mux width is the expensive lever.
@@ -296,7 +310,8 @@ The table holds every finding in the order of the reviews.
        (design notes, items 54 and 55). Each new bench priced from its run folders.
      - ``make test`` prints the simulation time that the run folders record (meas/simtime.py);
        the figures before and after, bench by bench, in design notes item 54.
-     - RESULT_R28
+     - Clean-clone run (2026-12-21): 131 runs, 6,498 s of simulation (1.81 hours of one core), CI
+       17.0 minutes on 8 cores, so about an hour on 2. Met.
    * - R29
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium

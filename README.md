@@ -26,43 +26,49 @@ every other block is a transistor schematic.
 ## Results
 
 Figures are from `signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml` in a
-clean clone (2026-12-20, the run behind this commit's pending list): the four gain cells simulate
-their extracted layout, every other block its schematic. Rows are held at every corner (tt, slow,
-slow_cold, fast, fast_hot) unless the row names one; stress rows at 3.465 V.
+clean clone (`bash .ci/run` with an empty HOME and the distribution's python3, 2026-12-21, the run
+behind this commit's pending list): the four gain cells simulate their extracted layout, every other
+block its schematic. Rows are held at every corner (tt, slow, slow_cold, fast, fast_hot) unless the
+row names one; stress rows at 3.465 V.
 
 | row (specification) | limit | worst corner and figure | view | status |
 |---|---|---|---|---|
-| differential gain at 1 GHz (ac) | >= 10 dB | fast_hot 10.69 dB (tt 11.53 dB) | extracted | met |
+| differential gain at 1 GHz (ac) | >= 10 dB | fast_hot 10.68 dB (tt 11.52 dB) | extracted | met |
 | 3-dB bandwidth (ac) | >= 8 GHz | slow 8.91 GHz (tt 10.31 GHz) | extracted | met |
 | eye height, 16 Gb/s PRBS7, slow (prbs16g) | >= 1.12 V | slow 1.66 V | extracted | met |
 | swing at tt, function_tt (prbs16g) | >= 1.6 Vpp | tt 1.99 Vpp | extracted | met |
 | bit errors, 16 Gb/s (prbs16g) | 0 | 0 at every corner | extracted | met |
-| power (prbs16g) | <= 340 mW | tt 173 mW | extracted | met |
+| power (prbs16g) | <= 340 mW | tt 174 mW | extracted | met |
 | largest lv device voltage, 64 ones (stress64) | <= 1.3 V | fast 1.265 V (output mux); gain cells 1.19 V, input mux 1.20 V | extracted | met |
-| lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.153 V | extracted | met |
-| offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -2.17 to 2.18 mV | extracted | met |
-| test-pin error, one K (testpin) | <= 10% | slow 4.34% (tt 2.01%) | extracted | met |
+| lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.156 V | extracted | met |
+| offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -3.20 to 2.98 mV | extracted | met |
+| test-pin error, one K (testpin) | <= 10% | slow 4.40% (tt 2.03%) | extracted | met |
 | test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.370 / 1.754 Vpp | extracted | met |
-| test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.37 Vpp; fast_hot 4.2 mV | extracted | met |
+| test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.37 Vpp; slow_cold -6.5 mV | extracted | met |
 | stability, least mu (ac) | >= 1 | slow_cold 1.094 | extracted | met |
 | common-mode ringing decay (cm_stability; project row) | <= 0.5 | fast_hot 0.038 | extracted | met |
-| static input then an edge (static; project row) | <= 1.3 V | slow_cold 1.285 V | extracted | met |
-| one drawn cell, static input then an edge (gaincell; project row) | <= 1.3 V | slow_cold 1.274 V | extracted | met |
-| input mux after a 10 us idle input (imux_idle; project row) | <= 1.3 V | slow 1.171 V | extracted | met |
+| static input then an edge (static; project row) | <= 1.3 V | slow_cold 1.284 V | extracted | met |
+| one drawn cell, static input then an edge (gaincell; project row) | <= 1.3 V | slow_cold 1.275 V | extracted | met |
+| input mux after a 10 us idle input (imux_idle; project row) | <= 1.3 V | slow 1.169 V | extracted | met |
 | test-mode entry and exit (project rows) | <= 1.3 V | fast_hot 1.278 V | extracted | met |
-| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | fast 1.63 V (M1; input mux 0.48 V) | extracted | pending after three attempts |
+| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | fast 1.26 V (the logic at vdd12; gain cells 1.07 V) | extracted | met |
+| power-down, 100 nF input blocks charged (powerdown; project row) | <= 1.3 V | slow 1.45 V with ibias removed first (orders 2, 3; orders 1, 4 at most 1.27 V) | extracted | pending after three attempts |
+| gate-line buffer: phase margin, gain margin, 0.3 mA load step (gbuf_loop; project rows) | >= 45 deg, >= 10 dB, within 5 mV | fast_hot 65.3 deg (10 pF blocks; 88 to 90 deg with 100 nF); 43.2 dB; slow -0.53 mV | schematic | met |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
 | model against the transistors at 1 GHz, model_agreement (model) | <= 0.5 dB | fast_hot 0.021 dB | model, fitted to extracted | met |
-| gain on the model, model_gain (model) | >= 10 dB | fast_hot 10.71 dB (tt 11.54 dB); tail-halved fault caught | model, fitted to extracted | met |
+| gain on the model, model_gain (model) | >= 10 dB | fast_hot 10.71 dB (tt 11.53 dB); tail-halved fault caught | model, fitted to extracted | met |
 | PRBS7 logic: self-checking bench, unknown outputs after te = 0 (logic; tt) | 0, 0 | 0 failures, 0 unknown outputs; wrong-tap fault caught | RTL | met |
 | PRBS7 logic through the kit's OpenROAD flow, 500 MHz, slow and fast, 5% derate (flow) | 0 violations, slack >= 0 | 0; setup 0.632 ns (slow), hold 0.077 ns (fast) | routed layout | met |
 
 Stretch rows (printed, gate nothing): S11 -13.5 dB at fast_hot and S22 -10.7 dB at fast (limit -10 dB);
-junction reverse bias 4.1 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68.2% open at fast_hot
+junction reverse bias 4.08 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68.2% open at fast_hot
 (limit 50%). The crossed corners (`make crossed`, extracted) meet the gain row except ss at 3.135 V
-and 100 C with bcs passives (9.71 dB, on the pending list); they are in the design review table.
-The datasheet is `doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
+and 100 C with bcs passives (9.71 dB, before the gate-line buffer; on the pending list); they are in
+the design review table. The planted layout slip that LVS cannot see, the swing control and the
+offset trim are not built yet (pending list). CI's simulations added up to 1.81 hours of one core
+(131 runs) in this run, 17 minutes on 8 cores; `make test` prints the sum. The datasheet is
+`doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 
 ![drawn gain cell](doc/ms_gcell_layout.png)

@@ -75,9 +75,10 @@ The figures of section 4 are taken over these conditions, at the five corners na
 | supply ramp time, each      | 100    |       |        | us   |
 | input coupling capacitor    |        | 100   | 100    | nF   |
 
-vdd, vdd12 and ibias may be applied and removed in any order, each ramp taking 100 us or longer,
-with input coupling capacitors of up to 100 nF (rows sequencing and powerdown, section 4). Ramps of
-40 us are not held: the lv devices then reach 1.38 V at slow (`make sequencing`).
+vdd, vdd12 and ibias may be applied in any order and removed with ibias last or together with vdd,
+each ramp taking 100 us or longer, with input coupling capacitors of up to 100 nF (rows sequencing
+and powerdown, section 4). Removing ibias before vdd is not held (section 9), nor are ramps of
+40 us, with which the lv devices reach 1.38 V at slow (`make sequencing`).
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
 (ff, 3.465 V, 0 C) and fast_hot (ff, 3.465 V, 100 C), with resistors, capacitors and bipolars at wcs
@@ -87,32 +88,37 @@ rows are taken at 3.465 V at every corner.
 ## 4. Electrical characteristics
 
 The table gives each row at every corner from one run: `bash .ci/run` on a clean clone,
-2026-12-20 (`signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml`). The four
-gain cells simulate their extracted
-layout (*extracted*); every other block simulates its schematic. Model rows come from the Verilog-A
-model fitted to those transistors at the same corner (*model*).
+2026-12-21 (`signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml`). The four
+gain cells simulate their extracted layout (*extracted*); every other block simulates its
+schematic, so rows of the gate-line buffer alone are *schematic*. Model rows come from the
+Verilog-A model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 11.53  | 10.79  | 11.97     | 11.72  | 10.69    | dB   | extracted |
+| differential gain at 1 GHz            | >= 10      | 11.52  | 10.78  | 11.96     | 11.72  | 10.68    | dB   | extracted |
 | 3-dB bandwidth                        | >= 8       | 10.31  | 8.91   | 9.34      | 11.46  | 11.13    | GHz  | extracted |
 | least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107    |      | extracted |
-| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.263    | V    | extracted |
-| junction reverse bias, 64 ones        | <= 12      | 4.01   | 3.95   | 4.00      | 4.07   | 4.01     | V    | extracted |
-| static input, then an edge, 3.465 V   | <= 1.3     | 1.258  | 1.223  | 1.285     | 1.276  | 1.271    | V    | extracted |
-| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.102  | 1.171  | 1.104     | 1.074  | 1.151    | V    | extracted |
-| test-mode entry, 3.465 V              | <= 1.3     | 1.211  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.264    | V    | extracted |
+| junction reverse bias, 64 ones        | <= 12      | 4.01   | 3.95   | 4.00      | 4.08   | 4.02     | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.257  | 1.222  | 1.284     | 1.275  | 1.271    | V    | extracted |
+| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.101  | 1.169  | 1.102     | 1.073  | 1.151    | V    | extracted |
+| test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278    | V    | extracted |
 | bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-pin error against true swing     | <= 10      | 2.01   | 4.34   | 3.82      | 2.59   | 1.55     | %    | extracted |
+| test-pin error against true swing     | <= 10      | 2.03   | 4.40   | 3.83      | 2.56   | 1.51     | %    | extracted |
 | test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-mode output swing                | >= 1.2     | 1.84   | 1.37   | 1.69      | 2.13   | 1.83     | Vpp  | extracted |
-| common-mode ringing, decay ratio      | <= 0.5     | 0.022  | 0.020  | 0.016     | 0.030  | 0.038    |      | extracted |
-| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.98 | -15.16    | -13.75 | -13.50   | dB   | extracted |
-| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.13 | -12.95    | -10.74 | -10.90   | dB   | extracted |
+| test-mode output swing                | >= 1.2     | 1.84   | 1.37   | 1.69      | 2.12   | 1.82     | Vpp  | extracted |
+| test-mode line mean less vg1          | +/-20      | -0.7   | -5.1   | -6.5      | 4.6    | 4.8      | mV   | extracted |
+| common-mode ringing, decay ratio      | <= 0.5     | 0.023  | 0.020  | 0.016     | 0.031  | 0.038    |      | extracted |
+| buffer phase margin, 100 nF blocks    | >= 45      | 89.1   | 90.4   | 89.6      | 88.3   | 89.0     | deg  | schematic |
+| buffer phase margin, 10 pF blocks     | >= 45      | 67.4   | 69.1   | 69.2      | 65.7   | 65.3     | deg  | schematic |
+| buffer gain margin, 10 pF blocks      | >= 10      | 44.7   | 45.0   | 45.9      | 43.9   | 43.2     | dB   | schematic |
+| centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.52  | -0.40     | -0.30  | -0.37    | mV   | schematic |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.97 | -15.15    | -13.75 | -13.50   | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.12 | -12.94    | -10.74 | -10.90   | dB   | extracted |
 | model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.007  | 0.007     | 0.018  | 0.021    | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 11.54  | 10.79  | 11.98     | 11.74  | 10.71    | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.1   | 71.3   | 71.6      | 69.5   | 68.2     | %    | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.53  | 10.79  | 11.97     | 11.74  | 10.71    | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.0   | 71.2   | 71.7      | 69.5   | 68.2     | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
@@ -121,12 +127,14 @@ cell alone. The next table gives the worst figure of each, from the same run.
 |------------------------------------------------------|------------|---------------------|-----------|
 | eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.66 V              | extracted |
 | output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.99 Vpp            | extracted |
-| power, both supplies, tt                             | <= 340 mW  | 173 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -2.17 to 2.18 mV    | extracted |
+| power, both supplies, tt                             | <= 340 mW  | 174 mW              | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.20 to 2.98 mV    | extracted |
 | test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.754 Vpp (slow_cold) | extracted |
-| supply sequencing, any order, 100 nF input blocks    | <= 1.3 V   | 1.63 V (fast)       | extracted |
-| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.153 V (slow_cold) | extracted |
-| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.274 V (slow_cold) | extracted |
+| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.07 V, input mux 1.20 V) | extracted |
+| power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast)       | extracted |
+| power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.45 V (slow), 1.36 V (fast) | extracted |
+| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.156 V (slow_cold) | extracted |
+| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.275 V (slow_cold) | extracted |
 | PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
 | logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
 
@@ -230,8 +238,15 @@ and after a static input, and both planted slips of the drawn cell fail one of t
 
 ## 9. Limits and open rows
 
-Every row of the specification is met in the run of section 4. The project's pending list carries
-what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
+Every row of the specification is met in the run of section 4. One row of the project's own is
+not, and stands on the pending list with its best figure and attempts.
+
+| row                        | limit     | worst figure                   | reason |
+|----------------------------|-----------|--------------------------------|--------|
+| power-down, ibias first    | <= 1.3 V  | 1.45 V (slow, M1's Vgs)        | without ibias the input mux's offset current falls to Rk's share and the mux opens, so the pins keep the input capacitors' charge; when vdd has fallen the mux conducts again and lifts the gate line over tails already at ground (three attempts) |
+
+Until that row is met, ibias must be removed together with vdd or after it. The pending list also
+carries what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
 passes were tried, and none moves a row past its limit), the 2-bit swing control and the trimmed
 offset DAC.
 

@@ -372,9 +372,10 @@ that gave them and say whether they are schematic or extracted.
 
     Gate levels that follow the line only move the stress within the stack on the way up, and on
     the way down nothing takes the blocks' charge back, so M1 reads 1.58 V. With the buffer the
-    largest figure in every order is the logic's inverters at vdd12; the gain cells read at most
-    1.07 V up and 1.23 V down, the mux 1.20 V (`signoff sim ... sequencing`, fast and slow, every
-    order, schematic; 1 nF blocks at most 1.08 V on the gain cells).
+    largest figure at power-up in every order is the logic's inverters at vdd12; the gain cells
+    read at most 1.07 V and the mux 1.20 V (`signoff sim ... sequencing`, fast and slow, every
+    order; 1 nF blocks at most 1.08 V on the gain cells). Power-down holds in orders 1 and 4 only
+    (items 51 and 58).
 51. **Power-down leaves the pins charged when ibias falls first.** powerdown at slow, order 2
     (ibias, then vdd and vdd12): the mux's offset current copies the tail diode, so without ibias it
     falls to Rk's share and the mux opens at about 220 us. The buffer takes the line down with vdd,
