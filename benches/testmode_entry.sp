@@ -6,8 +6,8 @@
 
 *** Options
 * KLU, because ngspice's default solver took up to four times as long on each step of the driver.
-* pivrel 0.1, because with the gate-line buffer holding the termination centre KLU's operating
-* point failed at fast and at tt with 3.465 V (gmin and source stepping) with the default pivoting.
+* pivrel 0.1, because with the gate-line buffer holding the termination centre KLU's default
+* pivoting fell back to a transient operating point at several corners (gmin and source stepping).
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
 
 *** Force

@@ -18,6 +18,8 @@ xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 xlip inp imp ms_lind lval=0.55n
 xlin inn imn ms_lind lval=0.55n
 * input mux: bench pair (te = 0) or divided PRBS7 (te = 1) onto the gate line
+* Its vg1 port (the pins' bias resistors, the mission pMOS wells) takes the buffered centre, so the
+* ladder's vg1 tap drives gates only and the pins cannot pull it down at power-up.
 ximux imp imn prbsp prbsn te glp gln gcm imb vdd vdd12 vss ms_imux
 * gate line and its termination at the far end, whose centre the buffer holds at vg1
 xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
