@@ -5,7 +5,10 @@
 .include dut.inc
 
 *** Options
-.option method=gear reltol=1e-4 abstol=1e-10
+* KLU with pivrel 0.01: the default solver fell back to a transient operating point at slow_cold where
+* the C library's exp and log run without FMA (checked at five corners with and without
+* GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA; the offsets agree to 1 uV)
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 
 *** Force
 * The DC-coupled sources start at the ladder's 0.48 vdd, so that they do not pull vg1.

@@ -5,9 +5,10 @@
 .include dut.inc
 
 *** Options
-* KLU with pivrel 0.1, as the driver's transient decks: the default solver lost this operating point at
-* slow_cold with the gate-line buffer in place
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
+* KLU with pivrel 0.01: the default solver lost this operating point at slow_cold with the gate-line
+* buffer in place, and pivrel 0.1 lost it at tt where the C library's exp and log run without FMA (a
+* NaN in the gmin steps; checked at five corners with and without GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA)
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 
 *** Force
 * common mode and differential EMF, 50 ohm a side, DC-coupled

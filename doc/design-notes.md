@@ -492,3 +492,13 @@ that gave them and say whether they are schematic or extracted.
     the mux that does not come from ibias, which the reference planned with the swing control can
     give; the row stays on the pending list.
 
+59. **The model's transfer deck lost its operating point on another machine** (CI, tt: gmin and
+    source stepping and the transient fallback failed, "timestep too small"; the same deck ran
+    clean here). The C library picks its exp and log by processor: with
+    `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA` the deck fails here too, with a NaN in the gmin
+    steps, so the convergence path depends on the last bit of the device models. Fix: transfer
+    pivots at 0.01 (as testpin), and offset, which fell back to a transient operating point at
+    slow_cold without FMA, runs on KLU at 0.01 (offsets within 1 uV of before). Checked: the model
+    bench at five corners with and without FMA (model_gain 10.71 to 11.97 dB, unchanged), and the
+    operating point of the twelve driver benches at five corners in both (`signoff sim` on a copy
+    whose trans stop after 40 ps): no fallback, no source stepping, no failure.
