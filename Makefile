@@ -11,6 +11,7 @@ export PDK := ihp-sg13g2
 
 include mk/logic.mk
 include mk/testpin.mk
+include mk/swing.mk
 
 .PHONY: all netlists stim layout layout-png cellstim model model-records datasheet-plots eye crossed test clean sequencing flow
 

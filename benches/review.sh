@@ -2,11 +2,11 @@
 # ==============================================================================================
 # review.sh: recorded runs of the design review on changed copies
 # ==============================================================================================
-# usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25
+# usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25|r26
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25}
+run=${1:?usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25|r26}
 [ -d build/netlists ] || { echo "review: run make all first" >&2; exit 1; }
 
 # ---- copy, change, run ----------------------------------------------------------------------
@@ -26,12 +26,12 @@ $edit")
 # sim NAME BENCH CORNER [VIEW]: signoff sim in the copy; its figures, then its notes. A change to the
 # gain cell's own netlist needs VIEW --schematic, or a new layout (relayout), because the driver
 # otherwise simulates its extraction. CONFIG names another configuration (the crossed corners), AT
-# a bench parameter (signoff sim --at).
+# bench parameters, space-separated (each a signoff sim --at).
 sim() {
   local dir="build/review/$run/$1" view=${4:-} out="out_$2_$3"
   echo "== $1 ($2, $3${view:+, $view})"
   # a missed row makes signoff sim exit non-zero; a run with no figures line is the failure here
-  (cd "$dir/project" && signoff sim "${CONFIG:-signoff/moorstack.toml}" "$2" --corner "$3" $view ${AT:+--at "$AT"} \
+  (cd "$dir/project" && signoff sim "${CONFIG:-signoff/moorstack.toml}" "$2" --corner "$3" $view $(for a in ${AT:-}; do printf -- '--at %s ' "$a"; done) \
      --out "$root/$dir/$out") \
     > "$dir/$out.log" 2>&1 || true
   grep -E "^$2 $3" "$dir/$out.log" || { tail -5 "$dir/$out.log" >&2; exit 1; }
@@ -165,5 +165,12 @@ relayout()"
       for v in as_built m1_20 m1_24 tail_44 rk_40 tail_44_rk_40 m1_24_rk_40; do
         sim $v ac slow; sim $v ac fast_hot; sim $v static slow_cold; sim $v static fast
         CONFIG=benches/crossed.toml sim $v ac ss_bcs_hot; done ;;
-  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25" >&2; exit 2 ;;
+  # code_change at fast_hot, 3.465 V, 30 us with no edge before its end: the drains' common mode
+  # through a code change (3 to 0, 0 to 3) with the switched share's 10 us RC and with Rs at its
+  # least length (about 1 kohm, so the RC is 5 ns and the share steps as the pins do)
+  r26) variant rc_10us ''
+      variant no_rc "sub('build/netlists/ms_bias.spice', r'^(XRs ps pg vss rhigh w=0.5e-6) l=[0-9.e-]+', r'\1 l=0.5e-6', 1)"
+      for v in rc_10us no_rc; do for c in 3 0; do
+        AT="vdd=3.465 cfrom=$c tedge=30e-6" sim $v code_change fast_hot; done; done ;;
+  *) echo "usage: benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25|r26" >&2; exit 2 ;;
 esac

@@ -10,7 +10,7 @@
 * cblock = 1n gives DC blocks that settle within the hold, so that the supply order alone is seen
 * (make sequencing runs both); down = 1 runs the orders backwards from a settled driver; tramp is
 * each supply's ramp time
-.param vdd=3.3 vdd12=1.2 order=3 cblock=100n down=0 tramp=100u
+.param vdd=3.3 vdd12=1.2 order=3 cblock=100n down=0 tramp=100u swing=3
 
 *** Options
 .option method=gear reltol=1e-4 abstol=1e-10
@@ -34,7 +34,10 @@
 vvdd vdd 0 pwl(0 {on0*vdd} {tvdd} {on0*vdd} {tvdd+tramp} {(1-on0)*vdd})
 vvdd12 vdd12 0 pwl(0 {on0*vdd12} {tvdd12} {on0*vdd12} {tvdd12+tramp} {(1-on0)*vdd12})
 iibias vdd ibias pwl(0 {on0*100u} {tibias} {on0*100u} {tibias+tramp} {(1-on0)*100u})
-xdut inp inn outp outn tpin te tclk tsel ibias vdd vdd12 0 moorstack
+* the swing pins come from the host's 1.2 V registers, so they follow vdd12 (low while it is off)
+esw1 swing1 0 vdd12 0 {floor(swing/2 + 0.01)}
+esw0 swing0 0 vdd12 0 {swing - 2*floor(swing/2 + 0.01)}
+xdut inp inn outp outn tpin te tclk tsel swing1 swing0 ibias vdd vdd12 0 moorstack
 rmeter tpin 0 1meg
 cmeter tpin 0 100p
 

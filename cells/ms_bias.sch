@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ms_bias: tail mirror, gate ladder and detector bias} -600 -200 0 0 0.3 0.3 {}
+T {ms_bias: tail mirror with the 2-bit swing code, gate ladder, detector and mux bias} -600 -200 0 0 0.3 0.3 {}
 T {Not self-biased: ibias and the ladder set every bias, so no start-up circuit is needed.} -600 -175 0 0 0.3 0.3 {}
 T {All three gates come from vdd, so they exist together or not at all (design review R8).} -600 -150 0 0 0.3 0.3 {}
 C {iopin.sym} -600 115 0 0 {name=p1 lab=ibias}
@@ -17,21 +17,23 @@ C {iopin.sym} -600 295 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 325 0 0 {name=p8 lab=vdd12}
 C {iopin.sym} -600 355 0 0 {name=p9 lab=vss}
 C {iopin.sym} -600 385 0 0 {name=p10 lab=imb}
+C {iopin.sym} -600 415 0 0 {name=p11 lab=swing1}
+C {iopin.sym} -600 445 0 0 {name=p12 lab=swing0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=2.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 435 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 495 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 465 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Md: tail reference diode, 2.28 um / 0.2 um at 120 uA (ibias and Rk): 1:92 to a 210 um tail, because the tails} 190 435 0 0 0.25 0.25 {}
-T {sit at 0.9 V and Md at 0.65 V (11.9 to 14.6 mA over the corners, printed by ac)} 190 457 0 0 0.25 0.25 {}
+T {Md: reference diode, 2.28 um / 0.2 um at 120 uA (ibias and Rk); every copy of the bias current starts here,} 190 435 0 0 0.25 0.25 {}
+T {the tails' through the swing code, imb, the detector's and the trim DAC's at a fixed ratio} 190 457 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 465 0 0 {name=Rf w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 435 0 0 {name=l5 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vt}
-T {Rf: 4 kohm rppd, with Cvt a 30 MHz filter between the pin and the four tails} 1090 435 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vr}
+T {Rf: 4 kohm rppd, with Cvr a 120 MHz filter from the pin to vr, the code-independent reference} 1090 435 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 465 0 0 {name=Cvt model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 435 0 0 {name=l7 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1900 495 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {Cvt: 1.35 pF cmim (30 um square) on the tail gates} 1990 435 0 0 0.25 0.25 {}
+T {Cvt: 1.35 pF cmim (30 um square) on the tail gates: with Rt a 30 MHz filter from Mt} 1990 435 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 685 0 0 {name=Rl3 w=1e-6 l=9.94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
@@ -65,10 +67,10 @@ C {lab_pin.sym} 100 1155 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {Cg1: as Cg3, on the vg1 tap} 190 1095 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1125 0 0 {name=Mb1 l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1095 0 1 {name=l23 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 980 1125 0 0 {name=l24 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 980 1125 0 0 {name=l24 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1020 1155 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1125 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {Mb1: 0.38 um / 0.2 um on vt: 1/5 of Md, 20 uA from the pMOS mirror} 1090 1095 0 0 0.25 0.25 {}
+T {Mb1: 0.38 um / 0.2 um on vr: 1/5 of Md, 20 uA from the pMOS mirror, no code moves it} 1090 1095 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1125 0 0 {name=Mp1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1095 0 1 {name=l27 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1880 1125 0 0 {name=l28 sig_type=std_logic lab=pd}
@@ -105,10 +107,10 @@ C {lab_pin.sym} 1900 1595 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {Wg3: as Wg1} 1990 1535 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1785 0 0 {name=Mb2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1755 0 1 {name=l101 sig_type=std_logic lab=mc2}
-C {lab_pin.sym} 80 1785 0 0 {name=l102 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 80 1785 0 0 {name=l102 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 120 1815 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1785 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {Mb2: 2 um / 0.2 um, 89 to 118 uA: the input mux's gate offset current (imb), ibias in rppd and not vdd} 190 1755 0 0 0.25 0.25 {}
+T {Mb2: 2 um / 0.2 um on vr, 89 to 118 uA: the input mux's gate offset current (imb), no code moves it} 190 1755 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1785 0 0 {name=Mc2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1755 0 1 {name=l105 sig_type=std_logic lab=imb}
 C {lab_pin.sym} 980 1785 0 0 {name=l106 sig_type=std_logic lab=vg1}
@@ -121,3 +123,130 @@ C {lab_pin.sym} 1900 1755 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1815 0 0 {name=l110 sig_type=std_logic lab=ibias}
 T {Rk: 0.13 Mohm rhigh, vdd to the diode, 20 uA at tt: with rhigh's -2300 ppm/K the tails run 14.6 mA at fast_hot,} 1990 1755 0 0 0.25 0.25 {}
 T {11.9 at slow_cold, 12.9 at tt (ac), where mobility and the static edge want it; tails stay alive without ibias} 1990 1777 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2005 0 0 {name=Cvr model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1975 0 0 {name=l201 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 100 2035 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {Cvr: 0.34 pF cmim (15 um square) on vr} 190 1975 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2005 0 0 {name=Nf l=0.2u w=2.04u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1975 0 1 {name=l203 sig_type=std_logic lab=cf}
+C {lab_pin.sym} 980 2005 0 0 {name=l204 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1020 2035 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2005 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {Nf: fixed share, 2.04 um / 0.2 um on vr: 0.447 of the copies' whole (4.56 um, twice Md), the code-0 current,} 1090 1975 0 0 0.25 0.25 {}
+T {never switched, so power-up keeps the fast path (and Rk's keep-alive share) with vdd12 off} 1090 1997 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2005 0 0 {name=Kf l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 1975 0 1 {name=l207 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1880 2005 0 0 {name=l208 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1920 2035 0 1 {name=l209 sig_type=std_logic lab=cf}
+C {lab_pin.sym} 1920 2005 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {Kf: hv cascode on vcas, holds Nf's drain within 50 mV of Md's Vds over the corners, every lv Vds under 1.3 V} 1990 1975 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2225 0 0 {name=Pf l=2u w=14.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2195 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 2225 0 0 {name=l212 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 120 2255 0 1 {name=l213 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 120 2225 0 1 {name=l214 sig_type=std_logic lab=vdd}
+T {Pf: hv pMOS diode of the fixed share, 14.7 um / 2 um: long, for the copy's matching} 190 2195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2225 0 0 {name=Pfo l=2u w=7.79u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2195 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2225 0 0 {name=l216 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1020 2255 0 1 {name=l217 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1020 2225 0 1 {name=l218 sig_type=std_logic lab=vdd}
+T {Pfo: 7.79 um, about half of Pf into the tail diode, set so that code 3 gives Mt Md's current at tt} 1090 2195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2225 0 0 {name=N0 l=0.2u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2195 0 1 {name=l219 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1880 2225 0 0 {name=l220 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1920 2255 0 1 {name=l221 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 1920 2225 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {N0: swing[0]'s share, 0.62 um / 0.2 um (0.136 of the whole)} 1990 2195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2445 0 0 {name=S0 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2415 0 1 {name=l223 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 80 2445 0 0 {name=l224 sig_type=std_logic lab=swing0}
+C {lab_pin.sym} 120 2475 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2445 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {S0: ground-side switch, gate on swing[0]: 10 um, a few mV at 30 uA, so N0 copies Md} 190 2415 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2445 0 0 {name=N1 l=0.2u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2415 0 1 {name=l227 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 980 2445 0 0 {name=l228 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1020 2475 0 1 {name=l229 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1020 2445 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {N1: swing[1]'s share, 1.35 um / 0.2 um (0.296 of the whole)} 1090 2415 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2445 0 0 {name=S1 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2415 0 1 {name=l231 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1880 2445 0 0 {name=l232 sig_type=std_logic lab=swing1}
+C {lab_pin.sym} 1920 2475 0 1 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 2445 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {S1: as S0, on swing[1], 20 um for twice the current} 1990 2415 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2665 0 0 {name=N2 l=0.2u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2635 0 1 {name=l235 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 80 2665 0 0 {name=l236 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 120 2695 0 1 {name=l237 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 120 2665 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {N2: the share of code 3 alone, 0.55 um / 0.2 um (0.121 of the whole), through both switches; codes 0 to 3} 190 2635 0 0 0.25 0.25 {}
+T {take 0.447, 0.583, 0.743 and 1 of the reference, for 0.61, 0.72, 0.85 and 1 of the swing at tt (design notes, item 60)} 190 2657 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2665 0 0 {name=S2a l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2635 0 1 {name=l239 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 980 2665 0 0 {name=l240 sig_type=std_logic lab=swing0}
+C {lab_pin.sym} 1020 2695 0 1 {name=l241 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 1020 2665 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {S2a, S2b: 8 um each, in series, so N2 conducts only with both pins high (an AND on the ground side)} 1090 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2665 0 0 {name=S2b l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2635 0 1 {name=l243 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 1880 2665 0 0 {name=l244 sig_type=std_logic lab=swing1}
+C {lab_pin.sym} 1920 2695 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 2665 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2885 0 0 {name=Ks l=0.45u w=12.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2855 0 1 {name=l247 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 80 2885 0 0 {name=l248 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 120 2915 0 1 {name=l249 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 120 2885 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {Ks: hv cascode of the switched shares on vcas, 12.4 um: Kf's current density at code 3} 190 2855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2885 0 0 {name=Ps l=2u w=18.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2855 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2885 0 0 {name=l252 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1020 2915 0 1 {name=l253 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1020 2885 0 1 {name=l254 sig_type=std_logic lab=vdd}
+T {Ps: hv pMOS diode of the switched shares, 18.5 um / 2 um (as Pf per uA)} 1090 2855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3105 0 0 {name=Pso l=2u w=9.87u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3075 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 3105 0 0 {name=l260 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1020 3135 0 1 {name=l261 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1020 3105 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {Pso: 9.87 um, about half of Ps, into the tail diode through Rs and Cs: 0 to 0.55 of Md's current by the code} 1090 3075 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3105 0 0 {name=Mt l=0.2u w=2.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 3075 0 1 {name=l263 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1880 3105 0 0 {name=l264 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1920 3135 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 3105 0 1 {name=l266 sig_type=std_logic lab=vss}
+T {Mt: tail diode, as Md: at code 3 it carries Md's current, so the tails are those of the driver} 1990 3075 0 0 0.25 0.25 {}
+T {without the control; 1:92 to each 210 um tail} 1990 3097 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 3325 0 0 {name=Rt w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3295 0 0 {name=l267 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 100 3355 0 0 {name=l268 sig_type=std_logic lab=vt}
+T {Rt: 4 kohm rppd, with Cvt a 30 MHz filter from Mt to the four tails} 190 3295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3545 0 0 {name=Kb l=0.45u w=1.39u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3515 0 1 {name=l273 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 980 3545 0 0 {name=l274 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1020 3575 0 1 {name=l275 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1020 3545 0 1 {name=l276 sig_type=std_logic lab=vss}
+T {Kb: replica of Kf, 1.39 um, at about its density (15 uA from Rsu), diode on Mb: vcas = Vgs(Md) + Vgs(Kf)} 1090 3515 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3545 0 0 {name=Mb l=0.2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 3515 0 1 {name=l277 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1880 3545 0 0 {name=l278 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1920 3575 0 1 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 3545 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {Mb: replica of Md at about its density, 0.28 um / 0.2 um: its Vgs is Md's, so the copies' Vds tracks Md's over} 1990 3515 0 0 0.25 0.25 {}
+T {the corners (with the cascodes on vg1 they read 0.55 V at tt and 0.70 V at fast_hot against 0.65 and 0.60 V: +8% code-3 tails)} 1990 3537 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 3765 0 0 {name=Rsu w=0.5e-6 l=216e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3735 0 0 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 3795 0 0 {name=l282 sig_type=std_logic lab=vcas}
+T {Rsu: 0.11 Mohm rppd from vdd, about 15 uA into the replica (Kb on Mb): no loop, so nothing to start; its spread} 190 3735 0 0 0.25 0.25 {}
+T {over process and vdd leaves the copies' drains within 50 mV of Md's (design notes, items 61 and 62)} 190 3757 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1000 3765 0 0 {name=Rs w=0.5e-6 l=688e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3735 0 0 {name=l283 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1000 3795 0 0 {name=l284 sig_type=std_logic lab=pg}
+T {Rs: 2 Mohm rhigh: with Cs the switched share's own RC, 10 us, so a code change moves the tails} 1090 3735 0 0 0.25 0.25 {}
+T {exponentially, slow against the chokes' L/R of 0.4 us (design review R26); no DC through it} 1090 3757 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 3765 0 0 {name=Cs model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 3735 0 0 {name=l285 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 3795 0 0 {name=l286 sig_type=std_logic lab=pg}
+T {Cs: 5 pF cmim (58 um square), pg to vdd, so Pso's Vsg holds as vdd moves} 1990 3735 0 0 0.25 0.25 {}

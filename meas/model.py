@@ -132,8 +132,8 @@ def write_dut(folder, header, netlist):
     lines = [f"* written by meas/model.py from benches/dut.inc for this corner",
              f".include {header}", f".include {netlist}"]
     for ln in open(os.path.join(ROOT, "benches", "dut.inc")).read().splitlines():
-        if ln.startswith(".param"):
-            continue            # the header's vdd and vdd12 stand
+        if ln.startswith(".param") and re.search(r"\bvdd1?2?\s*=", ln):
+            continue            # the header's vdd and vdd12 stand; the swing code's default stays
         if ln.startswith(".include ../spice/"):
             lines.append(ln.replace("../spice/", "spice/"))
         elif ln.startswith(".include ../build/netlists/"):

@@ -8,10 +8,10 @@
 .include ms_logic.spice
 
 *** Top level
-* te, tclk and tsel are 1.2 V CMOS; vss is the grounded substrate
-.subckt moorstack inp inn outp outn tpin te tclk tsel ibias vdd vdd12 vss
-* bias: tails, ladder, detector bias
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss imb ms_bias
+* te, tclk, tsel and swing[1:0] are 1.2 V CMOS; vss is the grounded substrate
+.subckt moorstack inp inn outp outn tpin te tclk tsel swing1 swing0 ibias vdd vdd12 vss
+* bias: tails (scaled by the swing code), ladder, detector and mux bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss imb swing1 swing0 ms_bias
 * logic: PRBS7 from d_cosim through kit stdcell buffers (test mode)
 xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 * pad to mux: a half section, so the mux is a line tap of its own (design review R16)

@@ -1,0 +1,30 @@
+# ==============================================================================================
+# mk/swing.mk: recorded runs of the swing control through signoff sim
+# ==============================================================================================
+
+SWING_OUT := $(ROOT)/build/swing
+
+# recorded runs, not part of make test
+.PHONY: swing-testpin code-change-scan
+
+# The test pin at every swing code, tt: the test-pin bench (four swings from the input amplitude,
+# each read against the true swing) at codes 0 to 3, one run a code, side by side. A tester screens
+# the control with it: each code's reading within 10% of its true swing.
+swing-testpin: all
+	rm -rf $(SWING_OUT)/testpin
+	mkdir -p $(SWING_OUT)
+	signoff sim signoff/moorstack.toml testpin -j 4 --corner tt --at swing=0,1,2,3 \
+	  --out $(SWING_OUT)/testpin 2>&1 | tee $(SWING_OUT)/testpin.log
+	@grep -q '^testpin tt' $(SWING_OUT)/testpin.log || { echo "swing-testpin: testpin printed no figures" >&2; exit 1; }
+
+# The drains' common mode through a code change, 30 us with no edge before its end, at the corners
+# that the code_change row runs and at fast_hot (the largest current step): the time of the furthest
+# move sets code_change.sp's tedge (1.1 us after 3 to 0, 5.8 us after 0 to 3).
+CODE_CHANGE_CORNERS := slow_cold,fast,fast_hot
+code-change-scan: all
+	rm -rf $(SWING_OUT)/code_change
+	mkdir -p $(SWING_OUT)
+	signoff sim signoff/moorstack.toml code_change -j 6 --corner $(CODE_CHANGE_CORNERS) \
+	  --at vdd=3.465 --at cfrom=3,0 --at tedge=30e-6 --out $(SWING_OUT)/code_change > $(SWING_OUT)/code_change.log 2>&1
+	@for f in $(SWING_OUT)/code_change/spec/code_change/*/run.log; do \
+	  echo "== $$(basename $$(dirname $$f))"; grep -E '^(cm0|cmhi|cmlo) ' $$f || { echo "no figures: $$f" >&2; exit 1; }; done

@@ -502,3 +502,36 @@ that gave them and say whether they are schematic or extracted.
     bench at five corners with and without FMA (model_gain 10.71 to 11.97 dB, unchanged), and the
     operating point of the twelve driver benches at five corners in both (`signoff sim` on a copy
     whose trans stop after 40 ps): no fallback, no source stepping, no failure.
+60. **Swing control: the swing follows the tail current only at low current.** A first cut that
+    scaled the tail reference to 0.85, 0.72 and 0.61 (`signoff sim ... swing_steps`, tt, schematic
+    bias, extracted cells) gave 0.91, 0.82 and 0.74 of code 3's swing, steps of 0.81 to 0.91 dB:
+    at code 3 the pairs do not switch fully with 600 mVpp in, so the swing grows as about the 0.6th
+    power of the current. Fix: the shares set to 0.763, 0.583 and 0.447 of the reference (2.04 um
+    fixed, 0.62 um swing[0], 1.35 um swing[1], 0.55 um for code 3 alone through two series switches),
+    which read 0.846, 0.719 and 0.610 at tt and steps of 1.32 to 1.52 dB at every corner. Where the
+    pairs switch fully (slow_cold at codes 0 and 1) a step follows the current ratio, so no current
+    step may exceed 2 dB.
+61. **The copies of the reference lost their match over the corners.** With the shares' hv cascodes
+    on vg1 (0.48 vdd), the lv copies stood at 0.55 V at tt and 0.70 V at fast_hot against the
+    reference diode's 0.65 and 0.60 V, and code 3's tail current read +8% at fast_hot against the
+    driver without the control (ammeters in the bias, op, schematic). Fix: the cascodes take vcas
+    from a replica (Kb on Mb, fed 15 uA by Rsu), so the copies' drains sit within 50 mV of Md's at
+    every corner: code 3 reads 0.965 (slow_cold), 0.977 (slow), 1.000 (tt), 1.026 (fast) and
+    1.037 (fast_hot) of Md's current. The rest is the pMOS mirror's Vsd, which follows vdd; a
+    cascoded pMOS output with a vdd-referred gate is the lever left. Every row met before is met
+    (signoff run, 2026-12-21); static_edge now binds at fast, 1.288 V.
+62. **A replica fed from the fixed share's mirror let the operating point fall back.** A first
+    replica took its 15 uA from a copy of Pf (a loop through Kf), with a 1 Mohm start-up resistor:
+    at slow_cold, code 1, dynamic and true gmin stepping and source stepping failed and ngspice's
+    transient fallback (10 us) left the 10 us RC's node 156 mV from its settled value, which first
+    read as a second solution. Fix: the replica fed by Rsu alone (no loop); the operating point
+    converges by gmin stepping at every corner and code (the bias's ammeter runs), and the twelve
+    driver benches and the two new ones converged with and without FMA (`signoff sim` on a copy cut
+    to the operating point).
+63. **An RC on the switches' gates turns a share too fast.** With 2 Mohm and 5 pF between each pin
+    and its switches' gates, a switch turns while its gate crosses a threshold, within about a
+    third of the 10 us, and 0 to 3 dipped the drains by 0.26 V at fast_hot (code_change, 30 us
+    run, before the edge). Fix: the RC sits on the switched share's pMOS copy (Rs, 2 Mohm rhigh;
+    Cs, 5 pF to vdd), so the current moves as an exponential of 10 us: the drains' common mode lifts
+    66 mV (3 to 0) and dips 25 mV (0 to 3) at fast_hot, against 542 and -588 mV with Rs cut to its
+    least length (`benches/review.sh r26`).
