@@ -241,12 +241,13 @@ C {lab_pin.sym} 100 3735 0 0 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 3795 0 0 {name=l282 sig_type=std_logic lab=vcas}
 T {Rsu: 0.11 Mohm rppd from vdd, about 15 uA into the replica (Kb on Mb): no loop, so nothing to start; its spread} 190 3735 0 0 0.25 0.25 {}
 T {over process and vdd leaves the copies' drains within 50 mV of Md's (design notes, items 61 and 62)} 190 3757 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 3765 0 0 {name=Rs w=0.5e-6 l=688e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 3765 0 0 {name=Rs w=0.5e-6 l=172e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3735 0 0 {name=l283 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 1000 3795 0 0 {name=l284 sig_type=std_logic lab=pg}
-T {Rs: 2 Mohm rhigh: with Cs the switched share's own RC, 10 us, so a code change moves the tails} 1090 3735 0 0 0.25 0.25 {}
-T {exponentially, slow against the chokes' L/R of 0.4 us (design review R26); no DC through it} 1090 3757 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 3765 0 0 {name=Cs model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {Rs: 0.5 Mohm rhigh: with Cs the switched share's own RC, 10 us, so a code change moves the tails} 1090 3735 0 0 0.25 0.25 {}
+T {exponentially, slow against the chokes' L/R of 0.4 us (design review R26); no DC through it. 2 Mohm with} 1090 3757 0 0 0.25 0.25 {}
+T {5 pF lost the operating point at tt in a clean build (design notes, item 64)} 1090 3779 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 3765 0 0 {name=Cs model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 3735 0 0 {name=l285 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 3795 0 0 {name=l286 sig_type=std_logic lab=pg}
-T {Cs: 5 pF cmim (58 um square), pg to vdd, so Pso's Vsg holds as vdd moves} 1990 3735 0 0 0.25 0.25 {}
+T {Cs: 20 pF cmim (115 um square), pg to vdd, so Pso's Vsg holds as vdd moves} 1990 3735 0 0 0.25 0.25 {}

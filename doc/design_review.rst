@@ -288,9 +288,20 @@ The table holds every finding in the order of the reviews.
      - A swing-code change drives the chokes' held current into the load: both drains lift 0.66 V
        at fast_hot for code 3 to 0, and the first edge after a static input reaches about 4.8 V.
      - high
-     - The switched share of the tail reference gets its own RC of a few microseconds (planned).
-     - Project rows for a code change after a settled static input (planned).
-     - Open: the swing control is not built yet (pending list, swing_control).
+     - The switched share of the tail reference reaches the tail diode through its own pMOS copy,
+       whose gate has an RC of 10 us (Rs 2 Mohm rhigh, Cs 5 pF), so a code change moves the tails
+       as an exponential of 10 us; the fixed share and the 30 MHz filter stay fast for power-up.
+       An RC on the switches' gates was tried first and turned each share within about 3 us
+       (design notes, item 63).
+     - Row code_change (cfrom 3 and 0, slow_cold and fast, 3.465 V): the code changes after a
+       settled static input and the first opposite edge comes where the drains' common mode has
+       moved furthest (1.1 us after 3 to 0, 5.8 us after 0 to 3, ``make code-change-scan``).
+       Recorded run ``benches/review.sh r26``: the drains' common mode over 30 us at fast_hot
+       with the RC and with Rs at its least length.
+     - r26 (2026-12-21, extracted cells): lift +66 mV (3 to 0) and dip -25 mV (0 to 3) with the
+       RC, against +542 and -588 mV without it. code_change at most 1.274 V (fast, 3 to 0);
+       static_edge_code0 1.269 V and stress_64_ones_code0 1.263 V (fast) (signoff run,
+       2026-12-21, extracted). Met.
    * - R27
      - The offset row's method extrapolates to zero differential at the first cell's gates, which
        is what the trim DAC moves, so it cannot see the trim or an exchanged sign bit.
@@ -321,9 +332,14 @@ The table holds every finding in the order of the reviews.
    * - R30
      - Swing ratios of 0.85, 0.70 and 0.55 step by 1.41, 1.69 and 2.09 dB, not equal steps.
      - medium
-     - Ratios 0.85, 0.72 and 0.61, 1.4 dB a step (planned).
-     - Swing-step row at every corner (planned).
-     - Open: the swing control is not built yet (pending list, swing_control).
+     - Ratios 0.85, 0.72 and 0.61 of the swing at tt. Because the pairs switch only partly at code 3
+       and fully at low current, the tail reference takes 0.743, 0.583 and 0.447 (no current step
+       above 2.3 dB), so that every swing step stays between 1 and 2 dB where the pairs switch
+       fully (design notes, item 60).
+     - Rows swing_step_min (>= 1 dB) and swing_step_max (<= 2 dB) at every corner, from
+       benches/swing_steps.sp (a 2 GHz square at each code, alterparam).
+     - tt: 0.846, 0.719 and 0.610, steps 1.42 to 1.45 dB; every corner 1.32 dB (fast_hot) to
+       1.52 dB (fast) (signoff run, 2026-12-21, extracted cells). Met.
 
 3. Crossed corners
 ==================

@@ -126,6 +126,14 @@ def main(source, target, cell, schematic=None):
             for j, b in enumerate(sides[1]):
                 if a != b:
                     head.append(f"{words[0]}_{i}{j} {a} {b} {part:.6g}")
+    # Magic numbers and orders the capacitors, and the two nodes of each, differently from one build
+    # to the next, and the order of a netlist's elements steers ngspice's operating-point search:
+    # each capacitor is written with its nodes sorted, the capacitors sorted by nodes and value and
+    # numbered in that order, so that every build simulates the same netlist.
+    is_cap = lambda ln: ln.split()[:1] != [] and ln.split()[0][0] in "Cc"
+    caps = sorted((sorted(ln.split()[1:3]), value(ln.split()[3]), ln.split()[3]) for ln in head if is_cap(ln))
+    head = [ln for ln in head if not is_cap(ln)]
+    head += [f"C{i} {a} {b} {text}" for i, ((a, b), _, text) in enumerate(caps)]
     # Each merged device takes its schematic instance's name, so that benches can probe it
     # (@n.xdut.xcell1.xm1p.nsg13_lv_nmos[gm]). pre_layout=0, because the wiring capacitance is
     # extracted and the kit's models then drop their own estimate of it.

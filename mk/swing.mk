@@ -5,7 +5,7 @@
 SWING_OUT := $(ROOT)/build/swing
 
 # recorded runs, not part of make test
-.PHONY: swing-testpin code-change-scan
+.PHONY: swing-testpin swing-eye code-change-scan
 
 # The test pin at every swing code, tt: the test-pin bench (four swings from the input amplitude,
 # each read against the true swing) at codes 0 to 3, one run a code, side by side. A tester screens
@@ -16,6 +16,15 @@ swing-testpin: all
 	signoff sim signoff/moorstack.toml testpin -j 4 --corner tt --at swing=0,1,2,3 \
 	  --out $(SWING_OUT)/testpin 2>&1 | tee $(SWING_OUT)/testpin.log
 	@grep -q '^testpin tt' $(SWING_OUT)/testpin.log || { echo "swing-testpin: testpin printed no figures" >&2; exit 1; }
+
+# The eye at slow at every code: prbs16g (600 mVpp PRBS7 at 16 Gb/s) at codes 0 to 3, for the
+# datasheet's table per code.
+swing-eye: all
+	rm -rf $(SWING_OUT)/eye
+	mkdir -p $(SWING_OUT)
+	signoff sim signoff/moorstack.toml prbs16g -j 4 --corner slow --at swing=0,1,2,3 \
+	  --out $(SWING_OUT)/eye 2>&1 | tee $(SWING_OUT)/eye.log
+	@grep -q '^prbs16g slow' $(SWING_OUT)/eye.log || { echo "swing-eye: prbs16g printed no figures" >&2; exit 1; }
 
 # The drains' common mode through a code change, 30 us with no edge before its end, at the corners
 # that the code_change row runs and at fast_hot (the largest current step): the time of the furthest

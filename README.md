@@ -6,6 +6,8 @@ swings the output of a Mach-Zehnder modulator while no thin-oxide device sees mo
 stack's third gate follows its own drain (0.6 in dc, about 0.7 in ac), so the division holds through
 long runs and after a static input. A production test mode drives the driver from an on-chip PRBS7
 and reads its swing on one DC test pin, so a DC tester can screen it without a high-speed probe.
+Two static pins, swing[1:0], set four output swings (1, 0.85, 0.72 and 0.61 of the full swing at tt)
+by scaling the tails' reference, slowly enough that a code change never overstresses a device.
 The gain cell is drawn (Magic), DRC and LVS clean, and placed back four times as its extraction;
 every other block is a transistor schematic.
 
@@ -19,7 +21,7 @@ every other block is a transistor schematic.
  tclk ▶ ms_prbs7 (SV, d_cosim) ▶ stdcell inverters        ▼
    ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
    (2 x 50 ohm rppd, centre ─ cmim ─ vdd)  ▲ 20 uH choke to vdd (each side)   │
- ibias ▶ ms_bias ▶ vt, vg1, vg2, vg3, vbn                       ms_pdet (cmim sense, replica), 1.2 V
+ ibias, swing[1:0] ▶ ms_bias ▶ vt (by the code), vg1, vg2, vg3, vbn, imb   ms_pdet (cmim sense, replica), 1.2 V
  tsel ─────────────────────────────────────────────────────────▶ ms_omux ─▶ tpin
 ```
 
@@ -94,8 +96,9 @@ CI does:
     bash .ci/run
 
 While designing, one bench at one corner: `make all && signoff sim signoff/moorstack.toml ac --corner slow`.
-Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25`,
-`make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`; long records on
+Recorded runs, each on a copy of the project: `benches/review.sh r2|r5|r7|r10|r18|r21|r22|r25|r26`,
+`make testpin-1010`, `make testpin-mismatch`, `make sequencing`, `make crossed`, `make swing-testpin`,
+`make code-change-scan`; long records on
 the model, `make model-records`; the logic's flow alone, `make flow`.
 
 ## Files
@@ -128,4 +131,5 @@ the model, `make model-records`; the logic's flow alone, `make flow`.
 | tclk | input | 1.2 V CMOS | 500 MHz tester clock (held low in mission mode) |
 | te | input | 1.2 V CMOS | 1: test mode, the input mux takes the on-chip PRBS7; 0: mission mode, seed loaded |
 | tsel | input | 1.2 V CMOS | test-pin select: 1 peak reading, 0 zero-signal baseline |
+| swing[1:0] | input | 1.2 V CMOS, static | swing code from the host's registers: 3 the specified 1.6 Vpp driver, 2, 1, 0 about 0.85, 0.72, 0.61 of its swing; low with vdd12 off (the least swing) |
 | tpin | output | 0 to 1.2 V dc | DC test pin, for a meter (1 Mohm, 100 pF) |

@@ -535,3 +535,28 @@ that gave them and say whether they are schematic or extracted.
     Cs, 5 pF to vdd), so the current moves as an exponential of 10 us: the drains' common mode lifts
     66 mV (3 to 0) and dips 25 mV (0 to 3) at fast_hot, against 542 and -588 mV with Rs cut to its
     least length (`benches/review.sh r26`).
+64. **The switched share's 2 Mohm resistor cost the operating point in a clean build.** In a clean
+    clone (`bash .ci/run`, 2026-12-21) prbs16g at tt fell back to ngspice's transient operating
+    point, whose 10 us could not settle the 10 us RC: pg stood 0.65 V above ps, the switched share
+    was off and the row function_tt read 1.20 Vpp. The same deck converged in this checkout: the
+    clean build's extracted gain cell lists its elements in another order, and the operating point
+    of the whole driver depends on the order. With Rs at 0.5 or 1 Mohm (Cs 20 or 10 pF, the same
+    10 us) or without the RC, that clean build's deck converged by gmin stepping; a 100 us transient
+    fallback failed instead (timestep too small). Fix: Rs 0.5 Mohm, Cs 20 pF (115 um square); and
+    layout/merge_fingers.py writes the extracted capacitors in a canonical order (nodes sorted,
+    then by nodes and value, numbered in that order), since Magic orders them differently from one
+    build to the next (the two builds held the same 620 elements): every build now simulates the
+    same netlist. With 0.5 Mohm the clean build still fell back once in 65 operating points (ac at
+    fast, fma), this checkout's build never; the canonical netlist's operating points were then
+    checked for every driver bench at every corner, with and without FMA (`signoff sim` on copies
+    cut to the operating point).
+65. **The canonical netlist still lost four operating points, and rshunt 1e12 fixed them.** With the
+    capacitors in canonical order, `signoff sim` on a copy cut to the operating point fell back to a
+    transient operating point in 4 of 65 runs with FMA (stress64, testmode_entry and testmode_exit
+    at tt, offset at fast) and 1 without (offset at fast); run alone, three of them failed outright.
+    ngspice named the joints of the extracted rhigh bars and the kit resistors' internal nodes
+    singular at the first iteration. With `.option rshunt=1e12` (1 pS from every node to ground,
+    3.3 pA at most: under 2 uV across the 0.5 Mohm of Rs) in the configurations' options the three
+    converged, and the copy's 70 runs with and without FMA found no fallback; 15 converge by source
+    stepping after gmin stepping fails. klu with pivrel 0.01 also rescued the three, and itl1 400,
+    noopiter and gmin 1e-10 did not.
