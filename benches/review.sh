@@ -167,7 +167,7 @@ relayout()"
         CONFIG=benches/crossed.toml sim $v ac ss_bcs_hot; done ;;
   # code_change at fast_hot, 3.465 V, 30 us with no edge before its end: the drains' common mode
   # through a code change (3 to 0, 0 to 3) with the switched share's 10 us RC and with Rs at its
-  # least length (about 1 kohm, so the RC is 5 ns and the share steps as the pins do)
+  # least length (about 1.4 kohm, so the RC is about 30 ns and the share follows the pins)
   r26) variant rc_10us ''
       variant no_rc "sub('build/netlists/ms_bias.spice', r'^(XRs ps pg vss rhigh w=0.5e-6) l=[0-9.e-]+', r'\1 l=0.5e-6', 1)"
       for v in rc_10us no_rc; do for c in 3 0; do

@@ -8,7 +8,8 @@ MoorStack design review table
 The plan was reviewed before any circuit existed (findings R1 to R9), the revised plan again (the
 second review, cases 1 to 4), the first cut after its first whole sign-off run (R10 to R19), and the
 drawn driver with the plan that closes the gain row (R21 to R25), and the plan of the swing control,
-the offset trim and the blocks drawn next (R26 to R30).
+the offset trim and the blocks drawn next (R26 to R30); R26, R28 and R30 are closed with the swing
+control, R27 and R29 wait for the trim DAC.
 Each finding is listed once below with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A *row* is a row of ``signoff run
 signoff/moorstack.toml`` (or ``signoff/gaincell.toml``), run by CI at every corner that it names. A
@@ -289,8 +290,10 @@ The table holds every finding in the order of the reviews.
        at fast_hot for code 3 to 0, and the first edge after a static input reaches about 4.8 V.
      - high
      - The switched share of the tail reference reaches the tail diode through its own pMOS copy,
-       whose gate has an RC of 10 us (Rs 2 Mohm rhigh, Cs 5 pF), so a code change moves the tails
-       as an exponential of 10 us; the fixed share and the 30 MHz filter stay fast for power-up.
+       whose gate has an RC of 10 us, so a code change moves the tails
+       as an exponential of 10 us (Rs 0.5 Mohm and Cs 20 pF since a clean build lost an operating
+       point with 2 Mohm, design notes item 64); the fixed share and the 30 MHz filter stay fast
+       for power-up.
        An RC on the switches' gates was tried first and turned each share within about 3 us
        (design notes, item 63).
      - Row code_change (cfrom 3 and 0, slow_cold and fast, 3.465 V): the code changes after a
@@ -298,8 +301,8 @@ The table holds every finding in the order of the reviews.
        moved furthest (1.1 us after 3 to 0, 5.8 us after 0 to 3, ``make code-change-scan``).
        Recorded run ``benches/review.sh r26``: the drains' common mode over 30 us at fast_hot
        with the RC and with Rs at its least length.
-     - r26 (2026-12-21, extracted cells): lift +66 mV (3 to 0) and dip -25 mV (0 to 3) with the
-       RC, against +542 and -588 mV without it. code_change at most 1.274 V (fast, 3 to 0);
+     - r26 (2026-12-21, extracted cells): lift +62 mV (3 to 0) and dip -26 mV (0 to 3) with the
+       RC, against +408 and -438 mV with Rs at its least length (an RC of about 30 ns). code_change at most 1.274 V (fast, 3 to 0);
        static_edge_code0 1.269 V and stress_64_ones_code0 1.263 V (fast) (signoff run,
        2026-12-21, extracted). Met.
    * - R27
@@ -320,9 +323,15 @@ The table holds every finding in the order of the reviews.
        one; the mux's pMOS gate resistors keep rhigh, because rppd lifted the mux by 62 to 119 mV
        (design notes, items 54 and 55). Each new bench priced from its run folders.
      - ``make test`` prints the simulation time that the run folders record (meas/simtime.py);
-       the figures before and after, bench by bench, in design notes item 54.
-     - Clean-clone run (2026-12-21): 131 runs, 6,498 s of simulation (1.81 hours of one core), CI
-       17.0 minutes on 8 cores, so about an hour on 2. Met.
+       the figures before and after, bench by bench, in design notes item 54; each swing-control
+       bench priced from its run folders in the clean-clone run (the result column).
+     - Clean-clone run (2026-12-21, before the swing control): 131 runs, 6,498 s of simulation (1.81
+       hours of one core), CI 17.0 minutes on 8 cores. With the swing control's benches (clean-clone
+       run, 2026-12-21): 144 runs, 4,354 s (1.21 hours of one core), CI 11.3 minutes on 8 cores; the
+       new benches take 517 s (swing_steps 223 s for five corners, code_change 101 s for four runs,
+       static at code 0 33 s and stress64 at code 0 160 s for two corners each), and rshunt
+       (design notes, item 65) shortened the rest. make swing-testpin, swing-eye and
+       code-change-scan are recorded runs outside CI. Met.
    * - R29
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium

@@ -5,7 +5,8 @@ stacked-FET gain cells form a distributed amplifier between a gate line and a dr
 3.3 V supply swings 1.6 Vpp differential into the modulator's 2 x 50 ohm while no sg13_lv device
 sees more than 1.3 V, even through long runs of one symbol. A production test mode drives the amplifier from an on-chip PRBS7 generator
 and puts its output swing on one DC pin, so that a DC tester can screen the part without a
-high-speed probe.
+high-speed probe. Two static pins, swing[1:0], select four output swings (1, 0.85, 0.72 and 0.61
+of the full swing at tt).
 
 ## 1. Description
 
@@ -14,7 +15,11 @@ second gate is held by the bias ladder through R_i and C_i, the third follows it
 a resistive and capacitive divider, so the drain swing is shared between the three devices of a stack in every
 state, through long runs of one symbol and after a static input. The bias mirror copies the bench
 current, with a share from vdd through rhigh that rises with temperature, into the tails and sets
-the ladder as fractions of vdd. The input mux passes the bench pair in mission mode and a divided
+the ladder as fractions of vdd. The swing code scales that copy: ground-side switches on the
+swing pins add cascoded shares of the reference to a fixed share, and the switched shares reach
+the tails through an RC of 10 us, so a code change moves the tail current slowly against the
+chokes. The input mux's offset current and the detector's bias come from the reference before the
+code, so no code moves them. The input mux passes the bench pair in mission mode and a divided
 PRBS7 in test mode. Each of its mission gates is held through its own resistor at about 1 V from
 its own channel's DC, so its capacitance follows the line and its Vgs stays fixed through the
 swing, after a static input and while the line is low at power-up. The gate line's termination
@@ -34,7 +39,7 @@ The block diagram shows the signal path and the test block.
  tclk ▶ ms_prbs7 (SystemVerilog) ▶ stdcell inverters        ▼
    ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
    (2 x 50 ohm rppd, centre ─ cmim ─ vdd)  ▲ 20 uH choke to vdd (each side)   │
- ibias ▶ ms_bias ▶ vt, vg1, vg2, vg3, vbn                       ms_pdet (cmim sense, replica), 1.2 V
+ ibias, swing[1:0] ▶ ms_bias ▶ vt (by the code), vg1, vg2, vg3, vbn, imb   ms_pdet (cmim sense, replica), 1.2 V
  tsel ─────────────────────────────────────────────────────────▶ ms_omux ─▶ tpin
 ```
 
@@ -43,7 +48,7 @@ drawn cells.
 
 ## 2. Pins
 
-The driver has twelve pins. Levels are those of the benches.
+The driver has fourteen pins. Levels are those of the benches.
 
 | pin        | kind   | level          | function |
 |------------|--------|----------------|----------|
@@ -57,6 +62,7 @@ The driver has twelve pins. Levels are those of the benches.
 | te         | input  | 1.2 V CMOS     | 1: test mode (on-chip PRBS7); 0: mission mode |
 | tsel       | input  | 1.2 V CMOS     | test-pin select: 1 peak reading, 0 zero-signal baseline |
 | tpin       | output | 0 to 1.2 V dc  | DC test pin, for a meter of 1 Mohm and 100 pF |
+| swing[1:0] | input  | 1.2 V CMOS, static | swing code from the host's registers (section 5): 3 the specified driver, 0 the least swing; both low with vdd12 off |
 
 ## 3. Operating conditions
 
@@ -77,7 +83,7 @@ The figures of section 4 are taken over these conditions, at the five corners na
 
 vdd, vdd12 and ibias may be applied in any order and removed with ibias last or together with vdd,
 each ramp taking 100 us or longer, with input coupling capacitors of up to 100 nF (rows sequencing
-and powerdown, section 4). Removing ibias before vdd is not held (section 9), nor are ramps of
+and powerdown, section 4). Removing ibias before vdd is not held (section 10), nor are ramps of
 40 us, with which the lv devices reach 1.38 V at slow (`make sequencing`).
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
@@ -95,59 +101,94 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 11.52  | 10.78  | 11.96     | 11.72  | 10.68    | dB   | extracted |
-| 3-dB bandwidth                        | >= 8       | 10.31  | 8.91   | 9.34      | 11.46  | 11.13    | GHz  | extracted |
-| least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107    |      | extracted |
-| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.264    | V    | extracted |
-| junction reverse bias, 64 ones        | <= 12      | 4.01   | 3.95   | 4.00      | 4.08   | 4.02     | V    | extracted |
-| static input, then an edge, 3.465 V   | <= 1.3     | 1.257  | 1.222  | 1.284     | 1.275  | 1.271    | V    | extracted |
-| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.101  | 1.169  | 1.102     | 1.073  | 1.151    | V    | extracted |
-| test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
-| test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278    | V    | extracted |
-| bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-pin error against true swing     | <= 10      | 2.03   | 4.40   | 3.83      | 2.56   | 1.51     | %    | extracted |
-| test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-mode output swing                | >= 1.2     | 1.84   | 1.37   | 1.69      | 2.12   | 1.82     | Vpp  | extracted |
-| test-mode line mean less vg1          | +/-20      | -0.7   | -5.1   | -6.5      | 4.6    | 4.8      | mV   | extracted |
-| common-mode ringing, decay ratio      | <= 0.5     | 0.023  | 0.020  | 0.016     | 0.031  | 0.038    |      | extracted |
-| buffer phase margin, 100 nF blocks    | >= 45      | 89.1   | 90.4   | 89.6      | 88.3   | 89.0     | deg  | schematic |
-| buffer phase margin, 10 pF blocks     | >= 45      | 67.4   | 69.1   | 69.2      | 65.7   | 65.3     | deg  | schematic |
-| buffer gain margin, 10 pF blocks      | >= 10      | 44.7   | 45.0   | 45.9      | 43.9   | 43.2     | dB   | schematic |
-| centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.52  | -0.40     | -0.30  | -0.37    | mV   | schematic |
-| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.97 | -15.15    | -13.75 | -13.50   | dB   | extracted |
-| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.12 | -12.94    | -10.74 | -10.90   | dB   | extracted |
-| model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.007  | 0.007     | 0.018  | 0.021    | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 11.53  | 10.79  | 11.97     | 11.74  | 10.71    | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.0   | 71.2   | 71.7      | 69.5   | 68.2     | %    | model     |
+| differential gain at 1 GHz            | >= 10      | 11.52  | 10.68  | 11.80     | 11.84  | 10.86  | dB   | extracted |
+| 3-dB bandwidth                        | >= 8       | 10.31  | 8.87   | 9.29      | 11.50  | 11.19  | GHz  | extracted |
+| least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107  |      | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.264  | V    | extracted |
+| junction reverse bias, 64 ones        | <= 12      | 4.02   | 3.94   | 3.99      | 4.09   | 4.03   | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.260  | 1.220  | 1.275     | 1.288  | 1.271  | V    | extracted |
+| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.101  | 1.168  | 1.102     | 1.073  | 1.151  | V    | extracted |
+| test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.269  | 1.269  | V    | extracted |
+| test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278  | V    | extracted |
+| bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
+| test-pin error against true swing     | <= 10      | 1.96   | 4.39   | 3.80      | 2.56   | 1.54   | %    | extracted |
+| test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
+| test-mode output swing                | >= 1.2     | 1.84   | 1.36   | 1.66      | 2.15   | 1.86   | Vpp  | extracted |
+| test-mode line mean less vg1          | +/-20      | -0.7   | -5.1   | -6.5      | 4.6    | 4.8    | mV   | extracted |
+| common-mode ringing, decay ratio      | <= 0.5     | 0.023  | 0.020  | 0.016     | 0.031  | 0.038  |      | extracted |
+| buffer phase margin, 100 nF blocks    | >= 45      | 89.1   | 90.4   | 89.6      | 88.3   | 89.0   | deg  | schematic |
+| buffer phase margin, 10 pF blocks     | >= 45      | 67.4   | 69.0   | 69.2      | 65.6   | 65.3   | deg  | schematic |
+| buffer gain margin, 10 pF blocks      | >= 10      | 44.7   | 45.0   | 45.9      | 43.9   | 43.2   | dB   | schematic |
+| centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.53  | -0.40     | -0.30  | -0.37  | mV   | schematic |
+| swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.40      | 1.39   | 1.32   | dB   | extracted |
+| swing step, largest (swing_step_max)  | <= 2       | 1.45   | 1.38   | 1.51      | 1.52   | 1.44   | dB   | extracted |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.94 | -15.10    | -13.78 | -13.55 | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.91    | -10.76 | -10.94 | dB   | extracted |
+| model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.008  | 0.008     | 0.018  | 0.020  | dB   | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.53  | 10.69  | 11.81     | 11.86  | 10.88  | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.1   | 71.1   | 71.3      | 69.7   | 68.4   | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
 
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
-| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.66 V              | extracted |
+| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.64 V              | extracted |
 | output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.99 Vpp            | extracted |
-| power, both supplies, tt                             | <= 340 mW  | 174 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.20 to 2.98 mV    | extracted |
-| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.754 Vpp (slow_cold) | extracted |
-| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.07 V, input mux 1.20 V) | extracted |
+| power, both supplies, tt                             | <= 340 mW  | 175 mW              | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.08 to 2.82 mV    | extracted |
+| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.369 (slow_cold), 1.747 Vpp (slow_cold) | extracted |
+| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.11 V, input mux 1.20 V) | extracted |
 | power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast)       | extracted |
 | power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.45 V (slow), 1.36 V (fast) | extracted |
 | one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.156 V (slow_cold) | extracted |
-| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.275 V (slow_cold) | extracted |
+| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.279 V (fast) | extracted |
+| static input then an edge at code 0, slow_cold and fast | <= 1.3 V | 1.269 V (fast) | extracted |
+| 64 ones at code 0, fast and fast_hot                 | <= 1.3 V   | 1.263 V (fast)      | extracted |
+| code change 3 to 0 and 0 to 3 after a static input, then the first edge, slow_cold and fast | <= 1.3 V | 1.274 V (fast, 3 to 0) | extracted |
 | PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
 | logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
 
-Figures that miss their limit are listed in section 9 with the reason.
+Figures that miss their limit are listed in section 10 with the reason.
 
-## 5. Typical curves
+## 5. Swing control
+
+swing[1:0] select the output swing by scaling the tails' reference current to 1, 0.743, 0.583 and
+0.447 of its value (codes 3 to 0). The swing follows the current less than in proportion where the
+pairs switch only partly (code 3 with 600 mVpp in), so these currents give about 0.85, 0.72 and
+0.61 of code 3's swing at tt. The pins are static inputs from the host's registers; with vdd12 off
+both are low, which gives the least swing. A code may change at any time: the switched part of
+the current moves as an exponential of 10 us, so the chokes carry the change into the load as a
+common-mode move of the drains of at most +62 mV (3 to 0) and -26 mV (0 to 3) at fast_hot, against
++408 and -438 mV with an RC of 30 ns (`benches/review.sh r26`, 30 us runs, 2026-12-21), and no lv device
+exceeds 1.3 V when the first opposite edge after a static input comes where that move is largest
+(row code_change, section 4).
+
+| code | swing[1:0] | swing, tt (Vpp) | swing, slow (Vpp) | of code 3, tt | eye height, slow (V) | power, tt (mW) | test-pin error, tt (%) |
+|------|------------|-----------------|-------------------|---------------|----------------------|----------------|------------------------|
+| 3    | 11         | 2.01            | 1.83              | 1             | 1.64                 | 175.4          | 1.96                   |
+| 2    | 10         | 1.70            | 1.56              | 0.846         | 1.37                 | 140.9          | 2.16                   |
+| 1    | 01         | 1.44            | 1.34              | 0.719         | 1.12                 | 114.7          | 2.37                   |
+| 0    | 00         | 1.22            | 1.14              | 0.610         | 0.92                 | 93.9           | 3.00                   |
+
+The swing is the mean high level less the mean low level of a 2 GHz square (four ones and four
+zeros at 16 Gb/s, 600 mVpp in) and the power is that of the same run, from the swing_steps bench of
+the run of section 4; the steps between codes are 1.32 to 1.52 dB at every corner (rows
+swing_step_min and swing_step_max). The eye height is that of prbs16g at slow at each code (`make
+swing-eye`, 2026-12-21; PRBS7 mean swing 1.74, 1.47, 1.23 and 1.03 Vpp), and the test-pin error
+the largest of the test-pin bench's four swings at tt at each code (`make swing-testpin`,
+2026-12-21). All are with the gain cells extracted and the other blocks schematic. The
+specification's rows are held at code 3; the static-input and 64-ones stress rows are held at code
+0 too (section 4).
+
+## 6. Typical curves
 
 |Sdd21| of the whole driver at the five corners, from the ac bench (extracted gain cells):
 
 ![Sdd21 at the corners](sdd21_corners.png)
 
-The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.66 V high
-and 1.77 Vpp of mean swing.
+The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.64 V high
+and 1.74 Vpp of mean swing.
 
 ![eye at slow](eye_slow.png)
 
@@ -165,7 +206,7 @@ the testpin bench:
 
 The curves were drawn by `make datasheet-plots` (meas/plots.py) from the run of section 4.
 
-## 6. Test mode and tester procedure
+## 7. Test mode and tester procedure
 
 In test mode the on-chip PRBS7 generator (x^7 + x^6 + 1, seed 7'h7F) drives the gate line through
 the input mux's divider at the tester's clock rate, and the detector reads the drain line's swing.
@@ -186,9 +227,9 @@ meter's offset cancels, and the baseline is the replica's zero-signal level.
 
 The swing can also be read in mission mode with the bench's own 500 Mb/s pattern on inp and inn,
 which is how the test-pin rows above were measured (0.37 to 1.76 Vpp true swing). In test mode the
-output swing is 1.37 Vpp at slow and up to 2.13 Vpp at fast (section 4).
+output swing is 1.36 Vpp at slow and up to 2.15 Vpp at fast (section 4).
 
-## 7. Behavioural model
+## 8. Behavioural model
 
 models/ms_driver.va (OpenVAF) models the driver as input offset, a tanh compression and the
 transfer function gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), driving a current into two 50 ohm
@@ -199,11 +240,11 @@ section 4 are given in the table.
 
 | corner    | gain (V/V) | fp1 = fp2 (GHz) | fz (GHz) | vknee (mV) | fit rms (dB) | model / transistor bandwidth (GHz) |
 |-----------|------------|-----------------|----------|------------|--------------|------------------------------------|
-| tt        | 3.766      | 4.61            | 2.42     | 361        | 0.27         | 10.23 / 10.31                      |
-| slow      | 3.247      | 4.55            | 2.69     | 395        | 0.21         | 8.82 / 8.91                        |
-| slow_cold | 3.721      | 4.59            | 2.64     | 337        | 0.28         | 9.20 / 9.34                        |
-| fast      | 4.143      | 4.54            | 2.13     | 357        | 0.41         | 11.36 / 11.46                      |
-| fast_hot  | 3.668      | 4.44            | 2.11     | 425        | 0.44         | 10.99 / 11.13                      |
+| tt        | 3.772      | 4.61            | 2.42     | 361        | 0.27         | 10.23 / 10.31                      |
+| slow      | 3.422      | 4.53            | 2.67     | 392        | 0.21         | 8.78 / 8.87                        |
+| slow_cold | 3.896      | 4.56            | 2.62     | 332        | 0.29         | 9.14 / 9.29                        |
+| fast      | 3.918      | 4.55            | 2.14     | 360        | 0.41         | 11.40 / 11.50                      |
+| fast_hot  | 3.498      | 4.46            | 2.12     | 430        | 0.44         | 11.06 / 11.19                      |
 
 The fit always lands on two equal real poles. The offset of the nominal DC transfer is below 0.1 uV
 at every corner, so the model's offset parameter is set by the user (section 4 gives the spread
@@ -211,16 +252,16 @@ over mismatch). Above the fit band the lines' cut-off falls much faster than two
 the transistors fall much further below their 1 GHz gain than the model does. Eyes at 25 Gb/s on
 the model are therefore optimistic.
 
-`make model-records` fits the model at slow and runs PRBS15 through it: at 16 Gb/s the eye is
-1.55 V high with 1.74 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.66 V), and at
-25 Gb/s 1.07 V with 1.50 Vpp (71.3% open).
+`make model-records` (2026-12-21) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
+eye is 1.53 V high with 1.71 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.64 V), and
+at 25 Gb/s 1.05 V with 1.47 Vpp (71.1% open).
 
 ![model and transistors, slow](model_sdd21.png)
 ![DC transfer and the model's tanh, slow](model_transfer.png)
 ![model eye, PRBS15 at 16 Gb/s, slow](model_eye16g.png)
 ![model eye, PRBS15 at 25 Gb/s, slow](model_eye25g.png)
 
-## 8. Logic and layout
+## 9. Logic and layout
 
 The test-mode generator, rtl/ms_prbs7.sv, has 11 flip-flops. Its testbench checks it in Verilator
 against an independent PRBS7 model (release on the third edge, period 127, the all-zero escape, te
@@ -236,7 +277,7 @@ and after a static input, and both planted slips of the drawn cell fail one of t
 
 ![drawn gain cell](ms_gcell_layout.png)
 
-## 9. Limits and open rows
+## 10. Limits and open rows
 
 Every row of the specification is met in the run of section 4. One row of the project's own is
 not, and stands on the pending list with its best figure and attempts.
@@ -247,8 +288,7 @@ not, and stands on the pending list with its best figure and attempts.
 
 Until that row is met, ibias must be removed together with vdd or after it. The pending list also
 carries what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
-passes were tried, and none moves a row past its limit), the 2-bit swing control and the trimmed
-offset DAC.
+passes were tried, and none moves a row past its limit) and the trimmed offset DAC.
 
 At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
 allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted,

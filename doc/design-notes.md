@@ -532,9 +532,9 @@ that gave them and say whether they are schematic or extracted.
     and its switches' gates, a switch turns while its gate crosses a threshold, within about a
     third of the 10 us, and 0 to 3 dipped the drains by 0.26 V at fast_hot (code_change, 30 us
     run, before the edge). Fix: the RC sits on the switched share's pMOS copy (Rs, 2 Mohm rhigh;
-    Cs, 5 pF to vdd), so the current moves as an exponential of 10 us: the drains' common mode lifts
-    66 mV (3 to 0) and dips 25 mV (0 to 3) at fast_hot, against 542 and -588 mV with Rs cut to its
-    least length (`benches/review.sh r26`).
+    Cs, 5 pF to vdd, later 0.5 Mohm and 20 pF, item 64), so the current moves as an exponential of
+    10 us: the drains' common mode lifts 62 mV (3 to 0) and dips 26 mV (0 to 3) at fast_hot, against
+    408 and -438 mV with Rs cut to its least length (`benches/review.sh r26`, 0.5 Mohm and 20 pF).
 64. **The switched share's 2 Mohm resistor cost the operating point in a clean build.** In a clean
     clone (`bash .ci/run`, 2026-12-21) prbs16g at tt fell back to ngspice's transient operating
     point, whose 10 us could not settle the 10 us RC: pg stood 0.65 V above ps, the switched share
