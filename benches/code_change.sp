@@ -1,5 +1,4 @@
-* code_change: a swing-code change (3 to 0 or 0 to 3) after a settled static input, then the first
-* opposite edge, 3.465 V (design review R26)
+* code_change: a swing-code change after a static input, 3.465 V
 * ----------------------------------------------------------------------------------------------
 
 *** Include

@@ -1,4 +1,4 @@
-* swing_steps: the output swing at each swing code, and the steps between codes
+* swing_steps: output swing and its steps at each swing code
 * ----------------------------------------------------------------------------------------------
 
 *** Include

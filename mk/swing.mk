@@ -7,24 +7,26 @@ SWING_OUT := $(ROOT)/build/swing
 # recorded runs, not part of make test
 .PHONY: swing-testpin swing-eye code-change-scan
 
+# swing_codes BENCH,CORNER,NAME: BENCH at CORNER at codes 0 to 3, one run a code, side by side, into
+# build/swing/NAME; a run that prints no figures fails the target
+define swing_codes
+	rm -rf $(SWING_OUT)/$(3)
+	mkdir -p $(SWING_OUT)
+	signoff sim signoff/moorstack.toml $(1) -j 4 --corner $(2) --at swing=0,1,2,3 \
+	  --out $(SWING_OUT)/$(3) 2>&1 | tee $(SWING_OUT)/$(3).log
+	@grep -q '^$(1) $(2)' $(SWING_OUT)/$(3).log || { echo "$@: $(1) printed no figures" >&2; exit 1; }
+endef
+
 # The test pin at every swing code, tt: the test-pin bench (four swings from the input amplitude,
 # each read against the true swing) at codes 0 to 3, one run a code, side by side. A tester screens
 # the control with it: each code's reading within 10% of its true swing.
 swing-testpin: all
-	rm -rf $(SWING_OUT)/testpin
-	mkdir -p $(SWING_OUT)
-	signoff sim signoff/moorstack.toml testpin -j 4 --corner tt --at swing=0,1,2,3 \
-	  --out $(SWING_OUT)/testpin 2>&1 | tee $(SWING_OUT)/testpin.log
-	@grep -q '^testpin tt' $(SWING_OUT)/testpin.log || { echo "swing-testpin: testpin printed no figures" >&2; exit 1; }
+	$(call swing_codes,testpin,tt,testpin)
 
 # The eye at slow at every code: prbs16g (600 mVpp PRBS7 at 16 Gb/s) at codes 0 to 3, for the
 # datasheet's table per code.
 swing-eye: all
-	rm -rf $(SWING_OUT)/eye
-	mkdir -p $(SWING_OUT)
-	signoff sim signoff/moorstack.toml prbs16g -j 4 --corner slow --at swing=0,1,2,3 \
-	  --out $(SWING_OUT)/eye 2>&1 | tee $(SWING_OUT)/eye.log
-	@grep -q '^prbs16g slow' $(SWING_OUT)/eye.log || { echo "swing-eye: prbs16g printed no figures" >&2; exit 1; }
+	$(call swing_codes,prbs16g,slow,eye)
 
 # The drains' common mode through a code change, 30 us with no edge before its end, at the corners
 # that the code_change row runs and at fast_hot (the largest current step): the time of the furthest
