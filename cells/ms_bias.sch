@@ -25,7 +25,7 @@ C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 495 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 465 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {Md: reference diode, 2.28 um / 0.2 um at 120 uA (ibias and Rk); every copy of the bias current starts here,} 190 435 0 0 0.25 0.25 {}
-T {the tails' through the swing code, imb, the detector's and the trim DAC's at a fixed ratio} 190 457 0 0 0.25 0.25 {}
+T {the tails' through the swing code, imb's and the detector's at a fixed ratio} 190 457 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 465 0 0 {name=Rf w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 435 0 0 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1000 495 0 0 {name=l6 sig_type=std_logic lab=vr}
