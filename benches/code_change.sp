@@ -51,7 +51,7 @@ rop op 0 50
 ron on 0 50
 
 *** Analysis
-* Steps of at most 5 ns through the code change (the switched share's 3 us filter and the chokes'
+* Steps of at most 5 ns through the code change (the switched share's 10 us filter and the chokes'
 * 0.4 us), then the edge sets its own, and 300 ns of relaxation after it.
 .tran 2p {tcode + tedge + 300n} 0 5n
 * the drains' common mode at the back termination (V): settled, and its highest and lowest before

@@ -49,7 +49,7 @@ ron on 0 50
 set xtrtol=7
 save v(op) v(on) v(vdd) v(vdd12) i(vvdd) i(vvdd12)
 * Each code is its own operating point (alterparam, reset): the code pins are static, and the
-* switched share's 3 us filter is no part of the swing. The swing is the mean of the differential
+* switched share's 10 us filter is no part of the swing. The swing is the mean of the differential
 * output over the middle 150 ps of the fourth high level less that of the fourth low level, timed
 * from the output's own rising edge (0.2 V), so the line's delay needs no guess.
 foreach code 3 2 1 0
