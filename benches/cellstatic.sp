@@ -20,7 +20,7 @@ vvdd12 vdd12 0 {vdd12}
 iibias vdd ibias 100u
 * the mux's offset current (imb) has no mux here: it returns to vdd
 * swing code 3 (both pins on vdd12)
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd vdd12 vdd12 ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd vdd12 vdd12 itrim ms_bias
 
 *** Force
 * gates DC-coupled to the buffered centre +/- 0.3 V through 50 ohm, flipped at 1 ns with a 15 ps

@@ -21,7 +21,7 @@ vvdd12 vdd12 0 {vdd12}
 iibias vdd ibias 100u
 * the mux's offset current (imb) has no mux here: it returns to vdd
 * swing code 3 (both pins on vdd12)
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd vdd12 vdd12 ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 vdd vdd12 vdd12 itrim ms_bias
 
 *** Force
 * stress64's pattern without the lead-in, through 50 ohm and 100 nF, terminated as at the gate

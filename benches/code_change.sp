@@ -25,7 +25,8 @@ vvdd12 vdd12 0 {vdd12}
 iibias vdd ibias 100u
 vsw1 swing1 0 pwl(0 {swfrom*vdd12} {tcode} {swfrom*vdd12} {tcode+1n} {(1-swfrom)*vdd12})
 vsw0 swing0 0 pwl(0 {swfrom*vdd12} {tcode} {swfrom*vdd12} {tcode+1n} {(1-swfrom)*vdd12})
-xdut inp inn outp outn tpin te tclk tsel swing1 swing0 ibias vdd vdd12 0 moorstack
+* trim code 0: every trim pin low
+xdut inp inn outp outn tpin te tclk tsel swing1 swing0 0 0 0 0 0 0 ibias vdd vdd12 0 moorstack
 rmeter tpin 0 1meg
 cmeter tpin 0 100p
 

@@ -15,7 +15,7 @@ vvdd vdd 0 {vdd}
 vvdd12 vdd12 0 {vdd12}
 iibias vdd ibias 100u
 * swing code 3 (both pins on vdd12)
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 imb vdd12 vdd12 ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 imb vdd12 vdd12 itrim ms_bias
 
 *** Buffer and its load
 * The gate side of the driver as in the top level: pads, mux, line, four cells, termination. The

@@ -7,9 +7,9 @@
 .include ../build/netlists/cells.spice
 
 *** Options and parameters
-* KLU with pivrel 0.1, as the driver's decks: the default solver lost the operating point at
+* KLU with pivrel 0.01, as the driver's decks: the default solver lost the operating point at
 * slow_cold with the gate-line buffer in place
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 .param vdd=3.3 vdd12=1.2
 
 *** Supplies and bias
@@ -17,7 +17,7 @@ vvdd vdd 0 {vdd}
 vvdd12 vdd12 0 {vdd12}
 iibias vdd ibias 100u
 * swing code 3 (both pins on vdd12)
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 imb vdd12 vdd12 ms_bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 0 imb vdd12 vdd12 itrim ms_bias
 
 *** Mux and its load
 * The mux between its pad half sections and the gate line with its four gain cells and termination.

@@ -37,7 +37,8 @@ iibias vdd ibias pwl(0 {on0*100u} {tibias} {on0*100u} {tibias+tramp} {(1-on0)*10
 * the swing pins come from the host's 1.2 V registers, so they follow vdd12 (low while it is off)
 esw1 swing1 0 vdd12 0 {floor(swing/2 + 0.01)}
 esw0 swing0 0 vdd12 0 {swing - 2*floor(swing/2 + 0.01)}
-xdut inp inn outp outn tpin te tclk tsel swing1 swing0 ibias vdd vdd12 0 moorstack
+* trim code 0: every trim pin low
+xdut inp inn outp outn tpin te tclk tsel swing1 swing0 0 0 0 0 0 0 ibias vdd vdd12 0 moorstack
 rmeter tpin 0 1meg
 cmeter tpin 0 100p
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ms_bias: tail mirror with the 2-bit swing code, gate ladder, detector and mux bias} -600 -200 0 0 0.3 0.3 {}
+T {ms_bias: tail mirror with the 2-bit swing code, gate ladder, detector, mux and trim bias} -600 -200 0 0 0.3 0.3 {}
 T {Not self-biased: ibias and the ladder set every bias, so no start-up circuit is needed.} -600 -175 0 0 0.3 0.3 {}
 T {All three gates come from vdd, so they exist together or not at all (design review R8).} -600 -150 0 0 0.3 0.3 {}
 C {iopin.sym} -600 115 0 0 {name=p1 lab=ibias}
@@ -19,6 +19,7 @@ C {iopin.sym} -600 355 0 0 {name=p9 lab=vss}
 C {iopin.sym} -600 385 0 0 {name=p10 lab=imb}
 C {iopin.sym} -600 415 0 0 {name=p11 lab=swing1}
 C {iopin.sym} -600 445 0 0 {name=p12 lab=swing0}
+C {iopin.sym} -600 475 0 0 {name=p13 lab=itrim}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 465 0 0 {name=Md l=0.2u w=2.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 435 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 465 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -251,3 +252,9 @@ C {sg13g2_pr/cap_cmim.sym} 1900 3765 0 0 {name=Cs model=cap_cmim w=115e-6 l=115e
 C {lab_pin.sym} 1900 3735 0 0 {name=l285 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 3795 0 0 {name=l286 sig_type=std_logic lab=pg}
 T {Cs: 20 pF cmim (115 um square), pg to vdd, so Pso's Vsg holds as vdd moves} 1990 3735 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3985 0 0 {name=Pt l=2u w=0.626u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3955 0 1 {name=l287 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 3985 0 0 {name=l288 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 120 4015 0 1 {name=l289 sig_type=std_logic lab=itrim}
+C {lab_pin.sym} 120 3985 0 1 {name=l290 sig_type=std_logic lab=vdd}
+T {Pt: the trim DAC's 5 uA, a copy of Pf, 0.626 um / 2 um: at its larger Vsd it gives 5 uA, no code moves it} 190 3955 0 0 0.25 0.25 {}

@@ -9,7 +9,7 @@ The plan was reviewed before any circuit existed (findings R1 to R9), the revise
 second review, cases 1 to 4), the first cut after its first whole sign-off run (R10 to R19), and the
 drawn driver with the plan that closes the gain row (R21 to R25), and the plan of the swing control,
 the offset trim and the blocks drawn next (R26 to R30); R26, R28 and R30 are closed with the swing
-control, R27 and R29 wait for the trim DAC.
+control, R27 and R29 with the trim DAC.
 Each finding is listed once below with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A *row* is a row of ``signoff run
 signoff/moorstack.toml`` (or ``signoff/gaincell.toml``), run by CI at every corner that it names. A
@@ -309,10 +309,17 @@ The table holds every finding in the order of the reviews.
      - The offset row's method extrapolates to zero differential at the first cell's gates, which
        is what the trim DAC moves, so it cannot see the trim or an exchanged sign bit.
      - high
-     - A trim search on the output imbalance with the input at rest and AC-coupled, Gm from codes
-       +1 and -1 (planned); the locked offset row keeps its method.
-     - Trim search deck and its planted sign slip (planned).
-     - Open: the trim DAC is not built yet (pending list, offset_trim).
+     - benches/trim.sp: the output current imbalance with the input at rest and AC-coupled, Gm and
+       the step's size from codes +1 and -1, the code nearest to cancelling the offset with its
+       sign from the datasheet, then the imbalance again over Gm. A search that took the sign from
+       the measured step would cancel an exchanged sign too (design notes, item 68). The locked
+       offset row keeps its method.
+     - Row trim_residual (30 samples at tt, every sample within 0.5 mV); fault
+       trim_sign_exchanged (the DAC's two outputs exchanged, tests/faults/), which the row must
+       fail.
+     - Residual -0.09 to 0.13 mV over the 30 samples (offset before trim -1.09 to 1.70 mV, codes
+       -4 to 7); with the sign slip 23 of the 30 samples miss, worst 3.47 mV (signoff run, CI
+       clone, 2026-12-21, extracted cells). Met.
    * - R28
      - The new benches did not fit the time given to them: the clean-clone run's simulations added
        up to about 4.6 hours of one core (43.7 minutes on 8 cores), about 2.4 hours on a 2-core
@@ -335,9 +342,13 @@ The table holds every finding in the order of the reviews.
    * - R29
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium
-     - A 5 uA step (0.25 mV) with a sixth pin, trim[5:0] (planned).
-     - Residual row over 30 samples (planned).
-     - Open: the trim DAC is not built yet (pending list, offset_trim).
+     - A 5 uA step (0.25 mV) with a sixth pin, trim[5:0]: two binary arrays of hv copies, one for
+       each end of the termination, each copy switched under its source (cells/ms_trim.sch).
+     - Rows trim_residual (above), trim_range (at least 7 mV each way) and trim_dnl (at most 0.5
+       step) at every corner, from benches/trim_sweep.sp (every code on the nominal sample).
+     - Step 0.250 to 0.257 mV AC-coupled (0.126 to 0.135 mV with a DC-coupled 50 ohm source),
+       range at least 7.75 mV (fast), nonlinearity at most 0.007 step (slow_cold) (signoff run,
+       CI clone, 2026-12-21, extracted cells). Met.
    * - R30
      - Swing ratios of 0.85, 0.70 and 0.55 step by 1.41, 1.69 and 2.09 dB, not equal steps.
      - medium

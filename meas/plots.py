@@ -148,6 +148,43 @@ def plot_testpin(spec, path):
     plt.close(fig)
 
 
+def trim_table(path):
+    """Codes -31 to 31 and the gate differential (mV) of trim_sweep's wrdata file."""
+    rows = []
+    for n, line in enumerate(open(path), 1):
+        if not line.strip():
+            continue
+        try:
+            code, vg = (float(x) for x in line.split())
+        except ValueError:
+            raise MeasError(f"{path}:{n}: not a code and a value: {line.strip()!r}") from None
+        rows.append((code, vg))
+    codes = [c for c, _ in rows]
+    if codes != [float(k) for k in range(-31, 32)]:
+        raise MeasError(f"{path}: {len(rows)} rows, codes -31 to 31 in order expected")
+    return np.array(codes), np.array([v for _, v in rows])
+
+
+def plot_trim(spec, path):
+    plt = pyplot()
+    fig, (ax, ax2) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=80, sharex=True,
+                                  gridspec_kw={"height_ratios": [2, 1]})
+    for corner in CORNERS:
+        code, vg = trim_table(one(os.path.join(spec, "trim_sweep", corner, "trim_sweep.txt")))
+        step = (vg[-1] - vg[0]) / (len(vg) - 1)
+        ax.plot(code, vg - vg[31], lw=1, label=corner)
+        ax2.plot(code[1:] - 0.5, np.diff(vg) / step - 1, ".-", ms=2, lw=0.6, label=corner)
+    ax.set_ylabel("gate differential (mV)")
+    ax.legend(fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax2.set_xlabel("trim code")
+    ax2.set_ylabel("DNL (steps)")
+    ax2.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], allow_abbrev=False)
     ap.add_argument("spec")
@@ -160,6 +197,7 @@ def main():
     e = plot_eye_slow(o.spec, o.bits, os.path.join(o.png_dir, "eye_slow.png"))
     worst = plot_stress(o.spec, vals, os.path.join(o.png_dir, "stress64.png"))
     plot_testpin(o.spec, os.path.join(o.png_dir, "testpin.png"))
+    plot_trim(o.spec, os.path.join(o.png_dir, "trim.png"))
     print(f"eye at slow: {e['eye_height_v']:.3f} V high, {e['swing_vpp']:.3f} Vpp; "
           f"stress plotted at {worst[1]} ({worst[0]:.3f} V)")
 

@@ -43,3 +43,20 @@ def test_model_card_is_read_or_refused(tmp_path):
     (tmp_path / "model.inc").write_text("* nothing\n")
     with pytest.raises(MeasError):
         records.card(str(tmp_path))
+
+
+def test_trim_table_reads_every_code_or_refuses(tmp_path):
+    lines = [f" {k:.6e}  {0.25 * k + 0.01:.6e}" for k in range(-31, 32)]
+    (tmp_path / "t.txt").write_text("\n".join(lines) + "\n")
+    code, vg = plots.trim_table(str(tmp_path / "t.txt"))
+    assert code[0] == -31 and code[-1] == 31 and abs(vg[62] - vg[0] - 15.5) < 1e-9
+    (tmp_path / "t.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasError):
+        plots.trim_table(str(tmp_path / "t.txt"))
+    (tmp_path / "t.txt").write_text("\n".join(lines[::-1]) + "\n")
+    with pytest.raises(MeasError):
+        plots.trim_table(str(tmp_path / "t.txt"))
+    (tmp_path / "t.txt").write_text("\n".join(lines[:5] + [" -2.6e+01 garbled"] + lines[6:]) + "\n")
+    with pytest.raises(MeasError):
+        plots.trim_table(str(tmp_path / "t.txt"))
+

@@ -8,10 +8,11 @@
 .include ms_logic.spice
 
 *** Top level
-* te, tclk, tsel and swing[1:0] are 1.2 V CMOS; vss is the grounded substrate
-.subckt moorstack inp inn outp outn tpin te tclk tsel swing1 swing0 ibias vdd vdd12 vss
-* bias: tails (scaled by the swing code), ladder, detector and mux bias
-xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss imb swing1 swing0 ms_bias
+* te, tclk, tsel, swing[1:0] and trim[5:0] are 1.2 V CMOS; vss is the grounded substrate
+.subckt moorstack inp inn outp outn tpin te tclk tsel swing1 swing0 trim5 trim4 trim3 trim2 trim1 trim0
++ ibias vdd vdd12 vss
+* bias: tails (scaled by the swing code), ladder, detector, mux and trim bias
+xbias ibias vt vg1 vg2 vg3 vbn vdd vdd12 vss imb swing1 swing0 itrim ms_bias
 * logic: PRBS7 from d_cosim through kit stdcell buffers (test mode)
 xlogic te tclk prbsp prbsn vdd12 vss ms_logic
 * pad to mux: a half section, so the mux is a line tap of its own (design review R16)
@@ -25,6 +26,8 @@ ximux imp imn prbsp prbsn te glp gln gcm imb vdd vdd12 vss ms_imux
 xgline glp gln g1p g2p g3p g4p g1n g2n g3n g4n gep gen ms_gline
 xgterm gep gen gcm vss ms_gterm
 xgbuf vg1 gcm gcm vdd vss ms_gbuf
+* offset trim: sinks from gep or gen, so the termination turns it into a gate differential
+xtrim itrim trim5 trim4 trim3 trim2 trim1 trim0 gep gen vdd12 vss ms_trim
 * four gain cells: four instances, so each draws its own mismatch
 xcell1 g1p g1n d1p d1n vg2 vg3 vt vss ms_gcell
 xcell2 g2p g2n d2p d2n vg2 vg3 vt vss ms_gcell

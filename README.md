@@ -8,6 +8,8 @@ long runs and after a static input. A production test mode drives the driver fro
 and reads its swing on one DC test pin, so a DC tester can screen it without a high-speed probe.
 Two static pins, swing[1:0], set four output swings (1, 0.85, 0.72 and 0.61 of the full swing at tt)
 by scaling the tails' reference, slowly enough that a code change never overstresses a device.
+Six more, trim[5:0], set an offset trim DAC that sinks 5 uA steps from one end of the gate line's
+termination, 0.25 mV a step at the gates, 31 steps each way.
 The gain cell is drawn (Magic), DRC and LVS clean, and placed back four times as its extraction;
 every other block is a transistor schematic.
 
@@ -22,6 +24,7 @@ every other block is a transistor schematic.
    ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
    (2 x 50 ohm rppd, centre ─ cmim ─ vdd)  ▲ 20 uH choke to vdd (each side)   │
  ibias, swing[1:0] ▶ ms_bias ▶ vt (by the code), vg1, vg2, vg3, vbn, imb   ms_pdet (cmim sense, replica), 1.2 V
+ trim[5:0] ▶ ms_trim (5 uA steps, reference from ms_bias) ▶ gate-line termination ends (ep for a negative code, en for a positive one)
  tsel ─────────────────────────────────────────────────────────▶ ms_omux ─▶ tpin
 ```
 
@@ -58,6 +61,8 @@ row names one; stress rows at 3.465 V.
 | swing steps between neighbouring codes (swing_steps; project rows) | 1 to 2 dB | 1.32 dB (fast_hot) to 1.52 dB (fast); tt 0.846, 0.719, 0.610 of code 3 | extracted | met |
 | static input then an edge, and 64 ones, at code 0 (project rows) | <= 1.3 V | fast 1.269 V; fast 1.263 V | extracted | met |
 | code change 3 to 0 and 0 to 3 after a static input (code_change; project row) | <= 1.3 V | fast 1.274 V (3 to 0) | extracted | met |
+| offset after the trim search, 30 samples at tt (trim; project row) | within 0.5 mV | -0.09 to 0.13 mV (codes -4 to 7); sign-slip fault caught | extracted | met |
+| trim range each way and step nonlinearity (trim_sweep; project rows) | >= 7 mV, <= 0.5 step | fast 7.75 mV; slow_cold 0.007 step; step 0.250 to 0.257 mV (0.126 to 0.135 mV DC-coupled) | extracted | met |
 | gate-line buffer: phase margin, gain margin, 0.3 mA load step (gbuf_loop; project rows) | >= 45 deg, >= 10 dB, within 5 mV | fast_hot 65.3 deg (10 pF blocks; 88 to 90 deg with 100 nF); 43.2 dB; slow -0.53 mV | schematic | met |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
@@ -70,8 +75,8 @@ Stretch rows (printed, gate nothing): S11 -13.5 dB at fast_hot and S22 -10.8 dB 
 junction reverse bias 4.09 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68.4% open at fast_hot
 (limit 50%). The crossed corners (`make crossed`, extracted) meet the gain row except ss at 3.135 V
 and 100 C with bcs passives (9.71 dB, before the gate-line buffer; on the pending list); they are in
-the design review table. The planted layout slip that LVS cannot see and the offset trim are not
-built yet (pending list). CI's simulations added up to 1.21 hours of one core (144 runs) in this
+the design review table. The planted layout slip that LVS cannot see is not built yet (pending
+list). CI's simulations added up to 1.21 hours of one core (144 runs) in this
 run, 11 minutes on 8 cores; `make test` prints the sum. The datasheet is
 `doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
@@ -108,7 +113,7 @@ the model, `make model-records`; the logic's flow alone, `make flow`.
 
 | what | where |
 |---|---|
-| leaf cells (xschem), one block a file, sizes with their reasons beside the devices | `cells/ms_gcell.sch`, `ms_gterm`, `ms_gbuf`, `ms_dterm`, `ms_bias`, `ms_imux`, `ms_pdet`, `ms_omux` |
+| leaf cells (xschem), one block a file, sizes with their reasons beside the devices | `cells/ms_gcell.sch`, `ms_gterm`, `ms_gbuf`, `ms_dterm`, `ms_bias`, `ms_trim`, `ms_imux`, `ms_pdet`, `ms_omux` |
 | the drawn gain cell (Magic Tcl), its GDS fix-up, extraction and plot | `layout/`, `doc/ms_gcell_layout.png` |
 | SPICE above the cells: lumped lines and chokes, the lines, the logic's wrapper, the top | `spice/` |
 | PRBS7 logic (SystemVerilog, co-simulated by d_cosim with Verilator) | `rtl/ms_prbs7.sv`, `mk/logic.mk` |
@@ -135,4 +140,5 @@ the model, `make model-records`; the logic's flow alone, `make flow`.
 | te | input | 1.2 V CMOS | 1: test mode, the input mux takes the on-chip PRBS7; 0: mission mode, seed loaded |
 | tsel | input | 1.2 V CMOS | test-pin select: 1 peak reading, 0 zero-signal baseline |
 | swing[1:0] | input | 1.2 V CMOS, static | swing code from the host's registers: 3 the specified 1.6 Vpp driver, 2, 1, 0 about 0.85, 0.72, 0.61 of its swing; low with vdd12 off (the least swing) |
+| trim[5:0] | input | 1.2 V CMOS, static | offset trim from the host's registers: trim[5] the sign (low raises the gates' p side), trim[4:0] the magnitude in 0.25 mV steps; low with vdd12 off (no trim current) |
 | tpin | output | 0 to 1.2 V dc | DC test pin, for a meter (1 Mohm, 100 pF) |

@@ -6,7 +6,7 @@ stacked-FET gain cells form a distributed amplifier between a gate line and a dr
 sees more than 1.3 V, even through long runs of one symbol. A production test mode drives the amplifier from an on-chip PRBS7 generator
 and puts its output swing on one DC pin, so that a DC tester can screen the part without a
 high-speed probe. Two static pins, swing[1:0], select four output swings (1, 0.85, 0.72 and 0.61
-of the full swing at tt).
+of the full swing at tt), and six more, trim[5:0], cancel the input offset in steps of 0.25 mV.
 
 ## 1. Description
 
@@ -18,8 +18,10 @@ current, with a share from vdd through rhigh that rises with temperature, into t
 the ladder as fractions of vdd. The swing code scales that copy: ground-side switches on the
 swing pins add cascoded shares of the reference to a fixed share, and the switched shares reach
 the tails through an RC of 10 us, so a code change moves the tail current slowly against the
-chokes. The input mux's offset current and the detector's bias come from the reference before the
-code, so no code moves them. The input mux passes the bench pair in mission mode and a divided
+chokes. The input mux's offset current, the detector's bias and the offset trim's reference come from
+the reference before the code, so no code moves them. The trim DAC sinks a few microamps from one
+end of the gate line's termination, which the termination turns into a differential DC level at
+the cells' gates. The input mux passes the bench pair in mission mode and a divided
 PRBS7 in test mode. Each of its mission gates is held through its own resistor at about 1 V from
 its own channel's DC, so its capacitance follows the line and its Vgs stays fixed through the
 swing, after a static input and while the line is low at power-up. The gate line's termination
@@ -40,6 +42,7 @@ The block diagram shows the signal path and the test block.
    ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
    (2 x 50 ohm rppd, centre ─ cmim ─ vdd)  ▲ 20 uH choke to vdd (each side)   │
  ibias, swing[1:0] ▶ ms_bias ▶ vt (by the code), vg1, vg2, vg3, vbn, imb   ms_pdet (cmim sense, replica), 1.2 V
+ trim[5:0] ▶ ms_trim (5 uA steps, reference from ms_bias) ▶ gate-line termination ends (ep for a negative code, en for a positive one)
  tsel ─────────────────────────────────────────────────────────▶ ms_omux ─▶ tpin
 ```
 
@@ -48,7 +51,7 @@ drawn cells.
 
 ## 2. Pins
 
-The driver has fourteen pins. Levels are those of the benches.
+The driver has twenty pins. Levels are those of the benches.
 
 | pin        | kind   | level          | function |
 |------------|--------|----------------|----------|
@@ -63,6 +66,7 @@ The driver has fourteen pins. Levels are those of the benches.
 | tsel       | input  | 1.2 V CMOS     | test-pin select: 1 peak reading, 0 zero-signal baseline |
 | tpin       | output | 0 to 1.2 V dc  | DC test pin, for a meter of 1 Mohm and 100 pF |
 | swing[1:0] | input  | 1.2 V CMOS, static | swing code from the host's registers (section 5): 3 the specified driver, 0 the least swing; both low with vdd12 off |
+| trim[5:0]  | input  | 1.2 V CMOS, static | offset trim from the host's registers (section 6): trim[5] the sign (high for a negative code), trim[4:0] the magnitude; all low with vdd12 off, which adds no current |
 
 ## 3. Operating conditions
 
@@ -83,7 +87,7 @@ The figures of section 4 are taken over these conditions, at the five corners na
 
 vdd, vdd12 and ibias may be applied in any order and removed with ibias last or together with vdd,
 each ramp taking 100 us or longer, with input coupling capacitors of up to 100 nF (rows sequencing
-and powerdown, section 4). Removing ibias before vdd is not held (section 10), nor are ramps of
+and powerdown, section 4). Removing ibias before vdd is not held (section 11), nor are ramps of
 40 us, with which the lv devices reach 1.38 V at slow (`make sequencing`).
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
@@ -122,6 +126,8 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 | centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.53  | -0.40     | -0.30  | -0.37  | mV   | schematic |
 | swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.40      | 1.39   | 1.32   | dB   | extracted |
 | swing step, largest (swing_step_max)  | <= 2       | 1.45   | 1.38   | 1.51      | 1.52   | 1.44   | dB   | extracted |
+| trim range each way (trim_range)      | >= 7       | 7.78   | 7.88   | 7.96      | 7.75   | 7.82   | mV   | extracted |
+| trim step nonlinearity (trim_dnl)     | <= 0.5     | 0.006  | 0.006  | 0.007     | 0.006  | 0.005  | step | extracted |
 | \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.94 | -15.10    | -13.78 | -13.55 | dB   | extracted |
 | \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.91    | -10.76 | -10.94 | dB   | extracted |
 | model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.008  | 0.008     | 0.018  | 0.020  | dB   | model     |
@@ -137,6 +143,7 @@ cell alone. The next table gives the worst figure of each, from the same run.
 | output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.99 Vpp            | extracted |
 | power, both supplies, tt                             | <= 340 mW  | 175 mW              | extracted |
 | input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.08 to 2.82 mV    | extracted |
+| offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.09 to 0.13 mV | extracted |
 | test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.369 (slow_cold), 1.747 Vpp (slow_cold) | extracted |
 | supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.11 V, input mux 1.20 V) | extracted |
 | power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast)       | extracted |
@@ -149,7 +156,7 @@ cell alone. The next table gives the worst figure of each, from the same run.
 | PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
 | logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
 
-Figures that miss their limit are listed in section 10 with the reason.
+Figures that miss their limit are listed in section 11 with the reason.
 
 ## 5. Swing control
 
@@ -181,7 +188,45 @@ the largest of the test-pin bench's four swings at tt at each code (`make swing-
 specification's rows are held at code 3; the static-input and 64-ones stress rows are held at code
 0 too (section 4).
 
-## 6. Typical curves
+## 6. Offset trim
+
+trim[5:0] cancel the driver's input-referred offset. A DAC sinks trim[4:0] times 5 uA from one end
+of the gate line's termination, en for a positive code (trim[5] low) and ep for a negative one, and
+the 50 ohm termination turns the current into a differential DC level at every cell's M1 gates. A
+positive code raises the gates' p side against the n side. With the application's AC-coupled input
+the whole current flows in the termination, 0.25 mV a step, 31 steps each way; a DC-coupled 50 ohm
+source takes about half of it. The termination centre's buffer holds the common mode as the code
+changes. Code 0, and every pin low with vdd12 off, adds no current. The DAC's 5 uA reference is
+copied from the bias before the swing code, so no swing code moves the step.
+
+The table gives the DAC's figures at each corner from the trim_sweep bench of the run of section
+4, which sweeps every code on the nominal sample and reads the first cell's gate differential.
+
+| figure                                   | tt     | slow   | slow_cold | fast   | fast_hot | unit |
+|------------------------------------------|--------|--------|-----------|--------|----------|------|
+| step, AC-coupled input                   | 0.251  | 0.254  | 0.257     | 0.250  | 0.252    | mV   |
+| step, DC-coupled 50 ohm source           | 0.130  | 0.126  | 0.128     | 0.134  | 0.135    | mV   |
+| range each way (code +31 or -31)         | 7.78   | 7.88   | 7.96      | 7.75   | 7.82     | mV   |
+| largest step nonlinearity                | 0.006  | 0.006  | 0.007     | 0.006  | 0.005    | step |
+
+Over the 30 mismatch samples at tt (trim bench, same run), the offset with the input at rest reads
+-1.09 to 1.70 mV before trim, the codes set are -4 to 7, and the residual after trim is -0.09 to
+0.13 mV, every sample within the row's 0.5 mV. The step varies from 0.21 to 0.28 mV between samples
+(sigma 0.014 mV), mainly through the small copy of the reference in the bias block, so a host
+measures it rather than taking 0.25 mV. All these figures are with the gain cells extracted and the
+other blocks schematic.
+
+The code is found once, at test or at start-up, in the way the trim bench does it:
+1. Set code 0 and read the offset with the input at rest (the bench reads the output current
+   imbalance over Gm).
+2. Read again at codes +1 and -1: half their difference is the step.
+3. Set the code nearest to minus the offset over the step, with the sign of this section (a
+   positive code raises the p side), and read again to confirm.
+
+On a part, the reading can be the eye crossing of the modulator's output on a sampling scope, or a
+monitor photodiode's reading against the code; neither of these readings was simulated here.
+
+## 7. Typical curves
 
 |Sdd21| of the whole driver at the five corners, from the ac bench (extracted gain cells):
 
@@ -204,9 +249,14 @@ the testpin bench:
 
 ![test-pin reading against swing](testpin.png)
 
+The offset trim at the five corners, from the trim_sweep bench: the first cell's gate differential
+against the code (top) and each step's departure from the mean step (bottom).
+
+![offset trim](trim.png)
+
 The curves were drawn by `make datasheet-plots` (meas/plots.py) from the run of section 4.
 
-## 7. Test mode and tester procedure
+## 8. Test mode and tester procedure
 
 In test mode the on-chip PRBS7 generator (x^7 + x^6 + 1, seed 7'h7F) drives the gate line through
 the input mux's divider at the tester's clock rate, and the detector reads the drain line's swing.
@@ -229,7 +279,7 @@ The swing can also be read in mission mode with the bench's own 500 Mb/s pattern
 which is how the test-pin rows above were measured (0.37 to 1.76 Vpp true swing). In test mode the
 output swing is 1.36 Vpp at slow and up to 2.15 Vpp at fast (section 4).
 
-## 8. Behavioural model
+## 9. Behavioural model
 
 models/ms_driver.va (OpenVAF) models the driver as input offset, a tanh compression and the
 transfer function gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), driving a current into two 50 ohm
@@ -261,7 +311,7 @@ at 25 Gb/s 1.05 V with 1.47 Vpp (71.1% open).
 ![model eye, PRBS15 at 16 Gb/s, slow](model_eye16g.png)
 ![model eye, PRBS15 at 25 Gb/s, slow](model_eye25g.png)
 
-## 9. Logic and layout
+## 10. Logic and layout
 
 The test-mode generator, rtl/ms_prbs7.sv, has 11 flip-flops. Its testbench checks it in Verilator
 against an independent PRBS7 model (release on the third edge, period 127, the all-zero escape, te
@@ -277,7 +327,7 @@ and after a static input, and both planted slips of the drawn cell fail one of t
 
 ![drawn gain cell](ms_gcell_layout.png)
 
-## 10. Limits and open rows
+## 11. Limits and open rows
 
 Every row of the specification is met in the run of section 4. One row of the project's own is
 not, and stands on the pending list with its best figure and attempts.
@@ -288,7 +338,7 @@ not, and stands on the pending list with its best figure and attempts.
 
 Until that row is met, ibias must be removed together with vdd or after it. The pending list also
 carries what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
-passes were tried, and none moves a row past its limit) and the trimmed offset DAC.
+passes were tried, and none moves a row past its limit).
 
 At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
 allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted,

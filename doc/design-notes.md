@@ -560,3 +560,45 @@ that gave them and say whether they are schematic or extracted.
     converged, and the copy's 70 runs with and without FMA found no fallback; 15 converge by source
     stepping after gmin stepping fails. klu with pivrel 0.01 also rescued the three, and itl1 400,
     noopiter and gmin 1e-10 did not.
+
+## Offset trim
+
+66. **One array switched at its drains left the copies 0.2 V.** The first plan was one binary array
+    of hv copies, each switched at its drain by an hv nMOS on its trim pin, summed, and steered to
+    ep or en by two more. A switch whose gate is a 1.14 V pin holds its source one Vgs below the
+    pin: with 155 uA through a 20 um / 0.45 um steering device the sum node sat at 0.24 V at tt and
+    0.18 V at ss (hv nMOS at vdd12 1.14 V, device deck), where a 3 um / 3 um copy gives 3.1 of its
+    5 uA at 0.1 V. Fix: two arrays, one for each end, with the sign switch and the magnitude switch
+    in series under each copy's source. Each copy's drain then sits at its end's level less the
+    drop across its output resistor (0.8 V at full scale, tt, item 70), and the two switches take
+    6 mV each; the reference diode has the same two switches, always on.
+67. **The first copy of the reference gave 5.47 uA.** Pt was sized as Pf's share by width (0.69 um,
+    1/21 of Pf's 104 uA), and the step read 0.275 mV at tt (trim, nominal sample): Pt's drain sits
+    at the DAC diode, 0.95 V, so its Vsd is larger than Pf's. Fix: 0.626 um, 0.252 mV.
+68. **A search that takes the code's sign from the measured step cancels an exchanged sign.** With
+    Gm and the step both taken from codes +1 and -1, a DAC wired the wrong way round flips the
+    measured step too, so the code still cancels the offset: on a copy with the planted sign slip
+    and the signed step, the residual read -0.084 to 0.124 mV over the 30 samples, and the row
+    passed. The search now takes the step's size from those codes and its sign from the
+    datasheet, as a host does that trims from a reading of the output. With the slip, the code
+    then doubles the offset, and 23 of the 30 samples miss the row (worst 3.47 mV).
+69. **xschem wrote a netlist with two resistors and three wire loads missing, and the build passed
+    it.** A symbol named with its extension twice left "IS MISSING" comments in place of the
+    devices. Fix: make netlists fails on such a netlist.
+70. **The DAC at the line's ends cost 0.06 dB of gain.** With 2 kohm from each array to its end,
+    ac at tt read 11.458 dB against 11.520 dB without the DAC (S11 -14.18 against -14.44 dB): at
+    1 GHz the array's drains and the resistor shunt each 50 ohm end with about 3 kohm. Fix: 5 kohm
+    (ac at tt 11.482 dB, S11 -14.32 dB), the most that leaves each copy about 0.7 V at full scale
+    at slow; the step's nonlinearity rose from 0.006 to 0.023 step (trim_sweep, slow), since the
+    copies' drains now move 0.78 V over the codes.
+71. **The trim DAC cost three operating points.** With the DAC in place, `signoff sim` on copies
+    cut to the operating point (every driver bench at five corners, with and without
+    GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA) fell back to a transient operating point at tt in
+    testmode_entry and testmode_exit (FMA) and stress64 (without FMA). With the DAC taken out of
+    the top level the two testmode runs converged. The DAC's off copies float on leakage between
+    their switches (0.58 to 0.67 V at tt): a nodeset there rescued the three runs, but stress64 at
+    tt then fell back with FMA. Fix: pivrel 0.01 in every KLU deck of the driver (eight had 0.1),
+    as transfer, offset and testpin had already, and no nodeset: no fallback in 256 runs
+    with FMA and 256 without (14 benches at five corners, the final netlist), one source
+    stepping after gmin stepping (offset at fast, without FMA).
+
