@@ -7,9 +7,9 @@
 .include ../build/netlists/cells.spice
 
 *** Options and parameters
-* KLU with pivrel 0.01, as the driver's decks: the default solver lost the operating point at
+* KLU with pivrel 0.1, as the driver's decks: the default solver lost the operating point at
 * slow_cold with the gate-line buffer in place
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
 .param vdd=3.3 vdd12=1.2
 
 *** Supplies and bias

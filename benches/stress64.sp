@@ -8,9 +8,9 @@
 
 *** Options and parameters
 * KLU, because ngspice's default solver took up to four times as long on each step of the driver.
-* pivrel 0.01: KLU's default pivoting fell back to a transient operating point at several corners
-* with the gate-line buffer in place, and pivrel 0.1 at tt with the trim DAC (design notes, item 71).
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01 interp
+* pivrel 0.1, because with the gate-line buffer holding the termination centre KLU's default
+* pivoting fell back to a transient operating point at several corners (gmin and source stepping).
+.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1 interp
 .param ain=0.6
 
 *** Force

@@ -6,7 +6,8 @@ S {}
 E {}
 T {ms_trim: 6-bit offset trim DAC} -600 -200 0 0 0.3 0.3 {}
 T {Sinks up to 31 steps of 5 uA from one end of the gate-line termination, en for a positive code (trim[5] low), ep for a negative one.} -600 -175 0 0 0.3 0.3 {}
-T {The switches sit under the copies and take the code pins on their gates, so code 0 and vdd12 off draw nothing.} -600 -150 0 0 0.3 0.3 {}
+T {The switches sit under the copies and take the code pins on their gates, so code 0 and vdd12 off draw nothing.}
+T {Each copy's source is a NAND of its pins: the series switches pull it down, pMOS pull-ups hold it at vdd12 when off.} -600 -150 0 0 0.3 0.3 {}
 C {iopin.sym} -600 115 0 0 {name=p1 lab=iref}
 C {iopin.sym} -600 145 0 0 {name=p2 lab=trim5}
 C {iopin.sym} -600 175 0 0 {name=p3 lab=trim4}
@@ -187,36 +188,186 @@ C {lab_pin.sym} 80 2445 0 0 {name=l110 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 120 2475 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2445 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {S4: magnitude switch on trim[4], 16 x 4 um, as the sign switch} 190 2415 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2445 0 0 {name=Pi l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2445 0 0 {name=Ua0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2415 0 1 {name=l113 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 980 2445 0 0 {name=l114 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} 1020 2475 0 1 {name=l115 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 980 2445 0 0 {name=l114 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1020 2475 0 1 {name=l115 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 1020 2445 0 1 {name=l116 sig_type=std_logic lab=vdd12}
-T {Pi: sign inverter, hv, so no lv well sits on vdd12} 1090 2415 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2445 0 0 {name=Ni l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2415 0 1 {name=l117 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1880 2445 0 0 {name=l118 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} 1920 2475 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 2445 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {Ni: sign inverter pull-down; with vdd12 off sb is low, so en's array is off too} 1990 2415 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 2665 0 0 {name=Rop w=1e-6 l=19.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2635 0 0 {name=l121 sig_type=std_logic lab=op}
-C {lab_pin.sym} 100 2695 0 0 {name=l122 sig_type=std_logic lab=ep}
-T {Rop: 5 kohm rppd to ep, 0.78 V at full scale (156 uA): keeps the array's capacitance off the line} 190 2635 0 0 0.25 0.25 {}
-T {end (2 kohm cost 0.06 dB of gain at tt, 5 kohm 0.04 dB), and leaves each copy 0.7 V at slow} 190 2657 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 2665 0 0 {name=Ron w=1e-6 l=19.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 2635 0 0 {name=l123 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1000 2695 0 0 {name=l124 sig_type=std_logic lab=en}
-T {Ron: as Rop, to en} 1090 2635 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 2665 0 0 {name=Wop model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 2635 0 0 {name=l125 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1900 2695 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {Wop: array to Rop wire, 10 fF} 1990 2635 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 2885 0 0 {name=Won model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2855 0 0 {name=l127 sig_type=std_logic lab=on}
-C {lab_pin.sym} 100 2915 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {Won: as Wop} 190 2855 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2885 0 0 {name=Wr model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 2855 0 0 {name=l129 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1000 2915 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {Wr: reference gate line, 20 fF} 1090 2855 0 0 0.25 0.25 {}
+T {Ua0: pull-up, 1 um / 0.45 um: while trim[0] is low it holds a0 at vdd12, so no node under a copy floats} 1090 2415 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2445 0 0 {name=Up0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2415 0 1 {name=l117 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 2445 0 0 {name=l118 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1920 2475 0 1 {name=l119 sig_type=std_logic lab=ap0}
+C {lab_pin.sym} 1920 2445 0 1 {name=l120 sig_type=std_logic lab=vdd12}
+T {Up0: pull-up of CP0's source while trim[0] is low: the source above the gate holds the copy hard off} 1990 2415 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2665 0 0 {name=Yp0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2635 0 1 {name=l121 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 2665 0 0 {name=l122 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 120 2695 0 1 {name=l123 sig_type=std_logic lab=ap0}
+C {lab_pin.sym} 120 2665 0 1 {name=l124 sig_type=std_logic lab=vdd12}
+T {Yp0: pull-up of CP0's source while trim[5] is low (a positive code, GP0 off)} 190 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2665 0 0 {name=Un0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2635 0 1 {name=l125 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 2665 0 0 {name=l126 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1020 2695 0 1 {name=l127 sig_type=std_logic lab=an0}
+C {lab_pin.sym} 1020 2665 0 1 {name=l128 sig_type=std_logic lab=vdd12}
+T {Un0: as Up0, for CN0} 1090 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2665 0 0 {name=Yn0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2635 0 1 {name=l129 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 2665 0 0 {name=l130 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1920 2695 0 1 {name=l131 sig_type=std_logic lab=an0}
+C {lab_pin.sym} 1920 2665 0 1 {name=l132 sig_type=std_logic lab=vdd12}
+T {Yn0: pull-up of CN0's source while trim[5] is high (a negative code, GN0 off)} 1990 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2885 0 0 {name=Ua1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2855 0 1 {name=l133 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 2885 0 0 {name=l134 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 120 2915 0 1 {name=l135 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 120 2885 0 1 {name=l136 sig_type=std_logic lab=vdd12}
+T {Ua1: as Ua0, on trim[1]} 190 2855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2885 0 0 {name=Up1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2855 0 1 {name=l137 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 2885 0 0 {name=l138 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 1020 2915 0 1 {name=l139 sig_type=std_logic lab=ap1}
+C {lab_pin.sym} 1020 2885 0 1 {name=l140 sig_type=std_logic lab=vdd12}
+T {Up1: as Up0, on trim[1]} 1090 2855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2885 0 0 {name=Yp1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2855 0 1 {name=l141 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 2885 0 0 {name=l142 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1920 2915 0 1 {name=l143 sig_type=std_logic lab=ap1}
+C {lab_pin.sym} 1920 2885 0 1 {name=l144 sig_type=std_logic lab=vdd12}
+T {Yp1: as Yp0} 1990 2855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3105 0 0 {name=Un1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3075 0 1 {name=l145 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 3105 0 0 {name=l146 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 120 3135 0 1 {name=l147 sig_type=std_logic lab=an1}
+C {lab_pin.sym} 120 3105 0 1 {name=l148 sig_type=std_logic lab=vdd12}
+T {Un1: as Un0, on trim[1]} 190 3075 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3105 0 0 {name=Yn1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3075 0 1 {name=l149 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 3105 0 0 {name=l150 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1020 3135 0 1 {name=l151 sig_type=std_logic lab=an1}
+C {lab_pin.sym} 1020 3105 0 1 {name=l152 sig_type=std_logic lab=vdd12}
+T {Yn1: as Yn0} 1090 3075 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3105 0 0 {name=Ua2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3075 0 1 {name=l153 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 3105 0 0 {name=l154 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1920 3135 0 1 {name=l155 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1920 3105 0 1 {name=l156 sig_type=std_logic lab=vdd12}
+T {Ua2: as Ua0, on trim[2]} 1990 3075 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3325 0 0 {name=Up2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3295 0 1 {name=l157 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 3325 0 0 {name=l158 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 120 3355 0 1 {name=l159 sig_type=std_logic lab=ap2}
+C {lab_pin.sym} 120 3325 0 1 {name=l160 sig_type=std_logic lab=vdd12}
+T {Up2: as Up0, on trim[2]} 190 3295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3325 0 0 {name=Yp2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3295 0 1 {name=l161 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 3325 0 0 {name=l162 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1020 3355 0 1 {name=l163 sig_type=std_logic lab=ap2}
+C {lab_pin.sym} 1020 3325 0 1 {name=l164 sig_type=std_logic lab=vdd12}
+T {Yp2: as Yp0} 1090 3295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3325 0 0 {name=Un2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3295 0 1 {name=l165 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 3325 0 0 {name=l166 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1920 3355 0 1 {name=l167 sig_type=std_logic lab=an2}
+C {lab_pin.sym} 1920 3325 0 1 {name=l168 sig_type=std_logic lab=vdd12}
+T {Un2: as Un0, on trim[2]} 1990 3295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3545 0 0 {name=Yn2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3515 0 1 {name=l169 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 3545 0 0 {name=l170 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 120 3575 0 1 {name=l171 sig_type=std_logic lab=an2}
+C {lab_pin.sym} 120 3545 0 1 {name=l172 sig_type=std_logic lab=vdd12}
+T {Yn2: as Yn0} 190 3515 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3545 0 0 {name=Ua3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3515 0 1 {name=l173 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 3545 0 0 {name=l174 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1020 3575 0 1 {name=l175 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 1020 3545 0 1 {name=l176 sig_type=std_logic lab=vdd12}
+T {Ua3: as Ua0, on trim[3]} 1090 3515 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3545 0 0 {name=Up3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3515 0 1 {name=l177 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 3545 0 0 {name=l178 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1920 3575 0 1 {name=l179 sig_type=std_logic lab=ap3}
+C {lab_pin.sym} 1920 3545 0 1 {name=l180 sig_type=std_logic lab=vdd12}
+T {Up3: as Up0, on trim[3]} 1990 3515 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3765 0 0 {name=Yp3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3735 0 1 {name=l181 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 3765 0 0 {name=l182 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 120 3795 0 1 {name=l183 sig_type=std_logic lab=ap3}
+C {lab_pin.sym} 120 3765 0 1 {name=l184 sig_type=std_logic lab=vdd12}
+T {Yp3: as Yp0} 190 3735 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3765 0 0 {name=Un3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3735 0 1 {name=l185 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 3765 0 0 {name=l186 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1020 3795 0 1 {name=l187 sig_type=std_logic lab=an3}
+C {lab_pin.sym} 1020 3765 0 1 {name=l188 sig_type=std_logic lab=vdd12}
+T {Un3: as Un0, on trim[3]} 1090 3735 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3765 0 0 {name=Yn3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3735 0 1 {name=l189 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 3765 0 0 {name=l190 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1920 3795 0 1 {name=l191 sig_type=std_logic lab=an3}
+C {lab_pin.sym} 1920 3765 0 1 {name=l192 sig_type=std_logic lab=vdd12}
+T {Yn3: as Yn0} 1990 3735 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3985 0 0 {name=Ua4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3955 0 1 {name=l193 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 3985 0 0 {name=l194 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 120 4015 0 1 {name=l195 sig_type=std_logic lab=a4}
+C {lab_pin.sym} 120 3985 0 1 {name=l196 sig_type=std_logic lab=vdd12}
+T {Ua4: as Ua0, on trim[4]} 190 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3985 0 0 {name=Up4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3955 0 1 {name=l197 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 3985 0 0 {name=l198 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1020 4015 0 1 {name=l199 sig_type=std_logic lab=ap4}
+C {lab_pin.sym} 1020 3985 0 1 {name=l200 sig_type=std_logic lab=vdd12}
+T {Up4: as Up0, on trim[4]} 1090 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3985 0 0 {name=Yp4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3955 0 1 {name=l201 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 3985 0 0 {name=l202 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1920 4015 0 1 {name=l203 sig_type=std_logic lab=ap4}
+C {lab_pin.sym} 1920 3985 0 1 {name=l204 sig_type=std_logic lab=vdd12}
+T {Yp4: as Yp0} 1990 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 4205 0 0 {name=Un4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4175 0 1 {name=l205 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 80 4205 0 0 {name=l206 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 120 4235 0 1 {name=l207 sig_type=std_logic lab=an4}
+C {lab_pin.sym} 120 4205 0 1 {name=l208 sig_type=std_logic lab=vdd12}
+T {Un4: as Un0, on trim[4]} 190 4175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 4205 0 0 {name=Yn4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 4175 0 1 {name=l209 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 980 4205 0 0 {name=l210 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1020 4235 0 1 {name=l211 sig_type=std_logic lab=an4}
+C {lab_pin.sym} 1020 4205 0 1 {name=l212 sig_type=std_logic lab=vdd12}
+T {Yn4: as Yn0} 1090 4175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 4205 0 0 {name=Pi l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 4175 0 1 {name=l213 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 1880 4205 0 0 {name=l214 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1920 4235 0 1 {name=l215 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1920 4205 0 1 {name=l216 sig_type=std_logic lab=vdd12}
+T {Pi: sign inverter, hv, so no lv well sits on vdd12} 1990 4175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4425 0 0 {name=Ni l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4395 0 1 {name=l217 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 80 4425 0 0 {name=l218 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 120 4455 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 4425 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {Ni: sign inverter pull-down; with vdd12 off sb is low, so en's array is off too} 190 4395 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 4425 0 0 {name=Rop w=1e-6 l=19.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 4395 0 0 {name=l221 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1000 4455 0 0 {name=l222 sig_type=std_logic lab=ep}
+T {Rop: 5 kohm rppd to ep, 0.78 V at full scale (156 uA): keeps the array's capacitance off the line} 1090 4395 0 0 0.25 0.25 {}
+T {end (2 kohm cost 0.06 dB of gain at tt, 5 kohm 0.04 dB), and leaves each copy 0.7 V at slow} 1090 4417 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 4425 0 0 {name=Ron w=1e-6 l=19.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 4395 0 0 {name=l223 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1900 4455 0 0 {name=l224 sig_type=std_logic lab=en}
+T {Ron: as Rop, to en} 1990 4395 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 4645 0 0 {name=Wop model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 4615 0 0 {name=l225 sig_type=std_logic lab=op}
+C {lab_pin.sym} 100 4675 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {Wop: array to Rop wire, 10 fF} 190 4615 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 4645 0 0 {name=Won model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 4615 0 0 {name=l227 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1000 4675 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {Won: as Wop} 1090 4615 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 4645 0 0 {name=Wr model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1900 4615 0 0 {name=l229 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1900 4675 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {Wr: reference gate line, 20 fF} 1990 4615 0 0 0.25 0.25 {}

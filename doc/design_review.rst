@@ -343,7 +343,8 @@ The table holds every finding in the order of the reviews.
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium
      - A 5 uA step (0.25 mV) with a sixth pin, trim[5:0]: two binary arrays of hv copies, one for
-       each end of the termination, each copy switched under its source (cells/ms_trim.sch).
+       each end of the termination, each copy switched under its source, where pMOS pull-ups hold
+       an off copy's source at vdd12 (cells/ms_trim.sch; design notes, items 66 and 71).
      - Rows trim_residual (above), trim_range (at least 7 mV each way) and trim_dnl (at most 0.5
        step) at every corner, from benches/trim_sweep.sp (every code on the nominal sample).
      - Step 0.250 to 0.257 mV AC-coupled (0.126 to 0.135 mV with a DC-coupled 50 ohm source),

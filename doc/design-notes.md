@@ -591,14 +591,20 @@ that gave them and say whether they are schematic or extracted.
     (ac at tt 11.482 dB, S11 -14.32 dB), the most that leaves each copy about 0.7 V at full scale
     at slow; the step's nonlinearity rose from 0.006 to 0.023 step (trim_sweep, slow), since the
     copies' drains now move 0.78 V over the codes.
-71. **The trim DAC cost three operating points.** With the DAC in place, `signoff sim` on copies
-    cut to the operating point (every driver bench at five corners, with and without
+71. **The DAC's off copies floated, and the driver's operating point fell back.** With the copies
+    switched by their series nMOS alone, a copy that is off leaves its source, and the node between
+    its switches, floating on leakage (0.58 to 0.67 V at tt). `signoff sim` on copies cut to the
+    operating point (every driver bench at five corners, with and without
     GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA) fell back to a transient operating point at tt in
-    testmode_entry and testmode_exit (FMA) and stress64 (without FMA). With the DAC taken out of
-    the top level the two testmode runs converged. The DAC's off copies float on leakage between
-    their switches (0.58 to 0.67 V at tt): a nodeset there rescued the three runs, but stress64 at
-    tt then fell back with FMA. Fix: pivrel 0.01 in every KLU deck of the driver (eight had 0.1),
-    as transfer, offset and testpin had already, and no nodeset: no fallback in 256 runs
-    with FMA and 256 without (14 benches at five corners, the final netlist), one source
-    stepping after gmin stepping (offset at fast, without FMA).
-
+    testmode_entry and testmode_exit (FMA) and stress64 (without FMA); with the DAC taken out of
+    the top level the two testmode runs converged. Two bench-side cures were tried on copies. A
+    nodeset on those nodes rescued the three, but stress64 at tt then fell back with FMA. pivrel
+    0.01 in every KLU deck of the driver kept every operating point (512 runs), but in the
+    clean-clone CI run testmode at slow_cold then stopped on 'timestep too small' at 380 ns.
+    Fix in the circuit: an hv pMOS pull-up to vdd12 on each node under a copy, gated by the same
+    pins, so that each copy's source is a NAND of its pins. Off, it is held at vdd12, above the
+    copy's gate, so the copy is hard off; on, the series switches pull it down; no code draws
+    static current through the pull-ups. With the decks' pivrel back at 0.1, no operating point
+    fell back in 256 runs with FMA and 256 without (14 benches at five corners; one source
+    stepping after gmin stepping, offset at fast without FMA), and testmode at slow_cold runs
+    through.
