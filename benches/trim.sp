@@ -5,6 +5,7 @@
 .include dut.inc
 
 *** Options
+* KLU at pivrel 0.01, as offset and transfer, whose operating points it keeps at every corner
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 
 *** Force

@@ -5,21 +5,21 @@
 .include dut.inc
 
 *** Options
+* KLU at pivrel 0.01, as offset and transfer, whose operating points it keeps at every corner
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 
 *** Force
-* the application's input: 50 ohm sources through the bench's 100 nF blocks, at rest. rcouple
-* shorts the blocks for the DC-coupled step, with each source at the ladder's 0.48 vdd so that it
-* does not pull vg1.
-.param rcouple=1e12
+* the application's input: 50 ohm sources through the bench's 100 nF blocks, at rest. rcp and rcn
+* short the blocks for the DC-coupled step (altered to 1 mohm), with each source at the ladder's
+* 0.48 vdd so that it does not pull vg1.
 vip sp 0 {0.48*vdd}
 vin sn 0 {0.48*vdd}
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n
 cbn snr inn 100n
-rcp spr inp {rcouple}
-rcn snr inn {rcouple}
+rcp spr inp 1e12
+rcn snr inn 1e12
 * mission mode
 vte te 0 0
 vtclk tclk 0 0

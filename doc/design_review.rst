@@ -87,7 +87,7 @@ The table holds every finding in the order of the reviews.
      - DC-coupled sources at vg1 -/+ 1 mV; Gm from the choke currents over the gate voltages.
      - Row offset (30 samples at tt); recorded run ``benches/review.sh r7`` (5 mV planted on M1p of
        the first cell in a copy).
-     - offset -3.20 to 2.98 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-21, gain cells extracted). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
+     - offset -3.16 to 2.90 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-21, gain cells extracted, with the trim DAC, whose devices take their own mismatch draws). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
    * - R8
      - vdd without vdd12 or ibias overstresses M1.
      - high
@@ -317,9 +317,9 @@ The table holds every finding in the order of the reviews.
      - Row trim_residual (30 samples at tt, every sample within 0.5 mV); fault
        trim_sign_exchanged (the DAC's two outputs exchanged, tests/faults/), which the row must
        fail.
-     - Residual -0.09 to 0.13 mV over the 30 samples (offset before trim -1.09 to 1.70 mV, codes
-       -4 to 7); with the sign slip 23 of the 30 samples miss, worst 3.47 mV (signoff run, CI
-       clone, 2026-12-21, extracted cells). Met.
+     - Residual -0.11 to 0.13 mV over the 30 samples (offset at rest before trim -2.33 to
+       1.83 mV, codes -9 to 7); with the sign slip 22 of the 30 samples miss, worst -4.54 mV
+       (signoff run, CI clone, 2026-12-21, extracted cells). Met.
    * - R28
      - The new benches did not fit the time given to them: the clean-clone run's simulations added
        up to about 4.6 hours of one core (43.7 minutes on 8 cores), about 2.4 hours on a 2-core
@@ -338,7 +338,9 @@ The table holds every finding in the order of the reviews.
        new benches take 517 s (swing_steps 223 s for five corners, code_change 101 s for four runs,
        static at code 0 33 s and stress64 at code 0 160 s for two corners each), and rshunt
        (design notes, item 65) shortened the rest. make swing-testpin, swing-eye and
-       code-change-scan are recorded runs outside CI. Met.
+       code-change-scan are recorded runs outside CI. With the trim DAC's benches (clean-clone
+       run, 2026-12-21): 209 runs, 4,617 s (1.28 hours of one core), CI 11 minutes on 8 cores;
+       trim 69 s, its sign-slip fault 64 s, trim_sweep 27 s for five corners. Met.
    * - R29
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium
@@ -347,8 +349,8 @@ The table holds every finding in the order of the reviews.
        an off copy's source at vdd12 (cells/ms_trim.sch; design notes, items 66 and 71).
      - Rows trim_residual (above), trim_range (at least 7 mV each way) and trim_dnl (at most 0.5
        step) at every corner, from benches/trim_sweep.sp (every code on the nominal sample).
-     - Step 0.250 to 0.257 mV AC-coupled (0.126 to 0.135 mV with a DC-coupled 50 ohm source),
-       range at least 7.75 mV (fast), nonlinearity at most 0.007 step (slow_cold) (signoff run,
+     - Step 0.248 to 0.254 mV AC-coupled (0.125 to 0.134 mV with a DC-coupled 50 ohm source),
+       range at least 7.67 mV (fast), nonlinearity at most 0.026 step (slow_cold) (signoff run,
        CI clone, 2026-12-21, extracted cells). Met.
    * - R30
      - Swing ratios of 0.85, 0.70 and 0.55 step by 1.41, 1.69 and 2.09 dB, not equal steps.

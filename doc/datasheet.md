@@ -105,17 +105,17 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 11.52  | 10.68  | 11.80     | 11.84  | 10.86  | dB   | extracted |
-| 3-dB bandwidth                        | >= 8       | 10.31  | 8.87   | 9.29      | 11.50  | 11.19  | GHz  | extracted |
+| differential gain at 1 GHz            | >= 10      | 11.48  | 10.64  | 11.77     | 11.81  | 10.82  | dB   | extracted |
+| 3-dB bandwidth                        | >= 8       | 10.35  | 8.91   | 9.33      | 11.54  | 11.24  | GHz  | extracted |
 | least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107  |      | extracted |
 | largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.264  | V    | extracted |
 | junction reverse bias, 64 ones        | <= 12      | 4.02   | 3.94   | 3.99      | 4.09   | 4.03   | V    | extracted |
-| static input, then an edge, 3.465 V   | <= 1.3     | 1.260  | 1.220  | 1.275     | 1.288  | 1.271  | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.260  | 1.220  | 1.274     | 1.287  | 1.271  | V    | extracted |
 | input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.101  | 1.168  | 1.102     | 1.073  | 1.151  | V    | extracted |
-| test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.269  | 1.269  | V    | extracted |
+| test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.270  | 1.269  | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278  | V    | extracted |
 | bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
-| test-pin error against true swing     | <= 10      | 1.96   | 4.39   | 3.80      | 2.56   | 1.54   | %    | extracted |
+| test-pin error against true swing     | <= 10      | 1.88   | 4.32   | 3.73      | 2.65   | 1.63   | %    | extracted |
 | test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
 | test-mode output swing                | >= 1.2     | 1.84   | 1.36   | 1.66      | 2.15   | 1.86   | Vpp  | extracted |
 | test-mode line mean less vg1          | +/-20      | -0.7   | -5.1   | -6.5      | 4.6    | 4.8    | mV   | extracted |
@@ -124,15 +124,15 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 | buffer phase margin, 10 pF blocks     | >= 45      | 67.4   | 69.0   | 69.2      | 65.6   | 65.3   | deg  | schematic |
 | buffer gain margin, 10 pF blocks      | >= 10      | 44.7   | 45.0   | 45.9      | 43.9   | 43.2   | dB   | schematic |
 | centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.53  | -0.40     | -0.30  | -0.37  | mV   | schematic |
-| swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.40      | 1.39   | 1.32   | dB   | extracted |
+| swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.40      | 1.39   | 1.31   | dB   | extracted |
 | swing step, largest (swing_step_max)  | <= 2       | 1.45   | 1.38   | 1.51      | 1.52   | 1.44   | dB   | extracted |
-| trim range each way (trim_range)      | >= 7       | 7.78   | 7.88   | 7.96      | 7.75   | 7.82   | mV   | extracted |
-| trim step nonlinearity (trim_dnl)     | <= 0.5     | 0.006  | 0.006  | 0.007     | 0.006  | 0.005  | step | extracted |
-| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.44 | -14.94 | -15.10    | -13.78 | -13.55 | dB   | extracted |
-| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.91    | -10.76 | -10.94 | dB   | extracted |
-| model against transistors at 1 GHz    | <= 0.5     | 0.010  | 0.008  | 0.008     | 0.018  | 0.020  | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 11.53  | 10.69  | 11.81     | 11.86  | 10.88  | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.1   | 71.1   | 71.3      | 69.7   | 68.4   | %    | model     |
+| trim range each way (trim_range)      | >= 7       | 7.69   | 7.79   | 7.86      | 7.67   | 7.75   | mV   | extracted |
+| trim step nonlinearity (trim_dnl)     | <= 0.5     | 0.022  | 0.023  | 0.026     | 0.020  | 0.018  | step | extracted |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.32 | -14.83 | -15.01    | -13.67 | -13.43 | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.90    | -10.76 | -10.93 | dB   | extracted |
+| model against transistors at 1 GHz    | <= 0.5     | 0.015  | 0.012  | 0.012     | 0.023  | 0.026  | dB   | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.50  | 10.65  | 11.78     | 11.83  | 10.84  | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.2   | 71.1   | 71.3      | 69.7   | 68.5   | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
@@ -140,11 +140,11 @@ cell alone. The next table gives the worst figure of each, from the same run.
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
 | eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.64 V              | extracted |
-| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.99 Vpp            | extracted |
+| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.97 Vpp            | extracted |
 | power, both supplies, tt                             | <= 340 mW  | 175 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.08 to 2.82 mV    | extracted |
-| offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.09 to 0.13 mV | extracted |
-| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.369 (slow_cold), 1.747 Vpp (slow_cold) | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.16 to 2.90 mV    | extracted |
+| offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.11 to 0.13 mV | extracted |
+| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.747 Vpp (slow_cold) | extracted |
 | supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.11 V, input mux 1.20 V) | extracted |
 | power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast)       | extracted |
 | power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.45 V (slow), 1.36 V (fast) | extracted |
@@ -173,18 +173,18 @@ exceeds 1.3 V when the first opposite edge after a static input comes where that
 
 | code | swing[1:0] | swing, tt (Vpp) | swing, slow (Vpp) | of code 3, tt | eye height, slow (V) | power, tt (mW) | test-pin error, tt (%) |
 |------|------------|-----------------|-------------------|---------------|----------------------|----------------|------------------------|
-| 3    | 11         | 2.01            | 1.83              | 1             | 1.64                 | 175.4          | 1.96                   |
-| 2    | 10         | 1.70            | 1.56              | 0.846         | 1.37                 | 140.9          | 2.16                   |
-| 1    | 01         | 1.44            | 1.34              | 0.719         | 1.12                 | 114.7          | 2.37                   |
+| 3    | 11         | 2.00            | 1.82              | 1             | 1.64                 | 175.4          | 1.96                   |
+| 2    | 10         | 1.69            | 1.56              | 0.847         | 1.37                 | 140.9          | 2.16                   |
+| 1    | 01         | 1.44            | 1.33              | 0.719         | 1.12                 | 114.7          | 2.37                   |
 | 0    | 00         | 1.22            | 1.14              | 0.610         | 0.92                 | 93.9           | 3.00                   |
 
 The swing is the mean high level less the mean low level of a 2 GHz square (four ones and four
 zeros at 16 Gb/s, 600 mVpp in) and the power is that of the same run, from the swing_steps bench of
-the run of section 4; the steps between codes are 1.32 to 1.52 dB at every corner (rows
+the run of section 4; the steps between codes are 1.31 to 1.52 dB at every corner (rows
 swing_step_min and swing_step_max). The eye height is that of prbs16g at slow at each code (`make
 swing-eye`, 2026-12-21; PRBS7 mean swing 1.74, 1.47, 1.23 and 1.03 Vpp), and the test-pin error
 the largest of the test-pin bench's four swings at tt at each code (`make swing-testpin`,
-2026-12-21). All are with the gain cells extracted and the other blocks schematic. The
+2026-12-21); both records were made before the trim DAC, which moves the gain at 1 GHz by 0.04 dB. All are with the gain cells extracted and the other blocks schematic. The
 specification's rows are held at code 3; the static-input and 64-ones stress rows are held at code
 0 too (section 4).
 
@@ -204,16 +204,17 @@ The table gives the DAC's figures at each corner from the trim_sweep bench of th
 
 | figure                                   | tt     | slow   | slow_cold | fast   | fast_hot | unit |
 |------------------------------------------|--------|--------|-----------|--------|----------|------|
-| step, AC-coupled input                   | 0.251  | 0.254  | 0.257     | 0.250  | 0.252    | mV   |
-| step, DC-coupled 50 ohm source           | 0.130  | 0.126  | 0.128     | 0.134  | 0.135    | mV   |
-| range each way (code +31 or -31)         | 7.78   | 7.88   | 7.96      | 7.75   | 7.82     | mV   |
-| largest step nonlinearity                | 0.006  | 0.006  | 0.007     | 0.006  | 0.005    | step |
+| step, AC-coupled input                   | 0.248  | 0.251  | 0.254     | 0.248  | 0.250    | mV   |
+| step, DC-coupled 50 ohm source           | 0.128  | 0.125  | 0.127     | 0.133  | 0.134    | mV   |
+| range each way (code +31 or -31)         | 7.69   | 7.79   | 7.86      | 7.67   | 7.75     | mV   |
+| largest step nonlinearity                | 0.022  | 0.023  | 0.026     | 0.020  | 0.018    | step |
 
 Over the 30 mismatch samples at tt (trim bench, same run), the offset with the input at rest reads
--1.09 to 1.70 mV before trim, the codes set are -4 to 7, and the residual after trim is -0.09 to
+-2.33 to 1.83 mV before trim, the codes set are -9 to 7, and the residual after trim is -0.11 to
 0.13 mV, every sample within the row's 0.5 mV. The step varies from 0.21 to 0.28 mV between samples
-(sigma 0.014 mV), mainly through the small copy of the reference in the bias block, so a host
-measures it rather than taking 0.25 mV. All these figures are with the gain cells extracted and the
+(sigma 0.013 mV), mainly through the small copy of the reference in the bias block, so a host
+measures it rather than taking 0.25 mV. The nonlinearity is a slow bow: the copies' drains fall by
+0.78 V from code 0 to full scale, so the last steps are a few percent short of the first. All these figures are with the gain cells extracted and the
 other blocks schematic.
 
 The code is found once, at test or at start-up, in the way the trim bench does it:
@@ -276,7 +277,7 @@ meter's offset cancels, and the baseline is the replica's zero-signal level.
    outputs stay static.
 
 The swing can also be read in mission mode with the bench's own 500 Mb/s pattern on inp and inn,
-which is how the test-pin rows above were measured (0.37 to 1.76 Vpp true swing). In test mode the
+which is how the test-pin rows above were measured (0.37 to 1.77 Vpp true swing). In test mode the
 output swing is 1.36 Vpp at slow and up to 2.15 Vpp at fast (section 4).
 
 ## 9. Behavioural model
@@ -290,11 +291,11 @@ section 4 are given in the table.
 
 | corner    | gain (V/V) | fp1 = fp2 (GHz) | fz (GHz) | vknee (mV) | fit rms (dB) | model / transistor bandwidth (GHz) |
 |-----------|------------|-----------------|----------|------------|--------------|------------------------------------|
-| tt        | 3.772      | 4.61            | 2.42     | 361        | 0.27         | 10.23 / 10.31                      |
-| slow      | 3.422      | 4.53            | 2.67     | 392        | 0.21         | 8.78 / 8.87                        |
-| slow_cold | 3.896      | 4.56            | 2.62     | 332        | 0.29         | 9.14 / 9.29                        |
-| fast      | 3.918      | 4.55            | 2.14     | 360        | 0.41         | 11.40 / 11.50                      |
-| fast_hot  | 3.498      | 4.46            | 2.12     | 430        | 0.44         | 11.06 / 11.19                      |
+| tt        | 3.636      | 4.62            | 2.42     | 361        | 0.27         | 10.27 / 10.35                      |
+| slow      | 3.349      | 4.54            | 2.68     | 392        | 0.21         | 8.82 / 8.91                        |
+| slow_cold | 3.800      | 4.57            | 2.62     | 332        | 0.29         | 9.18 / 9.33                        |
+| fast      | 3.706      | 4.56            | 2.14     | 360        | 0.41         | 11.44 / 11.54                      |
+| fast_hot  | 3.309      | 4.47            | 2.12     | 430        | 0.44         | 11.10 / 11.24                      |
 
 The fit always lands on two equal real poles. The offset of the nominal DC transfer is below 0.1 uV
 at every corner, so the model's offset parameter is set by the user (section 4 gives the spread
@@ -302,7 +303,7 @@ over mismatch). Above the fit band the lines' cut-off falls much faster than two
 the transistors fall much further below their 1 GHz gain than the model does. Eyes at 25 Gb/s on
 the model are therefore optimistic.
 
-`make model-records` (2026-12-21) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
+`make model-records` (2026-12-21, before the trim DAC) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
 eye is 1.53 V high with 1.71 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.64 V), and
 at 25 Gb/s 1.05 V with 1.47 Vpp (71.1% open).
 

@@ -578,10 +578,11 @@ that gave them and say whether they are schematic or extracted.
 68. **A search that takes the code's sign from the measured step cancels an exchanged sign.** With
     Gm and the step both taken from codes +1 and -1, a DAC wired the wrong way round flips the
     measured step too, so the code still cancels the offset: on a copy with the planted sign slip
-    and the signed step, the residual read -0.084 to 0.124 mV over the 30 samples, and the row
-    passed. The search now takes the step's size from those codes and its sign from the
-    datasheet, as a host does that trims from a reading of the output. With the slip, the code
-    then doubles the offset, and 23 of the 30 samples miss the row (worst 3.47 mV).
+    and the signed step (before item 71), the residual read -0.084 to 0.124 mV over the 30
+    samples, and the row passed. The search now takes the step's size from those codes and its
+    sign from the datasheet, as a host does that trims from a reading of the output. With the
+    slip, the code then doubles the offset, and 22 of the 30 samples miss the row (worst
+    -4.54 mV; signoff run, CI clone, 2026-12-21).
 69. **xschem wrote a netlist with two resistors and three wire loads missing, and the build passed
     it.** A symbol named with its extension twice left "IS MISSING" comments in place of the
     devices. Fix: make netlists fails on such a netlist.
