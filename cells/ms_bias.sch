@@ -258,3 +258,32 @@ C {lab_pin.sym} 80 3985 0 0 {name=l288 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 120 4015 0 1 {name=l289 sig_type=std_logic lab=itrim}
 C {lab_pin.sym} 120 3985 0 1 {name=l290 sig_type=std_logic lab=vdd}
 T {Pt: the trim DAC's 5 uA, a copy of Pf, 0.626 um / 2 um: at its larger Vsd it gives 5 uA, no code moves it} 190 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3985 0 0 {name=Mx l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3955 0 1 {name=l291 sig_type=std_logic lab=nxs}
+C {lab_pin.sym} 980 3985 0 0 {name=l292 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1020 4015 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3985 0 1 {name=l294 sig_type=std_logic lab=vss}
+T {Mx: bias detector, a sixth of Md on vr: about 20 uA with ibias, 3 to 4 uA on Rk's share alone} 1090 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3985 0 0 {name=Kx l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 3955 0 1 {name=l295 sig_type=std_logic lab=nob}
+C {lab_pin.sym} 1880 3985 0 0 {name=l296 sig_type=std_logic lab=vg1}
+C {lab_pin.sym} 1920 4015 0 1 {name=l297 sig_type=std_logic lab=nxs}
+C {lab_pin.sym} 1920 3985 0 1 {name=l298 sig_type=std_logic lab=vss}
+T {Kx: hv cascode on vg1, keeps Mx's drain under 1 V while nob rises to 2.4 V} 1990 3955 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 100 4205 0 0 {name=Ru w=0.5e-6 l=110e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4175 0 0 {name=l299 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 4235 0 0 {name=l300 sig_type=std_logic lab=nob}
+T {Ru: 0.3 Mohm rhigh, vdd to nob, at most 11 uA: Mx holds nob near 0.15 V while ibias is above about 40 uA.} 190 4175 0 0 0.25 0.25 {}
+T {rhigh as Rk, so the threshold against Rk's share holds over the corners (nob 0.09 to 0.24 V in mission)} 190 4197 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4205 0 0 {name=Sk l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4175 0 1 {name=l301 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 980 4205 0 0 {name=l302 sig_type=std_logic lab=nob}
+C {lab_pin.sym} 1020 4235 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 4205 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {Sk: hv switch on nob, closes the mux's keep-alive path once ibias has gone; open in mission, so} 1090 4175 0 0 0.25 0.25 {}
+T {the mux's offset stays a fixed voltage (design review R23)} 1090 4197 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 4205 0 0 {name=Rm w=0.5e-6 l=69.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 4175 0 0 {name=l305 sig_type=std_logic lab=imb}
+C {lab_pin.sym} 1900 4235 0 0 {name=l306 sig_type=std_logic lab=ks}
+T {Rm: 36 kohm rppd, the keep-alive, about 70 uA from the mux's diode: with ibias gone the mux's offset stays} 1990 4175 0 0 0.25 0.25 {}
+T {near 0.95 V, so the buffer takes the 100 nF blocks down with vdd (31 kohm put 1.22 V on the mux as ibias fell)} 1990 4197 0 0 0.25 0.25 {}
