@@ -287,3 +287,8 @@ C {lab_pin.sym} 1900 4175 0 0 {name=l305 sig_type=std_logic lab=imb}
 C {lab_pin.sym} 1900 4235 0 0 {name=l306 sig_type=std_logic lab=ks}
 T {Rm: 36 kohm rppd, the keep-alive, about 70 uA from the mux's diode: with ibias gone the mux's offset stays} 1990 4175 0 0 0.25 0.25 {}
 T {near 0.95 V, so the buffer takes the 100 nF blocks down with vdd (31 kohm put 1.22 V on the mux as ibias fell)} 1990 4197 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 100 4425 0 0 {name=Rq w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4395 0 0 {name=l307 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 100 4455 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {Rq: 1 Mohm rhigh, ks to ground, about 2 uA (2% of the mux's offset current): with ks held only through Rm and the} 190 4395 0 0 0.25 0.25 {}
+T {open switch, the operating point at trim code -29 at slow_cold failed gmin and source stepping (design notes, item 73)} 190 4417 0 0 0.25 0.25 {}

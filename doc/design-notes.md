@@ -383,7 +383,7 @@ that gave them and say whether they are schematic or extracted.
     referred to the pins, turn the mux on again and the line rises to the pins' level, while the
     tail nodes were already pulled to ground. The first run (before Rs1) read 1.23 V at slow, the
     clean-clone run with Rs1 1.45 V at slow and 1.36 V at fast (orders 2 and 3, M1's Vgs at about
-    294 us). Not met: item 58.
+    294 us). Not met then: items 58 and 72.
 52. **Ramps faster than the bench's 100 us are not held.** The buffer's slew follows its reference,
     which follows vdd. sequencing with 40 us ramps read 1.38 V up and 1.35 V down at slow, order 2,
     and with 25 us ramps 1.45 V up (order 1) and 1.39 V down (order 2) (`make sequencing` records
@@ -609,3 +609,47 @@ that gave them and say whether they are schematic or extracted.
     fell back in 256 runs with FMA and 256 without (14 benches at five corners; one source
     stepping after gmin stepping, offset at fast without FMA), and testmode at slow_cold runs
     through.
+
+## Power-down with ibias first
+
+72. **Power-down with ibias first is met by a keep-alive for the mux's offset current** (design
+    review R22; the fourth attempt of item 58). Where the row was lost, read from the clean-clone
+    run's waveforms (slow, order 2): with ibias gone at 101 us the mux's offset (nbp less the pin)
+    fell from 1.15 to 0.23 V, so the mux was open when vdd began to fall at 201 us. The buffer took
+    the centre down with vg1 while the pins, behind their 10 kohm bias resistors (1 ms with 100 nF),
+    still stood at 1.45 V when the buffer lost its drive near vdd = 0.7 V, and the line rose to the
+    pins' level over tails already at ground. With ibias present (orders 1 and 4) the mux stays on
+    down to about vdd = 1.7 V and the pins follow the line to 1.19 V.
+
+    A share of the mux's diode current from vdd through rppd in mission too (27 kohm, Mb2 cut to
+    0.15 um) met the row at 1.19 V (slow) and 1.09 V (fast), but made the offset follow vdd: 0.92 to
+    1.15 V over the corners at 3.135 and 3.465 V, against 0.97 to 1.15 V, and 1.15 V at fast_hot,
+    where the static line of R23 would put 1.30 V on the mission nMOS. The keep-alive therefore acts
+    only without ibias. Mx, a sixth of Md on vr with an hv cascode on vg1, compares its current with
+    Ru (0.3 Mohm of rhigh, the kind of Rk) and drives nob. With ibias it carries about 20 uA against
+    at most 11 uA, so nob stays at 0.09 to 0.24 V and Sk is open; on Rk's share alone nob rises to
+    2.4 V and Sk connects Rm from imb to ground. Rm was chosen on the same decks (slow, order 2):
+
+    | Rm       | gain cells | input mux | note                                      |
+    |----------|-----------:|----------:|-------------------------------------------|
+    | 27 kohm  | 1.18 V     | 1.31 V    | both shares add while ibias falls          |
+    | 31 kohm  | 1.19 V     | 1.22 V    |                                           |
+    | 36 kohm  | 1.21 V     | 1.15 V    | the mux at its mission figure; adopted    |
+    | 45 kohm  | 1.24 V     | 1.15 V    |                                           |
+
+    With 36 kohm the offset holds near 0.96 V at 3.465 V after ibias has gone, the mission
+    operating points are unchanged within 1 mV (offset 1.071 V at tt and 3.465 V), and
+    `signoff sim signoff/moorstack.toml sequencing --corner slow --at down=1` read 1.21 V (order 2,
+    M1), at fast 1.27 V (the logic at vdd12, every order).
+73. **The keep-alive cost two decks their convergence at slow_cold.** In the first clean-clone run
+    with Sk and Rm, trim_sweep at slow_cold read a nonlinearity of 5.9 steps, because the operating
+    point at code -29 failed gmin and source stepping and the transient fallback, which leaves the
+    100 nF blocks unsettled, gave -5.88 mV for -7.37 mV (a fresh operating point at each code gave
+    the same); testmode at slow_cold stopped on 'timestep too small' at 380 ns, where item 71's
+    pivrel trial had stopped. With Sk or Rm removed that operating point converged. Two cures were
+    run on copies (`signoff sim`, trim_sweep at every corner, testmode at slow_cold, sequencing down
+    at slow and fast): Sk moved above Rm (24 kohm), which converged but, as a follower whose gate
+    stands near imb, kept less current, so power-down read 1.25 V at slow; and Rq, 1 Mohm of rhigh
+    from ks to ground, which gives the open switch's drain its own DC path. Rq is adopted: every
+    trim sweep's nonlinearity within 0.026 step, testmode at slow_cold through, power-down 1.21 V
+    at slow and 1.27 V at fast. It adds about 2 uA, 2% of the mux's offset current.
