@@ -87,7 +87,7 @@ The table holds every finding in the order of the reviews.
      - DC-coupled sources at vg1 -/+ 1 mV; Gm from the choke currents over the gate voltages.
      - Row offset (30 samples at tt); recorded run ``benches/review.sh r7`` (5 mV planted on M1p of
        the first cell in a copy).
-     - offset -3.16 to 2.90 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-21, gain cells extracted, with the trim DAC, whose devices take their own mismatch draws). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
+     - offset -3.13 to 3.10 mV (3 sigma, 30 samples, tt) (signoff run, CI clone, 2026-12-21, gain cells extracted, with the trim DAC and the bias detector, whose devices take their own mismatch draws). ``benches/review.sh r7`` (schematic): the planted 5 mV moves the 30-sample range from -1.25..1.54 mV to -2.51..0.27 mV, a shift of 1.27 mV (5/4 expected). Met.
    * - R8
      - vdd without vdd12 or ibias overstresses M1.
      - high
@@ -95,7 +95,7 @@ The table holds every finding in the order of the reviews.
        vdd12 at 0 gives mission mode with the test path open.
      - Row sequencing (fast and slow, four orders, 3.465 V, the bench's 100 nF input blocks);
        ``make sequencing`` adds 1 nF blocks.
-     - sequencing at most 1.26 V in every order at fast and slow with 100 nF blocks, gain cells 1.07 V (signoff run, CI clone, 2026-12-21, gain cells extracted), since the gate-line buffer of R22. Met. Power-down with ibias first is open (R22).
+     - sequencing at most 1.26 V in every order at fast and slow with 100 nF blocks, gain cells 1.11 V (signoff run, CI clone, 2026-12-21, gain cells extracted), since the gate-line buffer of R22. Met. Power-down in every order at most 1.27 V, ibias first included (R22). Met.
    * - R9
      - No select for the test pin.
      - low
@@ -237,15 +237,19 @@ The table holds every finding in the order of the reviews.
      - Rc removed: ms_gbuf, an hv OTA with a class-AB follower pair on its own rppd reference (no
        ibias), drives the termination centre, sources the blocks' charge on the ramp and sinks it at
        power-down; the pins' bias resistors on the buffered centre, so vg1 drives gates only; the
-       mux gates follow their own channels (design notes, items 49 to 52).
+       mux gates follow their own channels (design notes, items 49 to 52). A bias detector in
+       ms_bias (a sixth of the reference diode against 0.3 Mohm of rhigh) switches a 36 kohm
+       keep-alive onto the mux's offset diode while ibias is absent, so the mux stays on and the
+       buffer discharges the blocks as vdd falls (items 72 and 73).
      - Rows sequencing and powerdown (fast and slow, every order, 100 nF blocks); rows
        gbuf_phase_margin (100 nF and 10 pF blocks), gbuf_gain_margin and gbuf_load_step at every
        corner; recorded runs ``benches/review.sh r22`` (centre on the ladder, gates following the
        line, buffer) and ``make sequencing`` (1 nF blocks, 40 us ramps).
-     - sequencing met: at most 1.26 V (the logic's inverters at vdd12), gain cells 1.07 V, mux
-       1.20 V, every order at fast and slow. powerdown open: 1.45 V at slow and 1.36 V at fast with
-       ibias removed first (orders 2 and 3), at most 1.27 V in orders 1 and 4, on the pending list
-       after three attempts (design notes, item 58). gbuf rows met: phase margin 65.3 to 90.4
+     - sequencing met: at most 1.26 V (the logic's inverters at vdd12), gain cells 1.11 V, mux
+       1.17 V, every order at fast and slow. powerdown met after the fourth attempt, a keep-alive
+       for the mux's offset current that a bias detector in ms_bias switches in only while ibias
+       is absent: 1.27 V at fast (the logic at vdd12, every order) and 1.21 V at slow (M1, ibias
+       removed first), where it read 1.45 V (design notes, items 58, 72 and 73). gbuf rows met: phase margin 65.3 to 90.4
        degrees, gain margin at least 43.2 dB, centre move at most 0.53 mV for 0.3 mA (signoff run,
        CI clone, 2026-12-21). ``benches/review.sh r22`` (2026-12-21, before Rs1, whose sequencing
        figures agree within 1 mV): centre on the ladder 1.58 to 1.62 V, gates following the line
@@ -255,13 +259,14 @@ The table holds every finding in the order of the reviews.
        offset a fraction of vdd.
      - high
      - Each gate's DC is its own channel's DC plus an offset of bias current in rppd, with no vdd
-       in it: 0.99 to 1.12 V over the corners (ac operating points).
+       in it: 0.99 to 1.12 V over the corners (ac operating points). The keep-alive share from vdd
+       that holds the mux at power-down acts only while ibias is absent (R22; design notes, item 72).
      - Rows static_edge (imux group), stress_64_ones, testmode_entry, testmode_exit at every
        corner; project row imux_idle (the mux with its neighbours, the input idle for 10 us at one
        level and then toggled at 16 Gb/s).
-     - Mux group at most 1.20 V in stress64 and in static, 1.13 V in test-mode entry and exit;
-       imux_idle 1.07 to 1.17 V (signoff run, CI clone, 2026-12-20, every corner; design notes,
-       item 46).
+     - Mux group at most 1.205 V in stress64, 1.215 V in static and 1.173 V in test-mode entry and
+       exit; imux_idle 1.094 to 1.187 V (signoff run, CI clone, 2026-12-21, every corner; design
+       notes, items 46 and 73).
    * - R24
      - With ibias after vdd the tails are off and M1 reads 1.40 V even with 1 nF blocks.
      - high
@@ -317,8 +322,8 @@ The table holds every finding in the order of the reviews.
      - Row trim_residual (30 samples at tt, every sample within 0.5 mV); fault
        trim_sign_exchanged (the DAC's two outputs exchanged, tests/faults/), which the row must
        fail.
-     - Residual -0.11 to 0.13 mV over the 30 samples (offset at rest before trim -2.33 to
-       1.83 mV, codes -9 to 7); with the sign slip 22 of the 30 samples miss, worst -4.54 mV
+     - Residual -0.14 to 0.12 mV over the 30 samples (offset at rest before trim -1.90 to
+       1.82 mV, codes -8 to 7); with the sign slip 24 of the 30 samples miss, worst -3.92 mV
        (signoff run, CI clone, 2026-12-21, extracted cells). Met.
    * - R28
      - The new benches did not fit the time given to them: the clean-clone run's simulations added

@@ -24,8 +24,9 @@ end of the gate line's termination, which the termination turns into a different
 the cells' gates. The input mux passes the bench pair in mission mode and a divided
 PRBS7 in test mode. Each of its mission gates is held through its own resistor at about 1 V from
 its own channel's DC, so its capacitance follows the line and its Vgs stays fixed through the
-swing, after a static input and while the line is low at power-up. The gate line's termination
-centre is held at vg1 by a buffer of hv devices with its own reference, which charges the input
+swing, after a static input and while the line is low at power-up. Should ibias go while vdd
+stands, a monitor of the bias current feeds the mux's offset current from vdd instead. The gate
+line's termination centre is held at vg1 by a buffer of hv devices with its own reference, which charges the input
 coupling capacitors on the supply ramp and takes their charge back at power-down, so the line never
 lags the stack's gate levels by more than the stack can share. A replica-subtracted peak detector on 1.2 V
 senses the drain line through cap_cmim, and the output mux puts its peak reading or its
@@ -85,10 +86,12 @@ The figures of section 4 are taken over these conditions, at the five corners na
 | supply ramp time, each      | 100    |       |        | us   |
 | input coupling capacitor    |        | 100   | 100    | nF   |
 
-vdd, vdd12 and ibias may be applied in any order and removed with ibias last or together with vdd,
-each ramp taking 100 us or longer, with input coupling capacitors of up to 100 nF (rows sequencing
-and powerdown, section 4). Removing ibias before vdd is not held (section 11), nor are ramps of
-40 us, with which the lv devices reach 1.38 V at slow (`make sequencing`).
+vdd, vdd12 and ibias may be applied and removed in any order, each ramp taking 100 us or longer,
+with input coupling capacitors of up to 100 nF (rows sequencing and powerdown, section 4). When
+ibias falls below about 40 uA while vdd stands, a monitor of the bias current takes the input mux's
+offset current from vdd instead, so the mux stays on and the gate-line buffer discharges the
+coupling capacitors as vdd falls. Ramps of 40 us are not held: the lv devices then reach 1.38 V at
+slow (`make sequencing`).
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.135 V, 100 C), slow_cold (ss, 3.135 V, 0 C), fast
 (ff, 3.465 V, 0 C) and fast_hot (ff, 3.465 V, 100 C), with resistors, capacitors and bipolars at wcs
@@ -105,17 +108,17 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 11.48  | 10.64  | 11.77     | 11.81  | 10.82  | dB   | extracted |
+| differential gain at 1 GHz            | >= 10      | 11.50  | 10.65  | 11.78     | 11.82  | 10.83  | dB   | extracted |
 | 3-dB bandwidth                        | >= 8       | 10.35  | 8.91   | 9.33      | 11.54  | 11.24  | GHz  | extracted |
 | least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.094     | 1.104  | 1.107  |      | extracted |
-| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.200  | 1.200     | 1.265  | 1.264  | V    | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.205  | 1.200     | 1.265  | 1.264  | V    | extracted |
 | junction reverse bias, 64 ones        | <= 12      | 4.02   | 3.94   | 3.99      | 4.09   | 4.03   | V    | extracted |
 | static input, then an edge, 3.465 V   | <= 1.3     | 1.260  | 1.220  | 1.274     | 1.287  | 1.271  | V    | extracted |
-| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.101  | 1.168  | 1.102     | 1.073  | 1.151  | V    | extracted |
+| input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.120  | 1.187  | 1.117     | 1.094  | 1.177  | V    | extracted |
 | test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.270  | 1.269  | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278  | V    | extracted |
 | bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
-| test-pin error against true swing     | <= 10      | 1.88   | 4.32   | 3.73      | 2.65   | 1.63   | %    | extracted |
+| test-pin error against true swing     | <= 10      | 1.88   | 4.32   | 3.73      | 2.65   | 1.64   | %    | extracted |
 | test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0      |      | extracted |
 | test-mode output swing                | >= 1.2     | 1.84   | 1.36   | 1.66      | 2.15   | 1.86   | Vpp  | extracted |
 | test-mode line mean less vg1          | +/-20      | -0.7   | -5.1   | -6.5      | 4.6    | 4.8    | mV   | extracted |
@@ -124,15 +127,15 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 | buffer phase margin, 10 pF blocks     | >= 45      | 67.4   | 69.0   | 69.2      | 65.6   | 65.3   | deg  | schematic |
 | buffer gain margin, 10 pF blocks      | >= 10      | 44.7   | 45.0   | 45.9      | 43.9   | 43.2   | dB   | schematic |
 | centre move for a 0.3 mA load         | +/-5       | -0.36  | -0.53  | -0.40     | -0.30  | -0.37  | mV   | schematic |
-| swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.40      | 1.39   | 1.31   | dB   | extracted |
+| swing step, least (swing_step_min)    | >= 1       | 1.42   | 1.34   | 1.41      | 1.40   | 1.31   | dB   | extracted |
 | swing step, largest (swing_step_max)  | <= 2       | 1.45   | 1.38   | 1.51      | 1.52   | 1.44   | dB   | extracted |
 | trim range each way (trim_range)      | >= 7       | 7.69   | 7.79   | 7.86      | 7.67   | 7.75   | mV   | extracted |
 | trim step nonlinearity (trim_dnl)     | <= 0.5     | 0.022  | 0.023  | 0.026     | 0.020  | 0.018  | step | extracted |
-| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.32 | -14.83 | -15.01    | -13.67 | -13.43 | dB   | extracted |
-| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.90    | -10.76 | -10.93 | dB   | extracted |
+| \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.37 | -14.89 | -15.07    | -13.71 | -13.46 | dB   | extracted |
+| \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.83 | -13.10 | -12.91    | -10.76 | -10.93 | dB   | extracted |
 | model against transistors at 1 GHz    | <= 0.5     | 0.015  | 0.012  | 0.012     | 0.023  | 0.026  | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 11.50  | 10.65  | 11.78     | 11.83  | 10.84  | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.2   | 71.1   | 71.3      | 69.7   | 68.5   | %    | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.51  | 10.67  | 11.79     | 11.84  | 10.86  | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 71.1   | 71.2   | 71.5      | 69.8   | 68.6   | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
@@ -140,14 +143,14 @@ cell alone. The next table gives the worst figure of each, from the same run.
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
 | eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.64 V              | extracted |
-| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.97 Vpp            | extracted |
+| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.98 Vpp            | extracted |
 | power, both supplies, tt                             | <= 340 mW  | 175 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.16 to 2.90 mV    | extracted |
-| offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.11 to 0.13 mV | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.13 to 3.10 mV    | extracted |
+| offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.14 to 0.12 mV | extracted |
 | test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.747 Vpp (slow_cold) | extracted |
-| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.11 V, input mux 1.20 V) | extracted |
-| power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast)       | extracted |
-| power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.45 V (slow), 1.36 V (fast) | extracted |
+| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.11 V, input mux 1.17 V) | extracted |
+| power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast, the logic at vdd12; gain cells 1.18 V) | extracted |
+| power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.27 V (fast, the logic at vdd12); 1.21 V (slow, M1) | extracted |
 | one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.156 V (slow_cold) | extracted |
 | one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.279 V (fast) | extracted |
 | static input then an edge at code 0, slow_cold and fast | <= 1.3 V | 1.269 V (fast) | extracted |
@@ -156,7 +159,7 @@ cell alone. The next table gives the worst figure of each, from the same run.
 | PRBS7 logic: failures, unknown outputs after te = 0  | 0, 0       | 0, 0                | RTL       |
 | logic flow: violations, setup slack, hold slack      | 0, >= 0, >= 0 | 0, 0.632 ns, 0.077 ns | routed |
 
-Figures that miss their limit are listed in section 11 with the reason.
+Section 11 lists what is open and the crossed corners.
 
 ## 5. Swing control
 
@@ -210,8 +213,8 @@ The table gives the DAC's figures at each corner from the trim_sweep bench of th
 | largest step nonlinearity                | 0.022  | 0.023  | 0.026     | 0.020  | 0.018    | step |
 
 Over the 30 mismatch samples at tt (trim bench, same run), the offset with the input at rest reads
--2.33 to 1.83 mV before trim, the codes set are -9 to 7, and the residual after trim is -0.11 to
-0.13 mV, every sample within the row's 0.5 mV. The step varies from 0.21 to 0.28 mV between samples
+-1.90 to 1.82 mV before trim, the codes set are -8 to 7, and the residual after trim is -0.14 to
+0.12 mV, every sample within the row's 0.5 mV. The step varies from 0.21 to 0.28 mV between samples
 (sigma 0.013 mV), mainly through the small copy of the reference in the bias block, so a host
 measures it rather than taking 0.25 mV. The nonlinearity is a slow bow: the copies' drains fall by
 0.78 V from code 0 to full scale, so the last steps are a few percent short of the first. All these figures are with the gain cells extracted and the
@@ -241,7 +244,7 @@ and 1.74 Vpp of mean swing.
 The first gain cell's devices through the 64-ones run (shaded) at the corner where the stress row is
 worst (fast, 3.465 V). Each trace is the largest of |Vgs|, |Vgd| and |Vds| of one device. The
 row's worst figure at this corner, 1.265 V, is in the output mux; the gain cells stay below
-1.19 V and the input mux below 1.20 V at every corner.
+1.19 V and the input mux below 1.21 V at every corner.
 
 ![stack voltages through 64 ones](stress64.png)
 
@@ -330,16 +333,9 @@ and after a static input, and both planted slips of the drawn cell fail one of t
 
 ## 11. Limits and open rows
 
-Every row of the specification is met in the run of section 4. One row of the project's own is
-not, and stands on the pending list with its best figure and attempts.
-
-| row                        | limit     | worst figure                   | reason |
-|----------------------------|-----------|--------------------------------|--------|
-| power-down, ibias first    | <= 1.3 V  | 1.45 V (slow, M1's Vgs)        | without ibias the input mux's offset current falls to Rk's share and the mux opens, so the pins keep the input capacitors' charge; when vdd has fallen the mux conducts again and lifts the gate line over tails already at ground (three attempts) |
-
-Until that row is met, ibias must be removed together with vdd or after it. The pending list also
-carries what is not built yet: the planted layout slip that LVS cannot see (three drawn slips that LVS
-passes were tried, and none moves a row past its limit).
+Every row of the specification and every row of the project's own is met in the run of section 4.
+The pending list carries what is not built yet: the planted layout slip that LVS cannot see (three
+drawn slips that LVS passes were tried, and none moves a row past its limit).
 
 At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
 allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted,

@@ -621,32 +621,36 @@ that gave them and say whether they are schematic or extracted.
     pins' level over tails already at ground. With ibias present (orders 1 and 4) the mux stays on
     down to about vdd = 1.7 V and the pins follow the line to 1.19 V.
 
-    A share of the mux's diode current from vdd through rppd in mission too (27 kohm, Mb2 cut to
-    0.15 um) met the row at 1.19 V (slow) and 1.09 V (fast), but made the offset follow vdd: 0.92 to
-    1.15 V over the corners at 3.135 and 3.465 V, against 0.97 to 1.15 V, and 1.15 V at fast_hot,
-    where the static line of R23 would put 1.30 V on the mission nMOS. The keep-alive therefore acts
-    only without ibias. Mx, a sixth of Md on vr with an hv cascode on vg1, compares its current with
-    Ru (0.3 Mohm of rhigh, the kind of Rk) and drives nob. With ibias it carries about 20 uA against
-    at most 11 uA, so nob stays at 0.09 to 0.24 V and Sk is open; on Rk's share alone nob rises to
-    2.4 V and Sk connects Rm from imb to ground. Rm was chosen on the same decks (slow, order 2):
+    A share of the mux's diode current from vdd through rppd in mission too (27 kohm from the mux's
+    diode to ground, Mb2 cut to 0.15 um) met the row on a copy (`signoff sim ... sequencing --at
+    down=1`: 1.19 V at slow, 1.27 V at fast, the logic) and read 1.207 V on the mux in static at
+    fast_hot (1.179 V before). Its offset, though, follows vdd: 0.92 to 1.15 V over the corners at
+    3.135 and 3.465 V against 0.97 to 1.15 V (operating points of the clean-clone run's sequencing
+    deck with the netlist edited, ngspice), which R23's fix, an offset fixed near 1.0 V, excludes;
+    its gain at slow was not run. The keep-alive therefore acts only without ibias. Mx, a sixth of
+    Md on vr with an hv cascode on vg1, compares its current with Ru (0.3 Mohm of rhigh, the kind of
+    Rk) and drives nob. With ibias it carries about 20 uA against at most 11 uA, so nob stays at
+    0.09 to 0.24 V and Sk is open; on Rk's share alone nob rises to 2.4 V and Sk connects Rm from
+    imb to ground. Rm was chosen on copies (`signoff sim ... sequencing --corner slow --at down=1`,
+    with item 73's Rq; 36 kohm from the clean-clone run):
 
     | Rm       | gain cells | input mux | note                                      |
     |----------|-----------:|----------:|-------------------------------------------|
     | 27 kohm  | 1.18 V     | 1.31 V    | both shares add while ibias falls          |
     | 31 kohm  | 1.19 V     | 1.22 V    |                                           |
-    | 36 kohm  | 1.21 V     | 1.15 V    | the mux at its mission figure; adopted    |
-    | 45 kohm  | 1.24 V     | 1.15 V    |                                           |
+    | 36 kohm  | 1.21 V     | 1.17 V    | the mux at its mission figure; adopted    |
+    | 45 kohm  | 1.24 V     | 1.17 V    |                                           |
 
-    With 36 kohm the offset holds near 0.96 V at 3.465 V after ibias has gone, the mission
-    operating points are unchanged within 1 mV (offset 1.071 V at tt and 3.465 V), and
-    `signoff sim signoff/moorstack.toml sequencing --corner slow --at down=1` read 1.21 V (order 2,
-    M1), at fast 1.27 V (the logic at vdd12, every order).
+    With 36 kohm the offset holds near 0.96 V at 3.465 V after ibias has gone, and in mission nob
+    keeps Sk open, so the offset is unchanged but for Rq's 2% (item 73). The clean-clone run reads
+    power-down 1.21 V at slow (order 2, M1) and 1.27 V at fast (the logic at vdd12, every order).
 73. **The keep-alive cost two decks their convergence at slow_cold.** In the first clean-clone run
     with Sk and Rm, trim_sweep at slow_cold read a nonlinearity of 5.9 steps, because the operating
     point at code -29 failed gmin and source stepping and the transient fallback, which leaves the
     100 nF blocks unsettled, gave -5.88 mV for -7.37 mV (a fresh operating point at each code gave
-    the same); testmode at slow_cold stopped on 'timestep too small' at 380 ns, where item 71's
-    pivrel trial had stopped. With Sk or Rm removed that operating point converged. Two cures were
+    the same, ngspice on the run's deck); testmode at slow_cold stopped on 'timestep too small' at
+    380 ns, where item 71's pivrel trial had stopped. With Sk or Rm taken out of that deck's netlist
+    the operating point converged. Two cures were
     run on copies (`signoff sim`, trim_sweep at every corner, testmode at slow_cold, sequencing down
     at slow and fast): Sk moved above Rm (24 kohm), which converged but, as a follower whose gate
     stands near imb, kept less current, so power-down read 1.25 V at slow; and Rq, 1 Mohm of rhigh
