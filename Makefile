@@ -88,6 +88,7 @@ model-records: all
 	@rm -rf build/model
 	signoff sim signoff/moorstack.toml model --corner $(MODEL_CORNER) --out build/model | tee build/model.log
 	@grep -q '^model $(MODEL_CORNER):' build/model.log || { echo "model-records: the model bench printed no figures" >&2; exit 1; }
+	@! grep -E 'not measured|gave no value|exited with' build/model.log >&2 || { echo "model-records: the model bench failed" >&2; exit 1; }
 	$(PYTHON) meas/records.py build/model/spec/model/$(MODEL_CORNER) --png-dir doc | tee build/model_records.log
 
 # The datasheet's curves from the benches of the last make test (signoff run, build/signoff/)
@@ -107,6 +108,7 @@ eye: all
 	@rm -rf build/eye
 	signoff sim signoff/moorstack.toml prbs16g --corner tt --out build/eye | tee build/eye.log
 	@grep -q '^prbs16g tt:' build/eye.log || { echo "eye: prbs16g printed no figures" >&2; exit 1; }
+	@! grep -E 'not measured|gave no value|exited with' build/eye.log >&2 || { echo "eye: the prbs16g run failed" >&2; exit 1; }
 	cp build/eye/spec/prbs16g/tt/eye.png build/eye_tt.png
 
 # The configurations run side by side, the driver's first, since it is the longest, on every core,

@@ -8,13 +8,14 @@ SWING_OUT := $(ROOT)/build/swing
 .PHONY: swing-testpin swing-eye code-change-scan
 
 # swing_codes BENCH,CORNER,NAME: BENCH at CORNER at codes 0 to 3, one run a code, side by side, into
-# build/swing/NAME; a run that prints no figures fails the target
+# build/swing/NAME; a run that prints no figures, or whose simulation or post fails, fails the target
 define swing_codes
 	rm -rf $(SWING_OUT)/$(3)
 	mkdir -p $(SWING_OUT)
 	signoff sim signoff/moorstack.toml $(1) -j 4 --corner $(2) --at swing=0,1,2,3 \
 	  --out $(SWING_OUT)/$(3) 2>&1 | tee $(SWING_OUT)/$(3).log
 	@grep -q '^$(1) $(2)' $(SWING_OUT)/$(3).log || { echo "$@: $(1) printed no figures" >&2; exit 1; }
+	@! grep -E 'not measured|gave no value|exited with' $(SWING_OUT)/$(3).log >&2 || { echo "$@: a run of $(1) failed" >&2; exit 1; }
 endef
 
 # The test pin at every swing code, tt: the test-pin bench (four swings from the input amplitude,

@@ -176,10 +176,10 @@ exceeds 1.3 V when the first opposite edge after a static input comes where that
 
 | code | swing[1:0] | swing, tt (Vpp) | swing, slow (Vpp) | of code 3, tt | eye height, slow (V) | power, tt (mW) | test-pin error, tt (%) |
 |------|------------|-----------------|-------------------|---------------|----------------------|----------------|------------------------|
-| 3    | 11         | 2.00            | 1.82              | 1             | 1.64                 | 175.4          | 1.96                   |
-| 2    | 10         | 1.69            | 1.56              | 0.847         | 1.37                 | 140.9          | 2.16                   |
-| 1    | 01         | 1.44            | 1.33              | 0.719         | 1.12                 | 114.7          | 2.37                   |
-| 0    | 00         | 1.22            | 1.14              | 0.610         | 0.92                 | 93.9           | 3.00                   |
+| 3    | 11         | 2.00            | 1.82              | 1             | 1.64                 | 175.5          | 1.88                   |
+| 2    | 10         | 1.69            | 1.56              | 0.847         | 1.37                 | 140.9          | 2.09                   |
+| 1    | 01         | 1.44            | 1.33              | 0.719         | 1.13                 | 114.7          | 2.32                   |
+| 0    | 00         | 1.22            | 1.14              | 0.610         | 0.92                 | 94.0           | 2.95                   |
 
 The swing is the mean high level less the mean low level of a 2 GHz square (four ones and four
 zeros at 16 Gb/s, 600 mVpp in) and the power is that of the same run, from the swing_steps bench of
@@ -187,7 +187,7 @@ the run of section 4; the steps between codes are 1.31 to 1.52 dB at every corne
 swing_step_min and swing_step_max). The eye height is that of prbs16g at slow at each code (`make
 swing-eye`, 2026-12-21; PRBS7 mean swing 1.74, 1.47, 1.23 and 1.03 Vpp), and the test-pin error
 the largest of the test-pin bench's four swings at tt at each code (`make swing-testpin`,
-2026-12-21); both records were made before the trim DAC, which moves the gain at 1 GHz by 0.04 dB. All are with the gain cells extracted and the other blocks schematic. The
+2026-12-21). All are with the gain cells extracted and the other blocks schematic. The
 specification's rows are held at code 3; the static-input and 64-ones stress rows are held at code
 0 too (section 4).
 
@@ -306,9 +306,9 @@ over mismatch). Above the fit band the lines' cut-off falls much faster than two
 the transistors fall much further below their 1 GHz gain than the model does. Eyes at 25 Gb/s on
 the model are therefore optimistic.
 
-`make model-records` (2026-12-21, before the trim DAC) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
-eye is 1.53 V high with 1.71 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.64 V), and
-at 25 Gb/s 1.05 V with 1.47 Vpp (71.1% open).
+`make model-records` (2026-12-21) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
+eye is 1.53 V high with 1.70 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.64 V), and
+at 25 Gb/s 1.05 V with 1.47 Vpp (71.2% open).
 
 ![model and transistors, slow](model_sdd21.png)
 ![DC transfer and the model's tanh, slow](model_transfer.png)

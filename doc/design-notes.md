@@ -657,3 +657,11 @@ that gave them and say whether they are schematic or extracted.
     from ks to ground, which gives the open switch's drain its own DC path. Rq is adopted: every
     trim sweep's nonlinearity within 0.026 step, testmode at slow_cold through, power-down 1.21 V
     at slow and 1.27 V at fast. It adds about 2 uA, 2% of the mux's offset current.
+
+## Recorded runs
+
+74. **make swing-eye passed with every run failed.** Run without the README's venv, each prbs16g
+    post stopped on a missing matplotlib, and `signoff sim` printed a failure line that begins as a
+    figures line does ('prbs16g slow swing=0.0: the post of bench prbs16g exited with 1'), so the
+    target's check for figures passed and make returned 0. Fix: swing-eye, swing-testpin, eye and
+    model-records also fail when the log says 'not measured', 'gave no value' or 'exited with'.
