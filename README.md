@@ -77,7 +77,7 @@ junction reverse bias 4.09 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68
 and 100 C with bcs passives (9.71 dB, before the gate-line buffer; on the pending list); they are in
 the design review table. The planted layout slip that LVS cannot see is not built yet (pending
 list). CI's simulations added up to 1.37 hours of one core (209 runs) in this
-run, 11 minutes on 8 cores; `make test` prints the sum. The datasheet is
+run, 10 minutes on 8 cores; `make test` prints the sum. The datasheet is
 `doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 
