@@ -79,7 +79,7 @@ The figures of section 4 are taken over these conditions, at the five corners na
 | vdd12                       | 1.14   | 1.2   | 1.26   | V    |
 | ambient temperature         | 0      | 27    | 100    | C    |
 | ibias                       |        | 100   |        | uA   |
-| input swing, differential   |        | 600   |        | mVpp |
+| input swing, differential, from 50 ohm a side into a matched 100 ohm (EMF +/-0.3 V a side) |        | 600   |        | mVpp |
 | bit rate, mission mode      |        | 16    |        | Gb/s |
 | load, each output           |        | 50    |        | ohm  |
 | tclk, test mode             |        | 500   |        | MHz  |
@@ -142,7 +142,7 @@ cell alone. The next table gives the worst figure of each, from the same run.
 
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
-| eye height, 600 mVpp, 16 Gb/s PRBS7, slow            | >= 1.12 V  | 1.64 V              | extracted |
+| eye height, 600 mVpp (section 3), 16 Gb/s PRBS7, slow | >= 1.12 V  | 1.64 V              | extracted |
 | output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.98 Vpp            | extracted |
 | power, both supplies, tt                             | <= 340 mW  | 175 mW              | extracted |
 | input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.13 to 3.10 mV    | extracted |
