@@ -53,7 +53,7 @@ T {Ri2p: 0.25 Mohm rhigh (w 0.5 um, 85 um) from the ladder: tau 0.21 us with C_i
 C {sg13g2_pr/rhigh.sym} 1900 780 0 0 {name=Ri3p w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 750 0 0 {name=l19 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1900 810 0 0 {name=l20 sig_type=std_logic lab=g3p}
-T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.92 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
+T {Ri3p: Rb3, 0.5 Mohm rhigh (170 um) from the vg3 reference (0.968 vdd): with Ra3, G3 = 0.4 vg3 + 0.6 vd in dc} 1990 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=Ci2p model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l21 sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 100 1030 0 0 {name=l22 sig_type=std_logic lab=vss}

@@ -368,6 +368,12 @@ The table holds every finding in the order of the reviews.
        benches/swing_steps.sp (a 2 GHz square at each code, alterparam).
      - tt: 0.846, 0.719 and 0.610, steps 1.42 to 1.45 dB; every corner 1.32 dB (fast_hot) to
        1.52 dB (fast) (signoff run, 2026-12-21, extracted cells). Met.
+   * - Return after a static input
+     - M1 turns on under a lifted drain: 1.336 V, slow_cold.
+     - high
+     - Ladder 0.505, 0.822, 0.968 vdd; Tt 80 um (design notes, items 75 and 76).
+     - Row static_return, 7 and 64 bits.
+     - 1.281 V, slow_cold. Met.
 
 3. Crossed corners
 ==================

@@ -665,3 +665,54 @@ that gave them and say whether they are schematic or extracted.
     figures line does ('prbs16g slow swing=0.0: the post of bench prbs16g exited with 1'), so the
     target's check for figures passed and make returned 0. Fix: swing-eye, swing-testpin, eye and
     model-records also fail when the log says 'not measured', 'gave no value' or 'exited with'.
+
+## The data's return after a static input
+
+75. **The first return of the data after a static input overstressed M3 and M2 at slow_cold.**
+    Bench static held the input, flipped it once and held the other level, so it never sent the
+    edge that turns the lifted side's M1 on again. Bench static_return (row static_return) holds
+    the input DC-coupled at one level, flips it and returns it after 7 bits (PRBS7's longest run)
+    or 64 bits. On the ladder of item 43 (vg1 0.48, vg2 0.785, vg3 0.92 vdd) it read 1.336 V at
+    slow_cold after 64 bits (M3 of the first cell, 62 ps after the return edge) and 1.327 V after
+    7 bits (M2); the other corners read 1.266 to 1.295 V (signoff sim, gain cells extracted).
+    Cause, read off the waveforms: while the input is held, the conducting side's choke carries
+    the whole tail current; at the first opposite edge that current goes into the line's 25 ohm
+    and lifts the turned-off drain by about 1 V (4.44 V at slow_cold), for L / 25 ohm = 0.8 us.
+    The lifted off stack shares Vd - s = 3.55 V as 1.18 (M1), 1.23 (M2) and 1.14 V (M3). When
+    the data returns, M1 turns on and x1 falls by the rise of M2's Vgs (0.73 to 1.03 V) within
+    20 ps, while x2 and the drain need 40 and 150 ps to follow: M2 gains about 0.07 V over its
+    lifted share, and M3, whose Vds is Vd - G3 + Vgs3, about 0.2 V (G3 sits 0.35 V under the
+    lifted drain against 0.1 V in the held state, because its divider follows the lift by 0.75 in
+    ac, and Vgs3 rises from 0.79 to 1.04 V). Each lever of the plan was run on a copy (`signoff
+    sim`: static_return at slow_cold, fast and tt; static at slow_cold and fast; ac at slow; the
+    crossed ss, 3.135 V, 100 C, bcs corner of `make crossed`; gain cells extracted, their layout
+    redrawn where the cell changed):
+
+    | change                                  | nret 7  | nret 64 | fast    | static slow_cold | bw slow  | gain ss bcs hot |
+    |-----------------------------------------|--------:|--------:|--------:|-----------------:|---------:|----------------:|
+    | as built                                | 1.327 V | 1.336 V | 1.288 V |          1.275 V | 8.91 GHz |        9.630 dB |
+    | M3 26 fingers                           | 1.375 V | 1.348 V | 1.316 V |          1.296 V | 7.97 GHz |        9.625 dB |
+    | M2 26 fingers                           | 1.303 V | 1.334 V | 1.276 V |          1.263 V | 7.99 GHz |        9.637 dB |
+    | C_i2 30 um                              | 1.353 V | 1.338 V | 1.329 V |          1.307 V | 9.15 GHz |        9.696 dB |
+    | C_i2 18 um                              | 1.304 V | 1.335 V | 1.276 V |          1.268 V | 8.61 GHz |        9.554 dB |
+    | C_i3 4.5 um                             | 1.357 V | 1.326 V | 1.319 V |          1.308 V | 8.86 GHz |        9.621 dB |
+    | C_i2 18 um, C_i3 4.5 um                 | 1.322 V | 1.320 V | 1.276 V |          1.267 V | 8.56 GHz |        9.542 dB |
+    | vg1 0.50, vg2 0.805                     | 1.308 V | 1.339 V | 1.278 V |          1.274 V | 8.88 GHz |        9.676 dB |
+    | vg2 0.797, vg3 0.949                    | 1.326 V | 1.301 V | 1.286 V |          1.273 V | 8.91 GHz |        9.639 dB |
+    | vg1 0.48, vg2 0.81, vg3 0.97            | 1.311 V | 1.287 V | 1.305 V |          1.287 V | 8.90 GHz |        9.646 dB |
+    | vg1 0.49, vg2 0.815, vg3 0.972          | 1.299 V | 1.275 V | 1.277 V |          1.248 V | 8.91 GHz |        9.670 dB |
+    | vg1 0.495, vg2 0.817, vg3 0.968         | 1.288 V | 1.280 V | 1.277 V |          1.244 V | 8.90 GHz |        9.680 dB |
+    | vg1 0.50, vg2 0.817, vg3 0.97           | 1.290 V | 1.278 V | 1.277 V |          1.245 V | 8.91 GHz |        9.690 dB |
+    | vg1 0.505, vg2 0.822, vg3 0.968         | 1.272 V | 1.281 V | 1.278 V |          1.245 V | 8.90 GHz |        9.699 dB |
+
+    (Fast is the larger of the two return runs there; from the ladder rows on, the binding device at
+    fast is the output mux or the detector, 1.276 to 1.278 V, not a gain cell.) Widths and C_i move
+    charge between the peaks or cost the bandwidth at slow; the ladder moves the lifted shares
+    themselves. A higher vg3 lifts G3 and so x2 (M3 less, M2 more), a higher vg2 lifts x1 (M2 less,
+    M1 more), and a higher vg1 lifts the tail node (all three less): with vg1 at 0.48 vdd M1 read
+    1.305 V at the first edge at fast, at 0.49 M2 still read 1.30 V. Fix: the ladder at vg1 0.505,
+    vg2 0.822 and vg3 0.968 vdd. The lifted stack then shares 3.49 V as 1.22, 1.20 and 1.06 V at
+    slow_cold, and the higher tail node's Vds adds about 0.2 mA to each tail (gain at slow +0.06
+    dB, the crossed corner +0.07 dB). The cell and its layout are unchanged. The benches whose
+    sources sit at vg1 (static, static_return, code_change, offset, trim_sweep, transfer) and the
+    model's input common mode follow the new vg1.
