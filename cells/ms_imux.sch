@@ -34,11 +34,11 @@ C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rs1 w=1e-6 l=48.25e-6 model=rppd body
 C {lab_pin.sym} 1900 1025 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1085 0 0 {name=l6 sig_type=std_logic lab=vmh}
 T {Rs1: 12.54 kohm rppd, vdd to vmh (0.38 of the string): vmh = 0.62 vdd, the mission pMOS gates in test mode,} 1990 1025 0 0 0.25 0.25 {}
-T {0.14 vdd above vg1, so the line's swing and ringing stay far from 1.25 V} 1990 1047 0 0 0.25 0.25 {}
+T {0.115 vdd above vg1, so the line's swing and ringing stay far from 1.25 V} 1990 1047 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 1275 0 0 {name=Rs2 w=1e-6 l=35.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1245 0 0 {name=l7 sig_type=std_logic lab=vmh}
 C {lab_pin.sym} 100 1305 0 0 {name=l8 sig_type=std_logic lab=vml}
-T {Rs2: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gates in test mode, 0.14 vdd below vg1} 190 1245 0 0 0.25 0.25 {}
+T {Rs2: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gates in test mode, 0.165 vdd below vg1} 190 1245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 1275 0 0 {name=Rs3 w=1e-6 l=43.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1245 0 0 {name=l9 sig_type=std_logic lab=vml}
 C {lab_pin.sym} 1000 1305 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -221,21 +221,21 @@ C {lab_pin.sym} 120 3725 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 3695 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {Sp: hv pMOS, the divider's vdd path, shared by both sides: 8 mA at about 27 ohm (tt); open when te = 0,} 190 3665 0 0 0.25 0.25 {}
 T {which saves about 8 mA} 190 3687 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 3695 0 0 {name=Rup w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 3695 0 0 {name=Rup w=11.5e-6 l=14.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3665 0 0 {name=l117 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1000 3725 0 0 {name=l118 sig_type=std_logic lab=dp}
-T {Rup: 360 ohm rppd, w 10 um (4.5 mA at most): with Od off, Ru and Tt feed 3 mA into the line (vg1 + 0.15 V).} 1090 3665 0 0 0.25 0.25 {}
+T {Rup: 330 ohm rppd, w 11.5 um (5 mA at most): with Od off, Ru and Tt feed 3 mA into the line (vg1 + 0.15 V).} 1090 3665 0 0 0.25 0.25 {}
 T {The divider levels are rppd ratios of vdd, against the rppd termination and ladder; no 1.2 V device (R11, R15)} 1090 3687 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 3695 0 0 {name=Run w=10e-6 l=13.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 3695 0 0 {name=Run w=11.5e-6 l=14.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 3665 0 0 {name=l119 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1900 3725 0 0 {name=l120 sig_type=std_logic lab=dn}
 T {Run: as Rup} 1990 3665 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 3915 0 0 {name=Rsp w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 3915 0 0 {name=Rsp w=16e-6 l=10.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 3885 0 0 {name=l121 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 100 3945 0 0 {name=l122 sig_type=std_logic lab=odp}
-T {Rsp: 162 ohm rppd, w 16 um (7.5 mA): with Od on, the line returns 3 mA (vg1 - 0.15 V). Rup and Rsp balance} 190 3885 0 0 0.25 0.25 {}
-T {the line's mean at vg1 against Tt, whose Ron is higher in the high state (testmode: -1.7 to +4.0 mV, tt and slow)} 190 3907 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 3915 0 0 {name=Rsn w=16e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rsp: 170 ohm rppd, w 16 um (7 mA): with Od on, the line returns 3 mA (vg1 - 0.15 V). Rup, Rsp and Tt balance} 190 3885 0 0 0.25 0.25 {}
+T {the line's mean at vg1 (0.505 vdd) against Tt, whose Ron is higher in the high state (testmode: -9.7 to +4.7 mV over the corners)} 190 3907 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 3915 0 0 {name=Rsn w=16e-6 l=10.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3885 0 0 {name=l123 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1000 3945 0 0 {name=l124 sig_type=std_logic lab=odn}
 T {Rsn: as Rsp} 1090 3885 0 0 0.25 0.25 {}
@@ -260,14 +260,15 @@ C {sg13g2_pr/rppd.sym} 1900 4135 0 0 {name=Rkn w=1e-6 l=77.6e-6 model=rppd body=
 C {lab_pin.sym} 1900 4105 0 0 {name=l135 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1900 4165 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {Rkn: as Rkp} 1990 4105 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 4355 0 0 {name=Ttp l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 4355 0 0 {name=Ttp l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 4325 0 1 {name=l137 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 80 4355 0 0 {name=l138 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 120 4385 0 1 {name=l139 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 4355 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {Ttp: hv test gate, 60 um: 48 ohm at tt in the 3 mA path, 40 fF on the line when off (30 um left 0.98 Vpp} 190 4325 0 0 0.25 0.25 {}
-T {of test-mode swing at slow, testmode row). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 190 4347 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4355 0 0 {name=Ttn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Ttp: hv test gate, 80 um: about 36 ohm at tt in the 3 mA path, 53 fF on the line when off. 60 um left the line's mean} 190 4325 0 0 0.25 0.25 {}
+T {12 to 25 mV low with vg1 at 0.505 vdd, and Rup and Rsp alone could not lift it without losing test-mode swing; 30 um left 0.98 Vpp} 190 4347 0 0 0.25 0.25 {}
+T {of test-mode swing at slow, testmode row). An hv pMOS beside it would add capacitance and pass almost nothing at 1.5 V} 190 4369 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4355 0 0 {name=Ttn l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4325 0 1 {name=l141 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 4355 0 0 {name=l142 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 1020 4385 0 1 {name=l143 sig_type=std_logic lab=gn}

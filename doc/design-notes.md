@@ -716,3 +716,17 @@ that gave them and say whether they are schematic or extracted.
     dB, the crossed corner +0.07 dB). The cell and its layout are unchanged. The benches whose
     sources sit at vg1 (static, static_return, code_change, offset, trim_sweep, transfer) and the
     model's input common mode follow the new vg1.
+76. **The raised vg1 left the test-mode line 12 to 25 mV under vg1** (testmode_line_mean at
+    slow_cold -24.8 mV, limit +/-20 mV; first whole `signoff run` of the new ladder on a copy).
+    The divider's levels are fractions of vdd, and Tt's Ron in the high state rises as the line
+    rises, so the 0.087 V higher vg1 took 0.2 mA from the high state and gave 0.5 mA to the low one.
+    Rup and Rsp alone could only lift the mean by taking the low state's current, and the
+    test-mode swing with it (testmode at slow, on copies: Rup 300 ohm -9.2 mV and 1.23 Vpp; Rup
+    280 and Rsp 150 ohm -9.7 mV and 1.24 Vpp; a fit of seven such runs found no pair that keeps
+    1.30 Vpp with the mean above -6 mV). A wider Sp (400 and 600 um) lifted the mean 6 to 8 mV. Tt
+    at 80 um lowers both states' Ron, and the high state's most: with Rup 312 ohm and Rsp 170 ohm
+    the mean read -5.1 to +12.0 mV and the swing 1.35 Vpp at slow, the mission bandwidth at slow
+    8.85 GHz against 8.90 and the crossed gain unchanged. Fix: Tt 80 um, Rup 330 ohm (w 11.5 um, for
+    the same current density as before) and Rsp 170 ohm, to move the mean towards the middle of the
+    window: the whole `signoff run` on a copy then read -9.7 (slow_cold) to +4.7 mV (fast) and 1.38
+    Vpp at slow, and every other row of both configurations held.
