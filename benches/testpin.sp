@@ -10,8 +10,9 @@
 * KLU, because ngspice's default solver took up to four times as long on each step of the driver.
 * pivrel 0.01: KLU's default pivoting lost the operating point at fast and slow_cold with the
 * gate-line buffer in place, and the other decks' 0.1 stopped this one's passes at an edge
-* (timestep too small at inp).
-.option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
+* (timestep too small at inp). reltol 5e-5: at 1e-4 the third pass at code 2, tt, stopped on the
+* same error at an input edge (make swing-testpin; design notes, item 77).
+.option method=gear reltol=5e-5 abstol=1e-10 klu pivrel=0.01
 .param ain1=0.08 ain2=0 ain3=0 ain4=0
 .param tselhi=0 sic=0.2
 .csparam vtselhi={vdd12}

@@ -730,3 +730,10 @@ that gave them and say whether they are schematic or extracted.
     the same current density as before) and Rsp 170 ohm, to move the mean towards the middle of the
     window: the whole `signoff run` on a copy then read -9.7 (slow_cold) to +4.7 mV (fast) and 1.38
     Vpp at slow, and every other row of both configurations held.
+77. **The test-pin bench stopped at an input edge at code 2.** With the ladder and divider of items 75
+    and 76, `make swing-testpin` (tt, codes 0 to 3) ran codes 0, 1 and 3 but stopped the third pass
+    at code 2 on 'timestep too small' at 244 ns, at node inp, at one of the 500 Mb/s input's edges;
+    the deck's pivrel 0.1 moved the stop to 112 ns. The same pass ran through with abstol 1 nA
+    (2.09% test-pin error), with the steps capped at 50 ps (1.96%) and with reltol 5e-5 (1.95%),
+    each on a copy (`signoff sim testpin --corner tt --at swing=2`). Fix: the test-pin deck runs at
+    reltol 5e-5, the tighter setting, which costs about 40% more time on its runs.
