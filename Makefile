@@ -113,8 +113,8 @@ eye: all
 
 # The configurations run side by side, the driver's first, since it is the longest, on every core,
 # and the drawn cell's on two (one on a single core). The simulation time that signoff's run folders
-# record is printed beside the verdicts, which are judged last: 1.37 hours of one core in the
-# clean-clone run of 2026-12-21, 10 minutes on 8 cores (design notes, item 54).
+# record is printed beside the verdicts, which are judged last: 1.21 hours of one core in the
+# clean-clone run of 2026-12-21, 9 minutes on 8 cores (design notes, item 54).
 CONFIGS := signoff/moorstack.toml $(filter-out signoff/moorstack.toml %.limits.toml,$(wildcard signoff/*.toml))
 CORES   := $(shell nproc)
 # pytest of meas/, signoff run of every configuration, the simulation time, the pending list

@@ -379,9 +379,8 @@ The table holds every finding in the order of the reviews.
 ==================
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow
-(``make crossed``, gain cells extracted, 2026-12-20, before the mux's pMOS gate resistor of design
-notes item 46, which moves only the mux's figures). The static edge holds everywhere, with 2 mV to
-spare at ss, 0 C, bcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
+(``make crossed``, gain cells extracted, 2026-12-21). The static edge holds everywhere, with 44 mV
+to spare at tt, bcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
 (design notes, item 44).
 
 .. list-table::
@@ -392,22 +391,22 @@ spare at ss, 0 C, bcs; the gain misses 10 dB only at ss with the low supply, 100
      - Bandwidth
      - Static edge
    * - ff, 3.135 V, 100 C, bcs
-     - 10.40 dB
-     - 10.94 GHz
-     - 1.225 V
+     - 10.51 dB
+     - 10.91 GHz
+     - 1.254 V
    * - tt, bcs
-     - 11.02 dB
-     - 11.17 GHz
-     - 1.248 V
+     - 11.08 dB
+     - 11.13 GHz
+     - 1.256 V
    * - tt, wcs
-     - 12.04 dB
-     - 9.50 GHz
-     - 1.275 V
+     - 12.05 dB
+     - 9.47 GHz
+     - 1.245 V
    * - ss, 3.135 V, 100 C, bcs
-     - 9.71 dB
-     - 10.51 GHz
-     - 1.249 V
+     - 9.70 dB
+     - 10.45 GHz
+     - 1.246 V
    * - ss, 3.135 V, 0 C, bcs
-     - 10.74 dB
-     - 10.97 GHz
-     - 1.298 V
+     - 10.73 dB
+     - 10.88 GHz
+     - 1.254 V

@@ -77,8 +77,8 @@ junction reverse bias 4.09 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68
 (limit 50%). The crossed corners (`make crossed`, extracted, 2026-12-21) meet the gain row except ss at 3.135 V
 and 100 C with bcs passives (9.70 dB; on the pending list); they are in
 the design review table. The planted layout slip that LVS cannot see is not built yet (pending
-list). CI's simulations added up to 1.37 hours of one core (209 runs) in this
-run, 10 minutes on 8 cores; `make test` prints the sum. The datasheet is
+list). CI's simulations added up to 1.21 hours of one core (219 runs) in this
+run, 9 minutes on 8 cores; `make test` prints the sum. The datasheet is
 `doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 
