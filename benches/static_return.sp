@@ -1,4 +1,4 @@
-* static_return: input held static, the first opposite edge, and the data's return nret bits later, 3.465 V
+* static_return: the data's return after a static input, 3.465 V
 * ----------------------------------------------------------------------------------------------
 
 *** Include
