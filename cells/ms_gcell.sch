@@ -62,7 +62,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Ci3p model=cap_cmim w=5.5e-6 l=5.
 C {lab_pin.sym} 1000 970 0 0 {name=l23 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {Ci3p: 47 fF cmim (5.5 um square): with Cf3 and the drawn G3 wiring the ac share of G3 is about 0.75 of the} 1090 970 0 0 0.25 0.25 {}
-T {drain, so M3 rides the first edge (extracted static edge at slow_cold: 1.304 V at 6.5 um, 1.279 V at 5.5 um, 1.296 V at 5 um)} 1090 992 0 0 0.25 0.25 {}
+T {drain, so M3 rides the first edge (extracted static edge at slow_cold on the ladder of design notes item 43: 1.304 V at 6.5 um, 1.279 V at 5.5 um, 1.296 V at 5 um)} 1090 992 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=Mbp l=0.13u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 970 0 1 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1880 1000 0 0 {name=l26 sig_type=std_logic lab=vcm}

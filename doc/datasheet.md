@@ -114,8 +114,8 @@ Verilog-A model fitted to those transistors at the same corner (*model*).
 | largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.237  | 1.200     | 1.265  | 1.264  | V    | extracted |
 | junction reverse bias, 64 ones        | <= 12      | 4.02   | 3.95   | 4.00      | 4.09   | 4.04   | V    | extracted |
 | static input, then an edge, 3.465 V   | <= 1.3     | 1.250  | 1.249  | 1.244     | 1.276  | 1.271  | V    | extracted |
-| static input, the data's return after 7 bits, 3.465 V | <= 1.3 | 1.250 | 1.242 | 1.272 | 1.276 | 1.271 | V | extracted |
-| static input, the data's return after 64 bits, 3.465 V | <= 1.3 | 1.250 | 1.249 | 1.281 | 1.278 | 1.276 | V | extracted |
+| static input, return after 7 bits     | <= 1.3     | 1.250  | 1.242  | 1.272     | 1.276  | 1.271  | V    | extracted |
+| static input, return after 64 bits    | <= 1.3     | 1.250  | 1.249  | 1.281     | 1.278  | 1.276  | V    | extracted |
 | input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.148  | 1.219  | 1.147     | 1.121  | 1.206  | V    | extracted |
 | test-mode entry, 3.465 V              | <= 1.3     | 1.210  | 1.201  | 1.200     | 1.270  | 1.269  | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278  | V    | extracted |
