@@ -15,17 +15,21 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import prbs  # noqa: E402
 
 
-def segment_points(bits, start, ui, edge):
+def segment_points(bits, start, ui, edge, hold=0):
     """PWL corners of one segment as (time, level) with level in -1, 0, +1 (units of amp/2).
 
     Bit i spans start + i ui to start + (i+1) ui. Every change of level is a linear edge of 0-100%
     time edge centred on the bit boundary, so the differential signal crosses zero on the boundary.
     The first edge starts from 0 at start (half the swing, at the same slope), and after the last
-    bit the level returns to 0 the same way, reaching it at the end of that bit.
+    bit the level returns to 0 the same way, reaching it at the end of that bit. With hold +1 the
+    source has sat at a one before start instead, and a first zero's edge is centred on start.
     """
     h = edge / 2
     lv = [1 if b else -1 for b in bits]
-    pts = [(start, 0), (start + h, lv[0])]
+    if hold:
+        pts = [(start - h, hold), (start + h, lv[0])] if lv[0] != hold else [(start, hold)]
+    else:
+        pts = [(start, 0), (start + h, lv[0])]
     for i in range(1, len(lv)):
         if lv[i] != lv[i - 1]:
             tb = start + i * ui
@@ -35,11 +39,12 @@ def segment_points(bits, start, ui, edge):
     return pts
 
 
-def waveform(bits, rate, edge, t0, segments=1, segment_time=None):
+def waveform(bits, rate, edge, t0, segments=1, segment_time=None, hold=0):
     """Corners of the whole stimulus as (time, level, segment index).
 
-    Both sources are 0 before t0. With segments K the pattern is sent again from each segment
-    start t0 + k segment_time, with amplitude parameters amp1..ampK.
+    Both sources are 0 before t0, or at a one from time 0 with hold +1 (one segment), so that the
+    operating point is solved with the input held at that level. With segments K the pattern is
+    sent again from each segment start t0 + k segment_time, with amplitude parameters amp1..ampK.
     """
     ui = 1.0 / rate
     if not 0 < edge < ui:
@@ -52,10 +57,12 @@ def waveform(bits, rate, edge, t0, segments=1, segment_time=None):
     if segments > 1 and (segment_time is None or length > segment_time * (1 + 1e-12)):
         raise ValueError(f"{len(bits)} bits last {length:g} s, longer than a segment "
                          f"({segment_time} s)")
-    pts = [] if t0 == 0 else [(0.0, 0, 0)]
+    if hold and (segments > 1 or t0 < edge):
+        raise ValueError("a held one needs one segment and t0 >= the edge time")
+    pts = [(0.0, hold, 0)] if hold else ([] if t0 == 0 else [(0.0, 0, 0)])
     for k in range(segments):
         start = t0 + k * (segment_time or 0.0)
-        for t, lv in segment_points(bits, start, ui, edge):
+        for t, lv in segment_points(bits, start, ui, edge, hold if k == 0 else 0):
             t = round(t, 15)    # a femtosecond grid, so that equal times compare equal
             if pts and t == pts[-1][0] and lv == 0 and pts[-1][1] == 0:
                 continue        # segment starts where the previous one ended at 0
@@ -85,11 +92,13 @@ def pwl_source(name, node, pts, amps, sign):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--pattern", required=True, choices=("prbs7", "prbs15", "stress64", "alt"))
+    ap.add_argument("--pattern", required=True, choices=("prbs7", "prbs15", "stress64", "zeros64", "alt"))
     ap.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
     ap.add_argument("--bits", type=int, required=True, help="bits sent (a segment)")
     ap.add_argument("--leadin", type=int, default=127,
                     help="stress64: PRBS7 bits before the 64 ones (the rest follow the zeros)")
+    ap.add_argument("--hold-one", action="store_true",
+                    help="the sources sit at a one from time 0 to the first edge (one segment)")
     ap.add_argument("--seed", type=lambda s: int(s, 0), default=None, help="PRBS seed (default: all ones)")
     ap.add_argument("--edge", type=float, required=True, help="0-100%% edge time, s")
     ap.add_argument("--t0", type=float, required=True, help="start of the first bit, s")
@@ -113,6 +122,10 @@ def main(argv=None):
             bits = prbs.prbs7(a.bits, 0x7F if a.seed is None else a.seed)
         elif a.pattern == "prbs15":
             bits = prbs.prbs15(a.bits, 0x7FFF if a.seed is None else a.seed)
+        elif a.pattern == "zeros64":
+            if a.bits < 64:
+                raise ValueError("zeros64 needs --bits >= 64")
+            bits = [0] * 64 + prbs.prbs7(a.bits - 64, 0x7F if a.seed is None else a.seed)
         elif a.pattern == "alt":
             bits = [1 - k % 2 for k in range(a.bits)]  # 1010...: the detector's best case (R1)
         else:
@@ -120,7 +133,8 @@ def main(argv=None):
             if after < 0:
                 raise ValueError(f"stress64 needs --bits >= leadin + 128 = {a.leadin + 128}")
             bits = prbs.stress64(a.leadin, after, 0x7F if a.seed is None else a.seed)
-        pts = waveform(bits, a.rate, a.edge, a.t0, a.segments, a.segment_time)
+        pts = waveform(bits, a.rate, a.edge, a.t0, a.segments, a.segment_time,
+                       1 if a.hold_one else 0)
     except ValueError as e:
         print(f"stim.py: error: {e}", file=sys.stderr)
         return 2
@@ -135,6 +149,8 @@ def main(argv=None):
            f"twice the parameter peak to peak",
            pwl_source("vstim_p", p, pts, amps, +1),
            pwl_source("vstim_n", n, pts, amps, -1), ""]
+    if a.hold_one:
+        inc[1] += "; the sources sit at a one from time 0 to the first edge"
     if a.filesource:
         # ngspice searches a long PWL from its start at every step; filesource reads on, so it
         # serves records of thousands of bits

@@ -155,3 +155,21 @@ def test_stim_refuses(tmp_path, args, reason):
     r = run_script("stim", *argv)
     assert_failed(r, reason)
     assert not (tmp_path / "x.inc").exists()
+
+
+def test_stim_zeros64_held_one(tmp_path):
+    out = tmp_path / "z"
+    r = run_script("stim", "--pattern", "zeros64", "--hold-one", "--rate", "16e9", "--bits", "80",
+                   "--edge", "15e-12", "--t0", "0.5e-9", "--amp", "ain", "--nodes", "sp", "sn",
+                   "--out", str(out))
+    assert r.returncode == 0, r.stderr
+    bits = open(f"{out}.bits").read().splitlines()[2]
+    assert bits == "0" * 64 + "".join(map(str, prbs.prbs7(16)))
+    t, v, _ = read_pwl(f"{out}.inc", "vstim_p")
+    tn, vn, _ = read_pwl(f"{out}.inc", "vstim_n")
+    np.testing.assert_array_equal(v, -vn)
+    # a one from time 0 (the operating point), the first zero's edge centred on t0
+    assert t[0] == 0 and v[0] == 1
+    assert np.interp(0.5e-9 - 7.5e-12, t, v) == 1 and abs(np.interp(0.5e-9, t, v)) < 1e-9
+    centres = 0.5e-9 + (np.arange(80) + 0.5) / 16e9
+    np.testing.assert_array_equal(np.interp(centres, t, v), [1 if b == "1" else -1 for b in bits])
