@@ -34,7 +34,7 @@ cmeter tpin 0 100p
 * As static: the input is DC-coupled at one bit (vg1 +/- 0.3 V EMF through 50 ohm, halved by the
 * termination), so that the operating point is the state after an infinitely long run at the old
 * code. It flips at tcode + tedge.
-.param vg1n={0.505*vdd}
+.param vg1n={0.51*vdd}
 .param tflip={tcode + tedge}
 vsp sp 0 pwl(0 {vg1n+0.3} {tflip} {vg1n+0.3} {tflip+15p} {vg1n-0.3})
 vsn sn 0 pwl(0 {vg1n-0.3} {tflip} {vg1n-0.3} {tflip+15p} {vg1n+0.3})

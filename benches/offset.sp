@@ -11,9 +11,9 @@
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 
 *** Force
-* The DC-coupled sources start at the ladder's 0.505 vdd, so that they do not pull vg1.
-vip sp 0 dc {0.505*vdd}
-vin sn 0 dc {0.505*vdd}
+* The DC-coupled sources start at the ladder's 0.51 vdd, so that they do not pull vg1.
+vip sp 0 dc {0.51*vdd}
+vin sn 0 dc {0.51*vdd}
 rsp sp inp 50
 rsn sn inn 50
 * mission mode

@@ -87,7 +87,7 @@ sub('spice/moorstack.spice', r'^(xcell1 .*) ms_gcell$', r'\1 ms_gcell_planted', 
       variant no_bleed "sub('$gcell', r'^(XMb[pn] .*)$', r'* \1', 2)"
       variant no_cm_network "sub('$gcell', r'^(XRc[pn] .*|XCcm .*)$', r'* \1', 3)
 sub('$gcell', r'^(XMb[pn] \S+) vcm ', r'\1 vcmx ', 2)
-sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.505*vdd}\n.ends', 1)"
+sub('$gcell', r'^\.ends', 'vcmx vcmx vss {0.51*vdd}\n.ends', 1)"
       variant no_wire_loads "sub('$gcell', r'^(XW\S+ .*)$', r'* \1')"
       variant ideal_lines "$lossless
 $mux_short"

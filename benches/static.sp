@@ -13,7 +13,7 @@
 *** Force
 * The input is DC-coupled at one bit (vg1 +/- 0.3 V EMF through 50 ohm, halved by the termination),
 * so that the operating point is the state after an infinitely long run. It flips at 1 ns.
-.param vg1n={0.505*vdd}
+.param vg1n={0.51*vdd}
 vsp sp 0 pwl(0 {vg1n+0.3} 1n {vg1n+0.3} 1.015n {vg1n-0.3})
 vsn sn 0 pwl(0 {vg1n-0.3} 1n {vg1n-0.3} 1.015n {vg1n+0.3})
 rsp sp inp 50

@@ -16,7 +16,7 @@
 * As static: the input is DC-coupled at one bit (vg1 +/- 0.3 V EMF through 50 ohm, halved by the
 * termination), so that the operating point is the state after an infinitely long run. It flips at
 * 1 ns and returns at tret, 15 ps edges.
-.param vg1n={0.505*vdd}
+.param vg1n={0.51*vdd}
 vsp sp 0 pwl(0 {vg1n+0.3} 1n {vg1n+0.3} 1.015n {vg1n-0.3} {tret} {vg1n-0.3} {tret+15p} {vg1n+0.3})
 vsn sn 0 pwl(0 {vg1n-0.3} 1n {vg1n-0.3} 1.015n {vg1n+0.3} {tret} {vg1n+0.3} {tret+15p} {vg1n-0.3})
 rsp sp inp 50

@@ -12,7 +12,7 @@
 
 *** Force
 * common mode and differential EMF, 50 ohm a side, DC-coupled
-vcm cm 0 dc {0.505*vdd}
+vcm cm 0 dc {0.51*vdd}
 vdm dm 0 dc 0
 bsp sp 0 v = v(cm) + v(dm)/2
 bsn sn 0 v = v(cm) - v(dm)/2
@@ -30,7 +30,7 @@ rop op 0 50
 ron on 0 50
 
 .control
-* the common mode moves to the vg1 of a first operating point at 0.505 vdd, so the sweep does not
+* the common mode moves to the vg1 of a first operating point at 0.51 vdd, so the sweep does not
 * pull the ladder
 op
 let vg1 = v(xdut.vg1)

@@ -11,9 +11,9 @@
 *** Force
 * the application's input: 50 ohm sources through the bench's 100 nF blocks, at rest. rcp and rcn
 * short the blocks for the DC-coupled step (altered to 1 mohm), with each source at the ladder's
-* 0.505 vdd so that it does not pull vg1.
-vip sp 0 {0.505*vdd}
-vin sn 0 {0.505*vdd}
+* 0.51 vdd so that it does not pull vg1.
+vip sp 0 {0.51*vdd}
+vin sn 0 {0.51*vdd}
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n

@@ -40,20 +40,22 @@ C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
 T {Rl3: 1.06 kohm rppd, vdd to vg3 (0.032 of 33 kohm, 0.1 mA): vg3 = 0.968 vdd, 3.19 V at 3.3 V, the reference of the} 190 655 0 0 0.25 0.25 {}
 T {gain cell's G3 divider: high, so G3 rides a drain lifted after a static input and M3 keeps its share when M1} 190 677 0 0 0.25 0.25 {}
-T {turns on under it (static_return at slow_cold: 1.336 V with the ladder at 0.48, 0.785 and 0.92 vdd, 1.281 V here)} 190 699 0 0 0.25 0.25 {}
+T {turns on under it (static_return at slow_cold: 1.336 V with the ladder at 0.48, 0.785 and 0.92 vdd, 1.283 V here)} 190 699 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=18.374e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 655 0 0 {name=l11 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 715 0 0 {name=l12 sig_type=std_logic lab=vg2}
 T {Rl2: 4.82 kohm rppd, vg3 to vg2 (0.146): vg2 = 0.822 vdd, 2.71 V at 3.3 V: with vg3, M2 and M3 of the off stack} 1090 655 0 0 0.25 0.25 {}
 T {share the lifted drain so that each keeps 0.07 V (M2) and 0.2 V (M3) for the rise of its Vgs when M1 turns on} 1090 677 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=40.217e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=39.578e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 655 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1900 715 0 0 {name=l14 sig_type=std_logic lab=vg1}
-T {Rl1: 10.46 kohm rppd, vg2 to vg1 (0.317)} 1990 655 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=64.232e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rl1: 10.30 kohm rppd, vg2 to vg1 (0.312): no wider, because after a static input that the 100 nF blocks} 1990 655 0 0 0.25 0.25 {}
+T {have taken up, a zero turns M1 fully off, its drain climbs towards G2 less M2's threshold, and M1's Vds at} 1990 677 0 0 0.25 0.25 {}
+T {the next one follows vg2 - vg1 (charged_return at fast_hot, Ccm on vss: 1.326 V at 0.317, 1.310 V at 0.312)} 1990 699 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=64.871e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 875 0 0 {name=l15 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 100 935 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {Rl0: 16.67 kohm rppd, vg1 to vss (0.505): vg1 = 0.505 vdd, 1.67 V at 3.3 V, high so that the tail} 190 875 0 0 0.25 0.25 {}
+T {Rl0: 16.84 kohm rppd, vg1 to vss (0.510): vg1 = 0.51 vdd, 1.68 V at 3.3 V, high so that the tail} 190 875 0 0 0.25 0.25 {}
 T {node sits near 0.95 V and takes a share of the excursion after a static input (0.48 vdd left 3.55 V} 190 897 0 0 0.25 0.25 {}
 T {for the three devices of the lifted off stack at slow_cold, 0.06 V more)} 190 919 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 905 0 0 {name=Cg3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}

@@ -34,11 +34,11 @@ C {sg13g2_pr/rppd.sym} 1900 1055 0 0 {name=Rs1 w=1e-6 l=48.25e-6 model=rppd body
 C {lab_pin.sym} 1900 1025 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1085 0 0 {name=l6 sig_type=std_logic lab=vmh}
 T {Rs1: 12.54 kohm rppd, vdd to vmh (0.38 of the string): vmh = 0.62 vdd, the mission pMOS gates in test mode,} 1990 1025 0 0 0.25 0.25 {}
-T {0.115 vdd above vg1, so the line's swing and ringing stay far from 1.25 V} 1990 1047 0 0 0.25 0.25 {}
+T {0.11 vdd above vg1, so the line's swing and ringing stay far from 1.25 V} 1990 1047 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 1275 0 0 {name=Rs2 w=1e-6 l=35.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1245 0 0 {name=l7 sig_type=std_logic lab=vmh}
 C {lab_pin.sym} 100 1305 0 0 {name=l8 sig_type=std_logic lab=vml}
-T {Rs2: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gates in test mode, 0.165 vdd below vg1} 190 1245 0 0 0.25 0.25 {}
+T {Rs2: 9.24 kohm rppd (0.28): vml = 0.34 vdd, the mission nMOS gates in test mode, 0.17 vdd below vg1} 190 1245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 1275 0 0 {name=Rs3 w=1e-6 l=43.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1245 0 0 {name=l9 sig_type=std_logic lab=vml}
 C {lab_pin.sym} 1000 1305 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -234,7 +234,7 @@ C {sg13g2_pr/rppd.sym} 100 3915 0 0 {name=Rsp w=16e-6 l=10.25e-6 model=rppd body
 C {lab_pin.sym} 100 3885 0 0 {name=l121 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 100 3945 0 0 {name=l122 sig_type=std_logic lab=odp}
 T {Rsp: 170 ohm rppd, w 16 um (7 mA): with Od on, the line returns 3 mA (vg1 - 0.15 V). Rup, Rsp and Tt balance} 190 3885 0 0 0.25 0.25 {}
-T {the line's mean at vg1 (0.505 vdd) against Tt, whose Ron is higher in the high state (testmode: -9.7 to +4.7 mV over the corners)} 190 3907 0 0 0.25 0.25 {}
+T {the line's mean at vg1 (0.51 vdd) against Tt, whose Ron is higher in the high state (testmode: -13.8 to +0.9 mV over the corners)} 190 3907 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 3915 0 0 {name=Rsn w=16e-6 l=10.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3885 0 0 {name=l123 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1000 3945 0 0 {name=l124 sig_type=std_logic lab=odn}

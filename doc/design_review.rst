@@ -371,16 +371,22 @@ The table holds every finding in the order of the reviews.
    * - Return after a static input
      - M1 turns on under a lifted drain: 1.336 V, slow_cold.
      - high
-     - Ladder 0.505, 0.822, 0.968 vdd; Tt 80 um (design notes, items 75 and 76).
+     - Ladder 0.51, 0.822, 0.968 vdd; Tt 80 um (design notes, items 75, 76 and 78).
      - Row static_return, 7 and 64 bits.
-     - 1.281 V, slow_cold. Met.
+     - 1.283 V, slow_cold. Met.
+   * - Data after a charged input block
+     - M1's Vds 1.326 V at fast_hot.
+     - medium
+     - Ccm on the tail node; vg1 0.51 vdd (design notes, item 78).
+     - Row charged_return.
+     - 1.287 V, fast_hot. Met.
 
 3. Crossed corners
 ==================
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow
-(``make crossed``, gain cells extracted, 2026-12-21). The static edge holds everywhere, with 44 mV
-to spare at tt, bcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
+(``make crossed``, gain cells extracted, 2026-12-21). The static edge holds everywhere, with 57 mV
+to spare at tt, wcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
 (design notes, item 44).
 
 .. list-table::
@@ -392,21 +398,21 @@ to spare at tt, bcs; the gain misses 10 dB only at ss with the low supply, 100 C
      - Static edge
    * - ff, 3.135 V, 100 C, bcs
      - 10.51 dB
-     - 10.91 GHz
-     - 1.254 V
+     - 10.92 GHz
+     - 1.241 V
    * - tt, bcs
-     - 11.08 dB
-     - 11.13 GHz
-     - 1.256 V
+     - 11.09 dB
+     - 11.14 GHz
+     - 1.241 V
    * - tt, wcs
      - 12.05 dB
      - 9.47 GHz
-     - 1.245 V
+     - 1.243 V
    * - ss, 3.135 V, 100 C, bcs
-     - 9.70 dB
-     - 10.45 GHz
-     - 1.246 V
+     - 9.71 dB
+     - 10.46 GHz
+     - 1.231 V
    * - ss, 3.135 V, 0 C, bcs
-     - 10.73 dB
-     - 10.88 GHz
-     - 1.254 V
+     - 10.74 dB
+     - 10.89 GHz
+     - 1.241 V

@@ -290,9 +290,10 @@ straps M2.x2n M3.x2n $trunks 3 4
 # that both ends of a chain are at the bottom; there each end drops in Metal2
 # to its Metal3 line. Lines and row buses reach the gate networks' M4 tracks,
 # right of the rows. The MIM capacitors are stacked right of the tracks, their
-# top plates brought over to the tracks in TopMetal1.
+# top plates brought over to the tracks in TopMetal1. The tail node s has a
+# track of its own beside vss, for Ccm's bottom plate.
 
-set track_nets {g3p g2p gp vcm gn g2n g3n vss}
+set track_nets {g3p g2p gp vcm gn g2n g3n s vss}
 set x_track [expr {$half + 2.0}]
 foreach n $track_nets {
     dict set track_x $n $x_track
@@ -372,7 +373,7 @@ foreach n $line_nets {
 }
 
 # ---- row buses to the tracks ----
-foreach key {M1.gp M1.gn M1.vcm M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
+foreach key {M1.gp M1.gn M1.vcm M1.s M2.g2p M2.g2n M3.g3p M3.g3n rail.vss} {
     set n [lindex [split $key .] 1]
     to_track $key [dict get $track_x $n]
     track_reach $n [lindex [dict get $bus_y $key] 0]
@@ -410,23 +411,25 @@ foreach {net gate} {dn g3p dp g3n} {
     rect via3 [expr {$xd - 0.1}] [expr {$yg - 0.1}] [expr {$xd + 0.1}] [expr {$yg + 0.1}]
 }
 
-# ---- MIM capacitors: bottom plates on vss, top plates to the tracks ----
+# ---- MIM capacitors: bottom plates on vss (Ccm's on s), top plates to the tracks ----
 set x_cap_left [expr {$x_vss + 2.0}]
 # C_i3 are the most sensitive to wiring capacitance: they go on top, nearest their resistors
 set y [expr {$rail_y - 1.25}]
-foreach c [list [list Ci2p $Ci2_w $Ci2_l g2p] [list Ccm $Ccm_w $Ccm_l vcm] [list Ci2n $Ci2_w $Ci2_l g2n] \
-                [list Ci3p $Ci3_w $Ci3_l g3p] [list Ci3n $Ci3_w $Ci3_l g3n]] {
-    lassign $c name w l net
+foreach c [list [list Ci2p $Ci2_w $Ci2_l g2p vss] [list Ccm $Ccm_w $Ccm_l vcm s] [list Ci2n $Ci2_w $Ci2_l g2n vss] \
+                [list Ci3p $Ci3_w $Ci3_l g3p vss] [list Ci3n $Ci3_w $Ci3_l g3n vss]] {
+    lassign $c name w l net bot
     set hx [expr {$w / 2.0 + 0.6}]
     set hy [expr {$l / 2.0 + 0.6}]
     set xc [expr {$x_cap_left + $hx}]
     set yc [expr {$y + $hy}]
     place sg13g2::cap_cmim $name $xc $yc [list w $w l $l]
 
-    # bottom plate over the vss track
-    rect metal5 [expr {$x_vss - 0.9}] [expr {$yc - $hy}] [expr {$xc - $hx + 0.1}] [expr {$yc + $hy}]
-    rect via4 [expr {$x_vss - 0.5}] [expr {$yc - $hy + 0.3}] [expr {$x_vss + 0.5}] [expr {$yc + $hy - 0.3}]
-    track_reach vss $yc
+    # bottom plate over its track (vss, or s left of it, passed over without a via)
+    set xb [dict get $track_x $bot]
+    set hv [expr {$bot eq "vss" ? 0.5 : $track_w / 2.0 - 0.1}]
+    rect metal5 [expr {$xb - 0.9}] [expr {$yc - $hy}] [expr {$xc - $hx + 0.1}] [expr {$yc + $hy}]
+    rect via4 [expr {$xb - $hv}] [expr {$yc - $hy + 0.3}] [expr {$xb + $hv}] [expr {$yc + $hy - 0.3}]
+    track_reach $bot $yc
 
     # top plate to its track: TopMetal1, TopVia1, a Metal5 island, Via4
     set xt [dict get $track_x $net]

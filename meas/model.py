@@ -207,7 +207,7 @@ def main():
     p, rms_db, band = fit_response(f, gdb)
     gm, isat, vos, rms_i = fit_tanh(vpin, idiff)
     knee = isat / abs(gm)
-    write_model(folder, p, knee, vos, 0.505 * vdd)
+    write_model(folder, p, knee, vos, 0.51 * vdd)
 
     # model
     shutil.copy(os.path.join(ROOT, "benches", "model_ac.sp"), folder)

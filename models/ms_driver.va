@@ -18,7 +18,7 @@ module ms_driver(inp, inn, outp, outn, vdd, vss);
     parameter real fz    = 15e9    from (0:inf);   // peaking zero, Hz
     parameter real vknee = 0.5     from (0:inf);   // input-referred tanh knee, V
     parameter real vos   = 0.0;                    // input offset, V
-    parameter real vcm   = 1.667   from (0:inf);   // input common mode (vg1 = 0.505 vdd at 3.3 V), V
+    parameter real vcm   = 1.683   from (0:inf);   // input common mode (vg1 = 0.51 vdd at 3.3 V), V
     parameter real rin   = 50      from (0:inf);   // input termination a side, ohm
     parameter real rout  = 50      from (0:inf);   // back termination a side, ohm
 

@@ -737,3 +737,54 @@ that gave them and say whether they are schematic or extracted.
     (2.09% test-pin error), with the steps capped at 50 ps (1.96%) and with reltol 5e-5 (1.95%),
     each on a copy (`signoff sim testpin --corner tt --at swing=2`). Fix: the test-pin deck runs at
     reltol 5e-5, the tighter setting, which costs about 40% more time on its runs.
+
+## Data after a static input that the input blocks have taken up
+
+78. **Data after a static input that the 100 nF blocks had taken up overstressed M1 at every
+    corner.** Bench charged_return (row charged_return) solves the operating point with the source
+    at a one, as after an idle of tens of microseconds, then sends 64 zeros and 127 bits of PRBS7
+    at 16 Gb/s through the blocks. On the ladder of item 75 it read 1.311 (slow_cold) to 1.326 V
+    (fast_hot), each Vds of M1p in the first cell at the first one after a run of zeros within the
+    PRBS7 (signoff sim, gain cells extracted). Cause, read off the waveforms at fast: with the blocks
+    charged, a one puts both pins at vg1 and a zero puts them 0.3 V a side from it, twice the
+    excursion of running data. During a zero the tail node rides the n gate (1.12 to 1.16 V), M1p
+    is fully off, the bleed's Vgs (the gate line's common mode less the tail node) falls from 0.73
+    to 0.63 V, and x1p climbs to G2 less M2's Vgs at the bleed's current (2.38 V, G2 itself pulled
+    up 0.08 V by x1p and x2p). M1p already holds 1.27 V there; at the next one the tail node falls
+    0.11 V in 20 ps before x1p follows, and the peak reads 1.32 V. Levers, each on a copy
+    (charged_return at fast_hot; static_return at slow_cold, 7 bits; ac at slow and at the crossed
+    ss, 3.135 V, 100 C, bcs corner):
+
+    | change                                         | view       | charged_return | static_return | gain slow | gain ss bcs hot |
+    |------------------------------------------------|------------|---------------:|--------------:|----------:|----------------:|
+    | as built                                       | schematic  |        1.357 V |       1.313 V |  10.68 dB |         9.65 dB |
+    | bleed 4 fingers (was 2)                        | schematic  |        1.311 V |       1.274 V |  10.25 dB |         9.23 dB |
+    | bleed 3 fingers                                | schematic  |        1.333 V |       1.293 V |           |                 |
+    | bleed 1 finger, gate on the opposite input     | schematic  |        1.315 V |       1.287 V |  10.50 dB |         9.47 dB |
+    | Ccm from the bleed gates to the tail node      | schematic  |        1.335 V |       1.316 V |  10.68 dB |         9.65 dB |
+    | as built                                       | extracted  |        1.326 V |       1.272 V |  10.72 dB |         9.70 dB |
+    | Ccm to the tail node                           | extracted  |        1.303 V |               |           |                 |
+    | vg1 0.51 vdd                                   | extracted  |        1.310 V |               |           |                 |
+    | vg1 0.515 vdd                                  | extracted  |        1.295 V |       1.272 V |           |                 |
+    | vg1 0.52 vdd                                   | extracted  |        1.280 V |       1.273 V |           |                 |
+    | vg1 0.515 vdd, Ccm to the tail node            | extracted  |        1.272 V |       1.275 V |           |                 |
+    | vg1 0.51 vdd, Ccm to the tail node (adopted)   | extracted  |        1.287 V |       1.274 V |  10.72 dB |         9.71 dB |
+
+    (The schematic reads M1 and M2 high, because it has no G3 wiring; blanks were not run. The row
+    "Ccm to the tail node" edited the extraction's Ccm terminal; the two rows below it with Ccm are
+    drawn.) A wider bleed takes its current from M1 at balance, and the cross-coupled bleed
+    subtracts its transconductance from M1's, so both cost the crossed corner more than 0.1 dB.
+    Ccm on the tail node lets the bleed gates ride the tail node's steps, so each bleed keeps the
+    Vgs of its time-averaged state (0.68 V at fast_hot, schematic) through a run of zeros, and costs no differential gain:
+    the gates are still held at the line's common mode in dc. vg1 takes the rest: x1p's height
+    follows vg2 and the tail node's low follows vg1, so a higher vg1 lowers M1's share while M2's
+    and M3's stay. At 0.52 the input mux's test gate (Tmpn, gs) read 1.289 V at slow at the first
+    zero; at 0.515 the test-mode line mean read -17.9 mV at slow_cold (limit +/-20), and with Ccm
+    on the tail node the test-pin deck at fast and fast_hot and imux_idle at tt stopped on
+    'timestep too small' at inp (the same decks ran through at 0.515 with Ccm on vss, and at 0.51
+    with Ccm on the tail node). Fix: Ccm's bottom plate on the tail node s (a track of its own in
+    the drawn cell, beside vss) and the ladder at vg1 0.51 vdd (Rl0 16.84, Rl1 10.30 kohm; vg2 and
+    vg3 unchanged). The whole `signoff run` on a copy then read charged_return 1.260 (slow_cold) to
+    1.287 V (fast_hot), the input mux 1.277 V at slow, static_return 1.283 V (slow_cold, 64 bits,
+    M3), the test-mode line mean -13.8 to +0.9 mV, gain 10.72 dB and bandwidth 8.85 GHz at slow,
+    and every other row of both configurations held.
