@@ -1,4 +1,4 @@
-* charged_return: data after a static input that the DC blocks have taken up, 3.465 V
+* charged_return: data after charged input blocks, 3.465 V
 * ----------------------------------------------------------------------------------------------
 
 *** Include
@@ -7,15 +7,16 @@
 .include ../build/stim/charged_return.inc
 
 *** Options and parameters
-* KLU at pivrel 0.1, as stress64; no interp, so that the raw file keeps every step of a peak
+* KLU at pivrel 0.1, as stress64, and no interp, so that the raw file keeps every step of a peak
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.1
 .param ain=0.6
 
 *** Force
 * 600 mVpp differential through 50 ohm and the datasheet's 100 nF DC blocks. The operating point is
-* solved with the source at its one, so each block holds the one's level less vg1: the state after
-* an idle of tens of microseconds (the blocks' 100 nF x 100 ohm is 10 us). A zero then puts the pins
-* 0.3 V a side from vg1, twice the excursion of running data, and a one puts them back at vg1.
+* solved with the source at its one, so each block holds the one's level less vg1, which is the
+* state after an idle of tens of microseconds (the blocks' 100 nF x 100 ohm is 10 us). A zero then
+* puts the pins 0.3 V a side from vg1, twice the excursion of running data, and a one puts them
+* back at vg1.
 rsp sp spr 50
 rsn sn snr 50
 cbp spr inp 100n

@@ -49,7 +49,7 @@ T {share the lifted drain so that each keeps 0.07 V (M2) and 0.2 V (M3) for the 
 C {sg13g2_pr/rppd.sym} 1900 685 0 0 {name=Rl1 w=1e-6 l=39.578e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 655 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1900 715 0 0 {name=l14 sig_type=std_logic lab=vg1}
-T {Rl1: 10.30 kohm rppd, vg2 to vg1 (0.312): no wider, because after a static input that the 100 nF blocks} 1990 655 0 0 0.25 0.25 {}
+T {Rl1: 10.30 kohm rppd, vg2 to vg1 (0.312), no wider because after a static input that the 100 nF blocks} 1990 655 0 0 0.25 0.25 {}
 T {have taken up, a zero turns M1 fully off, its drain climbs towards G2 less M2's threshold, and M1's Vds at} 1990 677 0 0 0.25 0.25 {}
 T {the next one follows vg2 - vg1 (charged_return at fast_hot, Ccm on vss: 1.326 V at 0.317, 1.310 V at 0.312)} 1990 699 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 905 0 0 {name=Rl0 w=1e-6 l=64.871e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
