@@ -191,6 +191,7 @@ The table holds every finding in the order of the reviews.
      - high
      - vg1 0.48 vdd (tail node about 0.9 V), vg2 0.785 vdd, the G3 reference at 0.8925 vdd; the mux
        rails and the test divider's mean follow vg1; the tails at 1:91 to keep the excursion down.
+       The ladder now stands at vg1 0.51, vg2 0.822 and vg3 0.968 vdd (design notes, items 75 and 78).
      - Row static_edge; recorded run ``benches/review.sh r18`` (the first cut's ladder in a copy).
      - ``benches/review.sh r18`` (tt, 3.465 V): gain cells 1.256 V with the raised ladder, 1.687 V with the first cut's ladder in the same cells (the mux, whose rails follow the raised vg1, reads 1.740 V there). static_edge: see R3.
    * - R19
@@ -366,8 +367,8 @@ The table holds every finding in the order of the reviews.
        fully (design notes, item 60).
      - Rows swing_step_min (>= 1 dB) and swing_step_max (<= 2 dB) at every corner, from
        benches/swing_steps.sp (a 2 GHz square at each code, alterparam).
-     - tt: 0.846, 0.719 and 0.610, steps 1.42 to 1.45 dB; every corner 1.32 dB (fast_hot) to
-       1.52 dB (fast) (signoff run, 2026-12-21, extracted cells). Met.
+     - tt: 0.847, 0.719 and 0.611, steps 1.41 to 1.45 dB; every corner 1.29 dB (fast_hot) to
+       1.51 dB (fast) (signoff run, CI clone, 2026-12-21, extracted cells). Met.
    * - Return after a static input
      - M1 turns on under a lifted drain: 1.336 V, slow_cold.
      - high
