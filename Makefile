@@ -38,7 +38,7 @@ build/netlists/cells.spice: $(NETS)
 	  for c in $(CELLS); do echo ".include $$c.spice"; done; } > $@
 
 # Bench stimuli: PRBS7 at 16 Gb/s (600 mVpp), the 64-ones stress pattern, 64 zeros after a held one
-# (30 ps edges, the conditions of the row charged_return), 500 Mb/s test-pin segments.
+# then PRBS7, 64 ones and 32 zeros (30 ps edges, the conditions of the row charged_return), 500 Mb/s test-pin segments.
 stim: build/stim/prbs16g.inc build/stim/stress64.inc build/stim/charged_return.inc build/stim/testpin.inc \
   build/stim/testmode.inc
 build/stim/prbs16g.inc: meas/stim.py meas/prbs.py
@@ -46,7 +46,7 @@ build/stim/prbs16g.inc: meas/stim.py meas/prbs.py
 build/stim/stress64.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern stress64 --rate 16e9 --bits 335 --edge 15e-12 --t0 1e-9 --amp ain --nodes sp sn --out build/stim/stress64
 build/stim/charged_return.inc: meas/stim.py meas/prbs.py
-	$(PYTHON) meas/stim.py --pattern zeros64 --hold-one --rate 16e9 --bits 191 --edge 30e-12 --t0 0.5e-9 --amp ain --nodes sp sn --out build/stim/charged_return
+	$(PYTHON) meas/stim.py --pattern zeros64 --hold-one --rate 16e9 --bits 287 --ones-after 64 --zeros-after 32 --edge 30e-12 --t0 0.5e-9 --amp ain --nodes sp sn --out build/stim/charged_return
 # testmode: the logic sends the bits; only the .bits file (PRBS7 from the seed 7'h7F, 500 Mb/s) is read
 build/stim/testmode.inc: meas/stim.py meas/prbs.py
 	$(PYTHON) meas/stim.py --pattern prbs7 --rate 500e6 --bits 254 --edge 50e-12 --t0 20e-9 --amp ain --nodes sp sn --out build/stim/testmode

@@ -3,7 +3,7 @@
 
 *** Include
 .include dut.inc
-* a one from time 0, then 64 zeros from 0.5 ns and 127 bits of PRBS7, 30 ps edges
+* a one from time 0, then 64 zeros from 0.5 ns, 127 bits of PRBS7, 64 ones and 32 zeros, 30 ps edges
 .include ../build/stim/charged_return.inc
 
 *** Options and parameters
@@ -39,7 +39,7 @@ ron on 0 50
 set xtrtol=7
 listing e > listing.txt
 save allv
-tran 2p 12.5n
+tran 2p 18.5n
 write charged_return.raw allv
 .endc
 .end

@@ -97,6 +97,10 @@ def main(argv=None):
     ap.add_argument("--bits", type=int, required=True, help="bits sent (a segment)")
     ap.add_argument("--leadin", type=int, default=127,
                     help="stress64: PRBS7 bits before the 64 ones (the rest follow the zeros)")
+    ap.add_argument("--ones-after", type=int, default=0,
+                    help="zeros64: ones sent after the PRBS7 bits (counted in --bits)")
+    ap.add_argument("--zeros-after", type=int, default=0,
+                    help="zeros64: zeros sent after those ones (counted in --bits)")
     ap.add_argument("--hold-one", action="store_true",
                     help="the sources sit at a one from time 0 to the first edge (one segment)")
     ap.add_argument("--seed", type=lambda s: int(s, 0), default=None, help="PRBS seed (default: all ones)")
@@ -123,9 +127,11 @@ def main(argv=None):
         elif a.pattern == "prbs15":
             bits = prbs.prbs15(a.bits, 0x7FFF if a.seed is None else a.seed)
         elif a.pattern == "zeros64":
-            if a.bits < 64:
-                raise ValueError("zeros64 needs --bits >= 64")
-            bits = [0] * 64 + prbs.prbs7(a.bits - 64, 0x7F if a.seed is None else a.seed)
+            n = a.bits - 64 - a.ones_after - a.zeros_after
+            if n < 0 or a.ones_after < 0 or a.zeros_after < 0:
+                raise ValueError("zeros64 needs --bits >= 64 + ones after + zeros after")
+            bits = [0] * 64 + prbs.prbs7(n, 0x7F if a.seed is None else a.seed) \
+                + [1] * a.ones_after + [0] * a.zeros_after
         elif a.pattern == "alt":
             bits = [1 - k % 2 for k in range(a.bits)]  # 1010...: the detector's best case (R1)
         else:

@@ -157,6 +157,20 @@ def test_stim_refuses(tmp_path, args, reason):
     assert not (tmp_path / "x.inc").exists()
 
 
+def test_stim_zeros64_ones_and_zeros_after(tmp_path):
+    out = tmp_path / "z"
+    r = run_script("stim", "--pattern", "zeros64", "--hold-one", "--rate", "16e9", "--bits", "100",
+                   "--ones-after", "12", "--zeros-after", "4", "--edge", "30e-12", "--t0", "0.5e-9",
+                   "--amp", "ain", "--nodes", "sp", "sn", "--out", str(out))
+    assert r.returncode == 0, r.stderr
+    bits = open(f"{out}.bits").read().splitlines()[2]
+    assert bits == "0" * 64 + "".join(map(str, prbs.prbs7(20))) + "1" * 12 + "0" * 4
+    r = run_script("stim", "--pattern", "zeros64", "--rate", "16e9", "--bits", "90",
+                   "--ones-after", "20", "--zeros-after", "10", "--edge", "30e-12", "--t0", "0",
+                   "--amp", "ain", "--nodes", "sp", "sn", "--out", str(tmp_path / "y"))
+    assert r.returncode == 2 and "zeros64 needs" in r.stderr
+
+
 def test_stim_zeros64_held_one(tmp_path):
     out = tmp_path / "z"
     r = run_script("stim", "--pattern", "zeros64", "--hold-one", "--rate", "16e9", "--bits", "80",
