@@ -49,7 +49,7 @@ ron on 0 100
 * the cell is read from its own device listing
 listing e > listing.txt
 * the nets of the cell's devices (meas/stress.py reads every terminal of every device)
-save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n
+save gp gn dp dn vg2 vg3 vt xcell.s xcell.st xcell.x1p xcell.x1n xcell.x2p xcell.x2n
 + xcell.g2p xcell.g2n xcell.g3p xcell.g3n xcell.vcm
 * Steps of at most 20 ps after the edge, which sets its own. Every computed point is written,
 * because ngspice's interp drops points once a step is longer than the print step.

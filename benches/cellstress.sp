@@ -50,7 +50,7 @@ ron on 0 100
 * the cell is read from its own device listing
 listing e > listing.txt
 * the nets of the cell's devices (meas/stress.py reads every terminal of every device)
-save gp gn dp dn vg2 vg3 vt xcell.s xcell.x1p xcell.x1n xcell.x2p xcell.x2n
+save gp gn dp dn vg2 vg3 vt xcell.s xcell.st xcell.x1p xcell.x1n xcell.x2p xcell.x2n
 + xcell.g2p xcell.g2n xcell.g3p xcell.g3n xcell.vcm
 tran 2p 14n
 write cellstress.raw

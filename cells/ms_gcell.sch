@@ -18,11 +18,11 @@ C {iopin.sym} -600 390 0 0 {name=p6 lab=vg3}
 C {iopin.sym} -600 420 0 0 {name=p7 lab=vt}
 C {iopin.sym} -600 450 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=Mt l=0.2u w=5u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=s}
+C {lab_pin.sym} 120 530 0 1 {name=l1 sig_type=std_logic lab=st}
 C {lab_pin.sym} 80 560 0 0 {name=l2 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 120 590 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 560 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mt: tail, 42 fingers of 5 um / 0.2 um, 1:92 of the bias diode (12.9 mA at tt, 14.6 mA at fast_hot with Rk);} 190 530 0 0 0.25 0.25 {}
+T {Mt: tail, 42 fingers of 5 um / 0.2 um, 1:92 of the bias diode (ac bench: 12.9 mA at tt, 15.0 mA at fast_hot with Rk);} 190 530 0 0 0.25 0.25 {}
 T {L 0.2 um for output resistance at Vds 0.9 V. 44 fingers bought 0.25 dB and cost 24 mV of static edge at slow_cold} 190 552 0 0 0.25 0.25 {}
 T {(ac and static, schematic)} 190 574 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M1p l=0.13u w=5u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
@@ -143,3 +143,12 @@ C {sg13g2_pr/cap_cmim.sym} 100 2980 0 0 {name=Cf3n model=cap_cmim w=11e-6 l=11e-
 C {lab_pin.sym} 100 2950 0 0 {name=lx13 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 100 3010 0 0 {name=lx14 sig_type=std_logic lab=dp}
 T {Cf3n: as Cf3p} 190 2950 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1000 2980 0 0 {name=Rt w=3e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 1000 2950 0 0 {name=lx17 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1000 3010 0 0 {name=lx18 sig_type=std_logic lab=st}
+T {Rt: tail resistor, 4 rsil bars of 3 um x 9 um in parallel, 6.0 ohm at 27 C (7 ohm/sq, +3100 ppm/K), tail node s to Mt's drain st.} 1090 2950 0 0 0.25 0.25 {}
+T {Mt's Vds is s less the tail current times Rt. At code 0 a charged input block lifts one gate 0.36 V over vg1, and s follows it less} 1090 2972 0 0 0.25 0.25 {}
+T {code 0's smaller Vgs: Rt takes 57 mV off Mt (charged_return at code 0, fast_hot, extracted: Mt 1.277 V where s reaches 1.335 V).} 1090 2994 0 0 0.25 0.25 {}
+T {s, and so M1 to M3, are unchanged. At code 3 Mt keeps 0.87 V at slow, 3.465 V (Vgs 0.70 V), and gives up 2.4% of its current to its} 1090 3016 0 0 0.25 0.25 {}
+T {output conductance (ac at slow: 11.79 against 12.08 mA, 0.12 dB of gain). One bar at each of the tail row's four straps:} 1090 3038 0 0 0.25 0.25 {}
+T {3.8 mA a bar at fast_hot, 1.3 mA/um against rsil's 2 mA/um.} 1090 3060 0 0 0.25 0.25 {}

@@ -290,7 +290,7 @@ The table holds every finding in the order of the reviews.
      - See design notes, item 42, for the table. gain_1g 10.69 dB at fast_hot and 10.79 dB at
        slow, bw_3db 8.91 GHz at slow, eye_slow 1.66 V, static_edge 1.285 V at slow_cold (signoff
        run, CI clone, 2026-12-20, extracted). The crossed corner ss, 3.135 V, 100 C, bcs reads
-       9.71 dB and stays a listed miss (design notes, item 44).
+       9.61 dB (make crossed, 2026-12-22) and stays a listed miss (design notes, item 44).
    * - R26
      - A swing-code change drives the chokes' held current into the load: both drains lift 0.66 V
        at fast_hot for code 3 to 0, and the first edge after a static input reaches about 4.8 V.
@@ -381,12 +381,18 @@ The table holds every finding in the order of the reviews.
      - Ccm on the tail node; vg1 0.51 vdd (design notes, item 78).
      - Row charged_return.
      - 1.287 V, fast_hot. Met.
+   * - Data after charged input blocks at swing code 0
+     - Tail device Mt's Vds 1.332 V at fast_hot.
+     - low
+     - Rt, 6 ohm of rsil from Mt's drain to the tail node (design notes, item 79).
+     - Row charged_return_code0.
+     - 1.277 V, fast_hot. Met.
 
 3. Crossed corners
 ==================
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow
-(``make crossed``, gain cells extracted, 2026-12-21). The static edge holds everywhere, with 57 mV
+(``make crossed``, gain cells extracted, 2026-12-22). The static edge holds everywhere, with 57 mV
 to spare at tt, wcs; the gain misses 10 dB only at ss with the low supply, 100 C and bcs passives
 (design notes, item 44).
 
@@ -398,22 +404,22 @@ to spare at tt, wcs; the gain misses 10 dB only at ss with the low supply, 100 C
      - Bandwidth
      - Static edge
    * - ff, 3.135 V, 100 C, bcs
-     - 10.51 dB
-     - 10.92 GHz
+     - 10.40 dB
+     - 10.88 GHz
      - 1.241 V
    * - tt, bcs
-     - 11.09 dB
-     - 11.14 GHz
-     - 1.241 V
+     - 11.00 dB
+     - 11.11 GHz
+     - 1.239 V
    * - tt, wcs
-     - 12.05 dB
-     - 9.47 GHz
+     - 11.95 dB
+     - 9.44 GHz
      - 1.243 V
    * - ss, 3.135 V, 100 C, bcs
-     - 9.71 dB
-     - 10.46 GHz
-     - 1.231 V
+     - 9.61 dB
+     - 10.43 GHz
+     - 1.229 V
    * - ss, 3.135 V, 0 C, bcs
-     - 10.74 dB
-     - 10.89 GHz
-     - 1.241 V
+     - 10.66 dB
+     - 10.86 GHz
+     - 1.236 V

@@ -19,6 +19,7 @@ set Ci2_w   22.6 ; set Ci2_l 22.6
 set Ci3_w   5.5  ; set Ci3_l 5.5
 set Cf3_w   11   ; set Cf3_l 11
 set Ccm_w   20   ; set Ccm_l 20
+set Rt_w    3    ; set Rt_l  9    ; set Rt_m  4
 
 #------------------------------------------------------------------------------
 # Drawing choices
@@ -206,8 +207,36 @@ set tap_y {}
 
 # ---- Mt: tail, one device on the axis ----
 set units {}
-for {set i 0} {$i < $nMt} {incr i} { lappend units [list Mt_$i $nfMt $Mt_l vt s vss] }
-set y [draw_row Mt $units $fwMt 4.0 {vt} {vss s}]
+for {set i 0} {$i < $nMt} {incr i} { lappend units [list Mt_$i $nfMt $Mt_l vt st vss] }
+set y [draw_row Mt $units $fwMt 4.0 {vt} {vss st}]
+
+# ---- Rt: the tail resistor, one rsil bar above the tail row at each of its straps ----
+# The kit's bar carries its terminals in Metal2 across its ends (0.29 um high, 0.35 um in from the
+# ends of its poly). The lower end meets the tail drain bus st by a Metal2 sheet, the upper end a
+# Metal3 pad that an M4 strap takes up to the M1 row's s bus.
+set rt_h  [expr {$Rt_l + 0.7}]
+set rt_yc [expr {$y + 1.2 + $rt_h / 2.0}]
+lassign [dict get $bus_y Mt.st] yst hst xst1 xst2
+set seg [expr {($xst2 - $xst1 - 2.0) / $Rt_m}]
+set rt_x {}
+for {set t 0} {$t < $Rt_m} {incr t} {
+    set xr [expr {$xst1 + 1.0 + ($t + 0.5) * $seg}]
+    lappend rt_x $xr
+    place sg13g2::rsil Rt_$t $xr $rt_yc [list w $Rt_w l $Rt_l nx 1 bar 1 guard 0]
+    set hw [expr {$Rt_w / 2.0 - 0.07}]
+    set ylo [expr {$rt_yc - $rt_h / 2.0 + 0.35}]
+    set yhi [expr {$rt_yc + $rt_h / 2.0 - 0.35}]
+    rect metal2 [expr {$xr - $hw}] [expr {$yst - 0.4}] [expr {$xr + $hw}] [expr {$ylo - 0.1}]
+    rect via2 [expr {$xr - $hw + 0.1}] [expr {$yst + 0.32}] [expr {$xr + $hw - 0.1}] [expr {$yst + 0.52}]
+    rect metal2 [expr {$xr - $hw}] [expr {$yhi - 0.3}] [expr {$xr + $hw}] [expr {$yhi + 0.35}]
+    # Metal1 over each contact bar by 0.05 um all round (CntB.h1), which the kit's bar leaves short
+    foreach yb [list [expr {$ylo - 0.33}] [expr {$yhi + 0.07}]] {
+        rect metal1 [expr {$xr - $Rt_w / 2.0 + 0.02}] $yb [expr {$xr + $Rt_w / 2.0 - 0.02}] [expr {$yb + 0.26}]
+    }
+    bus Rt.s$t [expr {$yhi}] 0.6 [expr {$xr - $hw}] [expr {$xr + $hw}]
+    rect via2 [expr {$xr - $hw + 0.1}] [expr {$yhi - 0.2}] [expr {$xr + $hw - 0.1}] [expr {$yhi + 0.2}]
+}
+set y [expr {$rt_yc + $rt_h / 2.0 + 0.3}]
 
 # ---- M1p/M1n: ABBA, dummies at the ends, bleed devices outside them ----
 set units {}
@@ -277,7 +306,7 @@ proc straps {a b n slot nslots} {
     }
 }
 straps rail.vss Mt.vss $trunks 0 2
-straps Mt.s M1.s $trunks 1 2
+for {set t 0} {$t < $Rt_m} {incr t} { strap Rt.s$t M1.s [lindex $rt_x $t] }
 straps M1.x1p M2.x1p $trunks 0 4
 straps M1.x1n M2.x1n $trunks 1 4
 straps M2.x2p M3.x2p $trunks 2 4
@@ -460,7 +489,7 @@ foreach {name key} {gp M1.gp gn M1.gn dp M3.dp dn M3.dn vg2 res.vg2 vg3 res.vg3 
     port_label $name metal3 $x1 [expr {$yb - $h / 2.0}] [expr {$x1 + 1.0}] [expr {$yb + $h / 2.0}] $index
     incr index
 }
-foreach {name key} {s M1.s x1p M1.x1p x1n M1.x1n x2p M2.x2p x2n M2.x2n \
+foreach {name key} {s M1.s st Mt.st x1p M1.x1p x1n M1.x1n x2p M2.x2p x2n M2.x2n \
                     g2p M2.g2p g2n M2.g2n g3p M3.g3p g3n M3.g3n vcm M1.vcm} {
     lassign [dict get $bus_y $key] yb h x1
     inner_label $name metal3 [expr {$x1 + 0.5}] $yb

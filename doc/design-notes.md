@@ -788,3 +788,41 @@ that gave them and say whether they are schematic or extracted.
     1.287 V (fast_hot), the input mux 1.277 V at slow, static_return 1.283 V (slow_cold, 64 bits,
     M3), the test-mode line mean -13.8 to +0.9 mV, gain 10.72 dB and bandwidth 8.85 GHz at slow,
     and every other row of both configurations held.
+
+79. **At swing code 0, data after a static input that the blocks had taken up overstressed the
+    tail device at fast and fast_hot.** charged_return at code 0 (row charged_return_code0; the
+    bench now sends 64 ones and 32 zeros after its PRBS7) read 1.305 V at fast and 1.332 V at
+    fast_hot, each the Vds of the first cell's tail device Mt, in the second zero after a run of
+    ones (at fast_hot the 64 ones); code 3 read 1.287 V at most (signoff sim, gain cells
+    extracted). Where it is lost, read off the waveforms at fast_hot: a one leaves both pins at
+    vg1 (1.767 V), and the next zero lifts the n gate to 2.128 V. An ideal source through ideal
+    blocks would lift it 0.30 V to 2.067 V; at the first cell the gate overshoots that by 0.06 V
+    in the first 50 ps. The tail node s follows that gate less M1n's Vgs, which at code
+    0's smaller tail current (about 0.53 of code 3's at fast_hot) is 0.79 V (0.90 V at code 3), so s peaks at 1.332 V, and Mt's
+    Vds is s itself. The last repair (item 78) raised s in this state: vg1 0.51 vdd lifts the gates, and Ccm on s keeps the bleeds' current through a zero, which M1n then
+    does not carry. Levers:
+
+    | change                                              | view      | code 0, fast_hot | code 0, fast | gain slow | gain ss bcs hot |
+    |-----------------------------------------------------|-----------|-----------------:|-------------:|----------:|----------------:|
+    | as built                                            | extracted |          1.332 V |      1.305 V |  10.72 dB |         9.71 dB |
+    | Rt 8 ohm, rsil from Mt's drain to s (netlist edit)  | extracted |          1.259 V |      1.250 V |  10.55 dB |                 |
+    | Rt 6 ohm (netlist edit)                             | extracted |          1.276 V |      1.265 V |  10.60 dB |                 |
+    | Rt 6 ohm, four bars drawn (adopted)                 | extracted |          1.277 V |      1.264 V |  10.60 dB |         9.61 dB |
+
+    (Figures: the gain cells' largest lv voltage, Mt's Vds in each case. The netlist edits put Rt
+    into the extraction and the schematic netlist on a copy; blanks were not run.) Levers that move
+    s itself were left: vg1 back at 0.505 vdd, or Ccm back on vss, takes 14 or 7 mV off the tail
+    (runs on copies before this fix, not repeated) and gives back the M1 overstress of item 78; a narrower M1 raises its Vgs but costs gain at the crossed corner. A series resistor
+    takes the voltage from the tail device alone: Mt's Vds is s less the tail current times Rt,
+    while s, M1, M2 and M3 do not move. The cost is Mt's output conductance at code 3: its Vds at
+    slow, 3.465 V falls from 0.98 to 0.87 V (Vgs 0.70 V), the tail current by 2.4% (ac at slow:
+    11.79 against 12.08 mA) and the gain by 0.12 dB. Fix: Rt, four rsil bars of 3 um by 9 um in
+    parallel (6.0 ohm at 27 C), one at each of the tail row's four straps, between Mt's drain st
+    and s; each bar carries 3.8 mA at fast_hot, 1.3 mA/um against rsil's 2 mA/um. The drawn cell
+    grew to 16,950 um2 (DRC clean, LVS matched). The whole `signoff run` on the working tree then
+    read charged_return at code 0 1.209 (slow_cold) to 1.277 V (fast_hot; the input mux's test gate
+    1.277 V at slow), at code 3 1.257 to 1.285 V, gain 10.60 dB and bandwidth 8.81 GHz at slow,
+    eye 1.61 V at slow, and every other row held; `signoff run signoff/gaincell.toml` passed
+    (cell_static_edge 1.218 V at fast) once the lone cell's benches saved st, whose device
+    terminals meas/stress.py reads; make crossed read 9.61 dB at ss, 3.135 V, 100 C, bcs (was
+    9.71 dB).
