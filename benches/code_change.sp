@@ -11,9 +11,9 @@
 .option method=gear reltol=1e-4 abstol=1e-10 klu pivrel=0.01
 * cfrom: the code before the change (3 or 0), the code after is the other; tcode: the change (1 ns
 * edges on both pins); tedge: the first opposite edge after the change, where the drains' common
-* mode stands furthest from its settled value: 1.1 us after 3 to 0 (the lift, +62 mV) and 5.8 us
-* after 0 to 3 (the dip, -26 mV), from 30 us runs at fast_hot, where the current step is largest.
-* make code-change-scan (2026-12-21) puts these delays within 0.4 mV of the peak lift at fast and
+* mode stands furthest from its settled value: 1.1 us after 3 to 0 (the lift, +61 mV) and 5.8 us
+* after 0 to 3 (the dip, -25 mV), from 30 us runs at fast_hot, where the current step is largest.
+* make code-change-scan (2026-12-22) puts these delays within 0.5 mV of the peak lift at fast and
 * slow_cold and within 2 mV of the dip at fast; at slow_cold the dip is 9 mV at 21 us against 1 mV here.
 .param vdd=3.3 vdd12=1.2 cfrom=3 tcode=10n
 .param tedge={cfrom > 1.5 ? 1.1u : 5.8u}

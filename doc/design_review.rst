@@ -367,20 +367,20 @@ The table holds every finding in the order of the reviews.
        fully (design notes, item 60).
      - Rows swing_step_min (>= 1 dB) and swing_step_max (<= 2 dB) at every corner, from
        benches/swing_steps.sp (a 2 GHz square at each code, alterparam).
-     - tt: 0.847, 0.719 and 0.611, steps 1.41 to 1.45 dB; every corner 1.29 dB (fast_hot) to
-       1.51 dB (fast) (signoff run, CI clone, 2026-12-21, extracted cells). Met.
+     - tt: 0.848, 0.722 and 0.613, steps 1.40 to 1.43 dB; every corner 1.29 dB (fast_hot) to
+       1.50 dB (slow_cold) (signoff run, CI clone, 2026-12-22, extracted cells). Met.
    * - Return after a static input
      - M1 turns on under a lifted drain: 1.336 V, slow_cold.
      - high
      - Ladder 0.51, 0.822, 0.968 vdd; Tt 80 um (design notes, items 75, 76 and 78).
      - Row static_return, 7 and 64 bits.
-     - 1.283 V, slow_cold. Met.
+     - 1.278 V, slow_cold. Met.
    * - Data after a charged input block
      - M1's Vds 1.326 V at fast_hot.
      - medium
      - Ccm on the tail node; vg1 0.51 vdd (design notes, item 78).
      - Row charged_return.
-     - 1.287 V, fast_hot. Met.
+     - 1.285 V, fast_hot. Met.
    * - Data after charged input blocks at swing code 0
      - Tail device Mt's Vds 1.332 V at fast_hot.
      - low

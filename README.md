@@ -19,7 +19,7 @@ every other block is a transistor schematic.
 ```
  inp/inn ─▶ Lg/2 ─▶ ms_imux ─▶ gate line: Lg/2 ─ Lg ─ Lg ─ Lg ─ Lg/2 ─▶ ms_gterm (2 x 50 ohm rppd, centre ◀─ ms_gbuf ◀─ vg1)
  (bench,              ▲  ▲           │      │      │      │
-  50 ohm)             │  └ hv open-drain divider   ms_gcell x4, drawn (M1, M2, M3 over Mt; G2 from the ladder,
+  50 ohm)             │  └ hv open-drain divider   ms_gcell x4, drawn (M1, M2, M3 over Rt, Mt; G2 from the ladder,
  te ──────────────────┘                           │      │      │      │   G3 from its own drain; bleed)
  tclk ▶ ms_prbs7 (SV, d_cosim) ▶ stdcell inverters        ▼
    ms_dterm ◀─ drain line: Ld/2 ─ Ld ─ Ld ─ Ld ─ Ld/2 ─▶ outp/outn ─▶ 2 x 50 ohm (AC-coupled)
@@ -32,52 +32,53 @@ every other block is a transistor schematic.
 ## Results
 
 Figures are from `signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml` in a
-clean clone (`bash .ci/run` with an empty HOME and the distribution's python3, 2026-12-21, the run
+clean clone (`bash .ci/run` with an empty HOME and the distribution's python3, 2026-12-22, the run
 behind this commit's pending list): the four gain cells simulate their extracted layout, every other
 block its schematic. Rows are held at every corner (tt, slow, slow_cold, fast, fast_hot) unless the
 row names one; stress rows at 3.465 V.
 
 | row (specification) | limit | worst corner and figure | view | status |
 |---|---|---|---|---|
-| differential gain at 1 GHz (ac) | >= 10 dB | slow 10.72 dB (tt 11.57 dB) | extracted | met |
-| 3-dB bandwidth (ac) | >= 8 GHz | slow 8.85 GHz (tt 10.28 GHz) | extracted | met |
-| eye height, 16 Gb/s PRBS7, slow (prbs16g) | >= 1.12 V | slow 1.63 V | extracted | met |
-| swing at tt, function_tt (prbs16g) | >= 1.6 Vpp | tt 1.98 Vpp | extracted | met |
+| differential gain at 1 GHz (ac) | >= 10 dB | slow 10.60 dB (tt 11.47 dB) | extracted | met |
+| 3-dB bandwidth (ac) | >= 8 GHz | slow 8.81 GHz (tt 10.26 GHz) | extracted | met |
+| eye height, 16 Gb/s PRBS7, slow (prbs16g) | >= 1.12 V | slow 1.61 V | extracted | met |
+| swing at tt, function_tt (prbs16g) | >= 1.6 Vpp | tt 1.96 Vpp | extracted | met |
 | bit errors, 16 Gb/s (prbs16g) | 0 | 0 at every corner | extracted | met |
-| power (prbs16g) | <= 340 mW | tt 179 mW | extracted | met |
-| largest lv device voltage, 64 ones (stress64) | <= 1.3 V | fast 1.265 V (output mux); gain cells 1.23 V, input mux 1.24 V | extracted | met |
-| lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.169 V | extracted | met |
-| offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -3.01 to 2.96 mV | extracted | met |
-| test-pin error, one K (testpin) | <= 10% | slow 4.27% (tt 1.87%) | extracted | met |
-| test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.370 / 1.754 Vpp | extracted | met |
-| test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.38 Vpp; slow_cold -13.8 mV | extracted | met |
+| power (prbs16g) | <= 340 mW | tt 176 mW | extracted | met |
+| largest lv device voltage, 64 ones (stress64) | <= 1.3 V | fast 1.265 V (output mux); gain cells 1.19 V, input mux 1.24 V | extracted | met |
+| lv device voltage, one drawn cell (cellstress) | <= 1.3 V | slow_cold 1.170 V | extracted | met |
+| offset, 3 sigma, 30 samples at tt (offset) | within 10 mV | -2.57 to 2.88 mV | extracted | met |
+| test-pin error, one K (testpin) | <= 10% | slow 4.30% (tt 1.95%) | extracted | met |
+| test-pin reach, low / high (testpin) | <= 0.4 / >= 1.6 Vpp | 0.370 / 1.750 Vpp | extracted | met |
+| test-mode bit errors, swing, line mean (testmode) | 0, >= 1.2 Vpp, +/-20 mV | 0; slow 1.35 Vpp; slow_cold -13.8 mV | extracted | met |
 | stability, least mu (ac) | >= 1 | slow_cold 1.095 | extracted | met |
 | common-mode ringing decay (cm_stability; project row) | <= 0.5 | fast_hot 0.038 | extracted | met |
-| static input then an edge (static; project row) | <= 1.3 V | fast 1.276 V (output mux; gain cells 1.25 V) | extracted | met |
-| static input, then the data's return after 7 and 64 bits (static_return; project row) | <= 1.3 V | slow_cold 1.283 V (64 bits, M3) and 1.274 V (7 bits, M2) | extracted | met |
-| data after a static input that the 100 nF input blocks have taken up: 64 zeros, then PRBS7 (charged_return; project row) | <= 1.3 V | fast_hot 1.287 V (M1); input mux 1.277 V at slow | extracted | met |
-| one drawn cell, static input then an edge (gaincell; project row) | <= 1.3 V | fast 1.225 V | extracted | met |
+| static input then an edge (static; project row) | <= 1.3 V | fast 1.276 V (output mux; gain cells 1.24 V) | extracted | met |
+| static input, then the data's return after 7 and 64 bits (static_return; project row) | <= 1.3 V | slow_cold 1.278 V (64 bits, M3) and 1.268 V (7 bits, M2) | extracted | met |
+| data after a static input that the 100 nF input blocks have taken up: 64 zeros, PRBS7, 64 ones, 32 zeros (charged_return; project row) | <= 1.3 V | fast_hot 1.285 V (M1); input mux 1.277 V at slow | extracted | met |
+| the same at swing code 0 (charged_return_code0; project row) | <= 1.3 V | fast_hot 1.277 V (tail device Mt); input mux 1.277 V at slow | extracted | met |
+| one drawn cell, static input then an edge (gaincell; project row) | <= 1.3 V | fast 1.218 V | extracted | met |
 | input mux after a 10 us idle input (imux_idle; project row) | <= 1.3 V | slow 1.225 V | extracted | met |
 | test-mode entry and exit (project rows) | <= 1.3 V | fast_hot 1.278 V | extracted | met |
-| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | fast 1.26 V (the logic at vdd12; gain cells 1.20 V) | extracted | met |
+| supply sequencing, 100 nF input blocks (project row) | <= 1.3 V | fast 1.26 V (the logic at vdd12; gain cells 1.19 V) | extracted | met |
 | power-down, 100 nF input blocks charged (powerdown; project row) | <= 1.3 V | fast 1.27 V (the logic at vdd12); slow 1.26 V with ibias removed first | extracted | met |
-| swing steps between neighbouring codes (swing_steps; project rows) | 1 to 2 dB | 1.29 dB (fast_hot) to 1.51 dB (fast); tt 0.847, 0.719, 0.611 of code 3 | extracted | met |
+| swing steps between neighbouring codes (swing_steps; project rows) | 1 to 2 dB | 1.29 dB (fast_hot) to 1.50 dB (slow_cold); tt 0.848, 0.722, 0.613 of code 3 | extracted | met |
 | static input then an edge, and 64 ones, at code 0 (project rows) | <= 1.3 V | fast 1.269 V; fast 1.263 V | extracted | met |
 | code change 3 to 0 and 0 to 3 after a static input (code_change; project row) | <= 1.3 V | fast 1.274 V (3 to 0) | extracted | met |
-| offset after the trim search, 30 samples at tt (trim; project row) | within 0.5 mV | -0.13 to 0.13 mV (codes -7 to 7); sign-slip fault caught (25 of 30 samples out, worst -3.56 mV) | extracted | met |
+| offset after the trim search, 30 samples at tt (trim; project row) | within 0.5 mV | -0.13 to 0.13 mV (codes -7 to 8); sign-slip fault caught (23 of 30 samples out, worst 4.12 mV) | extracted | met |
 | trim range each way and step nonlinearity (trim_sweep; project rows) | >= 7 mV, <= 0.5 step | fast 7.69 mV; slow_cold 0.023 step; step 0.248 to 0.254 mV (0.125 to 0.134 mV DC-coupled) | extracted | met |
 | gate-line buffer: phase margin, gain margin, 0.3 mA load step (gbuf_loop; project rows) | >= 45 deg, >= 10 dB, within 5 mV | fast_hot 65.2 deg (10 pF blocks; 88 to 91 deg with 100 nF); 43.8 dB; slow -0.67 mV | schematic | met |
 | line inductor Q, 1 to 10 GHz (lumped; project rows) | 9 to 11 | 9.90 to 10.09 | lumped model | met |
 | drawn gain cell: DRC, LVS, faults (gaincell) | clean, match, both caught | 0 errors, match, 2 of 2 | layout | met |
 | model against the transistors at 1 GHz, model_agreement (model) | <= 0.5 dB | fast_hot 0.026 dB | model, fitted to extracted | met |
-| gain on the model, model_gain (model) | >= 10 dB | slow 10.74 dB (tt 11.58 dB); tail-halved fault caught | model, fitted to extracted | met |
+| gain on the model, model_gain (model) | >= 10 dB | slow 10.61 dB (tt 11.49 dB); tail-halved fault caught | model, fitted to extracted | met |
 | PRBS7 logic: self-checking bench, unknown outputs after te = 0 (logic; tt) | 0, 0 | 0 failures, 0 unknown outputs; wrong-tap fault caught | RTL | met |
 | PRBS7 logic through the kit's OpenROAD flow, 500 MHz, slow and fast, 5% derate (flow) | 0 violations, slack >= 0 | 0; setup 0.632 ns (slow), hold 0.077 ns (fast) | routed layout | met |
 
 Stretch rows (printed, gate nothing): S11 -13.6 dB at fast_hot and S22 -10.9 dB at fast (limit -10 dB);
-junction reverse bias 4.09 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68.3% open at fast_hot
-(limit 50%). The crossed corners (`make crossed`, extracted, 2026-12-21) meet the gain row except ss at 3.135 V
-and 100 C with bcs passives (9.71 dB; on the pending list); they are in
+junction reverse bias 4.08 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68.1% open at fast_hot
+(limit 50%). The crossed corners (`make crossed`, extracted, 2026-12-22) meet the gain row except ss at 3.135 V
+and 100 C with bcs passives (9.61 dB; on the pending list); they are in
 the design review table. The planted layout slip that LVS cannot see is not built yet (pending
 list). CI's simulations added up to 1.27 hours of one core (224 runs) in this
 run, 9.5 minutes on 8 cores; `make test` prints the sum. The datasheet is

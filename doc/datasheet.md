@@ -10,8 +10,10 @@ of the full swing at tt), and six more, trim[5:0], cancel the input offset in st
 
 ## 1. Description
 
-Each gain cell is a differential pair of three sg13_lv nMOS in series over an sg13_lv tail. The
-second gate is held by the bias ladder through R_i and C_i, the third follows its own drain through
+Each gain cell is a differential pair of three sg13_lv nMOS in series over an sg13_lv tail, with
+6 ohm of rsil between the tail device's drain and the pair's sources: its drop keeps the tail
+device's Vds within 1.3 V at the least swing, when a charged input block lifts one gate and the
+pair's sources follow it. The second gate is held by the bias ladder through R_i and C_i, the third follows its own drain through
 a resistive and capacitive divider, so the drain swing is shared between the three devices of a stack in every
 state, through long runs of one symbol, after a static input (DC-coupled, or through input blocks
 that have taken it up) and when the data returns after it. The bias mirror copies the bench
@@ -102,61 +104,62 @@ rows are taken at 3.465 V at every corner.
 ## 4. Electrical characteristics
 
 The table gives each row at every corner from one run: `bash .ci/run` on a clean clone,
-2026-12-21 (`signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml`). The four
+2026-12-22 (`signoff run signoff/moorstack.toml` and `signoff run signoff/gaincell.toml`). The four
 gain cells simulate their extracted layout (*extracted*); every other block simulates its
 schematic, so rows of the gate-line buffer alone are *schematic*. Model rows come from the
 Verilog-A model fitted to those transistors at the same corner (*model*).
 
 | row                                   | limit      | tt     | slow   | slow_cold | fast   | fast_hot | unit | view      |
 |---------------------------------------|------------|--------|--------|-----------|--------|----------|------|-----------|
-| differential gain at 1 GHz            | >= 10      | 11.57  | 10.72  | 11.87     | 11.88  | 10.88    | dB   | extracted |
-| 3-dB bandwidth                        | >= 8       | 10.28  | 8.85   | 9.27      | 11.45  | 11.14    | GHz  | extracted |
+| differential gain at 1 GHz            | >= 10      | 11.47  | 10.60  | 11.78     | 11.80  | 10.77    | dB   | extracted |
+| 3-dB bandwidth                        | >= 8       | 10.26  | 8.81   | 9.24      | 11.43  | 11.11    | GHz  | extracted |
 | least mu, 10 MHz to 50 GHz            | >= 1       | 1.100  | 1.096  | 1.095     | 1.105  | 1.107    |      | extracted |
-| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.243  | 1.200     | 1.265  | 1.264    | V    | extracted |
-| junction reverse bias, 64 ones        | <= 12      | 4.02   | 3.94   | 3.99      | 4.09   | 4.04     | V    | extracted |
-| static input, then an edge, 3.465 V   | <= 1.3     | 1.236  | 1.256  | 1.230     | 1.276  | 1.271    | V    | extracted |
-| static input, return after 7 bits     | <= 1.3     | 1.236  | 1.249  | 1.274     | 1.276  | 1.271    | V    | extracted |
-| static input, return after 64 bits    | <= 1.3     | 1.237  | 1.256  | 1.283     | 1.279  | 1.277    | V    | extracted |
-| charged input blocks, then data       | <= 1.3     | 1.269  | 1.277  | 1.260     | 1.276  | 1.287    | V    | extracted |
+| largest lv voltage, 64 ones, 3.465 V  | <= 1.3     | 1.204  | 1.243  | 1.200     | 1.265  | 1.263    | V    | extracted |
+| junction reverse bias, 64 ones        | <= 12      | 4.01   | 3.93   | 3.98      | 4.08   | 4.02     | V    | extracted |
+| static input, then an edge, 3.465 V   | <= 1.3     | 1.233  | 1.256  | 1.227     | 1.276  | 1.271    | V    | extracted |
+| static input, return after 7 bits     | <= 1.3     | 1.233  | 1.249  | 1.268     | 1.276  | 1.271    | V    | extracted |
+| static input, return after 64 bits    | <= 1.3     | 1.233  | 1.256  | 1.278     | 1.278  | 1.276    | V    | extracted |
+| charged input blocks, then data       | <= 1.3     | 1.267  | 1.277  | 1.257     | 1.274  | 1.285    | V    | extracted |
+| charged input blocks, data, code 0    | <= 1.3     | 1.225  | 1.277  | 1.209     | 1.271  | 1.277    | V    | extracted |
 | input mux after a 10 us idle, 3.465 V | <= 1.3     | 1.154  | 1.225  | 1.154     | 1.127  | 1.212    | V    | extracted |
-| test-mode entry, 3.465 V              | <= 1.3     | 1.211  | 1.201  | 1.200     | 1.270  | 1.269    | V    | extracted |
+| test-mode entry, 3.465 V              | <= 1.3     | 1.211  | 1.201  | 1.200     | 1.269  | 1.269    | V    | extracted |
 | test-mode exit, 3.465 V               | <= 1.3     | 1.217  | 1.201  | 1.201     | 1.278  | 1.278    | V    | extracted |
 | bit errors, 16 Gb/s PRBS7             | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-pin error against true swing     | <= 10      | 1.87   | 4.27   | 3.76      | 2.71   | 1.71     | %    | extracted |
+| test-pin error against true swing     | <= 10      | 1.95   | 4.30   | 3.85      | 2.71   | 1.69     | %    | extracted |
 | test-mode bit errors, 500 Mb/s        | 0          | 0      | 0      | 0         | 0      | 0        |      | extracted |
-| test-mode output swing                | >= 1.2     | 1.88   | 1.38   | 1.66      | 2.20   | 1.91     | Vpp  | extracted |
-| test-mode line mean less vg1          | +/-20      | -5.8   | -11.7  | -13.8     | 0.9    | 0.6      | mV   | extracted |
+| test-mode output swing                | >= 1.2     | 1.85   | 1.35   | 1.64      | 2.18   | 1.89     | Vpp  | extracted |
+| test-mode line mean less vg1          | +/-20      | -5.8   | -11.7  | -13.8     | 0.8    | 0.6      | mV   | extracted |
 | common-mode ringing, decay ratio      | <= 0.5     | 0.023  | 0.020  | 0.016     | 0.031  | 0.038    |      | extracted |
 | buffer phase margin, 100 nF blocks    | >= 45      | 89.3   | 91.0   | 89.9      | 88.3   | 89.1     | deg  | schematic |
 | buffer phase margin, 10 pF blocks     | >= 45      | 67.3   | 69.1   | 69.2      | 65.5   | 65.2     | deg  | schematic |
-| buffer gain margin, 10 pF blocks      | >= 10      | 44.6   | 44.9   | 45.8      | 43.8   | 45.5     | dB   | schematic |
-| centre move for a 0.3 mA load         | +/-5       | -0.38  | -0.65  | -0.45     | -0.30  | -0.39    | mV   | schematic |
-| swing step, least (swing_step_min)    | >= 1       | 1.41   | 1.34   | 1.40      | 1.39   | 1.29     | dB   | extracted |
-| swing step, largest (swing_step_max)  | <= 2       | 1.45   | 1.37   | 1.50      | 1.51   | 1.44     | dB   | extracted |
+| buffer gain margin, 10 pF blocks      | >= 10      | 44.6   | 44.9   | 45.8      | 43.8   | 45.4     | dB   | schematic |
+| centre move for a 0.3 mA load         | +/-5       | -0.39  | -0.67  | -0.46     | -0.31  | -0.40    | mV   | schematic |
+| swing step, least (swing_step_min)    | >= 1       | 1.40   | 1.32   | 1.39      | 1.40   | 1.29     | dB   | extracted |
+| swing step, largest (swing_step_max)  | <= 2       | 1.43   | 1.36   | 1.50      | 1.49   | 1.44     | dB   | extracted |
 | trim range each way (trim_range)      | >= 7       | 7.71   | 7.81   | 7.88      | 7.69   | 7.77     | mV   | extracted |
 | trim step nonlinearity (trim_dnl)     | <= 0.5     | 0.019  | 0.020  | 0.023     | 0.018  | 0.016    | step | extracted |
 | \|Sdd11\| to 8 GHz (stretch)          | <= -10     | -14.52 | -15.04 | -15.26    | -13.85 | -13.59   | dB   | extracted |
 | \|Sdd22\| to 8 GHz (stretch)          | <= -10     | -11.96 | -13.24 | -13.03    | -10.89 | -11.09   | dB   | extracted |
-| model against transistors at 1 GHz    | <= 0.5     | 0.015  | 0.012  | 0.012     | 0.023  | 0.026    | dB   | model     |
-| gain at 1 GHz on the model            | >= 10      | 11.58  | 10.74  | 11.88     | 11.91  | 10.90    | dB   | model     |
-| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 70.9   | 71.0   | 71.2      | 69.5   | 68.3     | %    | model     |
+| model against transistors at 1 GHz    | <= 0.5     | 0.016  | 0.012  | 0.013     | 0.024  | 0.026    | dB   | model     |
+| gain at 1 GHz on the model            | >= 10      | 11.49  | 10.61  | 11.79     | 11.83  | 10.80    | dB   | model     |
+| PRBS15 eye at 25 Gb/s, open (stretch) | >= 50      | 70.9   | 70.9   | 71.0      | 69.4   | 68.1     | %    | model     |
 
 The other rows are held at one corner, over a mismatch run, over supply orders or on the drawn
 cell alone. The next table gives the worst figure of each, from the same run.
 
 | row                                                  | limit      | figure              | view      |
 |------------------------------------------------------|------------|---------------------|-----------|
-| eye height, 600 mVpp (section 3), 16 Gb/s PRBS7, slow | >= 1.12 V  | 1.63 V              | extracted |
-| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.98 Vpp            | extracted |
-| power, both supplies, tt                             | <= 340 mW  | 179 mW              | extracted |
-| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -3.01 to 2.96 mV    | extracted |
+| eye height, 600 mVpp (section 3), 16 Gb/s PRBS7, slow | >= 1.12 V  | 1.61 V              | extracted |
+| output swing, 16 Gb/s PRBS7, tt                      | >= 1.6 Vpp | 1.96 Vpp            | extracted |
+| power, both supplies, tt                             | <= 340 mW  | 176 mW              | extracted |
+| input-referred offset, 3 sigma of 30 samples, tt     | <= 10 mV   | -2.57 to 2.88 mV    | extracted |
 | offset after the trim search, 30 samples, tt (trim_residual) | +/-0.5 mV | -0.13 to 0.13 mV | extracted |
-| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.754 Vpp (slow_cold) | extracted |
-| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.20 V, input mux 1.20 V) | extracted |
+| test-pin reach, least and greatest true swing        | <= 0.4, >= 1.6 Vpp | 0.370 (slow_cold), 1.750 Vpp (slow_cold) | extracted |
+| supply sequencing, any order, 100 nF input blocks, fast and slow | <= 1.3 V | 1.26 V (the logic at vdd12; gain cells 1.19 V, input mux 1.20 V) | extracted |
 | power-down, orders 1 and 4 (ibias last or with vdd)  | <= 1.3 V   | 1.27 V (fast, the logic at vdd12; gain cells 1.22 V) | extracted |
 | power-down, orders 2 and 3 (ibias first)             | <= 1.3 V   | 1.27 V (fast, the logic at vdd12); 1.26 V (slow, M1) | extracted |
-| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.169 V (slow_cold) | extracted |
-| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.225 V (fast) | extracted |
+| one drawn gain cell through 64 ones (gaincell)       | <= 1.3 V   | 1.170 V (slow_cold) | extracted |
+| one drawn gain cell, static input then an edge (gaincell) | <= 1.3 V | 1.218 V (fast) | extracted |
 | static input then an edge at code 0, slow_cold and fast | <= 1.3 V | 1.269 V (fast) | extracted |
 | 64 ones at code 0, fast and fast_hot                 | <= 1.3 V   | 1.263 V (fast)      | extracted |
 | code change 3 to 0 and 0 to 3 after a static input, then the first edge, slow_cold and fast | <= 1.3 V | 1.274 V (fast, 3 to 0) | extracted |
@@ -173,27 +176,27 @@ pairs switch only partly (code 3 with 600 mVpp in), so these currents give about
 0.61 of code 3's swing at tt. The pins are static inputs from the host's registers; with vdd12 off
 both are low, which gives the least swing. A code may change at any time: the switched part of
 the current moves as an exponential of 10 us, so the chokes carry the change into the load as a
-common-mode move of the drains of at most +62 mV (3 to 0) and -26 mV (0 to 3) at fast_hot, against
-+408 and -438 mV with an RC of 30 ns (`benches/review.sh r26`, 30 us runs, 2026-12-21), and no lv device
-exceeds 1.3 V when the first opposite edge after a static input comes where that move is largest
-(row code_change, section 4).
+common-mode move of the drains of at most +61 mV (3 to 0) and -25 mV (0 to 3) at fast_hot (`make
+code-change-scan`, 2026-12-22), against +408 and -438 mV with an RC of 30 ns (`benches/review.sh
+r26`, 30 us runs, 2026-12-21), and no lv device exceeds 1.3 V when the first opposite edge after a
+static input comes where that move is largest (row code_change, section 4).
 
 | code | swing[1:0] | swing, tt (Vpp) | swing, slow (Vpp) | of code 3, tt | eye height, slow (V) | power, tt (mW) | test-pin error, tt (%) |
 |------|------------|-----------------|-------------------|---------------|----------------------|----------------|------------------------|
-| 3    | 11         | 2.00            | 1.82              | 1             | 1.63                 | 179.1          | 1.87                   |
-| 2    | 10         | 1.70            | 1.56              | 0.847         | 1.37                 | 144.0          | 2.16                   |
-| 1    | 01         | 1.44            | 1.33              | 0.719         | 1.14                 | 117.4          | 2.53                   |
-| 0    | 00         | 1.22            | 1.14              | 0.611         | 0.94                 | 96.3           | 3.32                   |
+| 3    | 11         | 1.97            | 1.79              | 1             | 1.61                 | 176.0          | 1.95                   |
+| 2    | 10         | 1.67            | 1.54              | 0.848         | 1.35                 | 141.9          | 2.24                   |
+| 1    | 01         | 1.42            | 1.32              | 0.722         | 1.12                 | 115.9          | 2.65                   |
+| 0    | 00         | 1.21            | 1.12              | 0.613         | 0.93                 | 95.3           | 3.47                   |
 
 The swing is the mean high level less the mean low level of a 2 GHz square (four ones and four
 zeros at 16 Gb/s, 600 mVpp in) and the power is that of the same run, from the swing_steps bench of
-the run of section 4; the steps between codes are 1.29 to 1.51 dB at every corner (rows
+the run of section 4; the steps between codes are 1.29 to 1.50 dB at every corner (rows
 swing_step_min and swing_step_max). The eye height is that of prbs16g at slow at each code (`make
-swing-eye`, 2026-12-21; PRBS7 mean swing 1.74, 1.48, 1.24 and 1.04 Vpp), and the test-pin error
+swing-eye`, 2026-12-22; PRBS7 mean swing 1.71, 1.46, 1.23 and 1.03 Vpp), and the test-pin error
 the largest of the test-pin bench's four swings at tt at each code (`make swing-testpin`,
-2026-12-21). All are with the gain cells extracted and the other blocks schematic. The
-specification's rows are held at code 3; the static-input and 64-ones stress rows are held at code
-0 too (section 4).
+2026-12-22). All are with the gain cells extracted and the other blocks schematic. The
+specification's rows are held at code 3; the static-input, charged-input-block and 64-ones stress
+rows are held at code 0 too (section 4).
 
 ## 6. Offset trim
 
@@ -211,13 +214,13 @@ The table gives the DAC's figures at each corner from the trim_sweep bench of th
 
 | figure                                   | tt     | slow   | slow_cold | fast   | fast_hot | unit |
 |------------------------------------------|--------|--------|-----------|--------|----------|------|
-| step, AC-coupled input                   | 0.249  | 0.252  | 0.254     | 0.248  | 0.250    | mV   |
+| step, AC-coupled input                   | 0.249  | 0.252  | 0.254     | 0.248  | 0.251    | mV   |
 | step, DC-coupled 50 ohm source           | 0.128  | 0.125  | 0.127     | 0.133  | 0.134    | mV   |
 | range each way (code +31 or -31)         | 7.71   | 7.81   | 7.88      | 7.69   | 7.77     | mV   |
 | largest step nonlinearity                | 0.019  | 0.020  | 0.023     | 0.018  | 0.016    | step |
 
 Over the 30 mismatch samples at tt (trim bench, same run), the offset with the input at rest reads
--1.80 to 1.71 mV before trim, the codes set are -7 to 7, and the residual after trim is -0.13 to
+-1.56 to 2.09 mV before trim, the codes set are -7 to 8, and the residual after trim is -0.13 to
 0.13 mV, every sample within the row's 0.5 mV. The step varies from 0.21 to 0.28 mV between samples
 (sigma 0.013 mV), mainly through the small copy of the reference in the bias block, so a host
 measures it rather than taking 0.25 mV. The nonlinearity is a slow bow: the copies' drains fall by
@@ -240,15 +243,15 @@ monitor photodiode's reading against the code; neither of these readings was sim
 
 ![Sdd21 at the corners](sdd21_corners.png)
 
-The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.63 V high
-and 1.74 Vpp of mean swing.
+The eye at slow (3.135 V, 100 C), 600 mVpp PRBS7 at 16 Gb/s, from the prbs16g bench: 1.61 V high
+and 1.71 Vpp of mean swing.
 
 ![eye at slow](eye_slow.png)
 
 The first gain cell's devices through the 64-ones run (shaded) at the corner where the stress row is
 worst (fast, 3.465 V). Each trace is the largest of |Vgs|, |Vgd| and |Vds| of one device. The
 row's worst figure at this corner, 1.265 V, is in the output mux; the gain cells stay below
-1.23 V and the input mux below 1.25 V at every corner.
+1.19 V and the input mux below 1.25 V at every corner.
 
 ![stack voltages through 64 ones](stress64.png)
 
@@ -285,7 +288,7 @@ meter's offset cancels, and the baseline is the replica's zero-signal level.
 
 The swing can also be read in mission mode with the bench's own 500 Mb/s pattern on inp and inn,
 which is how the test-pin rows above were measured (0.37 to 1.77 Vpp true swing). In test mode the
-output swing is 1.38 Vpp at slow and up to 2.20 Vpp at fast (section 4).
+output swing is 1.35 Vpp at slow and up to 2.18 Vpp at fast (section 4).
 
 ## 9. Behavioural model
 
@@ -298,11 +301,11 @@ section 4 are given in the table.
 
 | corner    | gain (V/V) | fp1 = fp2 (GHz) | fz (GHz) | vknee (mV) | fit rms (dB) | model / transistor bandwidth (GHz) |
 |-----------|------------|-----------------|----------|------------|--------------|------------------------------------|
-| tt        | 3.674      | 4.60            | 2.43     | 363        | 0.28         | 10.19 / 10.28                      |
-| slow      | 3.382      | 4.53            | 2.68     | 393        | 0.21         | 8.75 / 8.85                        |
-| slow_cold | 3.847      | 4.55            | 2.62     | 333        | 0.30         | 9.11 / 9.27                        |
-| fast      | 3.741      | 4.54            | 2.14     | 362        | 0.42         | 11.34 / 11.45                      |
-| fast_hot  | 3.332      | 4.45            | 2.11     | 434        | 0.45         | 10.99 / 11.14                      |
+| tt        | 3.632      | 4.59            | 2.42     | 361        | 0.28         | 10.16 / 10.26                      |
+| slow      | 3.334      | 4.50            | 2.66     | 391        | 0.22         | 8.71 / 8.81                        |
+| slow_cold | 3.805      | 4.54            | 2.61     | 331        | 0.30         | 9.08 / 9.24                        |
+| fast      | 3.706      | 4.53            | 2.13     | 360        | 0.42         | 11.31 / 11.43                      |
+| fast_hot  | 3.291      | 4.44            | 2.11     | 431        | 0.45         | 10.95 / 11.11                      |
 
 The fit always lands on two equal real poles. The offset of the nominal DC transfer is below 0.1 uV
 at every corner, so the model's offset parameter is set by the user (section 4 gives the spread
@@ -310,9 +313,9 @@ over mismatch). Above the fit band the lines' cut-off falls much faster than two
 the transistors fall much further below their 1 GHz gain than the model does. Eyes at 25 Gb/s on
 the model are therefore optimistic.
 
-`make model-records` (2026-12-21) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
-eye is 1.53 V high with 1.72 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.63 V), and
-at 25 Gb/s 1.05 V with 1.48 Vpp (71.0% open).
+`make model-records` (2026-12-22) fits the model at slow and runs PRBS15 through it: at 16 Gb/s the
+eye is 1.51 V high with 1.69 Vpp of mean swing (the transistors' PRBS7 eye at slow is 1.61 V), and
+at 25 Gb/s 1.03 V with 1.45 Vpp (70.9% open).
 
 ![model and transistors, slow](model_sdd21.png)
 ![DC transfer and the model's tanh, slow](model_transfer.png)
@@ -328,7 +331,7 @@ after te = 0. Through the kit's stock OpenROAD flow at 500 MHz with slow and fas
 derate it routes with no violation; the worst setup slack is 0.632 ns (slow) and the worst hold
 slack 0.077 ns (fast).
 
-The gain cell is drawn in Magic (layout/ms_gcell.tcl): 15,593 um2, DRC clean and LVS matched in the
+The gain cell is drawn in Magic (layout/ms_gcell.tcl): 16,950 um2, DRC clean and LVS matched in the
 run of section 4, with the pair common-centroid (ABBA) and dummies at the ends. The whole driver
 places it four times as its capacitance extraction. On its own it holds its two rows through 64 ones
 and after a static input, and both planted slips of the drawn cell fail one of them.
@@ -342,7 +345,7 @@ The pending list carries what is not built yet: the planted layout slip that LVS
 drawn slips that LVS passes were tried, and none moves a row past its limit).
 
 At the crossed corner ss, 3.135 V, 100 C with the passives at bcs, which the specification's ranges
-allow but the five corners do not hold, the gain at 1 GHz is 9.71 dB (`make crossed`, extracted,
-2026-12-21); the other four crossings read 10.51 to 12.05 dB, and the static edge 1.231 to 1.243 V.
+allow but the five corners do not hold, the gain at 1 GHz is 9.61 dB (`make crossed`, extracted,
+2026-12-22); the other four crossings read 10.40 to 11.95 dB, and the static edge 1.229 to 1.243 V.
 The buffer's loop at the five crossings keeps a phase margin of 65.4 to 91.2 degrees and moves the
 centre by at most 0.73 mV for a 0.3 mA load (same run, schematic).
