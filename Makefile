@@ -38,7 +38,8 @@ build/netlists/cells.spice: $(NETS)
 	  for c in $(CELLS); do echo ".include $$c.spice"; done; } > $@
 
 # Bench stimuli: PRBS7 at 16 Gb/s (600 mVpp), the 64-ones stress pattern, 64 zeros after a held one
-# then PRBS7, 64 ones and 32 zeros (30 ps edges, the conditions of the row charged_return), 500 Mb/s test-pin segments.
+# then PRBS7, 64 ones and 32 zeros (30 ps edges, the conditions of the row charged_return), 500 Mb/s
+# test-pin segments.
 stim: build/stim/prbs16g.inc build/stim/stress64.inc build/stim/charged_return.inc build/stim/testpin.inc \
   build/stim/testmode.inc
 build/stim/prbs16g.inc: meas/stim.py meas/prbs.py

@@ -146,9 +146,9 @@ T {Cf3n: as Cf3p} 190 2950 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1000 2980 0 0 {name=Rt w=3e-6 l=9e-6 model=rsil body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1000 2950 0 0 {name=lx17 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1000 3010 0 0 {name=lx18 sig_type=std_logic lab=st}
-T {Rt: tail resistor, 4 rsil bars of 3 um x 9 um in parallel, 6.0 ohm at 27 C (7 ohm/sq, +3100 ppm/K), tail node s to Mt's drain st.} 1090 2950 0 0 0.25 0.25 {}
+T {Rt: tail resistor, 4 rsil bars of 3 um x 9 um in parallel, 6.0 ohm at 27 C (7 ohm/sq, +3100 ppm/K), from the tail node s to Mt's drain st.} 1090 2950 0 0 0.25 0.25 {}
 T {Mt's Vds is s less the tail current times Rt. At code 0 a charged input block lifts one gate 0.36 V over vg1, and s follows it less} 1090 2972 0 0 0.25 0.25 {}
-T {code 0's smaller Vgs: Rt takes 57 mV off Mt (charged_return at code 0, fast_hot, extracted: Mt 1.277 V where s reaches 1.335 V).} 1090 2994 0 0 0.25 0.25 {}
-T {s, and so M1 to M3, are unchanged. At code 3 Mt keeps 0.87 V at slow, 3.465 V (Vgs 0.70 V), and gives up 2.4% of its current to its} 1090 3016 0 0 0.25 0.25 {}
-T {output conductance (ac at slow: 11.79 against 12.08 mA, 0.12 dB of gain). One bar at each of the tail row's four straps:} 1090 3038 0 0 0.25 0.25 {}
-T {3.8 mA a bar at fast_hot, 1.3 mA/um against rsil's 2 mA/um.} 1090 3060 0 0 0.25 0.25 {}
+T {code 0's smaller Vgs. Rt takes 57 mV off Mt there (charged_return at code 0, fast_hot, extracted, Mt 1.277 V where s reaches 1.335 V).} 1090 2994 0 0 0.25 0.25 {}
+T {s, and so M1 to M3, are unchanged. At code 3 Mt keeps 0.87 V at slow and 3.465 V (Vgs 0.70 V) and gives up 2.4% of its current to its} 1090 3016 0 0 0.25 0.25 {}
+T {output conductance (ac at slow, 11.79 against 12.08 mA, 0.12 dB of gain). One bar sits at each of the tail row's four straps and} 1090 3038 0 0 0.25 0.25 {}
+T {carries 3.8 mA at fast_hot, 1.3 mA/um against rsil's 2 mA/um.} 1090 3060 0 0 0.25 0.25 {}

@@ -346,7 +346,10 @@ The table holds every finding in the order of the reviews.
        (design notes, item 65) shortened the rest. make swing-testpin, swing-eye and
        code-change-scan are recorded runs outside CI. With the trim DAC's benches (clean-clone
        run, 2026-12-21): 209 runs, 4,617 s (1.28 hours of one core), CI 11 minutes on 8 cores;
-       trim 69 s, its sign-slip fault 64 s, trim_sweep 27 s for five corners. Met.
+       trim 69 s, its sign-slip fault 64 s, trim_sweep 27 s for five corners. With charged_return
+       at code 0 and its pattern lengthened to 287 bits (clean-clone run, 2026-12-22): 229 runs,
+       4,253 s (1.18 hours of one core), CI 10.4 minutes on 8 cores; charged_return 417 s for its ten
+       runs. Met.
    * - R29
      - A 0.5 mV trim step leaves no room under a 0.5 mV residual row.
      - medium

@@ -80,8 +80,8 @@ junction reverse bias 4.08 V against 12 V; PRBS15 eye at 25 Gb/s on the model 68
 (limit 50%). The crossed corners (`make crossed`, extracted, 2026-12-22) meet the gain row except ss at 3.135 V
 and 100 C with bcs passives (9.61 dB; on the pending list); they are in
 the design review table. The planted layout slip that LVS cannot see is not built yet (pending
-list). CI's simulations added up to 1.27 hours of one core (224 runs) in this
-run, 9.5 minutes on 8 cores; `make test` prints the sum. The datasheet is
+list). CI's simulations added up to 1.18 hours of one core (229 runs) in this
+run, 10.4 minutes on 8 cores; `make test` prints the sum. The datasheet is
 `doc/datasheet.md`. The main job (`make eye`, tt) writes the eye to `build/eye_tt.png`; the drawn
 gain cell is below (`doc/ms_gcell_layout.png`, made by `make layout-png`).
 

@@ -11,7 +11,7 @@ of the full swing at tt), and six more, trim[5:0], cancel the input offset in st
 ## 1. Description
 
 Each gain cell is a differential pair of three sg13_lv nMOS in series over an sg13_lv tail, with
-6 ohm of rsil between the tail device's drain and the pair's sources: its drop keeps the tail
+6 ohm of rsil between the tail device's drain and the pair's sources. Its drop keeps the tail
 device's Vds within 1.3 V at the least swing, when a charged input block lifts one gate and the
 pair's sources follow it. The second gate is held by the bias ladder through R_i and C_i, the third follows its own drain through
 a resistive and capacitive divider, so the drain swing is shared between the three devices of a stack in every
