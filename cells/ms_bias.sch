@@ -40,7 +40,7 @@ C {lab_pin.sym} 100 655 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 715 0 0 {name=l10 sig_type=std_logic lab=vg3}
 T {Rl3: 1.06 kohm rppd, vdd to vg3 (0.032 of 33 kohm, 0.1 mA): vg3 = 0.968 vdd, 3.19 V at 3.3 V, the reference of the} 190 655 0 0 0.25 0.25 {}
 T {gain cell's G3 divider: high, so G3 rides a drain lifted after a static input and M3 keeps its share when M1} 190 677 0 0 0.25 0.25 {}
-T {turns on under it (static_return at slow_cold: 1.336 V with the ladder at 0.48, 0.785 and 0.92 vdd, 1.283 V here)} 190 699 0 0 0.25 0.25 {}
+T {turns on under it (static_return at slow_cold: 1.336 V with the ladder at 0.48, 0.785 and 0.92 vdd, 1.278 V here)} 190 699 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 685 0 0 {name=Rl2 w=1e-6 l=18.374e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 655 0 0 {name=l11 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 1000 715 0 0 {name=l12 sig_type=std_logic lab=vg2}

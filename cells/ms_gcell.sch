@@ -123,7 +123,7 @@ C {lab_pin.sym} 1000 1850 0 0 {name=l57 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1000 1910 0 0 {name=l58 sig_type=std_logic lab=s}
 T {Ccm: 0.6 pF cmim from the bleed gates to the tail node s, with Rc setting their dc at the line's common mode (tau 30 ns).} 1090 1850 0 0 0.25 0.25 {}
 T {The gates ride s, so a bleed keeps its Vgs when a charged input block doubles the excursion and s rises} 1090 1872 0 0 0.25 0.25 {}
-T {(charged_return at fast_hot, extracted: 1.287 V, and 1.310 V with Ccm to vss)} 1090 1894 0 0 0.25 0.25 {}
+T {(charged_return at fast_hot, extracted, 1.285 V with Rt, and 1.310 V with Ccm to vss before Rt)} 1090 1894 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 2760 0 0 {name=Ra3p w=0.5e-6 l=113e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2730 0 0 {name=lx1 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 2790 0 0 {name=lx2 sig_type=std_logic lab=g3p}

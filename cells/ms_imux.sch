@@ -234,7 +234,7 @@ C {sg13g2_pr/rppd.sym} 100 3915 0 0 {name=Rsp w=16e-6 l=10.25e-6 model=rppd body
 C {lab_pin.sym} 100 3885 0 0 {name=l121 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 100 3945 0 0 {name=l122 sig_type=std_logic lab=odp}
 T {Rsp: 170 ohm rppd, w 16 um (7 mA): with Od on, the line returns 3 mA (vg1 - 0.15 V). Rup, Rsp and Tt balance} 190 3885 0 0 0.25 0.25 {}
-T {the line's mean at vg1 (0.51 vdd) against Tt, whose Ron is higher in the high state (testmode: -13.8 to +0.9 mV over the corners)} 190 3907 0 0 0.25 0.25 {}
+T {the line's mean at vg1 (0.51 vdd) against Tt, whose Ron is higher in the high state (testmode: -13.8 to +0.8 mV over the corners)} 190 3907 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 3915 0 0 {name=Rsn w=16e-6 l=10.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3885 0 0 {name=l123 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1000 3945 0 0 {name=l124 sig_type=std_logic lab=odn}
